@@ -1,0 +1,40 @@
+CORNER ?= tt
+PYTHON ?= python3
+JOBS ?= $(shell nproc)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: deps dco div tdc loop loop-ci test pytest signoff budget cocotb layout datasheet
+
+# SET-UP
+deps: build/.deps
+build/.deps: requirements.txt
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+	mkdir -p build && touch $@
+
+# BENCHES AT ONE CORNER
+dco div tdc: deps
+	signoff sim signoff/yelka.toml $@ --corner $(CORNER)
+
+# The whole transistor settling run, outside CI.
+loop: deps
+	LOOP_FULL=1 signoff sim signoff/yelka.toml loop --corner $(CORNER)
+
+# The two runs that stand for the closed loop in CI.
+loop-ci: deps
+	signoff sim signoff/yelka.toml loop --corner $(CORNER)
+
+# TESTS
+test: pytest signoff
+
+pytest: deps
+	$(PYTHON) -m pytest -q tests
+
+signoff: deps
+	@for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config -j $(JOBS) || exit 1; \
+	done
+
+# NOT BUILT YET
+budget cocotb layout datasheet:
+	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1

@@ -1,0 +1,43 @@
+import pytest
+
+from yelka import spice
+
+
+def test_wrdata_round_trip(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" time v(a) \n 0.0 1.0\n 1e-9 1.5\n")
+    data = spice.read_wrdata(path)
+    assert data["v(a)"].tolist() == [1.0, 1.5]
+    assert data["time"][1] == pytest.approx(1e-9)
+
+
+@pytest.mark.parametrize("text", ["", " time v(a)\n", " time v(a)\n 0 1 2\n 1 2 3\n"])
+def test_wrdata_garbled_fails(tmp_path, text):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    with pytest.raises((spice.SimulationError, ValueError)):
+        spice.read_wrdata(path)
+
+
+def test_wrdata_missing_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.read_wrdata(tmp_path / "none.txt")
+
+
+def test_corner_needs_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(spice.SimulationError):
+        spice.corner()
+
+
+def test_run_fails_on_ngspice_error(tmp_path):
+    deck = "* broken\nr1 a 0 1k\nxq a b nosuchcell\n.control\nop\nquit\n.endc\n.end\n"
+    with pytest.raises(spice.SimulationError):
+        spice.run(deck, "broken", tmp_path)
+
+
+def test_run_reads_measure(tmp_path):
+    deck = "* divider\nv1 a 0 2\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nprint v(b)\nquit\n.endc\n.end\n"
+    result = spice.run(deck, "divider", tmp_path)
+    assert result.measure("v(b)") == pytest.approx(1.0)
+    assert result.cpu_s >= 0

@@ -1,0 +1,124 @@
+"""Writing and running ngspice decks for the command benches."""
+
+import os
+import pathlib
+import resource
+import subprocess
+
+import numpy as np
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def root():
+    return pathlib.Path(__file__).resolve().parent.parent
+
+
+def corner():
+    """The corner that signoff hands a command bench."""
+    names = ("CORNER", "PROCESS", "VDD", "TEMP", "HEADER", "NETLIST", "DIR")
+    missing = [n for n in names if not os.environ.get("SIGNOFF_" + n)]
+    if missing:
+        raise SimulationError("not run by signoff: SIGNOFF_%s unset" % ", SIGNOFF_".join(missing))
+    return {
+        "name": os.environ["SIGNOFF_CORNER"],
+        "process": os.environ["SIGNOFF_PROCESS"],
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+        "seed": os.environ.get("SIGNOFF_SEED", ""),
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "dir": pathlib.Path(os.environ["SIGNOFF_DIR"]),
+    }
+
+
+def includes(levels=()):
+    """Model and cell includes for a deck, then the connecting levels by name."""
+    c = corner()
+    lines = [".include %s" % c["header"], ".include %s" % c["netlist"]]
+    lines += [".include %s" % (root() / "levels" / ("%s.spice" % name)) for name in levels]
+    return "\n".join(lines) + "\n"
+
+
+def kit_cells():
+    """The kit's standard-cell netlists, for refbuf and the code buffers."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise SimulationError("PDK_ROOT unset")
+    path = pathlib.Path(pdk) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    if not path.is_file():
+        raise SimulationError("kit cells not found at %s" % path)
+    return ".include %s\n" % path
+
+
+class Run:
+    def __init__(self, name, log, cpu_s, folder):
+        self.name = name
+        self.log = log
+        self.cpu_s = cpu_s
+        self.folder = folder
+
+    def measure(self, key):
+        """A value printed by .meas or print as 'key = number'."""
+        for line in self.log.splitlines():
+            parts = line.split("=")
+            if len(parts) >= 2 and parts[0].strip().lower() == key.lower():
+                text = parts[1].split()[0] if parts[1].split() else ""
+                try:
+                    return float(text)
+                except ValueError:
+                    break
+        raise SimulationError("%s: no value for %s" % (self.name, key))
+
+    def data(self, name="wave"):
+        return read_wrdata(self.folder / ("%s.txt" % name))
+
+
+def run(deck, name, folder=None):
+    """Run one deck in batch mode and fail on any ngspice error."""
+    folder = pathlib.Path(folder or corner()["dir"])
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / ("%s.sp" % name)
+    path.write_text(deck)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    proc = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    (folder / ("%s.log" % name)).write_text(proc.stdout)
+    bad = [line for line in proc.stdout.splitlines()
+           if line.lower().startswith(("error", "fatal")) or "simulation interrupted" in line.lower()
+           or "timestep too small" in line.lower()]
+    if proc.returncode != 0 or bad:
+        raise SimulationError("%s failed (exit %d): %s" % (name, proc.returncode, "; ".join(bad[:3])))
+    return Run(name, proc.stdout, cpu, folder)
+
+
+def read_wrdata(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise SimulationError("no waveform file %s" % path)
+    with open(path) as handle:
+        names = handle.readline().split()
+        rows = np.loadtxt(handle, ndmin=2)
+    if not names or rows.size == 0 or rows.shape[1] != len(names):
+        raise SimulationError("garbled waveform file %s" % path)
+    return {name: rows[:, i] for i, name in enumerate(names)}
+
+
+def control(analysis, vectors, name="wave", extra=""):
+    """A control block that runs one analysis and writes the vectors named."""
+    return """.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+%s
+%s
+wrdata %s.txt %s
+quit
+.endc
+""" % (analysis, extra, name, " ".join(vectors))
