@@ -32,7 +32,10 @@ pytest: deps
 signoff: deps
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
-		signoff run $$config -j $(JOBS) || exit 1; \
+		name=$$(basename $$config .toml); \
+		signoff run $$config -j $(JOBS); status=$$?; \
+		$(PYTHON) -m yelka.cpu build/signoff/$$name/spec || status=1; \
+		[ $$status -eq 0 ] || exit $$status; \
 	done
 
 # NOT BUILT YET

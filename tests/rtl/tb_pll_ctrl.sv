@@ -1,0 +1,396 @@
+// Self-checking bench of the loop controller through its APB port.
+`timescale 1ns / 1ps
+
+module tb_pll_ctrl;
+
+  // REGISTER OFFSETS
+  localparam logic [7:0] CTRL          = 8'h00;
+  localparam logic [7:0] PRESET_COARSE = 8'h04;
+  localparam logic [7:0] PRESET_FINE   = 8'h08;
+  localparam logic [7:0] KP            = 8'h0C;
+  localparam logic [7:0] KI            = 8'h10;
+  localparam logic [7:0] GAIN          = 8'h14;
+  localparam logic [7:0] TRIM          = 8'h18;
+  localparam logic [7:0] STATUS        = 8'h1C;
+  localparam logic [7:0] FINE_NOW      = 8'h20;
+  localparam logic [7:0] CODE_NOW      = 8'h24;
+
+  localparam logic [39:0] UNMAPPED = {8'hFC, 8'h40, 8'h0D, 8'h02, 8'h28};
+
+  logic        clk_ref = 1'b0;
+  logic        rst_n;
+  logic [16:0] q = 17'h001FF;
+  logic        div = 1'b0;
+  logic        psel = 1'b0;
+  logic        penable = 1'b0;
+  logic        pwrite = 1'b0;
+  logic [7:0]  paddr = 8'd0;
+  logic [31:0] pwdata = 32'd0;
+  logic [31:0] prdata;
+  logic        pready;
+  logic        pslverr;
+  logic [4:0]  coarse;
+  logic [63:0] fine;
+  logic [4:0]  p;
+  logic [2:0]  s;
+  logic [1:0]  trim;
+  logic        bias_en;
+  logic        locked;
+  logic        cal_fail;
+
+  int errors = 0;
+
+  pll_ctrl dut (
+      .clk_ref (clk_ref),
+      .rst_n   (rst_n),
+      .q       (q),
+      .div     (div),
+      .psel    (psel),
+      .penable (penable),
+      .pwrite  (pwrite),
+      .paddr   (paddr),
+      .pwdata  (pwdata),
+      .prdata  (prdata),
+      .pready  (pready),
+      .pslverr (pslverr),
+      .coarse  (coarse),
+      .fine    (fine),
+      .p       (p),
+      .s       (s),
+      .trim    (trim),
+      .bias_en (bias_en),
+      .locked  (locked),
+      .cal_fail(cal_fail)
+  );
+
+  // Rising edges at 5 ns plus a multiple of 10 ns, falling edges on the 10 ns grid.
+  always #5 clk_ref = ~clk_ref;
+
+  task automatic fail(input string message);
+    if (errors < 20) $display("ERROR at %0.1f ns: %s", $realtime, message);
+    errors++;
+  endtask
+
+  // APB
+  // Setup and access phases start on falling edges. The response is sampled
+  // one nanosecond into the access phase and the transfer ends on the rising edge.
+  logic [31:0] read_data;
+  logic        read_error;
+  int          sample_edge;
+  logic        counting = 1'b0;
+  int          run_edges = 0;
+
+  task automatic apb(input logic write, input logic [7:0] address, input logic [31:0] data);
+    @(negedge clk_ref);
+    psel    = 1'b1;
+    penable = 1'b0;
+    pwrite  = write;
+    paddr   = address;
+    pwdata  = data;
+    @(negedge clk_ref);
+    penable = 1'b1;
+    #1;
+    read_data   = prdata;
+    read_error  = pslverr;
+    sample_edge = run_edges;
+    if (pready !== 1'b1) fail("pready low");
+    @(posedge clk_ref);
+    #1;
+    psel    = 1'b0;
+    penable = 1'b0;
+    pwrite  = 1'b0;
+  endtask
+
+  task automatic write_register(input logic [7:0] address, input logic [31:0] data);
+    apb(1'b1, address, data);
+    if (read_error !== 1'b0) fail($sformatf("pslverr on write to %h", address));
+  endtask
+
+  task automatic expect_register(input logic [7:0] address, input logic [31:0] value);
+    apb(1'b0, address, 32'd0);
+    if (read_error !== 1'b0) fail($sformatf("pslverr on read of %h", address));
+    if (read_data !== value) fail($sformatf("register %h reads %h, expected %h", address, read_data, value));
+  endtask
+
+  // REFERENCE OF THE RUNNING LOOP
+  // Valid for G = 1.0, where the filter arithmetic is exact. Values are in units
+  // of 2^-20 LSB. The q read on one edge reaches the accumulator three edges later.
+  localparam longint TOP = (longint'(64) << 20) - 1;
+
+  longint      model_acc;
+  longint      model_y;
+  longint      model_ki;
+  longint      model_kp;
+  longint      y_history[0:1023];
+  logic [16:0] q_before[1:3];
+
+  function automatic longint clamp(input longint value);
+    if (value < 0) return 0;
+    if (value > TOP) return TOP;
+    return value;
+  endfunction
+
+  function automatic int error_of(input logic [16:0] pattern);
+    logic [16:0] copy = pattern;
+    return 2 * $countones(copy) - 17;
+  endfunction
+
+  always @(posedge clk_ref) begin
+    if (counting) begin
+      model_acc = clamp(model_acc + model_ki * error_of(q_before[3]));
+      model_y   = clamp(model_acc + model_kp * error_of(q_before[3]));
+      run_edges++;
+      y_history[run_edges] = model_y >> 4;
+    end
+    q_before[3] = q_before[2];
+    q_before[2] = q_before[1];
+    q_before[1] = q;
+  end
+
+  // Code and lines checked on every falling edge against the edge just before.
+  logic [63:0] fine_copy;
+  always @(negedge clk_ref)
+    if (counting && run_edges > 0) begin
+      fine_copy = fine;
+      if (fine !== (64'd1 << $countones(fine_copy)) - 64'd1) fail($sformatf("fine lines %h not a thermometer", fine));
+      if ($countones(fine_copy) != (model_y >> 20) && $countones(fine_copy) != (model_y >> 20) + 1)
+        fail($sformatf("code %0d after edge %0d, model y %f", $countones(fine_copy), run_edges,
+                       model_y / 1048576.0));
+    end
+
+  // DIVIDER RATIO ON THE FALLING EDGE
+  int ratio_changes = 0;
+  always @(p or s)
+    if (rst_n === 1'b1) begin
+      ratio_changes++;
+      if (clk_ref !== 1'b0 || longint'($realtime * 1000.0) % 10000 != 0) fail($sformatf("p or s changed away from a falling edge"));
+    end
+
+  // DIVIDER
+  int div_edges = 0;
+  task automatic divider_burst(input real period, input int number);
+    for (int n = 0; n < number; n++) begin
+      #(period / 2) div = 1'b1;
+      div_edges++;
+      #(period / 2) div = 1'b0;
+    end
+  endtask
+
+  logic [5:0]  code_low;
+  logic [5:0]  code_high;
+  logic [25:0] acc_before;
+  logic [25:0] acc_after;
+  int          code;
+
+  initial begin
+    // RESET
+    rst_n = 1'b1;
+    #1 rst_n = 1'b0;
+    repeat (3) @(negedge clk_ref);
+    rst_n = 1'b1;
+
+    // RESET VALUES
+    expect_register(CTRL, 32'h0);
+    expect_register(PRESET_COARSE, 32'd16);
+    expect_register(PRESET_FINE, 32'h0020_0000);
+    expect_register(KP, 32'd11141);
+    expect_register(KI, 32'd131);
+    expect_register(GAIN, 32'h1000);
+    expect_register(TRIM, 32'd2);
+    expect_register(STATUS, 32'h0);
+    expect_register(FINE_NOW, 32'h0020_0000);
+    expect_register(CODE_NOW, 32'h0000_1020);
+    if (coarse !== 5'd16 || fine !== 64'h0000_0000_FFFF_FFFF || p !== 5'd15 || s !== 3'd1 || trim !== 2'd2 ||
+        bias_en !== 1'b0 || locked !== 1'b0 || cal_fail !== 1'b0)
+      fail("outputs after reset");
+
+    // WRITE AND READ BACK
+    write_register(PRESET_COARSE, 32'hFFFF_FFE7);
+    write_register(PRESET_FINE, 32'hFFFF_FFFF);
+    write_register(KP, 32'hFFFF_1234);
+    write_register(KI, 32'hABCD_5678);
+    write_register(GAIN, 32'h1234_9ABC);
+    write_register(TRIM, 32'hFFFF_FFFD);
+    write_register(CTRL, 32'hFFFF_FFF8);
+    expect_register(PRESET_COARSE, 32'h07);
+    expect_register(PRESET_FINE, 32'h003F_FFFF);
+    expect_register(KP, 32'h1234);
+    expect_register(KI, 32'h5678);
+    expect_register(GAIN, 32'h9ABC);
+    expect_register(TRIM, 32'h1);
+    expect_register(CTRL, 32'h8);
+    if (coarse !== 5'd7 || trim !== 2'd1 || bias_en !== 1'b1) fail("outputs do not follow the registers");
+
+    // The top preset
+    expect_register(FINE_NOW, 32'h003F_FFFF);
+    expect_register(CODE_NOW, 32'h0000_073F);
+    if (fine !== 64'h7FFF_FFFF_FFFF_FFFF) fail("fine lines at the top preset");
+
+    // READ-ONLY REGISTERS
+    write_register(STATUS, 32'hFFFF_FFFF);
+    write_register(FINE_NOW, 32'hFFFF_FFFF);
+    write_register(CODE_NOW, 32'hFFFF_FFFF);
+    expect_register(STATUS, 32'h0);
+    expect_register(FINE_NOW, 32'h003F_FFFF);
+    expect_register(CODE_NOW, 32'h0000_073F);
+
+    // UNMAPPED ADDRESSES
+    for (int i = 0; i < 5; i++) begin
+      logic [7:0] address;
+      address = UNMAPPED[8 * i +: 8];
+      apb(1'b0, address, 32'd0);
+      if (read_error !== 1'b1) fail($sformatf("no pslverr on read of %h", address));
+      if (read_data !== 32'd0) fail($sformatf("unmapped read of %h gives %h", address, read_data));
+      apb(1'b1, address, 32'hFFFF_FFFF);
+      if (read_error !== 1'b1) fail($sformatf("no pslverr on write to %h", address));
+    end
+    expect_register(CTRL, 32'h8);
+    expect_register(PRESET_COARSE, 32'h07);
+    expect_register(KP, 32'h1234);
+    expect_register(TRIM, 32'h1);
+    if (pslverr !== 1'b0) fail("pslverr outside a transfer");
+
+    // PRESET CODES WITH THE LOOP HELD
+    write_register(PRESET_FINE, 32'h002D_B333);  // 45.7
+    write_register(PRESET_COARSE, 32'd21);
+    repeat (2) @(negedge clk_ref);
+    if (fine !== (64'd1 << 45) - 64'd1) fail("fine lines at preset 45.7");
+    if (coarse !== 5'd21) fail("coarse at preset 21");
+    expect_register(FINE_NOW, 32'h002D_B333);
+    expect_register(CODE_NOW, 32'h0000_152D);
+
+    // DIVIDER RATIO
+    if (ratio_changes != 0) fail("p or s moved without a change of N");
+    write_register(CTRL, 32'h4);
+    repeat (2) @(negedge clk_ref);
+    if (p !== 5'd16 || s !== 3'd0) fail($sformatf("N = 32 gives p %0d s %0d", p, s));
+    write_register(CTRL, 32'h0);
+    repeat (2) @(negedge clk_ref);
+    if (p !== 5'd15 || s !== 3'd1) fail($sformatf("N = 31 gives p %0d s %0d", p, s));
+    if (ratio_changes < 2) fail("p and s did not move");
+
+    // ENABLE WITHOUT TRACK
+    // Without the sequencer the codes stay at the presets and the state reads RESET.
+    write_register(CTRL, 32'h1);
+    q = 17'h00000;
+    repeat (4) @(negedge clk_ref);
+    expect_register(STATUS, 32'h0);
+    expect_register(FINE_NOW, 32'h002D_B333);
+    if (fine !== (64'd1 << 45) - 64'd1) fail("fine lines moved without track");
+
+    // START IN TRACK
+    // G = 1.0, KP = 0.5, KI = 0.125, from 20.0 with the divider late.
+    write_register(CTRL, 32'h0);
+    write_register(KP, 32'd32768);
+    write_register(KI, 32'd8192);
+    write_register(GAIN, 32'd4096);
+    write_register(PRESET_FINE, 32'h0014_0000);
+    repeat (20) @(negedge clk_ref);
+    model_kp  = 32768 * 16;
+    model_ki  = 8192 * 16;
+    model_acc = 20 << 20;
+    model_y   = 20 << 20;
+    write_register(CTRL, 32'h3);
+    counting = 1'b1;
+
+    expect_register(STATUS, 32'h50);
+    if (sample_edge < 1) fail("no running edge before the read");
+    else if (read_data[7:4] !== 4'd5) fail("state is not TRACK");
+
+    // Hand values for the first edges: acc 17.875, 15.75 and y 9.375, 7.25.
+    if (y_history[1] !== 614400 || y_history[2] !== 475136) fail("model start");
+    apb(1'b0, FINE_NOW, 32'd0);
+    if (read_data !== y_history[sample_edge]) fail($sformatf("FINE_NOW %h after %0d edges, model %h",
+                                                              read_data, sample_edge, y_history[sample_edge]));
+
+    // Error sequence applied on falling edges, as the retimed TDC does.
+    for (int n = 0; n < 200; n++) begin
+      @(negedge clk_ref);
+      #0.5;
+      case ((n / 7) % 6)
+        0: q = 17'h1FFFF;                 // +17
+        1: q = 17'h001FF;                 // +1
+        2: q = 17'h000FF;                 // -1
+        3: q = 17'h00FFF;                 // +7
+        4: q = 17'h00007;                 // -11
+        default: q = (n % 2) ? 17'h001FF : 17'h000FF;
+      endcase
+    end
+    apb(1'b0, FINE_NOW, 32'd0);
+    if (read_data !== y_history[sample_edge]) fail($sformatf("FINE_NOW %h after %0d edges, model %h",
+                                                              read_data, sample_edge, y_history[sample_edge]));
+
+    // TOP RAIL AND RELEASE
+    q = 17'h1FFFF;
+    repeat (40) @(negedge clk_ref);
+    expect_register(FINE_NOW, 32'h003F_FFFF);
+    q = 17'h00FFF;
+    repeat (3) @(negedge clk_ref);
+    q = 17'h00000;
+    repeat (5) @(negedge clk_ref);
+    apb(1'b0, FINE_NOW, 32'd0);
+    if (read_data !== y_history[sample_edge]) fail("FINE_NOW after leaving the rail");
+    counting = 1'b0;
+
+    // LOADING G MOVES NO CODE
+    // Dither across the middle threshold, then double G. The new products are
+    // in use about 20 edges after the write.
+    write_register(CTRL, 32'h0);
+    write_register(KP, 32'd11141);
+    write_register(KI, 32'd131);
+    write_register(GAIN, 32'd4096);
+    write_register(PRESET_FINE, 32'h0020_0000);
+    repeat (20) @(negedge clk_ref);
+    write_register(CTRL, 32'h3);
+    code_low  = 6'd63;
+    code_high = 6'd0;
+    for (int n = 0; n < 40; n++) begin
+      @(negedge clk_ref);
+      q = (n % 2) ? 17'h001FF : 17'h000FF;
+      fine_copy = fine;
+      code = $countones(fine_copy);
+      if (code < code_low) code_low = code;
+      if (code > code_high) code_high = code;
+    end
+    // Across the edge where the new products arrive, acc may move by one G KI step.
+    write_register(GAIN, 32'd8192);
+    repeat (16) @(negedge clk_ref);
+    q = 17'h001FF;
+    acc_before = dut.filter.acc;
+    repeat (4) @(negedge clk_ref);
+    acc_after = dut.filter.acc;
+    if (dut.filter.gki !== 24'd4192) fail("G KI did not follow the new G");
+    if (acc_after > acc_before + 4 * (26'd4192) || acc_before > acc_after + 4 * (26'd4192))
+      fail($sformatf("accumulator moved from %h to %h on loading G", acc_before, acc_after));
+    for (int n = 0; n < 40; n++) begin
+      @(negedge clk_ref);
+      q = (n % 2) ? 17'h001FF : 17'h000FF;
+      fine_copy = fine;
+      code = $countones(fine_copy);
+      if (code + 1 < code_low || code > code_high + 1)
+        fail($sformatf("code %0d after loading G, %0d to %0d before", code, code_low, code_high));
+    end
+
+    // DIVIDER EDGE COUNT
+    write_register(CTRL, 32'h0);
+    divider_burst(9.9731, 300);
+    divider_burst(2.513, 700);
+    repeat (4) @(negedge clk_ref);
+    expect_register(STATUS, {16'(div_edges), 16'h0});
+
+    // HELD AGAIN
+    expect_register(FINE_NOW, 32'h0020_0000);
+    if (fine !== 64'h0000_0000_FFFF_FFFF) fail("fine lines after the loop is held");
+
+    if (errors == 0) $display("PASS tb_pll_ctrl");
+    else $fatal(1, "FAIL tb_pll_ctrl: %0d errors", errors);
+    $finish;
+  end
+
+  // WATCHDOG
+  initial begin
+    #200us;
+    $fatal(1, "FAIL tb_pll_ctrl: watchdog");
+  end
+
+endmodule
