@@ -1,0 +1,173 @@
+import numpy as np
+import pytest
+
+from yelka import dco, wave
+
+
+# CODES
+
+def test_band_and_fine_levels():
+    levels = dco.code_levels(5, 3)
+    assert [levels["c%d" % k] for k in range(5)] == [True, False, True, False, False]
+    assert [levels["f%d" % i] for i in range(5)] == [True, True, True, False, False]
+    assert sum(levels["f%d" % i] for i in range(64)) == 3
+
+
+def test_every_line_on_is_fine_64():
+    levels = dco.code_levels(31, 64)
+    assert all(levels.values())
+    assert not any(dco.code_levels(0, 0).values())
+
+
+@pytest.mark.parametrize("band, fine", [(32, 0), (-1, 0), (0, 65), (0, -1), (1.5, 0), (0, True)])
+def test_codes_out_of_range_fail(band, fine):
+    with pytest.raises(dco.CodeError):
+        dco.code_levels(band, fine)
+
+
+def test_lines_that_move_together_share_a_driver():
+    groups = dco.line_groups([(0, 0), (1, 63)])
+    by_line = {line: (net, levels) for net, lines, levels in groups for line in lines}
+    assert by_line["c0"][1] == [False, True]
+    assert by_line["c1"][1] == [False, False]
+    assert by_line["f0"][0] == by_line["f62"][0]
+    assert by_line["f63"][0] == by_line["c1"][0]
+    assert by_line["f0"][0] == by_line["c0"][0]
+    assert len(groups) == 2
+
+
+def test_pwl_edges_follow_the_code_times():
+    text = dco.pwl([False, True, True, False], [0, 10e-9, 20e-9, 30e-9], 1.8)
+    values = [float(word) for word in text[4:-1].split()]
+    points = list(zip(values[0::2], values[1::2]))
+    expected = [(0, 0), (10e-9, 0), (10e-9 + dco.CODE_EDGE, 1.8), (30e-9, 1.8), (30e-9 + dco.CODE_EDGE, 0)]
+    assert np.allclose(points, expected, rtol=1e-6, atol=0)
+
+
+# FREQUENCIES
+
+def two_tones(first=3.2e9, second=3.1e9, switch=10e-9, stop=20e-9, step=2e-12):
+    t = np.arange(0, stop, step)
+    phase = np.where(t < switch, 2 * np.pi * first * t,
+                     2 * np.pi * (first * switch + second * (t - switch)))
+    return {"time": t, "v(outp)": 1.8 + 0.4 * np.sin(phase), "v(outn)": 1.8 - 0.4 * np.sin(phase)}
+
+
+def test_frequencies_in_each_window():
+    data = two_tones()
+    result = dco.frequencies(data, [(2e-9, 10e-9), (12e-9, 20e-9)])
+    assert result[0] == pytest.approx(3.2e9, rel=1e-5)
+    assert result[1] == pytest.approx(3.1e9, rel=1e-5)
+
+
+def test_frequencies_keep_the_window_order():
+    data = two_tones(first=3.0e9, second=3.4e9)
+    result = dco.frequencies(data, [(12e-9, 20e-9), (2e-9, 10e-9)])
+    assert result[0] == pytest.approx(3.4e9, rel=1e-5)
+    assert result[1] == pytest.approx(3.0e9, rel=1e-5)
+
+
+def test_window_without_edges_fails():
+    data = two_tones()
+    with pytest.raises(wave.MeasurementError):
+        dco.frequencies(data, [(2e-9, 2.5e-9)])
+
+
+def test_missing_vector_fails():
+    data = two_tones()
+    del data["v(outn)"]
+    with pytest.raises(KeyError):
+        dco.frequencies(data, [(2e-9, 10e-9)])
+
+
+def test_windows_need_settling_below_dwell():
+    spans = dco.windows(2, 6e-9, lead=20e-9, settle=4e-9)
+    assert np.allclose(spans, [(24e-9, 26e-9), (30e-9, 32e-9)], rtol=1e-9, atol=0)
+    with pytest.raises(dco.CodeError):
+        dco.windows(2, 4e-9, settle=4e-9)
+
+
+# START-UP
+
+def growing_tone(tau=30e-9, ramp_end=1e-6, stop=1.15e-6, step=97e-12, amplitude=0.9, before=0.0):
+    """A 3.1 GHz tone sampled about three times a cycle, growing from ramp_end with time constant tau."""
+    t = np.arange(0.9e-6, stop, step)
+    rise = 1 - (1 - before / amplitude) * np.exp(-np.clip(t - ramp_end, 0, None) / tau)
+    envelope = np.where(t < ramp_end, before, amplitude * rise)
+    return t, envelope * np.sin(2 * np.pi * 3.1e9 * t)
+
+
+def test_envelope_reads_the_peak_swing():
+    t, v = growing_tone(tau=1e-10)
+    centres, envelope = dco.swing_envelope(t, v, 1.02e-6, 1.15e-6)
+    assert envelope == pytest.approx(0.9, rel=0.03)
+
+
+def test_start_time_known_answer():
+    # The swing of a first-order rise reaches 90% after tau ln 10
+    t, v = growing_tone(tau=30e-9, stop=1.3e-6)
+    centres, envelope = dco.swing_envelope(t, v, 0.95e-6, 1.3e-6)
+    assert dco.start_time(centres, envelope, 1e-6) == pytest.approx(30e-9 * np.log(10), abs=2e-9)
+
+
+def test_start_time_is_zero_when_running_at_ramp_end():
+    t, v = growing_tone(tau=30e-9, before=0.88)
+    centres, envelope = dco.swing_envelope(t, v, 0.95e-6, 1.15e-6)
+    assert dco.start_time(centres, envelope, 1e-6) == 0.0
+
+
+def test_unsettled_swing_fails():
+    t, v = growing_tone(tau=100e-9)
+    centres, envelope = dco.swing_envelope(t, v, 0.95e-6, 1.15e-6)
+    with pytest.raises(wave.MeasurementError):
+        dco.start_time(centres, envelope, 1e-6)
+
+
+def test_dead_oscillator_fails():
+    t, v = growing_tone(amplitude=1e-6)
+    centres, envelope = dco.swing_envelope(t, v, 0.95e-6, 1.15e-6)
+    with pytest.raises(wave.MeasurementError):
+        dco.start_time(centres, envelope, 1e-6)
+
+
+def test_sparse_run_fails():
+    t, v = growing_tone(step=1e-9)
+    with pytest.raises(wave.MeasurementError):
+        dco.swing_envelope(t, v, 0.95e-6, 1.15e-6)
+
+
+# DEVICE VOLTAGES
+
+CASES = __import__("pathlib").Path(__file__).parent / "cases"
+
+
+def test_cell_devices_reads_terminals():
+    ports, devices = dco.cell_devices(CASES / "dco_core_small.spice")
+    assert ports[:4] == ["outp", "outn", "src", "vbias"] and ports[-1] == "vss" and len(ports) == 75
+    by_name = {name: (kind, nets) for name, kind, nets in devices}
+    assert by_name["Xpair_p"] == ("mos", {"d": "outp", "g": "outn", "s": "tail", "b": "vss"})
+    assert by_name["Xcp0"] == ("cap", {"c0": "outp", "c1": "xp0"})
+    assert by_name["Xr0"] == ("res", {"r0": "xp0", "r1": "vmid", "b": "vss"})
+
+
+@pytest.mark.parametrize("name", ["dco_core_missing_terminal.spice", "dco_core_unknown_device.spice",
+                                  "no_such_cell.spice"])
+def test_garbled_cells_fail(name):
+    with pytest.raises(dco.spice.SimulationError):
+        dco.cell_devices(CASES / name)
+
+
+def test_peak_script_names_every_terminal_pair():
+    codes = [(0, 0), (1, 64)]
+    script, pairs = dco.peak_script(codes, [(1e-9, 2e-9), (3e-9, 4e-9)], CASES / "dco_core_small.spice")
+    found = {(a, b): users for number, a, b, users in pairs}
+    assert "Xpair_p d-b" in found[("0", "v(outp)")]
+    assert "Xpair_p g-d" in found[("v(outn)", "v(outp)")]
+    assert "Xpair_p s-b" in found[("0", "v(xdco.xcore.tail)")]
+    # f0 and c0 move together in these codes, so both gates sit on one driver net
+    net = {line: n for n, lines, _ in dco.line_groups(codes) for line in lines}["f0"]
+    assert "Xfsw0 g-b" in found[("0", "v(%s)" % net)]
+    # 6 pairs of each MOSFET, 1 of the MIM and 3 of the resistor, none of them on one net twice
+    assert sum(len(users) for users in found.values()) == 3 * 6 + 1 + 3
+    assert script.count("\nprint pk") + script.startswith("print pk") == 2 * len(pairs)
+    assert "let win1 = (time ge 3e-09) and (time le 4e-09)" in script

@@ -1,0 +1,330 @@
+"""The DCO fixture shared by the dco, div and loop benches, and its code stepping."""
+
+import pathlib
+
+import numpy as np
+
+from yelka import spice, wave
+
+BANDS = 32
+FINE_LINES = 64
+COARSE_BITS = 5
+LINES = ["c%d" % k for k in range(COARSE_BITS)] + ["f%d" % i for i in range(FINE_LINES)]
+
+CODE_EDGE = 50e-12  # PWL edge into the code buffers
+LEAD = 8e-9  # start-up time before the first code's window
+SETTLE = 4e-9  # default settling after a code step
+
+
+class CodeError(ValueError):
+    pass
+
+
+def code_levels(band, fine):
+    """Line levels (True is high) for a coarse band and a thermometer fine code.
+
+    Fine code n sets f0 .. f(n-1) high, so 64 is every line on."""
+    if isinstance(band, bool) or isinstance(fine, bool):
+        raise CodeError("band and fine code must be integers")
+    if int(band) != band or int(fine) != fine:
+        raise CodeError("band and fine code must be integers")
+    if not 0 <= band < BANDS:
+        raise CodeError("band %r outside 0..%d" % (band, BANDS - 1))
+    if not 0 <= fine <= FINE_LINES:
+        raise CodeError("fine code %r outside 0..%d" % (fine, FINE_LINES))
+    levels = {"c%d" % k: bool((int(band) >> k) & 1) for k in range(COARSE_BITS)}
+    levels.update({"f%d" % i: i < fine for i in range(FINE_LINES)})
+    return levels
+
+
+def line_groups(codes):
+    """Lines that hold the same level at every code share one driver.
+
+    Returns a list of (net, lines, levels) with levels one bool per code."""
+    if not codes:
+        raise CodeError("no codes")
+    table = [code_levels(band, fine) for band, fine in codes]
+    groups = {}
+    for line in LINES:
+        key = tuple(levels[line] for levels in table)
+        groups.setdefault(key, []).append(line)
+    result = []
+    for number, (key, names) in enumerate(sorted(groups.items(), key=lambda item: LINES.index(item[1][0]))):
+        result.append(("code%d" % number, names, list(key)))
+    return result
+
+
+def pwl(levels, times, vdd, edge=CODE_EDGE):
+    """PWL text for a logic level held from times[i] until times[i + 1]."""
+    points = [(0.0, vdd if levels[0] else 0.0)]
+    for i in range(1, len(levels)):
+        if levels[i] != levels[i - 1]:
+            start = times[i]
+            points.append((start, vdd if levels[i - 1] else 0.0))
+            points.append((start + edge, vdd if levels[i] else 0.0))
+    return "pwl(" + " ".join("%.6g %.6g" % point for point in points) + ")"
+
+
+def supply(name, vdd, ramp=None):
+    """A supply through 1 nH and 0.3 Ohm of package, with its on-chip MIM decoupling."""
+    side = {"vdda": 223.46, "vddd": 158.0}[name]  # 100 pF and 50 pF at 2 fF/um2
+    source = "pwl(0 0 %g %g)" % (ramp, vdd) if ramp else "dc %g" % vdd
+    return "\n".join([
+        "V%s %s_pin 0 %s" % (name, name, source),
+        "R%s_pkg %s_pin %s_pkg 0.3" % (name, name, name),
+        "L%s_pkg %s_pkg %s 1n" % (name, name, name),
+        "Xdecap_%s %s 0 sky130_fd_pr__cap_mim_m3_1 w=%g l=%g" % (name, name, side, side),
+    ]) + "\n"
+
+
+def level_ports(nets):
+    """Port list of the dco level with the code lines mapped to their driver nets."""
+    return "outp outn vbias " + " ".join(nets[line] for line in LINES) + " vdda 0"
+
+
+def schedule(count, dwell, lead=LEAD):
+    """Start time of each code and the stop time. dwell is one time or one per code."""
+    dwells = list(dwell) if isinstance(dwell, (list, tuple)) else [dwell] * count
+    if len(dwells) != count:
+        raise CodeError("%d dwell times for %d codes" % (len(dwells), count))
+    if min(dwells) <= 0 or lead < 0:
+        raise CodeError("dwell must be positive and lead not negative")
+    starts = [lead]
+    for value in dwells[:-1]:
+        starts.append(starts[-1] + value)
+    return starts, starts[-1] + dwells[-1]
+
+
+def fixture(codes, dwell, vdd, lead=LEAD, ramp=None, clk_div_load=None):
+    """Netlist of the DCO with bias, clkbuf, loads, supplies and code drivers.
+
+    Code i holds for its dwell from lead plus the dwells before it (code 0 also before lead).
+    Returns the netlist text and the stop time."""
+    starts, stop = schedule(len(codes), dwell, lead)
+    times = [0.0] + starts[1:]
+    groups = line_groups(codes)
+    nets = {}
+    lines = []
+
+    # SUPPLIES
+    lines.append(supply("vdda", vdd, ramp))
+    lines.append(supply("vddd", vdd, ramp))
+
+    # CODE DRIVERS
+    for net, names, levels in groups:
+        lines.append("V%s %s_in 0 %s" % (net, net, pwl(levels, times, vdd)))
+        # A driver shared by many lines gets the stronger cell, as the lines would have one each
+        cell = "buf_4" if len(names) > 8 else "buf_2"
+        lines.append("Xbuf_%s %s_in 0 0 vddd vddd %s sky130_fd_sc_hd__%s" % (net, net, net, cell))
+        for line in names:
+            nets[line] = net
+
+    # BIAS AT DEFAULT TRIM
+    lines.append("Xbuf_high vddd 0 0 vddd vddd bias_high sky130_fd_sc_hd__buf_2")
+    lines.append("Xbuf_low 0 0 0 vddd vddd bias_low sky130_fd_sc_hd__buf_2")
+    lines.append("Xbias vdda 0 bias_high bias_low bias_high vbias ib_buf bias")
+
+    # DCO AND ITS LOADS
+    lines.append("Xdco %s dco" % level_ports(nets))
+    # The two tank wires differ by 10% on purpose. A symmetric netlist never leaves its operating
+    # point in a noiseless transient, and a drawn tank is never exactly symmetric.
+    lines.append("cw_tank_p outp 0 6f $ 60 um of metal 5 from the core to the coil")
+    lines.append("cw_tank_n outn 0 6.6f $ 66 um of metal 5 from the core to the coil")
+    lines.append("Xclkbuf outp outn ib_buf clk_out clk_div vdda vddd 0 clkbuf")
+    lines.append("cw_spine clk_out 0 0.5p $ 2.5 mm of clock spine")
+    lines.append("Xspine clk_out 0 0 vddd vddd spine_in sky130_fd_sc_hd__clkbuf_16")
+    if clk_div_load is None:
+        lines.append("cw_div clk_div 0 10f $ 50 um of metal 2 to the divider")
+        lines.append("Xdiv_in clk_div 0 0 vddd vddd div_in sky130_fd_sc_hd__inv_2")
+    else:
+        lines.append(clk_div_load)
+    return "\n".join(lines) + "\n", stop
+
+
+def windows(count, dwell, lead=LEAD, settle=SETTLE):
+    """Measurement window of each code, from settle after its step to its end.
+
+    dwell and settle are one time or one per code."""
+    starts, stop = schedule(count, dwell, lead)
+    settles = list(settle) if isinstance(settle, (list, tuple)) else [settle] * count
+    if len(settles) != count:
+        raise CodeError("%d settling times for %d codes" % (len(settles), count))
+    ends = starts[1:] + [stop]
+    spans = []
+    for start, end, wait in zip(starts, ends, settles):
+        if start + wait >= end:
+            raise CodeError("settling time %g not below dwell %g" % (wait, end - start))
+        spans.append((start + wait, end))
+    return spans
+
+
+def deck(codes, dwell, step, vdd, vectors, name, lead=LEAD, ramp=None, clk_div_load=None,
+         extra="", title="DCO fixture", options="", kick=True):
+    """A whole deck around the corner's includes, running one transient."""
+    body, stop = fixture(codes, dwell, vdd, lead, ramp, clk_div_load)
+    analysis = "tran %g %g 0 %g" % (step, stop, step)
+    return "\n".join([
+        "* %s" % title,
+        spice.includes(levels=["dco"]).rstrip(),
+        spice.kit_cells().rstrip(),
+        (".options method=trap " + options).rstrip(),
+        body,
+        # Start from a small imbalance so the tank need not grow from the wire mismatch alone
+        ".ic v(outp)=%g v(outn)=%g" % (vdd + 0.05, vdd - 0.05) if kick else "",
+        spice.control(analysis, vectors, name, extra),
+        ".end",
+    ]) + "\n", stop
+
+
+def frequencies(data, spans):
+    """Differential frequency of outp - outn over whole cycles in each span."""
+    t = data["time"]
+    diff = data["v(outp)"] - data["v(outn)"]
+    times = wave.crossings(t, diff, 0.0, "rise")
+    result = []
+    for start, stop in spans:
+        inside = times[(times >= start) & (times <= stop)]
+        if inside.size < 3:
+            raise wave.MeasurementError("fewer than three edges in %.3g..%.3g s" % (start, stop))
+        result.append((inside.size - 1) / (inside[-1] - inside[0]))
+    return np.array(result)
+
+
+def measure_codes(codes, dwell, step, settle=SETTLE, lead=LEAD, name="dco_codes", clk_div_load=None):
+    """Run the fixture through codes at one time step and return their frequencies in Hz."""
+    c = spice.corner()
+    text, _ = deck(codes, dwell, step, c["vdd"], ["v(outp)", "v(outn)"], name,
+                   lead=lead, clk_div_load=clk_div_load)
+    run = spice.run(text, name)
+    return frequencies(run.data(name), windows(len(codes), dwell, lead, settle)), run
+
+
+def swing_envelope(t, diff, begin, stop, width=2e-9):
+    """Peak swing from the RMS of windows of about six cycles, one a nanosecond.
+
+    The start-up run has three to four points a cycle, too few to find each peak."""
+    t = np.asarray(t, dtype=float)
+    diff = np.asarray(diff, dtype=float)
+    centres = []
+    values = []
+    for left in np.arange(begin, stop - width + 1e-15, 1e-9):
+        inside = (t >= left) & (t <= left + width)
+        if inside.sum() < 4:
+            raise wave.MeasurementError("too few points in the start-up run near %.4g s" % left)
+        part_t, part_v = t[inside], diff[inside]
+        power = np.trapezoid(part_v ** 2, part_t) / (part_t[-1] - part_t[0])
+        centres.append(left + width / 2)
+        values.append(np.sqrt(2 * power))
+    return np.array(centres), np.array(values)
+
+
+def start_time(centres, envelope, ramp_end, tail=20e-9):
+    """Time after ramp_end from which the swing stays at 90% of its value over the last tail."""
+    last = centres >= centres[-1] - tail
+    settled = envelope[last]
+    if settled.size < 5 or settled.mean() < 0.1:
+        raise wave.MeasurementError("the DCO did not start")
+    slope = np.polyfit(centres[last], settled, 1)[0]
+    if abs(slope) * tail > 0.05 * settled.mean():
+        raise wave.MeasurementError("swing still moving by %.1f%% over the last %.0f ns"
+                                    % (100 * slope * tail / settled.mean(), tail * 1e9))
+    below = centres[envelope < 0.9 * settled.mean()]
+    if below.size and below[-1] >= centres[-1] - tail:
+        raise wave.MeasurementError("swing not settled by the end of the start-up run")
+    if not below.size or below[-1] < ramp_end:
+        return 0.0
+    return below[-1] - ramp_end
+
+
+PAIRS = {
+    "mos": [("g", "d"), ("g", "s"), ("d", "s"), ("d", "b"), ("s", "b"), ("g", "b")],
+    "cap": [("c0", "c1")],
+    "res": [("r0", "r1"), ("r0", "b"), ("r1", "b")],
+}
+TERMINALS = {"mos": ["d", "g", "s", "b"], "cap": ["c0", "c1"], "res": ["r0", "r1", "b"]}
+KINDS = {
+    "sky130_fd_pr__nfet_01v8": "mos",
+    "sky130_fd_pr__nfet_01v8_lvt": "mos",
+    "sky130_fd_pr__pfet_01v8": "mos",
+    "sky130_fd_pr__cap_mim_m3_1": "cap",
+    "sky130_fd_pr__res_high_po": "res",
+}
+
+
+def cell_devices(path):
+    """Ports of the one subcircuit in a cell file, and its devices with kind and terminal nets."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise spice.SimulationError("no cell file %s" % path)
+    text = path.read_text().replace("\n+", " ")
+    devices = []
+    ports = None
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            ports = words[2:]
+            continue
+        if not words[0].lower().startswith("x"):
+            continue
+        models = [word for word in words if word.startswith("sky130_fd_pr__")]
+        if not models:
+            raise spice.SimulationError("%s: no kit device model" % words[0])
+        model = models[0]
+        nets = words[1:words.index(model)]
+        kind = KINDS.get(model)
+        if kind is None:
+            raise spice.SimulationError("unknown device model %s in %s" % (model, path.name))
+        if len(nets) != len(TERMINALS[kind]):
+            raise spice.SimulationError("%s: %d terminals for a %s" % (words[0], len(nets), kind))
+        devices.append((words[0], kind, dict(zip(TERMINALS[kind], nets))))
+    if not ports or not devices:
+        raise spice.SimulationError("%s holds no subcircuit or devices" % path.name)
+    return ports, devices
+
+
+def vector(net, ports, port_nets):
+    """ngspice expression for a dco_core net as seen in the fixture."""
+    if net in ports:
+        outer = port_nets[ports.index(net)]
+        if outer == "0":
+            return "0"
+        if outer == "src":
+            return "v(xdco.src)"
+        return "v(%s)" % outer
+    return "v(xdco.xcore.%s)" % net
+
+
+def peak_script(codes, windows, cell=None):
+    """ngspice lines that print the peak voltage of every device terminal pair in each window.
+
+    Returns the lines and, for each printed pair number, its two vectors and the terminals
+    that share them."""
+    ports, devices = cell_devices(cell or spice.root() / "cells" / "dco_core.spice")
+    line_net = {line: net for net, lines, _ in line_groups(codes) for line in lines}
+    # Order of dco_core's ports as the dco level passes them
+    port_nets = ["outp", "outn", "src", "vbias"] + [line_net[line] for line in LINES] + ["vdda", "0"]
+    if len(port_nets) != len(ports):
+        raise spice.SimulationError("dco_core has %d ports, the fixture passes %d" % (len(ports), len(port_nets)))
+    expressions = {}
+    for name, kind, nets in devices:
+        for first, second in PAIRS[kind]:
+            a = vector(nets[first], ports, port_nets)
+            b = vector(nets[second], ports, port_nets)
+            if a == b:
+                continue
+            key = tuple(sorted((a, b)))
+            expressions.setdefault(key, []).append("%s %s-%s" % (name, first, second))
+    lines = []
+    names = []
+    for number, (start, stop) in enumerate(windows):
+        lines.append("let win%d = (time ge %g) and (time le %g)" % (number, start, stop))
+    for number, (key, users) in enumerate(sorted(expressions.items())):
+        a, b = key
+        for window in range(len(windows)):
+            label = "pk%d_%d" % (number, window)
+            lines.append("let %s = vecmax(abs((%s - %s) * win%d))" % (label, a, b, window))
+            lines.append("print %s" % label)
+        names.append((number, a, b, users))
+    return "\n".join(lines), names
