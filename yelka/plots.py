@@ -1,0 +1,73 @@
+"""Small PNG plots for the datasheet, from the files that the benches leave in their run folders."""
+
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from yelka import bands  # noqa: E402
+
+
+def band_arrays(path):
+    table = bands.read_csv(path)
+    order = sorted(table)
+    return (np.array(order, dtype=float), np.array([table[k][0] for k in order]),
+            np.array([table[k][1] for k in order]))
+
+
+def tuning(out, tables, title):
+    """Fine span of every band at each corner, one bar a band."""
+    figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    offsets = np.linspace(-0.25, 0.25, len(tables))
+    for index, ((label, path), offset) in enumerate(zip(tables, offsets)):
+        band, high, low = band_arrays(path)
+        axis.vlines(band + offset, low / 1e9, high / 1e9, linewidth=2.0, color="C%d" % index, label=label)
+    axis.axhspan(3.08, 3.22, color="0.85", zorder=0, label="3.08 to 3.22 GHz")
+    axis.set_xlabel("coarse band")
+    axis.set_ylabel("frequency, fine 0 to 63 (GHz)")
+    axis.legend(fontsize=8, loc="upper right")
+    axis.grid(alpha=0.3)
+    axis.set_title(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def lock(out, trace_path, title):
+    """Fine code and TDC error against time from a loop run's trace."""
+    data = np.loadtxt(trace_path, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] < 3:
+        raise ValueError("trace %s has too few rows or columns" % trace_path)
+    time_us, error, fine = data[:, 0] * 1e6, data[:, 1], data[:, 2]
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.0), dpi=100)
+    top.step(time_us, error, where="post")
+    top.set_ylabel("TDC error e")
+    top.grid(alpha=0.3)
+    bottom.plot(time_us, fine)
+    bottom.set_ylabel("fine code y (LSB)")
+    bottom.set_xlabel("time (us)")
+    bottom.grid(alpha=0.3)
+    top.set_title(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def main(argv):
+    if len(argv) >= 5 and argv[1] == "tuning":
+        pairs = argv[4:]
+        if len(pairs) % 2:
+            raise SystemExit("tuning OUT TITLE LABEL CSV [LABEL CSV ...]")
+        tuning(argv[2], list(zip(pairs[0::2], pairs[1::2])), argv[3])
+        return 0
+    if len(argv) == 5 and argv[1] == "lock":
+        lock(argv[2], argv[3], argv[4])
+        return 0
+    print("usage: python3 -m yelka.plots tuning OUT.png TITLE LABEL band_table.csv [...]\n"
+          "       python3 -m yelka.plots lock OUT.png trace.txt TITLE", file=sys.stderr)
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
