@@ -1,0 +1,255 @@
+"""Divider codes, input drivers, cycle counts and clk-to-div delay."""
+
+import numpy as np
+
+from yelka import spice, wave
+
+N_MIN, N_MAX = 8, 63
+P_BITS, S_BITS = 5, 3
+CODE_EDGE = 50e-12  # PWL edge into the kit buffers
+CLOCK_EDGE = 25e-12  # PWL edge into the kit clock inverters
+
+# P and S are loaded at the pclk edge where div falls. A code change from SETUP clk cycles before
+# that edge until HOLD cycles after it may reach some flops and not others.
+SETUP = 2
+HOLD = 0.5
+
+MIN_PERIODS = 4
+PROBES = ("z1", "pclk")  # prescaler state and counter clock inside the cell
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def split(n):
+    """P and S for N = 2P + S, with S the remainder so that S <= P - 2 always holds."""
+    if isinstance(n, bool) or int(n) != n:
+        raise MeasurementError("N must be an integer")
+    if not N_MIN <= n <= N_MAX:
+        raise MeasurementError("N = %r outside %d..%d" % (n, N_MIN, N_MAX))
+    return int(n) // 2, int(n) % 2
+
+
+def _check_schedule(schedule):
+    if not schedule:
+        raise MeasurementError("empty schedule")
+    times = [time for time, _ in schedule]
+    if times[0] != 0 or any(b <= a for a, b in zip(times, times[1:])):
+        raise MeasurementError("schedule must start at 0 and increase")
+    for _, n in schedule:
+        split(n)
+
+
+def _pwl(levels, times, vdd):
+    points = [(0.0, vdd if levels[0] else 0.0)]
+    for i in range(1, len(levels)):
+        if levels[i] != levels[i - 1]:
+            points.append((times[i], vdd if levels[i - 1] else 0.0))
+            points.append((times[i] + CODE_EDGE, vdd if levels[i] else 0.0))
+    return "pwl(" + " ".join("%.6g %.6g" % point for point in points) + ")"
+
+
+def code_lines(schedule, vdd):
+    """PWL sources and kit buffers that set p0..p4 and s0..s2 to each N of the schedule."""
+    _check_schedule(schedule)
+    times = [time for time, _ in schedule]
+    codes = [split(n) for _, n in schedule]
+    lines = []
+    for name, bits, index in [("p", P_BITS, 0), ("s", S_BITS, 1)]:
+        for k in range(bits):
+            levels = [bool((code[index] >> k) & 1) for code in codes]
+            lines.append("V%s%d %s%d_in 0 %s" % (name, k, name, k, _pwl(levels, times, vdd)))
+            lines.append("Xbuf_%s%d %s%d_in 0 0 vddd vddd %s%d sky130_fd_sc_hd__buf_2"
+                         % (name, k, name, k, name, k))
+    return "\n".join(lines) + "\n"
+
+
+def reset_line(release, vdd):
+    """rst_n low until release, through a kit buffer."""
+    return ("Vrst rst_in 0 pwl(0 0 %.6g 0 %.6g %g)\n" % (release, release + CODE_EDGE, vdd)
+            + "Xbuf_rst rst_in 0 0 vddd vddd rst_n sky130_fd_sc_hd__buf_2\n")
+
+
+def instance(clk):
+    """The divider on clk, with div loaded by a kit buffer input and its wire."""
+    return "\n".join([
+        "Xdivider %s p0 p1 p2 p3 p4 s0 s1 s2 rst_n div vddd 0 divider" % clk,
+        "cw_div div 0 4f $ 40 um of metal 2 to the TDC and the Gray counter",
+        "Xdiv_load div 0 0 vddd vddd div_buf sky130_fd_sc_hd__buf_2",
+    ]) + "\n"
+
+
+def kit_clock(freq, vdd, net="clk"):
+    """A square wave through two kit clock inverters, on its own 1 nH and 0.3 Ohm supply."""
+    period = 1.0 / freq
+    high = period / 2 - CLOCK_EDGE
+    return "\n".join([
+        "Vclk_pin vclk_pin 0 dc %g" % vdd,
+        "Rclk_pkg vclk_pin vclk_pkg 0.3",
+        "Lclk_pkg vclk_pkg vddc 1n",
+        "Xdecap_clk vddc 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50",
+        "Vclk_src clk_src 0 pulse(0 %g %.6g %.6g %.6g %.6g %.6g)"
+        % (vdd, period / 2, CLOCK_EDGE, CLOCK_EDGE, high, period),
+        "Xclk_a clk_src 0 0 vddc vddc clk_a sky130_fd_sc_hd__clkinv_4",
+        "Xclk_b clk_a 0 0 vddc vddc %s sky130_fd_sc_hd__clkinv_16" % net,
+    ]) + "\n"
+
+
+def supply(vdd):
+    """vddd through 1 nH and 0.3 Ohm, with its 50 pF of on-chip MIM."""
+    return "\n".join([
+        "Vvddd vddd_pin 0 dc %g" % vdd,
+        "Rvddd_pkg vddd_pin vddd_pkg 0.3",
+        "Lvddd_pkg vddd_pkg vddd 1n",
+        "Xdecap_vddd vddd 0 sky130_fd_pr__cap_mim_m3_1 w=158 l=158",
+    ]) + "\n"
+
+
+def probes(prefix="xdivider"):
+    return ["v(%s.%s)" % (prefix, name) for name in PROBES]
+
+
+def rises(data, name, vdd):
+    """Rising mid-supply crossings of one column of a wrdata file."""
+    if name not in data or "time" not in data:
+        raise MeasurementError("no column %s" % name)
+    try:
+        return wave.crossings(data["time"], data[name], vdd / 2, "rise")
+    except wave.MeasurementError as error:
+        raise MeasurementError(str(error))
+
+
+def periods(clk_edges, div_rises, div_falls):
+    """Start, load edge and clk count of every whole div period.
+
+    The load edge is the first div fall after the start."""
+    clk_edges, div_rises, div_falls = (np.asarray(edges, dtype=float)
+                                       for edges in (clk_edges, div_rises, div_falls))
+    for edges in (clk_edges, div_rises, div_falls):
+        if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+            raise MeasurementError("edge times must be finite and increasing")
+    if div_rises.size < 2:
+        return div_rises[:0], div_rises[:0], np.zeros(0, dtype=int)
+    if clk_edges.size == 0 or clk_edges[0] > div_rises[0] or clk_edges[-1] < div_rises[-1]:
+        raise MeasurementError("clk edges do not cover the div periods")
+    starts, ends = div_rises[:-1], div_rises[1:]
+    index = np.searchsorted(div_falls, starts, side="right")
+    if np.any(index >= div_falls.size) or np.any(div_falls[np.minimum(index, div_falls.size - 1)] >= ends):
+        raise MeasurementError("a div period without a falling edge")
+    return starts, div_falls[index], wave.counts_between(clk_edges, div_rises)
+
+
+def expected(loads, schedule, clk_period):
+    """The N that each period must show, or None where a code change lies too near its load."""
+    _check_schedule(schedule)
+    if clk_period <= 0:
+        raise MeasurementError("clk period must be positive")
+    result = []
+    for load in loads:
+        n = None
+        for time, value in schedule:
+            if time <= load - SETUP * clk_period or time == 0:
+                n = value
+            elif time < load + HOLD * clk_period:
+                n = None
+                break
+        result.append(n)
+    return result
+
+
+def count_errors(starts, loads, counts, schedule, clk_period, after=0.0):
+    """Wrong periods and, for each N of the schedule, the periods judged and found wrong.
+
+    Only periods that start at or after `after` count. Each N that shows fewer than
+    MIN_PERIODS judged periods adds the shortfall to the errors, so a divider that
+    stops is never a pass."""
+    if not len(starts) == len(loads) == len(counts):
+        raise MeasurementError("starts, loads and counts differ in length")
+    targets = expected(loads, schedule, clk_period)
+    table = {n: [0, 0] for _, n in schedule}
+    for start, count, n in zip(starts, counts, targets):
+        if n is None or start < after:
+            continue
+        table[n][0] += 1
+        if count != n:
+            table[n][1] += 1
+    errors = sum(wrong + max(0, MIN_PERIODS - judged) for judged, wrong in table.values())
+    return errors, table
+
+
+def falls(data, name, vdd):
+    """Falling mid-supply crossings of one column of a wrdata file."""
+    if name not in data or "time" not in data:
+        raise MeasurementError("no column %s" % name)
+    try:
+        return wave.crossings(data["time"], data[name], vdd / 2, "fall")
+    except wave.MeasurementError as error:
+        raise MeasurementError(str(error))
+
+
+def delays(clk_edges, z1_edges, pclk_edges, div_edges):
+    """clk-to-div delay of every div edge.
+
+    Each div edge is traced back to the counter clock edge just before it, that one to the
+    prescaler edge just before it, and that one to the clk edge that clocked the prescaler.
+    The whole path is longer than a clk cycle, so the last clk edge before div is not the
+    cause."""
+    chains = [np.asarray(edges, dtype=float) for edges in (clk_edges, z1_edges, pclk_edges)]
+    div_edges = np.asarray(div_edges, dtype=float)
+    if div_edges.size == 0:
+        raise MeasurementError("no div edge")
+    result = []
+    for edge in div_edges:
+        time = edge
+        for edges in reversed(chains):
+            earlier = edges[edges < time]
+            if earlier.size == 0:
+                raise MeasurementError("div edge at %.4g s has no cause" % edge)
+            time = earlier[-1]
+        result.append(edge - time)
+    return np.array(result)
+
+
+def clock_deck(freq, schedule, release, stop, name, step=None, title="divider on a kit-buffered clock"):
+    """Deck of the divider alone on a kit-buffered clock at freq, with codes and reset."""
+    c = spice.corner()
+    vdd = c["vdd"]
+    step = step or 1.0 / freq / 50
+    vectors = ["v(clk)", "v(div)", "i(Vvddd)"] + probes()
+    analysis = "tran %.4g %.6g 0 %.4g" % (step, stop, step)
+    return "\n".join([
+        "* %s" % title,
+        spice.includes().rstrip(),
+        spice.kit_cells().rstrip(),
+        ".options method=trap bypass=1",
+        supply(vdd),
+        kit_clock(freq, vdd),
+        code_lines(schedule, vdd),
+        reset_line(release, vdd),
+        instance("clk"),
+        spice.control(analysis, vectors, name),
+        ".end",
+    ]) + "\n"
+
+
+def measure_delay(freq, n=32, edges=3, name="div_delay"):
+    """clk-to-div delay in seconds at freq, from a kit-buffered clock, and the run.
+
+    The loop bench uses it to place the behavioural divider's edge."""
+    c = spice.corner()
+    period = 1.0 / freq
+    release = 10 * period
+    stop = release + (edges + 1.5) * n * period
+    run = spice.run(clock_deck(freq, [(0.0, n)], release, stop, name), name)
+    data = run.data(name)
+    vdd = c["vdd"]
+    chains = [rises(data, column, vdd) for column in ["v(clk)"] + probes()]
+    div_edges = rises(data, "v(div)", vdd)
+    div_edges = div_edges[div_edges > release]
+    if div_edges.size < edges:
+        raise MeasurementError("%d div edges where %d are needed" % (div_edges.size, edges))
+    values = delays(chains[0], chains[1], chains[2], div_edges)
+    if np.ptp(values) > 0.1 * period:
+        raise MeasurementError("clk-to-div delay spreads over %.3g s" % np.ptp(values))
+    return float(np.mean(values)), run

@@ -1,0 +1,62 @@
+# Divider
+
+## Design
+
+The divider is a pulse-swallow counter built from TSPC flops and static CMOS gates, all on vddd. clk enters through two inverters of the cell's own, so the clkbuf tap sees about 5 fF. A TSPC divide-by-2/3 prescaler runs on that clock and divides by 3 while mc is high. Its output, buffered by three inverters, is pclk, which clocks every counter flop. N = 2P + S.
+
+- Prescaler: two TSPC flops with logic in their first stage. With z1 and z2 the flop outputs, z1 takes NAND(z1, z2) and z2 takes NAND(not z1, mc). mc is sampled at the clk edge where z1 rises, which is also the edge that starts the next pclk cycle.
+- Program counter: a 5-bit down counter pc that runs P, P-1, ..., 1. Each bit toggles when all lower bits are zero. The borrows of bits 2 to 4 are kept in flops (b2, b3, b4) that are set one cycle ahead, so no count bit is more than three gates from a flop.
+- Terminal count: at pc = 2 the ld flop is set, so ld is high during the last pclk cycle of the count, and the pclk edge that ends it loads P into pc, S into the swallow counter and S != 0 into mc. A separate flop gives ldb, so the twelve load muxes see both levels with the same delay. The load mux of every counter flop is its first stage (an AOI22).
+- Swallow counter: a 3-bit down counter that stops at zero, and a flop that holds mc = 1 while the count is not zero. This gives S prescaler cycles of 3 clk cycles after each load.
+- Output: div is ld through one inverter, so div rises one pclk cycle before the load and stays high for that cycle (2 or 3 clk cycles).
+- Reset: rst_n passes through a synchronizing flop on pclk. While it is low, ld stays high, every pclk edge loads P and S, and div stays high.
+
+The cell holds 393 MOSFETs, every one nfet_01v8 or pfet_01v8 at l = 0.15 um, and devices of 6 um and more are split into fingers of at most 4 um.
+
+| Port | Direction | Use |
+|---|---|---|
+| clk | input | clkbuf clk_div, CMOS on vddd |
+| p0..p4 | input | P, p0 the LSB, static CMOS from kit buffers |
+| s0..s2 | input | S, s0 the LSB, static CMOS from kit buffers |
+| rst_n | input | active low, asynchronous to clk |
+| div | output | one rising edge every N clk cycles |
+| vddd, vss | supply | 1.8 V digital supply and ground |
+
+## Rules for the logic
+
+- N = 2P + S with S <= P - 2. The logic uses P = N div 2 and S = N mod 2, which meets this for N = 8 to 63.
+- P and S are loaded at terminal count, at the pclk edge where div falls (2 clk cycles after div rises), and may change at any other time. They must hold still from 2 clk cycles before that edge until it has passed, because the zero flags of P take about a cycle to settle. A change 0.26 ns after a div rising edge (1.1 cycles before the load) gave one period of 22 at ss, and 0.1 ns after it a period of 40 at tt. The logic changes p and s on the falling reference edge, half a reference period from the div edge in lock (review finding R10).
+- The first div rising edge comes about 2P + 4 clk cycles after rst_n rises. Edges before it, while rst_n is low, are not part of any count.
+
+## Verification
+
+benches/div.py makes two runs at the corner.
+
+- Run A is the DCO fixture of yelka/dco.py at band 0 and fine 0, with clkbuf's clk_div on the divider, at 50 steps a DCO cycle. N steps from 8 to 31 to 32. The codes come from two kit flops (sky130_fd_sc_hd__dfrtp_1, cleared by rst_n) clocked by the falling div edge, so each change lands just after a load and holds for a whole period, as the logic's changes on the falling reference edge do in lock.
+- Run B is the divider alone on a kit-buffered clock (a square wave through sky130_fd_sc_hd__clkinv_4 and clkinv_16) at 1.05 times the frequency that run A measured, at 25 steps a cycle. Its codes come from PWL sources through kit buffers, and N steps from 31 to 32 to 8 with each change in the middle of a period. load_errors counts the periods in which a change lands and which do not keep the old N (P loaded at terminal count, review finding R10).
+
+yelka/divider.py counts the clk rising edges between successive div rising edges. A period shows the N that was loaded at its load edge, where div falls. It is judged only if no code change lies between 2 clk cycles before that edge and half a cycle after it. Each N must show at least four judged periods after reset, and a shortfall counts as errors. clk_div_missing counts the clk_div periods after reset that are longer than 1.5 times their median, which shows a tank or clkbuf that drops cycles.
+
+fmax_ghz_used is the tank frequency over the N = 32 part of run A, because the tank amplitude is still settling before that, and delay_ps is taken over the same part. delay_ps traces each div edge back through the counter clock and the prescaler to the clk edge that caused it, because the path (about 440 ps at tt) is longer than a clk cycle. yelka.divider.measure_delay gives the same figure on a kit-buffered clock for the loop bench.
+
+## Results
+
+Schematic. The tt row is from `signoff sim signoff/yelka.toml div --corner tt`, and the ss and ff rows are from `python3 benches/div.py` run with the same environment that signoff sets, on the corner headers of build/headers. power_mw is the vddd power of the divider, its div load and its code buffers in run B, at fmargin_ghz.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| fmax_ghz_used | 3.424 | 3.257 | 3.560 |
+| count_errors | 0 | 0 | 0 |
+| clk_div_missing | 0 | 0 | 0 |
+| fmargin_ghz | 3.595 | 3.419 | 3.738 |
+| count_errors_margin | 0 | 0 | 0 |
+| load_errors | 0 | 0 | 0 |
+| delay_ps | 445.5 | 565.6 | 353.9 |
+| power_mw | 2.92 | 2.55 | 3.31 |
+| cpu_s | 480 | 335 | 387 |
+
+Run B alone on a kit-buffered clock at the two crossings, with the same schedule, gave no wrong period and no load error: ss devices at -40 C and 1.71 V at 3.6 GHz, and ff devices at 105 C and 1.71 V at 3.7 GHz. Run A was not run at the crossings.
+
+On the kit-buffered clock alone (scratch decks, N = 31 and 32), the divider counted correctly at 3.75 GHz at ss and failed at 3.9 GHz, where the divide-by-3 cycle of the prescaler and bit 3 of the program counter both ran out of time. At ff it counted correctly at 4.4 GHz. Those decks predate the split of the wide devices into fingers and were not repeated.
+
+The bench takes 5 to 8 CPU minutes a corner, against the 2 minutes that the architecture allows for it. About 330 clk cycles at 50 steps a cycle are needed in run A to show four periods at each N, and the 393 MOSFETs of the divider cost more per step than the rest of the fixture. Run B adds 1.5 to 2 minutes.
