@@ -1,0 +1,558 @@
+#!/usr/bin/env python3
+import concurrent.futures
+import importlib.util
+import multiprocessing
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import loop as model  # noqa: E402
+from model import step as model_step  # noqa: E402
+from yelka import dco, divider, spice, tdc, wave  # noqa: E402
+from yelka import loop as measure  # noqa: E402
+
+HERE = ROOT / "benches" / "loop"
+F_REF = 100e6
+N = 32
+CTRL = 0b1111  # bias_en, n_sel = 32, track, enable
+LOGIC_LATENCY = 4  # edges from a TDC compare to the code it causes, in rtl/ as run in Icarus
+STEP = 1 / (50 * N * F_REF)  # 50 steps a DCO cycle
+FIRST_REF = 1e-9  # first reference edge at the source
+SOURCE_EDGE = 50e-12
+
+# DCO FIT
+SEARCH_BANDS = (0, 6, 12, 18, 24, 31)
+FIT_SPAN = 12  # fine codes either side of mid code
+DWELL = 8e-9
+SETTLE = 3e-9
+
+# SETTLING RUN
+START_STEPS = 4.0  # divider early, in TDC steps
+PATH_SKEW = 75e-12  # reference path minus divider path at tt, from the buffers in the deck
+MIN_SETTLE_CYCLES = 110
+LOCK_HOLD = 64  # cycles with abs(e) <= 1 at the end of a settled run
+SETTLE_HOLD = 1
+START_EDGES = SETTLE_HOLD + 2  # reference edges before the filter runs, as loop_ctrl.sv writes CTRL
+SETTLE_MAX_STEP = 50e-12  # the TDC misreads its edges at 200 ps and default tolerances
+
+# TDC THRESHOLDS
+TDC_POINTS_PER_STEP = 1
+
+FINE_LINES = ["f%d" % i for i in range(64)]
+COARSE_LINES = ["c%d" % k for k in range(5)]
+Q_LINES = ["q%d" % k for k in range(17)]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def load_bench(name):
+    """Another bench's deck writer, imported from its file."""
+    path = ROOT / "benches" / ("%s.py" % name)
+    if not path.is_file():
+        raise BenchError("benches/%s.py is missing" % name)
+    spec = importlib.util.spec_from_file_location("bench_%s" % name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# BLOCK FITS
+
+def fit_dco(corner, runs):
+    """Locking band, tuning fit and preset code from transistor DCO runs at the loop's time step."""
+    target = N * F_REF
+    search = [(band, 32) for band in SEARCH_BANDS]
+    found, run = dco.measure_codes(search, DWELL, STEP, settle=SETTLE, name="dco_search")
+    runs.append(run)
+
+    bands = np.arange(32)
+    mid = np.interp(bands, SEARCH_BANDS, found)
+    band = int(bands[np.argmin(np.abs(mid - target))])
+    if not found[-1] < target < found[0]:
+        raise BenchError("%.4f GHz lies outside the DCO range %.4f..%.4f GHz"
+                         % (target / 1e9, found[-1] / 1e9, found[0] / 1e9))
+
+    codes = [(band, 32 - FIT_SPAN), (band, 32), (band, 32 + FIT_SPAN)]
+    codes += [(b, 32) for b in (band - 1, band + 1) if 0 <= b < 32]
+    fitted, run = dco.measure_codes(codes, DWELL, STEP, settle=SETTLE, name="dco_fit")
+    runs.append(run)
+
+    x = np.array([code for _, code in codes[:3]], dtype=float)
+    curve, slope, base = np.polyfit(x, fitted[:3], 2)
+    roots = np.roots([curve, slope, base - target]).real
+    roots = roots[(roots >= 0) & (roots <= 63)]
+    if roots.size == 0:
+        raise BenchError("band %d does not reach %.4f GHz within its fine codes" % (band, target / 1e9))
+    preset = float(roots[np.argmin(np.abs(roots - 32))])
+    kdco = -(slope + 2 * curve * preset)
+    if kdco <= 0:
+        raise BenchError("fine code does not lower the frequency in band %d" % band)
+
+    neighbours = [f for (b, _), f in zip(codes[3:], fitted[3:])]
+    if len(neighbours) == 2:
+        coarse_step = (neighbours[0] - neighbours[1]) / 2
+    else:
+        coarse_step = abs(neighbours[0] - fitted[1])
+    return {
+        "band": band, "preset": preset, "kdco": kdco, "base": base, "slope": slope, "curve": curve,
+        "coarse_step": coarse_step, "search": found, "fit": fitted,
+    }
+
+
+def tdc_thresholds(corner, runs):
+    """The 17 thresholds at the corner, from the TDC bench's own deck on a coarser sweep.
+
+    The deck runs with the settling run's step and tolerances, so that the model sees
+    the TDC as the loop does, and at a fraction of the TDC bench's CPU time.
+    """
+    bench = load_bench("tdc")
+    try:
+        bench.POINTS_PER_STEP = TDC_POINTS_PER_STEP
+        bench.OPTIONS = "method=trap"
+        bench.MAX_STEP = SETTLE_MAX_STEP
+        cycles = bench.plan(corner["name"])[:-len(bench.COARSE)]
+        text = bench.deck(cycles, corner)
+        settle, period = bench.SETTLE, bench.PERIOD
+    except AttributeError as error:
+        raise BenchError("benches/tdc.py no longer offers %s" % error)
+    run = spice.run(text, "tdc_thresholds")
+    runs.append(run)
+    errors, bits = tdc.conversions(run.data(), corner["vdd"], period)
+    if errors.size != len(cycles):
+        raise BenchError("%d TDC conversions for %d cycles" % (errors.size, len(cycles)))
+    return tdc.thresholds(errors[settle:], bits[settle:])
+
+
+# LOGIC
+
+def compile_logic(folder, name, preset_coarse, preset_fine, kp, ki, hold, gain=4096, trim=2, ctrl=CTRL):
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    if not sources:
+        raise BenchError("no RTL under rtl/")
+    image = folder / ("%s.vvp" % name)
+    defines = {
+        "PRESET_COARSE": preset_coarse, "PRESET_FINE": preset_fine, "KP": kp, "KI": ki,
+        "GAIN": gain, "TRIM": trim, "CTRL": ctrl, "HOLD": hold, "TRACE": '"%s_trace.txt"' % name,
+    }
+    command = ["iverilog", "-g2012", "-o", str(image)]
+    command += ["-D%s=%s" % item for item in defines.items()]
+    command += [str(HERE / "loop_ctrl.sv")] + sources
+    result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    if result.returncode != 0:
+        raise BenchError("iverilog failed: %s" % result.stdout.strip()[:400])
+    return image
+
+
+def logic_lines(vdd, image, analog_codes, prefix="", initial=None):
+    """Bridges and the d_cosim instance between the analog nets and the logic.
+
+    initial gives the level (True is high) of driven lines at the operating point.
+    """
+    inputs = ["ref"] + list(reversed(Q_LINES)) + ["div"]
+    outputs = (["c%d" % k for k in range(4, -1, -1)] + ["f%d" % i for i in range(63, -1, -1)]
+               + ["p%d" % k for k in range(4, -1, -1)] + ["s%d" % k for k in range(2, -1, -1)]
+               + ["trim1", "trim0", "en"])
+    digital_in = " ".join("d_%s" % name for name in inputs)
+    digital_out = " ".join("d_%s" % name for name in outputs)
+    driven = [name for name in outputs if name in analog_codes]
+    targets = [(prefix + name) if initial is None else ("b_" + name) for name in driven]
+
+    # Every bridge and logic event is a breakpoint that drops the integration to first
+    # order. The delays keep them out of the TDC's race just after the reference edge.
+    lines = [
+        ".model to_logic adc_bridge(in_low=%g in_high=%g rise_delay=0.5n fall_delay=0.5n)" % (vdd / 2, vdd / 2),
+        ".model from_logic dac_bridge(out_low=0 out_high=%g t_rise=20p t_fall=20p input_load=1e-15)" % vdd,
+        ".model logic d_cosim simulation=\"ivlng\" sim_args=[\"%s\"] delay=1p" % image.name,
+        "alogic_in [%s] [%s] to_logic" % (" ".join(inputs), digital_in),
+        "alogic [%s] [%s] logic" % (digital_in, digital_out),
+        "alogic_out [%s] [%s] from_logic" % (" ".join("d_%s" % name for name in driven), " ".join(targets)),
+    ]
+    if initial is not None:
+        # The bridges hold 0 at the operating point, before the logic's first event. The
+        # lines are set there by .ic through 10 kOhm, which also makes a 20 ps logic edge.
+        for name in driven:
+            lines.append("rlogic_%s b_%s %s%s 10k" % (name, name, prefix, name))
+        lines.append(".ic " + " ".join("v(%s%s)=%g" % (prefix, name, vdd if initial[name] else 0.0)
+                                       for name in driven))
+    return "\n".join(lines) + "\n"
+
+
+def register_values(fit, loop):
+    preset_fine = int(round(fit["preset"] * 65536))
+    kp = int(round(loop.kp * 65536))
+    ki = int(round(loop.ki * 65536))
+    if not (0 < kp < 65536 and 0 < ki < 65536):
+        raise BenchError("gains %.4f and %.5f do not fit the 0.16 registers" % (loop.kp, loop.ki))
+    return preset_fine, kp, ki
+
+
+# SETTLING RUN
+
+def supply_lines(name, vdd, decap):
+    return "\n".join([
+        "v%s %s_pin 0 %g" % (name, name, vdd),
+        "r%s_pkg %s_pin %s_pkg 0.3" % (name, name, name),
+        "l%s_pkg %s_pkg %s 1n" % (name, name, name),
+        decap,
+    ]) + "\n"
+
+
+def reference_lines(vdd):
+    high = 0.5 / F_REF - SOURCE_EDGE
+    return "\n".join([
+        "vref_src ref_src 0 pulse(0 %g %g %g %g %g %g)" % (vdd, FIRST_REF, SOURCE_EDGE, SOURCE_EDGE, high, 1 / F_REF),
+        "xref_drive ref_src 0 0 vddd vddd ref_in sky130_fd_sc_hd__buf_2",
+    ]) + "\n"
+
+
+def settle_deck(corner, fit, delay, tdc_step, image, stop):
+    vdd = corner["vdd"]
+    fine_ports = " ".join(FINE_LINES)
+    lead = START_STEPS * tdc_step - PATH_SKEW
+    phase = N * F_REF * (delay - FIRST_REF + lead)
+    params = ("carrier=%.9g fbase=%.9g slope=%.9g curve=%.9g kcoarse=%.9g band=%d vdd=%g"
+              % (N * F_REF, fit["base"], fit["slope"], fit["curve"], -fit["coarse_step"], fit["band"], vdd))
+    return "\n".join([
+        "* loop settling run, behavioural DCO and divider",
+        spice.includes().rstrip(),
+        spice.kit_cells().rstrip(),
+        ".include %s" % (HERE / "dco_model.spice"),
+        ".include %s" % (HERE / "divider_model.spice"),
+        ".options method=trap",
+        "",
+        "* SUPPLY",
+        supply_lines("vddd", vdd, "xdecap_vddd vddd 0 sky130_fd_pr__cap_mim_m3_1 w=158.0 l=158.0"),
+        "* REFERENCE",
+        reference_lines(vdd),
+        "xrefbuf ref_in 0 0 vddd vddd ref sky130_fd_sc_hd__clkbuf_4",
+        "cw_ref ref 0 20f $ 100 um of metal 2 from the reference buffer to the TDC",
+        "",
+        "* OSCILLATOR AND DIVIDER",
+        "xdco %s %s phase 0 dco_model %s" % (" ".join(COARSE_LINES), fine_ports, params),
+        ".ic v(phase)=%.9g" % phase,
+        "xdivider phase div vddd 0 divider_model n=%d fref=%g delay=%.6g vdd=%g" % (N, F_REF, delay, vdd),
+        "cw_div div 0 20f $ 100 um of metal 2 from the divider to the TDC and the logic",
+        "",
+        "* TDC",
+        "xtdc ref div %s vddd 0 tdc" % " ".join(Q_LINES),
+        "\n".join("cw_%s %s 0 5f $ 25 um of metal 2 to the logic" % (q, q) for q in Q_LINES),
+        "",
+        "* LOGIC",
+        logic_lines(vdd, image, set(COARSE_LINES + FINE_LINES)),
+        spice.control("set xtrtol=7\ntran %g %g 0 %g" % (1e-12, stop, SETTLE_MAX_STEP), ["v(ref)", "v(div)", "v(phase)"],
+                      "settle"),
+        ".end",
+    ]) + "\n"
+
+
+def settling_plan(corner, fit, loop, thresholds, delay):
+    """Deck of the behavioural DCO and divider around the transistor TDC and the logic."""
+    folder = corner["dir"]
+    preset_fine, kp, ki = register_values(fit, loop)
+
+    # model prediction sets the run length
+    def tuning(code):
+        return fit["base"] + fit["slope"] * code + fit["curve"] * code * code
+
+    predicted = model_step.run(loop, tuning, preset_fine / 65536.0, START_STEPS * loop.tdc_step, 600, thresholds)
+    first = measure.settled_cycle(predicted.error, hold=LOCK_HOLD)
+    cycles = max(MIN_SETTLE_CYCLES, (first or 200) + LOCK_HOLD + 40)
+    stop = FIRST_REF + (cycles + START_EDGES) / F_REF + 0.5 / F_REF
+
+    image = compile_logic(folder, "settle", fit["band"], preset_fine, kp, ki, hold=SETTLE_HOLD)
+    return {
+        "deck": settle_deck(corner, fit, delay, loop.tdc_step, image, stop),
+        "cycles": cycles,
+        "predicted_us": (first / F_REF * 1e6) if first is not None else float("nan"),
+    }
+
+
+def settling_result(corner, plan, run):
+    trace = measure.read_trace(corner["dir"] / "settle_trace.txt", cycles=plan["cycles"])
+    settled_at = measure.settle_time(trace["e"], trace["time"], hold=LOCK_HOLD)
+    return {
+        "settle_us": settled_at * 1e6 if settled_at is not None else float("nan"),
+        "settled": settled_at is not None,
+        "initial_e": int(trace["e"][0]),
+        "predicted_us": plan["predicted_us"],
+        "cpu_s": run.cpu_s,
+    }
+
+
+# TRANSISTOR RUN
+#
+# The DCO starts from a small imbalance and the divider leaves reset once the
+# tank swings fully. A pilot run of the same deck with the reference held low finds the
+# first divider edge, and the real run places the reference a few TDC steps after
+# it. The two decks are the same until the first reference edge, so the DCO phase
+# of the pilot holds.
+
+RELEASE = 4e-9  # the tank reaches full swing within 1 ns of its kick
+PROBE = 1e-9  # one early reference pulse measures the reference path
+PROBE_HIGH = 2e-9
+PILOT_SPAN = 12e-9
+TRANSISTOR_CYCLES = 10
+FULL_CYCLES = 100  # LOOP_FULL=1: whole transistor settling run, 1 us at about 70 CPU s a cycle
+RESPONSE_CYCLES = 3  # last cycles whose drift shows the DCO's answer to the code
+TRANSISTOR_HOLD = 2  # the probe edge and edge 0, which may read a divider glitch at reset release
+TRANSISTOR_START_EDGES = 3  # real edges before the filter runs
+LOGIC_OUTPUTS = (COARSE_LINES + FINE_LINES + ["p%d" % k for k in range(5)] + ["s%d" % k for k in range(3)]
+                 + ["trim0", "trim1"])
+
+
+def reference_pwl(vdd, first=None, cycles=0):
+    """The probe pulse, then a reference clock from `first` on, as a PWL at the source."""
+    points = [(0.0, 0.0)]
+
+    def pulse(start, high):
+        points.extend([(start, 0.0), (start + SOURCE_EDGE, vdd), (start + SOURCE_EDGE + high, vdd),
+                       (start + 2 * SOURCE_EDGE + high, 0.0)])
+
+    pulse(PROBE, PROBE_HIGH)
+    for k in range(cycles):
+        pulse(first + k / F_REF, 0.5 / F_REF - SOURCE_EDGE)
+    return "pwl(" + " ".join("%.6e %.4g" % point for point in points) + ")"
+
+
+def transistor_deck(corner, image, source, stop, name, codes):
+    vdd = corner["vdd"]
+    logic_ports = " ".join("l" + line for line in LOGIC_OUTPUTS) + " vddd"
+    vectors = ["v(ref_src)", "v(ref)", "v(div)", "v(xtop.xanalog.clk_div)"] + divider.probes("xtop.xanalog.xdivider")
+    return "\n".join([
+        "* whole transistor loop, started in lock",
+        spice.includes(levels=["dco", "pll_analog", "pll_top"]).rstrip(),
+        spice.kit_cells().rstrip(),
+        ".options method=trap klu",
+        "",
+        "* SUPPLIES",
+        supply_lines("vdda", vdd, ""),
+        supply_lines("vddd", vdd, ""),
+        "* REFERENCE AND RESET",
+        "vref_src ref_src 0 %s" % source,
+        "xref_drive ref_src 0 0 vddd vddd ref_in sky130_fd_sc_hd__buf_2",
+        "vrst_src rst_src 0 pwl(0 0 %g 0 %g %g)" % (RELEASE, RELEASE + SOURCE_EDGE, vdd),
+        "xrst_drive rst_src 0 0 vddd vddd rst_n sky130_fd_sc_hd__buf_2",
+        "",
+        "* LOOP",
+        "* The bias stays enabled from the operating point on, as it would be in lock. From",
+        "* the logic's reset value it needs far longer than this run to start.",
+        "xtop ref_in rst_n %s ref div %s clk_out vdda vddd 0 pll_top" % (logic_ports, " ".join(Q_LINES)),
+        "cw_spine clk_out 0 0.5p $ 2.5 mm of clock spine",
+        "xspine clk_out 0 0 vddd vddd spine_in sky130_fd_sc_hd__clkbuf_16",
+        "* The tank starts from a small imbalance, as no noise starts it in a transient",
+        ".ic v(xtop.xanalog.outp)=%g v(xtop.xanalog.outn)=%g" % (vdd + 0.05, vdd - 0.05),
+        "",
+        "* LOGIC",
+        logic_lines(vdd, image, set(LOGIC_OUTPUTS), prefix="l", initial=codes),
+        spice.control("set xtrtol=7\ntran %g %g 0 %g" % (1e-12, stop, STEP), vectors, name),
+        ".end",
+    ]) + "\n"
+
+
+def start_codes(fit):
+    """Levels of the logic's lines while it holds the presets, N = 32 and the default trim."""
+    levels = dco.code_levels(fit["band"], int(round(fit["preset"] * 65536)) >> 16)
+    p, s = divider.split(N)
+    levels.update({"p%d" % k: bool((p >> k) & 1) for k in range(5)})
+    levels.update({"s%d" % k: bool((s >> k) & 1) for k in range(3)})
+    levels.update({"trim0": False, "trim1": True})
+    return levels
+
+
+def pilot_run(corner, fit, loop, runs):
+    """The transistor deck with the reference held low after its probe pulse."""
+    vdd = corner["vdd"]
+    preset_fine, kp, ki = register_values(fit, loop)
+    image = compile_logic(corner["dir"], "transistor", fit["band"], preset_fine, kp, ki, hold=TRANSISTOR_HOLD)
+    codes = start_codes(fit)
+    run = spice.run(transistor_deck(corner, image, reference_pwl(vdd), RELEASE + PILOT_SPAN, "pilot", codes),
+                    "pilot")
+    runs.append(run)
+
+    data = run.data("pilot")
+    t = data["time"]
+    source = wave.crossings(t, data["v(ref_src)"], vdd / 2, "rise")
+    port = wave.crossings(t, data["v(ref)"], vdd / 2, "rise")
+    div = wave.crossings(t, data["v(div)"], vdd / 2, "rise")
+    div = div[div > RELEASE]
+    if source.size != 1 or port.size != 1 or div.size == 0:
+        raise BenchError("pilot: %d probe edges, %d divider edges" % (port.size, div.size))
+
+    dco_edges = wave.crossings(t, data["v(xtop.xanalog.clk_div)"], vdd / 2, "rise")
+    z1, pclk = (divider.rises(data, name, vdd) for name in divider.probes("xtop.xanalog.xdivider"))
+    delay = divider.delays(dco_edges, z1, pclk, div[:1])
+    return {"image": image, "codes": codes, "path": port[0] - source[0], "div": div[0],
+            "div_delay": float(delay[0]), "cpu_s": run.cpu_s}
+
+
+def transistor_plan(corner, pilot, tdc_step, cycles):
+    """The real run: reference edge 0 sees the pilot's first divider edge, START_STEPS late."""
+    first = pilot["div"] + START_STEPS * tdc_step - pilot["path"] - SOURCE_EDGE / 2
+    edges = TRANSISTOR_START_EDGES + cycles
+    stop = first + (edges - 1) / F_REF + 1.5e-9
+    source = reference_pwl(corner["vdd"], first, edges)
+    return {"deck": transistor_deck(corner, pilot["image"], source, stop, "transistor", pilot["codes"]),
+            "first": first, "cycles": cycles}
+
+
+def transistor_result(corner, plan, run, tdc_step, fit):
+    vdd = corner["vdd"]
+    data = run.data("transistor")
+    t = data["time"]
+    ref = wave.crossings(t, data["v(ref)"], vdd / 2, "rise")
+    div = wave.crossings(t, data["v(div)"], vdd / 2, "rise")
+    dco_edges = wave.crossings(t, data["v(xtop.xanalog.clk_div)"], vdd / 2, "rise")
+    ref = ref[ref > plan["first"]]
+    trace = measure.read_trace(corner["dir"] / "transistor_trace.txt", cycles=plan["cycles"])
+    settled_at = measure.settle_time(trace["e"], trace["time"], hold=LOCK_HOLD)
+
+    # DCO RESPONSE
+    # The code leaves its preset on the first running edge. The drift of the
+    # time error before that edge is set against the drift over the last cycles,
+    # whose mean code is measured from the trace.
+    start = trace["time"][0] + 1e-9
+    before, after = measure.drift(ref, div, start, tail=RESPONSE_CYCLES)
+    window = (trace["time"] >= ref[-RESPONSE_CYCLES - 1] - 1e-9) & (trace["time"] < ref[-1] - 1e-9)
+    if np.count_nonzero(window) != RESPONSE_CYCLES:
+        raise BenchError("trace holds %d codes for the last %d cycles" % (np.count_nonzero(window), RESPONSE_CYCLES))
+    preset_code = int(round(fit["preset"] * 65536)) >> 16
+    code_step = float(trace["code"][window].mean() - preset_code)
+    e_start = float(trace["e"][0])
+    return {
+        "counts_ok": measure.counts_ok(dco_edges, div, ref, N, plan["cycles"]),
+        "correction_ok": measure.response_ok(e_start, code_step, before, after, fit["kdco"], N * F_REF,
+                                             1 / F_REF),
+        "error_shrunk": bool(abs(trace["e"][-3:].mean()) < abs(trace["e"][:3].mean())),
+        "drift_before_ps": before * 1e12,
+        "drift_after_ps": after * 1e12,
+        "drift_expected_ps": -code_step * fit["kdco"] / (N * F_REF) / F_REF * 1e12,
+        "code_step": code_step,
+        "initial_e": int(trace["e"][0]),
+        "start_steps": (ref[0] - div[np.argmin(np.abs(div - ref[0]))]) / tdc_step,
+        "fine_moved": float(trace["y"][-1] - trace["y"][0]),
+        "settle_us": settled_at * 1e6 if settled_at is not None else float("nan"),
+        "settled": settled_at is not None,
+        "cpu_s": run.cpu_s,
+    }
+
+
+def run_decks(decks):
+    """Run (deck, name) pairs side by side, each in a process of its own so that its CPU time is its own."""
+    context = multiprocessing.get_context("fork")
+    with concurrent.futures.ProcessPoolExecutor(max_workers=2, mp_context=context) as pool:
+        futures = [pool.submit(spice.run, deck, name) for deck, name in decks]
+        return [future.result() for future in futures]
+
+
+def count_deck(corner):
+    """A deck that holds the whole transistor loop alone, for its MOSFET count."""
+    logic_ports = " ".join("l" + line for line in LOGIC_OUTPUTS) + " len"
+    path = corner["dir"] / "count.sp"
+    path.write_text("\n".join([
+        "* whole transistor loop for the MOSFET count",
+        spice.includes(levels=["dco", "pll_analog", "pll_top"]).rstrip(),
+        spice.kit_cells().rstrip(),
+        "xtop ref_in rst_n %s ref div %s clk_out vdda vddd 0 pll_top" % (logic_ports, " ".join(Q_LINES)),
+        ".end",
+    ]) + "\n")
+    return path
+
+
+# FIGURES
+
+def show(value):
+    if isinstance(value, bool):
+        return str(int(value))
+    if isinstance(value, float):
+        return "%.6g" % value
+    return str(value)
+
+
+def main():
+    corner = spice.corner()
+    full = os.environ.get("LOOP_FULL") == "1"
+    runs = []
+    figures = []
+    locked = False
+    status = 0
+    try:
+        figures.append(("mosfets", measure.mosfet_count(count_deck(corner))))
+
+        # BLOCKS AT THE CORNER
+        fit = fit_dco(corner, runs)
+        thresholds = tdc_thresholds(corner, runs)
+        tdc_step = (thresholds[-1] - thresholds[0]) / 16
+        loop = model.quantise(model.design(N, F_REF, fit["kdco"], tdc_step, latency=LOGIC_LATENCY))
+        figures += [
+            ("band", fit["band"]), ("preset_fine", fit["preset"]), ("kdco_khz", fit["kdco"] / 1e3),
+            ("coarse_step_mhz", fit["coarse_step"] / 1e6), ("tdc_step_ps", tdc_step * 1e12),
+            ("kp", loop.kp), ("ki", loop.ki),
+            ("bw_mhz_design", model.bandwidth(loop) / 1e6), ("peaking_db_design", model.peaking_db(loop)),
+        ]
+
+        # WHOLE TRANSISTOR LOOP
+        pilot = pilot_run(corner, fit, loop, runs)
+        figures += [("div_delay_ps", pilot["div_delay"] * 1e12), ("cpu_s_pilot", pilot["cpu_s"])]
+        if full:
+            plan = transistor_plan(corner, pilot, tdc_step, FULL_CYCLES)
+            run, = run_decks([(plan["deck"], "transistor")])
+            runs.append(run)
+            whole = transistor_result(corner, plan, run, tdc_step, fit)
+            figures += [
+                ("settle_us_transistor", whole["settle_us"]), ("settled_transistor", whole["settled"]),
+                ("counts_ok_transistor", whole["counts_ok"]),
+                ("correction_ok_transistor", whole["correction_ok"]),
+                ("initial_e_transistor", whole["initial_e"]),
+                ("start_steps_transistor", whole["start_steps"]), ("cpu_s_transistor", whole["cpu_s"]),
+            ]
+            locked = whole["settled"] and whole["counts_ok"] and whole["correction_ok"]
+        else:
+            # ten transistor cycles and the behavioural settling run side by side
+            plan = transistor_plan(corner, pilot, tdc_step, TRANSISTOR_CYCLES)
+            settling = settling_plan(corner, fit, loop, thresholds, pilot["div_delay"])
+            ten_run, settle_run = run_decks([(plan["deck"], "transistor"), (settling["deck"], "settle")])
+            runs += [ten_run, settle_run]
+            ten = transistor_result(corner, plan, ten_run, tdc_step, fit)
+            settle = settling_result(corner, settling, settle_run)
+            figures += [
+                ("counts_ok_transistor", ten["counts_ok"]),
+                ("correction_ok_transistor", ten["correction_ok"]),
+                ("initial_e_transistor", ten["initial_e"]),
+                ("start_steps_transistor", ten["start_steps"]),
+                ("fine_moved_transistor", ten["fine_moved"]),
+                ("code_step_transistor", ten["code_step"]),
+                ("drift_before_ps_transistor", ten["drift_before_ps"]),
+                ("drift_after_ps_transistor", ten["drift_after_ps"]),
+                ("drift_expected_ps_transistor", ten["drift_expected_ps"]),
+                ("error_shrunk_transistor", ten["error_shrunk"]),
+                ("cpu_s_transistor", ten["cpu_s"]),
+                ("settle_us_behavioural", settle["settle_us"]),
+                ("settled_behavioural", settle["settled"]),
+                ("initial_e_behavioural", settle["initial_e"]),
+                ("settle_us_model", settle["predicted_us"]),
+                ("cpu_s_behavioural", settle["cpu_s"]),
+            ]
+            locked = settle["settled"] and ten["counts_ok"] and ten["correction_ok"]
+    except (BenchError, spice.SimulationError, measure.LoopError, tdc.MeasurementError,
+            wave.MeasurementError, dco.CodeError, divider.MeasurementError, ValueError) as error:
+        print("loop bench: %s" % error, file=sys.stderr)
+        locked = False
+        status = 1
+
+    for name, value in figures:
+        print("%s = %s" % (name, show(value)))
+    print("locked = %d" % int(locked))
+    print("cpu_s = %.1f" % sum(run.cpu_s for run in runs))
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

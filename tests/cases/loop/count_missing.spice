@@ -1,0 +1,3 @@
+* broken
+xa in out vdd 0 nosuchcell
+.end

@@ -1,0 +1,214 @@
+import pathlib
+
+import numpy as np
+import pytest
+
+from yelka import loop
+
+
+def lock_edges(n=32, cycles=12, f_ref=100e6, skew=30e-12, slip_at=None):
+    ref = np.arange(cycles + 1) / f_ref + 1e-9
+    dco = np.arange(n * (cycles + 2)) / (n * f_ref) + 1e-9 - 2e-10
+    if slip_at is not None:
+        dco = np.delete(dco, slip_at)
+    div = dco[n - 1::n] + skew
+    return dco, div, ref
+
+
+# CYCLE COUNTS
+
+def test_counts_in_lock():
+    dco, div, ref = lock_edges()
+    counts, per_interval = loop.cycles_per_reference(dco, div, ref)
+    assert np.all(counts == 32) and np.all(per_interval == 1)
+    assert loop.counts_ok(dco, div, ref, 32, 10)
+
+
+def test_counts_wrong_ratio_caught():
+    dco, div, ref = lock_edges(n=31)
+    assert not loop.counts_ok(dco, div, ref, 32, 10)
+
+
+def test_missing_dco_edge_caught():
+    dco, div, ref = lock_edges()
+    dco = np.delete(dco, 100)
+    assert not loop.counts_ok(dco, div, ref, 32, 10)
+
+
+def test_missing_divider_edge_caught():
+    dco, div, ref = lock_edges()
+    div = np.delete(div, 5)
+    assert not loop.counts_ok(dco, div, ref, 32, 10)
+
+
+def test_counts_need_enough_cycles():
+    dco, div, ref = lock_edges(cycles=4)
+    with pytest.raises(loop.LoopError):
+        loop.counts_ok(dco, div, ref, 32, 10)
+
+
+def test_garbled_edges_fail():
+    dco, div, ref = lock_edges()
+    with pytest.raises(loop.LoopError):
+        loop.counts_ok(dco[::-1], div, ref, 32, 10)
+    with pytest.raises(loop.LoopError):
+        loop.counts_ok(dco, np.r_[div, np.nan], ref, 32, 10)
+    with pytest.raises(loop.LoopError):
+        loop.counts_ok(dco, div, ref[:1], 32, 10)
+
+
+# SETTLING
+
+def test_settled_cycle_known_answer():
+    e = [9, 7, 5, 3, 3, 1] + [1, -1] * 40
+    assert loop.settled_cycle(e) == 5
+    times = np.arange(len(e)) * 10e-9
+    assert loop.settle_time(e, times) == pytest.approx(50e-9)
+
+
+def test_late_excursion_restarts_settling():
+    e = [5, 3] + [1, -1] * 40 + [3] + [1, -1] * 35
+    assert loop.settled_cycle(e) == 83
+
+
+def test_short_tail_is_not_settled():
+    e = [5, 3] + [1, -1] * 20
+    assert loop.settled_cycle(e) is None
+    assert loop.settle_time(e, np.arange(len(e)) * 1e-8) is None
+
+
+def test_garbled_errors_fail():
+    for bad in ([1, 0, 1], [1, 2, 1], [19, 1], [1.5, 1], [], [[1, 1]]):
+        with pytest.raises(loop.LoopError):
+            loop.errors(bad)
+    with pytest.raises(loop.LoopError):
+        loop.settle_time([1] * 70, np.arange(69) * 1e-8)
+
+
+# CORRECTION SIGN
+
+def test_correction_right_sign():
+    e = [9, 9, 9, 9, 7, 7, 7, 5, 5, 5]
+    fine = [30, 30, 32, 32, 33, 33, 33, 33, 34, 33]
+    assert loop.correction_ok(e, fine)
+    assert loop.correction_ok([-x for x in e], [60 - f for f in fine])
+
+
+def test_swapped_sign_caught():
+    e = [9, 9, 9, 9, 7, 7, 7, 5, 5, 5]
+    fine = [34, 34, 32, 32, 31, 31, 31, 31, 30, 31]
+    assert not loop.correction_ok(e, fine)
+
+
+def test_growing_error_caught():
+    e = [5, 5, 5, 7, 7, 9, 9, 9, 11, 11]
+    fine = [30, 30, 32, 32, 33, 33, 33, 33, 34, 33]
+    assert not loop.correction_ok(e, fine)
+
+
+def test_correction_needs_a_starting_error():
+    with pytest.raises(loop.LoopError):
+        loop.correction_ok([1, -1, 1, -1, 1, -1, 1, -1], [32] * 8)
+    with pytest.raises(loop.LoopError):
+        loop.correction_ok([9] * 10, [32] * 9)
+
+
+# LOGIC TRACE
+
+CASES = pathlib.Path(__file__).parent / "cases" / "loop"
+
+
+def test_trace_known_answer():
+    trace = loop.read_trace(CASES / "trace_settled.txt")
+    assert trace["e"][:3].tolist() == [9, 9, 7]
+    assert trace["time"][1] == pytest.approx(11001e-12)
+    assert trace["y"][0] == pytest.approx(32.268, abs=1e-4)
+    assert loop.settle_time(trace["e"], trace["time"]) == pytest.approx(50e-9, abs=1e-11)
+
+
+def test_trace_garbled_fails():
+    for name in ("trace_bad_error.txt", "trace_truncated.txt", "no_such_trace.txt"):
+        with pytest.raises(loop.LoopError):
+            loop.read_trace(CASES / name)
+
+
+def test_trace_too_short_fails():
+    with pytest.raises(loop.LoopError):
+        loop.read_trace(CASES / "trace_settled.txt", cycles=200)
+
+
+# TRANSISTOR COUNT
+
+def test_mosfet_count_known_answer():
+    # two pairs of two inverters and one LVT device each, plus a bare MOSFET
+    assert loop.mosfet_count(CASES / "count_top.spice") == 2 * (2 * 2 + 1) + 1
+
+
+def test_mosfet_count_fails_on_unknown_cell():
+    with pytest.raises(loop.LoopError):
+        loop.mosfet_count(CASES / "count_missing.spice")
+    with pytest.raises((loop.LoopError, OSError)):
+        loop.mosfet_count(CASES / "no_such_deck.spice")
+
+
+# DCO RESPONSE ON THE WAVEFORMS
+
+T_REF = 10e-9
+F0 = 3.2e9
+KDCO = 500e3
+
+
+def edges_with_drift(drifts, start_error=20e-12):
+    """Reference and divider edges whose time error changes by the given drift each cycle."""
+    ref = 40e-9 + T_REF * np.arange(len(drifts) + 1)
+    error = start_error + np.concatenate([[0.0], np.cumsum(drifts)])
+    return ref, ref - error
+
+
+def test_time_errors_known_answer_and_sign():
+    ref, div = edges_with_drift([1e-12, 1e-12])
+    assert loop.time_errors(ref, div) == pytest.approx([20e-12, 21e-12, 22e-12], abs=1e-16)
+    assert loop.time_errors(ref, ref + 5e-12) == pytest.approx([-5e-12] * 3, abs=1e-16)
+
+
+def test_drift_before_and_after():
+    ref, div = edges_with_drift([3e-12, 3e-12, 3e-12, 0.0, 0.0, 0.0, 0.0])
+    before, after = loop.drift(ref, div, start=ref[3] + 1e-9)
+    assert before == pytest.approx(3e-12, rel=1e-6)
+    assert after == pytest.approx(0.0, abs=1e-16)
+
+
+def test_response_of_right_sign_and_size():
+    expected = -T_REF * KDCO * 2.0 / F0
+    assert loop.response_ok(7, 2.0, 3e-12, 3e-12 + expected, KDCO, F0, T_REF)
+    assert loop.response_ok(-7, -2.0, -3e-12, -3e-12 - expected, KDCO, F0, T_REF)
+
+
+def test_response_catches_swapped_code_sign():
+    expected = -T_REF * KDCO * 2.0 / F0
+    assert not loop.response_ok(-7, 2.0, 3e-12, 3e-12 + expected, KDCO, F0, T_REF)
+
+
+def test_response_catches_swapped_dco_sign():
+    expected = -T_REF * KDCO * 2.0 / F0
+    assert not loop.response_ok(7, 2.0, 3e-12, 3e-12 - expected, KDCO, F0, T_REF)
+
+
+def test_response_catches_a_quarter_of_the_expected_change():
+    expected = -T_REF * KDCO * 2.0 / F0
+    assert not loop.response_ok(7, 2.0, 0.0, 0.25 * expected, KDCO, F0, T_REF)
+    assert loop.response_ok(7, 2.0, 0.0, 0.6 * expected, KDCO, F0, T_REF)
+
+
+def test_response_needs_cycles_and_valid_input():
+    ref, div = edges_with_drift([1e-12, 1e-12, 1e-12])
+    with pytest.raises(loop.LoopError):
+        loop.drift(ref, div, start=ref[0] - 1e-9)
+    with pytest.raises(loop.LoopError):
+        loop.drift(ref, div, start=ref[-1])
+    with pytest.raises(loop.LoopError):
+        loop.response_ok(1, 2.0, 0.0, -1e-12, KDCO, F0, T_REF)
+    with pytest.raises(loop.LoopError):
+        loop.response_ok(7, float("nan"), 0.0, -1e-12, KDCO, F0, T_REF)
+    with pytest.raises(loop.LoopError):
+        loop.time_errors([1e-9, 0.5e-9], div[:2])

@@ -1,0 +1,262 @@
+"""Cycle counts, settling and correction sign of a closed-loop run."""
+
+import pathlib
+import re
+
+import numpy as np
+
+from yelka import wave
+
+
+class LoopError(ValueError):
+    pass
+
+
+def _edges(times, name):
+    times = np.asarray(times, dtype=float)
+    if times.ndim != 1 or not np.all(np.isfinite(times)):
+        raise LoopError("%s edges must be a finite 1-D array" % name)
+    if np.any(np.diff(times) <= 0):
+        raise LoopError("%s edges do not increase" % name)
+    return times
+
+
+def errors(values, width=17):
+    """Check a sequence of TDC errors e = 2q - width and return it as integers."""
+    e = np.asarray(values, dtype=float)
+    if e.ndim != 1 or e.size == 0 or not np.all(np.isfinite(e)):
+        raise LoopError("error sequence must be a finite 1-D array")
+    if np.any(e != np.round(e)):
+        raise LoopError("error sequence holds fractions")
+    e = e.astype(int)
+    if np.any(np.abs(e) > width) or np.any(e % 2 == 0):
+        raise LoopError("error outside the odd values -%d..%d" % (width, width))
+    return e
+
+
+# CYCLE COUNTS
+
+def cycles_per_reference(dco, div, ref):
+    """DCO cycles between successive divider edges, one entry per reference cycle.
+
+    Every reference interval must hold exactly one divider edge, otherwise a
+    count of N between divider edges would hide a slipped cycle.
+    """
+    dco = _edges(dco, "dco")
+    div = _edges(div, "div")
+    ref = _edges(ref, "ref")
+    if ref.size < 2 or div.size < 2:
+        raise LoopError("fewer than two reference or divider edges")
+    per_interval = wave.counts_between(div, ref)
+    inside = div[(div >= ref[0]) & (div < ref[-1])]
+    if inside.size < 2:
+        raise LoopError("fewer than two divider edges inside the reference window")
+    counts = wave.counts_between(dco, inside)
+    return counts, per_interval
+
+
+def counts_ok(dco, div, ref, n, cycles):
+    """True when each of at least `cycles` reference cycles holds one divider edge after exactly n DCO cycles."""
+    counts, per_interval = cycles_per_reference(dco, div, ref)
+    if per_interval.size < cycles or counts.size < cycles - 1:
+        raise LoopError("only %d reference cycles, %d asked" % (per_interval.size, cycles))
+    return bool(np.all(per_interval == 1) and np.all(counts == n))
+
+
+# SETTLING
+
+def settled_cycle(e, bound=1, hold=64):
+    """First cycle from which abs(e) <= bound to the end, or None if that tail is shorter than hold."""
+    e = errors(e)
+    outside = np.nonzero(np.abs(e) > bound)[0]
+    first = 0 if outside.size == 0 else int(outside[-1]) + 1
+    if e.size - first < hold:
+        return None
+    return first
+
+
+def settle_time(e, times, bound=1, hold=64):
+    """Time of the reference edge from which the loop stays settled, relative to times[0]."""
+    e = errors(e)
+    times = _edges(times, "reference")
+    if times.size != e.size:
+        raise LoopError("%d errors against %d reference edges" % (e.size, times.size))
+    first = settled_cycle(e, bound, hold)
+    if first is None:
+        return None
+    return float(times[first] - times[0])
+
+
+# CORRECTION SIGN
+
+def correction_ok(e, fine, head=3):
+    """True when the fine code moves the way that cuts the starting error and the error shrinks.
+
+    e > 0 (divider early, DCO fast) must raise the fine code, which slows the DCO.
+    """
+    e = errors(e)
+    fine = np.asarray(fine, dtype=float)
+    if fine.shape != e.shape or not np.all(np.isfinite(fine)):
+        raise LoopError("fine codes must match the error sequence")
+    if e.size < 2 * head + 1:
+        raise LoopError("too few cycles to judge a correction")
+    start = e[:head].mean()
+    if abs(start) < 3:
+        raise LoopError("starting error %.1f is too small to show a correction" % start)
+    moved = fine[-head:].mean() - fine[:head].mean()
+    shrunk = abs(e[-head:].mean()) < abs(start)
+    return bool(np.sign(moved) == np.sign(start) and shrunk)
+
+
+def time_errors(ref, div):
+    """t_ref - t_div for every reference edge against its nearest divider edge, so div early is positive."""
+    ref = _edges(ref, "ref")
+    div = _edges(div, "div")
+    if div.size < 2:
+        raise LoopError("fewer than two divider edges")
+    index = np.clip(np.searchsorted(div, ref), 1, div.size - 1)
+    nearest = np.where(ref - div[index - 1] < div[index] - ref, div[index - 1], div[index])
+    return ref - nearest
+
+
+def drift(ref, div, start, tail=3):
+    """Mean change of the time error a reference cycle, before start and over the last tail cycles."""
+    ref = _edges(ref, "ref")
+    step = np.diff(time_errors(ref, div))
+    before = step[ref[1:] <= start]
+    if before.size < 1:
+        raise LoopError("no whole reference cycle before the code first moves")
+    if np.count_nonzero(ref[:-1] >= start) < tail:
+        raise LoopError("fewer than %d reference cycles after the code first moves" % tail)
+    return float(before.mean()), float(step[-tail:].mean())
+
+
+def response_ok(e_start, code_step, before, after, kdco, f0, t_ref):
+    """True when the code moved against the starting error and the DCO answered it.
+
+    e > 0 (divider early, DCO fast) must raise the fine code. A code step of c LSB
+    then changes the drift of the time error by -t_ref kdco c / f0 a cycle, and the
+    measured change must have that sign and at least half that size.
+    """
+    if not all(np.isfinite([e_start, code_step, before, after, kdco, f0, t_ref])):
+        raise LoopError("non-finite input to the response check")
+    if kdco <= 0 or f0 <= 0 or t_ref <= 0:
+        raise LoopError("gain, frequency and period must be positive")
+    if abs(e_start) < 3:
+        raise LoopError("starting error %.1f is too small to show a correction" % e_start)
+    expected = -t_ref * kdco * code_step / f0
+    change = after - before
+    return bool(code_step != 0 and np.sign(code_step) == np.sign(e_start)
+                and np.sign(change) == np.sign(expected) and abs(change) >= 0.5 * abs(expected))
+
+
+# LOGIC TRACE
+
+def read_trace(path, cycles=None):
+    """Columns of the loop bench's logic trace: time (s), ones in q, e, y (fine LSB) and fine code."""
+    rows = []
+    try:
+        with open(path) as handle:
+            for number, line in enumerate(handle, 1):
+                parts = line.split()
+                if len(parts) != 5:
+                    raise LoopError("%s:%d: expected 5 fields" % (path, number))
+                try:
+                    rows.append([int(part) for part in parts])
+                except ValueError:
+                    raise LoopError("%s:%d: not an integer" % (path, number))
+    except OSError as error:
+        raise LoopError("no trace: %s" % error)
+    if not rows:
+        raise LoopError("%s is empty" % path)
+    table = np.array(rows)
+    ones, e = table[:, 1], table[:, 2]
+    if np.any((ones < 0) | (ones > 17)) or np.any(e != 2 * ones - 17):
+        raise LoopError("%s: e does not match the ones in q" % path)
+    if np.any((table[:, 4] < 0) | (table[:, 4] > 63)):
+        raise LoopError("%s: fine code outside 0..63" % path)
+    if cycles is not None and len(rows) < cycles:
+        raise LoopError("%s holds %d cycles, %d expected" % (path, len(rows), cycles))
+    return {
+        "time": table[:, 0] * 1e-12,
+        "ones": ones,
+        "e": errors(e),
+        "y": table[:, 3] / 65536.0,
+        "code": table[:, 4],
+    }
+
+
+# TRANSISTOR COUNT
+
+DEVICE = re.compile(r"^sky130_fd_pr__[np]fet_", re.IGNORECASE)
+
+
+def _logical_lines(path):
+    lines = []
+    with open(path) as handle:
+        for raw in handle:
+            line = raw.split("$")[0].rstrip() if not raw.lstrip().startswith("*") else ""
+            if not line.strip():
+                continue
+            if line.lstrip().startswith("+") and lines:
+                lines[-1] += " " + line.lstrip()[1:]
+            else:
+                lines.append(line.strip())
+    return lines
+
+
+def _read(path, skip, top, subckts, seen):
+    path = pathlib.Path(path).resolve()
+    if path in seen:
+        return
+    seen.add(path)
+    current = None
+    for line in _logical_lines(path):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword in (".include", ".inc"):
+            name = words[1].strip("'\"")
+            target = (path.parent / name) if not name.startswith("/") else pathlib.Path(name)
+            if not any(part in str(target) for part in skip):
+                if not target.is_file():
+                    raise LoopError("%s includes missing %s" % (path, target))
+                _read(target, skip, top, subckts, seen)
+        elif keyword == ".subckt":
+            current = subckts.setdefault(words[1].lower(), [])
+        elif keyword == ".ends":
+            current = None
+        elif keyword[0] in "xm":
+            cells = [word for word in words[1:] if "=" not in word]
+            if keyword[0] == "m":
+                model = "sky130_fd_pr__nfet_"  # a bare MOSFET counts as one device
+            elif not cells:
+                raise LoopError("%s: instance without a cell: %s" % (path, line))
+            else:
+                model = cells[-1].lower()
+            (top if current is None else current).append(model)
+
+
+def mosfet_count(deck, skip=("libs.tech",)):
+    """MOSFETs below the top level of a deck, through every subcircuit it instantiates.
+
+    Model files are left out by the path fragments in skip; kit devices count one each."""
+    top, subckts = [], {}
+    _read(deck, skip, top, subckts, set())
+    cache = {}
+
+    def count(models, trail):
+        total = 0
+        for model in models:
+            if DEVICE.match(model):
+                total += 1
+            elif model in subckts:
+                if model in trail:
+                    raise LoopError("subcircuit %s instantiates itself" % model)
+                if model not in cache:
+                    cache[model] = count(subckts[model], trail | {model})
+                total += cache[model]
+            elif not model.startswith("sky130_fd_pr__"):
+                raise LoopError("no subcircuit %s" % model)
+        return total
+
+    return count(top, frozenset())

@@ -1,0 +1,199 @@
+"""Codes, thresholds, step, missing codes and saturation of the vernier TDC."""
+
+import numpy as np
+
+from yelka import wave
+
+BITS = 17
+MIDDLE = 8
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def _bit_names(data):
+    names = []
+    for k in range(BITS):
+        matches = [name for name in data if name.lower() in ("q%d" % k, "v(q%d)" % k)]
+        if len(matches) != 1:
+            raise MeasurementError("no single column for q%d" % k)
+        names.append(matches[0])
+    return names
+
+
+def _column(data, port):
+    matches = [name for name in data if name.lower() in (port, "v(%s)" % port)]
+    if len(matches) != 1:
+        raise MeasurementError("no single column for %s" % port)
+    return np.asarray(data[matches[0]], dtype=float)
+
+
+def conversions(data, vdd, period, sample_phase=0.9):
+    """One conversion per rising ref edge at the ports.
+
+    Returns (error, bits) with error = t_ref - t_div in seconds (nan where no
+    div edge lies within half a period) and bits an (n, 17) array of 0 and 1,
+    read at sample_phase of the period after each ref edge.
+    """
+    if "time" not in data:
+        raise MeasurementError("no time column")
+    time = np.asarray(data["time"], dtype=float)
+    ref = _column(data, "ref")
+    div = _column(data, "div")
+    names = _bit_names(data)
+    if not 0.5 < sample_phase < 1.0:
+        raise MeasurementError("sample phase must lie between half and one period")
+    try:
+        ref_edges = wave.crossings(time, ref, vdd / 2, "rise")
+        div_edges = wave.crossings(time, div, vdd / 2, "rise")
+    except wave.MeasurementError as error:
+        raise MeasurementError(str(error))
+
+    ref_edges = ref_edges[ref_edges + sample_phase * period <= time[-1]]
+    if ref_edges.size == 0:
+        raise MeasurementError("no complete conversion")
+
+    errors = np.full(ref_edges.size, np.nan)
+    for i, edge in enumerate(ref_edges):
+        near = div_edges[np.abs(div_edges - edge) < period / 2]
+        if near.size > 1:
+            raise MeasurementError("two div edges within half a period of ref edge %d" % i)
+        if near.size == 1:
+            errors[i] = edge - near[0]
+
+    bits = np.empty((ref_edges.size, BITS), dtype=int)
+    for k, name in enumerate(names):
+        level = np.interp(ref_edges + sample_phase * period, time, np.asarray(data[name], dtype=float))
+        decided = np.abs(level - vdd / 2) > 0.3 * vdd
+        if not np.all(decided):
+            raise MeasurementError("q%d is neither high nor low at a sampling instant" % k)
+        bits[:, k] = level > vdd / 2
+    return errors, bits
+
+
+def thresholds(errors, bits):
+    """The 17 thresholds in seconds: each bit's best split of the errors it saw.
+
+    A bit must read 0 at the lowest error and 1 at the highest. The threshold is
+    the midpoint between the two neighbouring errors where the fewest readings
+    disagree with a single step.
+    """
+    errors = np.asarray(errors, dtype=float)
+    bits = np.asarray(bits)
+    keep = np.isfinite(errors)
+    errors, bits = errors[keep], bits[keep]
+    if bits.ndim != 2 or bits.shape[1] != BITS or errors.size < 2:
+        raise MeasurementError("need at least two conversions of 17 bits")
+    order = np.argsort(errors, kind="stable")
+    errors, bits = errors[order], bits[order]
+
+    result = np.empty(BITS)
+    for k in range(BITS):
+        column = bits[:, k]
+        if column[0] != 0 or column[-1] != 1:
+            raise MeasurementError("threshold %d lies outside the sweep" % k)
+        # wrong readings for a split after position i: ones before, zeros after
+        ones_before = np.concatenate(([0], np.cumsum(column)))
+        zeros_after = np.concatenate((np.cumsum(1 - column[::-1])[::-1], [0]))
+        wrong = ones_before + zeros_after
+        best = np.flatnonzero(wrong == wrong.min())
+        best = best[(best > 0) & (best < errors.size)]
+        splits = 0.5 * (errors[best - 1] + errors[best])
+        result[k] = splits.mean()
+    return result
+
+
+def step(levels):
+    """Mean step (t16 - t0) / 16 and the largest adjacent spacing."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.shape != (BITS,) or not np.all(np.isfinite(levels)):
+        raise MeasurementError("need 17 finite thresholds")
+    spacing = np.diff(levels)
+    return (levels[-1] - levels[0]) / (BITS - 1), spacing.max()
+
+
+def offset(levels):
+    """Position of the middle threshold from zero error."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.shape != (BITS,):
+        raise MeasurementError("need 17 thresholds")
+    return levels[MIDDLE]
+
+
+def is_thermometer(row):
+    row = np.asarray(row)
+    count = int(row.sum())
+    return bool(np.all(row[:count] == 1) and np.all(row[count:] == 0))
+
+
+def missing_codes(errors, bits):
+    """Codes 0 to 17 never read over the sweep, plus readings that break the order.
+
+    A reading breaks the order when its bits are not a thermometer code or when
+    its code is below that of a smaller error.
+    """
+    errors = np.asarray(errors, dtype=float)
+    bits = np.asarray(bits)
+    keep = np.isfinite(errors)
+    errors, bits = errors[keep], bits[keep]
+    if bits.ndim != 2 or bits.shape[1] != BITS or errors.size == 0:
+        raise MeasurementError("need conversions of 17 bits")
+    order = np.argsort(errors, kind="stable")
+    bits = bits[order]
+    codes = bits.sum(axis=1)
+    if codes[0] != 0 or codes[-1] != BITS:
+        raise MeasurementError("the sweep does not reach both end codes")
+    never = BITS + 1 - np.unique(codes).size
+    bubbles = sum(not is_thermometer(row) for row in bits)
+    reversals = int(np.sum(np.diff(codes) < 0))
+    return never + bubbles + reversals
+
+
+def saturation_errors(errors, bits, limit):
+    """Readings beyond +-limit, or with no div edge, that are not the end code of their sign."""
+    errors = np.asarray(errors, dtype=float)
+    bits = np.asarray(bits)
+    if bits.ndim != 2 or bits.shape[1] != BITS or errors.shape != (bits.shape[0],):
+        raise MeasurementError("need one error per conversion of 17 bits")
+    if not limit > 0:
+        raise MeasurementError("limit must be positive")
+    codes = bits.sum(axis=1)
+    early = errors > limit
+    late = errors < -limit
+    missing = np.isnan(errors)
+    if not (early.any() and late.any() and missing.any()):
+        raise MeasurementError("saturation needs early, late and missing div edges")
+    wrong = np.sum(early & (codes != BITS)) + np.sum((late | missing) & (codes != 0))
+    return int(wrong)
+
+
+def thresholds_from_run(run, vdd, period, name="wave"):
+    """The 17 thresholds of a finished ngspice run (yelka.spice.Run) in seconds."""
+    errors, bits = conversions(run.data(name), vdd, period)
+    return thresholds(errors, bits)
+
+
+def write_thresholds(path, levels):
+    levels = np.asarray(levels, dtype=float)
+    lines = ["k,threshold_ps"] + ["%d,%.3f" % (k, level * 1e12) for k, level in enumerate(levels)]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def read_thresholds(path):
+    """Thresholds in seconds from a file written by write_thresholds."""
+    with open(path) as handle:
+        lines = [line.strip() for line in handle if line.strip()]
+    if not lines or lines[0] != "k,threshold_ps":
+        raise MeasurementError("%s: not a threshold file" % path)
+    levels = {}
+    for line in lines[1:]:
+        parts = line.split(",")
+        try:
+            levels[int(parts[0])] = float(parts[1]) * 1e-12
+        except (ValueError, IndexError):
+            raise MeasurementError("%s: bad line %r" % (path, line))
+    if sorted(levels) != list(range(BITS)):
+        raise MeasurementError("%s: needs thresholds 0 to 16" % path)
+    return np.array([levels[k] for k in range(BITS)])

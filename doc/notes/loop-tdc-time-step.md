@@ -1,0 +1,10 @@
+# TDC readings depend on the time step
+
+The vernier TDC reads correctly in its own bench at a maximum step of 50 ps with the default trtol of 7. At 200 ps it read q = 16 for every input from -100 to +100 ps, and at 1 ns it read 17 everywhere. At 1 ns with trtol = 1 it read correctly again, but the run took 60% longer. Every deck that holds the transistor TDC therefore runs at a maximum step of 50 ps or less.
+
+Two more effects spoiled the readings inside the loop deck, where the TDC read up to 2 codes away from its thresholds, differently from cycle to cycle:
+
+- XSPICE lowers trtol to 1 for the whole circuit. We set `xtrtol=7` so that the loop sees the TDC as its bench does (a 200 ns run took 46 s of CPU against 74 s at trtol 1).
+- Every bridge and d_cosim event is a breakpoint, after which ngspice drops to first order with a very small step. With 1 ps delays these landed inside the TDC's race just after the reference edge. The adc_bridge delays are now 0.5 ns, so the logic samples q, and changes the codes, well after the race.
+
+The behavioural divider edge comes from a B source, which sets no breakpoint. Its timing rests on the step control of the output buffer, so the settling run keeps the 50 ps limit as well.
