@@ -301,6 +301,12 @@ PROBE_HIGH = 2e-9
 PILOT_SPAN = 12e-9
 TRANSISTOR_CYCLES = 10
 FULL_CYCLES = 100  # LOOP_FULL=1: whole transistor settling run, 1 us at about 70 CPU s a cycle
+# The Icarus shim of d_cosim reports a time reversal when ngspice rejects an analog
+# step that the logic has already passed, and the logic then acts on that edge up to
+# the reversal late. The settling run shows one of 25 to 30 ps on each reference
+# edge. q holds for half a reference period around the edge and the codes for a
+# whole one, so reversals up to 100 ps are counted and printed, and larger ones fail.
+COSIM_SLACK = 100e-12
 RESPONSE_CYCLES = 3  # last cycles whose drift shows the DCO's answer to the code
 TRANSISTOR_HOLD = 2  # the probe edge and edge 0, which may read a divider glitch at reset release
 TRANSISTOR_START_EDGES = 3  # real edges before the filter runs
@@ -374,7 +380,7 @@ def pilot_run(corner, fit, loop, runs):
     image = compile_logic(corner["dir"], "transistor", fit["band"], preset_fine, kp, ki, hold=TRANSISTOR_HOLD)
     codes = start_codes(fit)
     run = spice.run(transistor_deck(corner, image, reference_pwl(vdd), RELEASE + PILOT_SPAN, "pilot", codes),
-                    "pilot")
+                    "pilot", cosim_slack=COSIM_SLACK)
     runs.append(run)
 
     data = run.data("pilot")
@@ -448,7 +454,7 @@ def run_decks(decks):
     """Run (deck, name) pairs side by side, each in a process of its own so that its CPU time is its own."""
     context = multiprocessing.get_context("fork")
     with concurrent.futures.ProcessPoolExecutor(max_workers=2, mp_context=context) as pool:
-        futures = [pool.submit(spice.run, deck, name) for deck, name in decks]
+        futures = [pool.submit(spice.run, deck, name, cosim_slack=COSIM_SLACK) for deck, name in decks]
         return [future.result() for future in futures]
 
 
@@ -539,6 +545,9 @@ def main():
                 ("initial_e_behavioural", settle["initial_e"]),
                 ("settle_us_model", settle["predicted_us"]),
                 ("cpu_s_behavioural", settle["cpu_s"]),
+                ("time_reversals_behavioural", len(settle_run.reversals)),
+                ("time_reversal_max_ps_behavioural", max(settle_run.reversals, default=0.0) * 1e12),
+                ("time_reversals_transistor", len(ten_run.reversals)),
             ]
             locked = settle["settled"] and ten["counts_ok"] and ten["correction_ok"]
     except (BenchError, spice.SimulationError, measure.LoopError, tdc.MeasurementError,

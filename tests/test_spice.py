@@ -41,3 +41,34 @@ def test_run_reads_measure(tmp_path):
     result = spice.run(deck, "divider", tmp_path)
     assert result.measure("v(b)") == pytest.approx(1.0)
     assert result.cpu_s >= 0
+
+
+REVERSAL_LOG = """Note: something
+Error: time reversal (3.1746e-08->3.171904028e-08) in Icarus Shim VPI!
+Error: time reversal (1.351733e-06->1.351709331e-06) in Icarus Shim VPI!
+"""
+
+
+def test_reversals_counted_within_slack():
+    found, errors = spice.reversals(REVERSAL_LOG, 100e-12)
+    assert errors == []
+    assert found == pytest.approx([26.95972e-12, 23.669e-12], rel=1e-4)
+
+
+def test_reversals_are_errors_without_slack():
+    found, errors = spice.reversals(REVERSAL_LOG, None)
+    assert found == [] and len(errors) == 2
+
+
+def test_reversal_beyond_slack_is_an_error():
+    found, errors = spice.reversals(REVERSAL_LOG, 25e-12)
+    assert found == pytest.approx([23.669e-12], rel=1e-4)
+    assert len(errors) == 1 and "3.1746e-08" in errors[0]
+
+
+def test_forward_or_garbled_reversal_is_an_error():
+    log = ("Error: time reversal (1.0e-08->1.1e-08) in Icarus Shim VPI!\n"
+           "Error: time reversal (1.0e-08->abc) in Icarus Shim VPI!\n"
+           "Error: singular matrix\n")
+    found, errors = spice.reversals(log, 100e-12)
+    assert found == [] and len(errors) == 3

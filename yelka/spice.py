@@ -2,6 +2,7 @@
 
 import os
 import pathlib
+import re
 import resource
 import subprocess
 
@@ -54,11 +55,12 @@ def kit_cells():
 
 
 class Run:
-    def __init__(self, name, log, cpu_s, folder):
+    def __init__(self, name, log, cpu_s, folder, reversals=()):
         self.name = name
         self.log = log
         self.cpu_s = cpu_s
         self.folder = folder
+        self.reversals = list(reversals)
 
     def measure(self, key):
         """A value printed by .meas or print as 'key = number'."""
@@ -76,8 +78,38 @@ class Run:
         return read_wrdata(self.folder / ("%s.txt" % name))
 
 
-def run(deck, name, folder=None):
-    """Run one deck in batch mode and fail on any ngspice error."""
+REVERSAL = re.compile(r"^Error: time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI!$")
+
+
+def reversals(log, slack):
+    """Split a log into the Icarus shim's time reversals (in s) and its other error lines.
+
+    The shim reports a reversal when ngspice rejects an analog step that the logic
+    has already passed. A reversal up to slack is returned as a number; a larger one,
+    or one that can't be read, stays an error line.
+    """
+    found, errors = [], []
+    for line in log.splitlines():
+        lower = line.lower()
+        if not (lower.startswith(("error", "fatal")) or "simulation interrupted" in lower
+                or "timestep too small" in lower):
+            continue
+        match = REVERSAL.match(line.strip())
+        if slack is not None and match:
+            back = float(match.group(1)) - float(match.group(2))
+            if 0 <= back <= slack:
+                found.append(back)
+                continue
+        errors.append(line)
+    return found, errors
+
+
+def run(deck, name, folder=None, cosim_slack=None):
+    """Run one deck in batch mode and fail on any ngspice error.
+
+    With cosim_slack (s), the Icarus shim's time reversals up to that size are
+    counted on the Run and not taken as errors.
+    """
     folder = pathlib.Path(folder or corner()["dir"])
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / ("%s.sp" % name)
@@ -88,12 +120,10 @@ def run(deck, name, folder=None):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     (folder / ("%s.log" % name)).write_text(proc.stdout)
-    bad = [line for line in proc.stdout.splitlines()
-           if line.lower().startswith(("error", "fatal")) or "simulation interrupted" in line.lower()
-           or "timestep too small" in line.lower()]
+    found, bad = reversals(proc.stdout, cosim_slack)
     if proc.returncode != 0 or bad:
         raise SimulationError("%s failed (exit %d): %s" % (name, proc.returncode, "; ".join(bad[:3])))
-    return Run(name, proc.stdout, cpu, folder)
+    return Run(name, proc.stdout, cpu, folder, found)
 
 
 def read_wrdata(path):
