@@ -23,8 +23,16 @@ def test_tuning_plot_refuses_garbled_table(tmp_path):
         plots.tuning(tmp_path / "x.png", [("tt", CASES / "band_table_text.csv")], "garbled")
 
 
-def test_lock_plot_needs_three_columns(tmp_path):
+def test_lock_plot_written(tmp_path):
+    out = tmp_path / "lock.png"
+    plots.lock(out, CASES / "loop" / "trace_settled.txt", "known trace")
+    assert out.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_lock_plot_refuses_garbled_trace(tmp_path):
     trace = tmp_path / "trace.txt"
     trace.write_text("0 1\n1e-8 -1\n")
     with pytest.raises(ValueError):
         plots.lock(tmp_path / "lock.png", trace, "short")
+    with pytest.raises(ValueError):
+        plots.lock(tmp_path / "lock.png", CASES / "loop" / "trace_bad_error.txt", "bad")

@@ -8,7 +8,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from yelka import bands  # noqa: E402
+from yelka import bands, loop  # noqa: E402
 
 
 def band_arrays(path):
@@ -36,18 +36,20 @@ def tuning(out, tables, title):
 
 
 def lock(out, trace_path, title):
-    """Fine code and TDC error against time from a loop run's trace."""
-    data = np.loadtxt(trace_path, ndmin=2)
-    if data.shape[0] < 2 or data.shape[1] < 3:
-        raise ValueError("trace %s has too few rows or columns" % trace_path)
-    time_us, error, fine = data[:, 0] * 1e6, data[:, 1], data[:, 2]
+    """TDC error and fine code y against time from a loop run's logic trace."""
+    trace = loop.read_trace(trace_path)
+    if trace["e"].size < 2:
+        raise ValueError("trace %s holds fewer than two cycles" % trace_path)
+    time_us = trace["time"] * 1e6
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.0), dpi=100)
-    top.step(time_us, error, where="post")
+    top.step(time_us, trace["e"], where="post")
     top.set_ylabel("TDC error e")
     top.grid(alpha=0.3)
-    bottom.plot(time_us, fine)
-    bottom.set_ylabel("fine code y (LSB)")
+    bottom.plot(time_us, trace["y"], label="y")
+    bottom.step(time_us, trace["code"], where="post", alpha=0.5, label="applied code")
+    bottom.set_ylabel("fine code (LSB)")
     bottom.set_xlabel("time (us)")
+    bottom.legend(fontsize=8)
     bottom.grid(alpha=0.3)
     top.set_title(title, fontsize=9)
     figure.tight_layout()

@@ -1,0 +1,14 @@
+# Whole transistor loop did not settle in its run
+
+The one whole transistor settling run at tt stopped after 44 of its 100 cycles, ended by the bench's 60-minute
+time-out, and the TDC error had only fallen from 7 to 5. Two things made it slow.
+
+- The preset came from the dco bench's fixture, whose loads differ from those of `pll_top` (divider, TDC and
+  refbuf on the same supplies). In the whole loop the DCO ran about 1.7 LSB fast at the preset, which the ten
+  transistor cycles also show as a drift of about 3.5 ps a cycle before the code moves.
+- A frequency offset at the preset is removed by the integral path alone, with a time constant of Kp/Ki (about
+  108 cycles at tt). The proportional path only holds the phase error while that happens.
+
+Fixes, not made yet: measure the DCO in the pilot run of the whole loop deck (same deck and time step, review
+finding R11) and correct the preset by the measured offset over KDCO; and let `make loop` run its 100 cycles,
+which at about 70 CPU seconds a cycle needs about two hours.
