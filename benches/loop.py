@@ -265,7 +265,7 @@ def settling_plan(corner, fit, loop, thresholds, delay):
     predicted = model_step.run(loop, tuning, preset_fine / 65536.0, START_STEPS * loop.tdc_step, 600, thresholds)
     first = measure.settled_cycle(predicted.error, hold=LOCK_HOLD)
     cycles = max(MIN_SETTLE_CYCLES, (first or 200) + LOCK_HOLD + 40)
-    stop = FIRST_REF + (cycles + START_EDGES) / F_REF + 0.5 / F_REF
+    stop = FIRST_REF + (cycles + START_EDGES) / F_REF + 0.5 / F_REF + 1e-9  # the trace line of the last edge is written at its falling edge
 
     image = compile_logic(folder, "settle", fit["band"], preset_fine, kp, ki, hold=SETTLE_HOLD)
     return {
@@ -403,7 +403,7 @@ def transistor_plan(corner, pilot, tdc_step, cycles):
     """The real run: reference edge 0 sees the pilot's first divider edge, START_STEPS late."""
     first = pilot["div"] + START_STEPS * tdc_step - pilot["path"] - SOURCE_EDGE / 2
     edges = TRANSISTOR_START_EDGES + cycles
-    stop = first + (edges - 1) / F_REF + 1.5e-9
+    stop = first + (edges - 1) / F_REF + 0.5 / F_REF + 1e-9  # past the falling edge, where the trace line is written
     source = reference_pwl(corner["vdd"], first, edges)
     return {"deck": transistor_deck(corner, pilot["image"], source, stop, "transistor", pilot["codes"]),
             "first": first, "cycles": cycles}
