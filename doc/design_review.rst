@@ -33,8 +33,9 @@ plainly that it is not built yet.
      - A mid-tread TDC at ss lets the loop wander across the zero bin, 3.5 to 5.5 ps rms
      - high
      - Mid-riser error e = 2q - 17 and a first-order sigma-delta on the fine code
-     - RTL testbench: e is never zero, sigma-delta mean. tdc bench: offset_ps of the middle threshold. Model
-       jitter at ss: not built yet
+     - RTL testbench: e is never zero, sigma-delta mean. tdc bench: offset_ps of the middle threshold, 1.0 to
+       1.9 ps at tt, ss and ff, but up to 18.7 ps (about two steps) in the tt mismatch samples, so the mid-riser
+       premise does not hold under mismatch yet (listed in signoff/pending). Model jitter at ss: not built yet
    * - R4
      - A +-8 LSB normalisation square wave clips near a rail and sets G up to twice too high
      - high
@@ -64,8 +65,10 @@ plainly that it is not built yet.
      - The whole transistor loop takes 29 to 38 minutes a corner and CI would exceed its time
      - high
      - Two runs in CI (behavioural settling run and ten transistor cycles), make loop records the whole run
-     - Every bench prints cpu_s, and CI prints the sum and the longest. The MOSFET count of the loop is printed
-       by the loop bench
+     - Every bench prints cpu_s, and CI prints the sum and the longest. The MOSFET count of the loop (1562) is
+       printed by the loop bench. The tdc bench (12 to 14 CPU minutes a corner and 7 a mismatch sample) and the
+       loop bench (20 to 29 a corner) are over their budgets, and CI took about 45 minutes on 8 cores, 279 CPU
+       minutes over 32 runs (listed in signoff/pending)
    * - R10
      - A change of N lands on the divider's terminal-count load and loses or gains an edge
      - medium

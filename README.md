@@ -16,7 +16,39 @@ ref ──► refbuf ─┬─────────────────�
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the transistor schematics with estimated wire loads (no layout is drawn yet), in
+one run of `signoff run signoff/yelka.toml` on a clean clone of commit 482d5d7, the run that `.ci/run` makes. The
+loop figures come from the loop bench's two runs, named in the table. Limits are the specification's.
+
+| Figure | Bench and run | tt | ss | ff | Limit | Status |
+|---|---|---|---|---|---|---|
+| Lowest frequency, band 31 with every fine line on (GHz) | dco | 2.813 | 2.607 | 3.015 | at most 3.08 | met |
+| Highest frequency, band 0 fine 0 (GHz) | dco | 3.443 | 3.295 | 3.597 | at least 3.22 | met |
+| Least overlap of adjacent bands (%) | dco, all 31 pairs | 35.9 | 38.3 | 33.1 | at least 20 | met |
+| Fine LSB, largest band mean (kHz) | dco | 628 | 682 | 575 | 650 (architecture) | over at ss |
+| Amplitude, a side, band 0 (V) | dco | 0.61 | 0.56 | 0.64 | 0.9 at ff (architecture) | met |
+| Peak voltage across any two terminals (V) | dco, bands 0 and 31 | 2.44 | 2.30 | 2.55 | 1.95 (architecture) | not met, drain-bulk of the pair |
+| Wrong divider periods, N = 8, 31 and 32 at the top frequency | div | 0 | 0 | 0 | 0 | met |
+| Wrong periods at 1.05 times the top frequency | div, kit-buffered clock | 0 | 0 | 0 | 0 (architecture) | met |
+| Divider delay, clk to div (ps) | div | 446 | 569 | 354 | | |
+| TDC step, mean of 16 (ps) | tdc | 9.60 | 12.70 | 7.74 | at most 18 | met |
+| TDC step, largest (ps) | tdc | 12.53 | 15.21 | 8.20 | | |
+| Middle threshold from zero error (ps) | tdc | 1.25 | 1.90 | 1.04 | half a step (architecture) | met at the corners; not in mismatch samples (up to 18.7) |
+| Missing codes over +-8 steps | tdc | 0 | 0 | 0 | 0 | met |
+| Missing codes with mismatch, 10 samples each | tdc samples | 0 | | 0 | 0 | met |
+| Inputs beyond the range that miss the end code | tdc, a whole period each way and a missing edge | 0 | 0 | 0 | 0 | met |
+| Locked: settling run settles and ten transistor cycles hold N and correct | loop | 1 | 0 | 0 | at least 1 (tt); at every corner | met at tt; not at ss and ff |
+| Settling run, behavioural DCO and divider around the transistor TDC and the RTL, settled after (us) | loop, settling run | 0.06 from e = 3 | 0.20 from e = 9 | 0.13 from e = 1 | | settles at every corner |
+| Ten transistor cycles: every cycle holds exactly 32 DCO cycles | loop, transistor run | yes | yes | yes | | met |
+| Ten transistor cycles: drift change of t_ref - t_div after the code moves, measured against predicted (ps a cycle) | loop, transistor run | -3.31 / -2.64 | -0.88 / -2.70 | -0.56 / -2.46 | at least half the prediction, same sign | met at tt only |
+| MOSFETs in the whole transistor loop | loop | 1562 | | | | |
+| Loop gains designed for 1.1 MHz, four cycles of latency (Kp, Ki) | loop, model | 0.127, 0.00117 | 0.102, 0.00095 | 0.158, 0.00146 | | peaking 1.25 dB (model) |
+
+Phase noise, reference spur, power, jitter, bandwidth, peaking and lock time are not measured yet: their benches
+and the model bench are not built, and `signoff/pending` lists them with every other open item. The whole
+transistor loop was run once at tt with `make loop` and did not settle in the 44 cycles it ran before a time-out
+(`doc/runs/loop-full-tt.md`). The tuning curves of all three corners are in `doc/plots/tuning.png`, made by
+`python3 -m yelka.plots tuning` from the dco bench's band tables.
 
 ## Blocks
 

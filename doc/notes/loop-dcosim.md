@@ -10,6 +10,12 @@ The Icarus shim of ngspice's d_cosim passes only the low 32 bits of a wider port
 
 The wrapper logged e with a `#1` statement after each reference edge, and the log disagreed with the filter: y moved by G (Kp + Ki) 17 on an edge whose logged e was 7. The logged e was the next conversion's. A delayed statement inside the module can run only when ngspice next calls d_cosim, here at the next change of q, and by then the new inputs are in place. The wrapper now takes q and e on the edge itself and writes the line afterwards. The registered y and code do not change before the next edge, so the late write is harmless for them.
 
-## Time reversal in the shim (open)
+## Time reversal in the shim
 
-The last settling run at tt printed 237 lines of `Error: time reversal ... in Icarus Shim VPI!` from 31.7 ns on, just after the first running reference edges, and `yelka.spice.run` rejected it, although the run ended and its logic trace settled. ngspice had rejected a time step after the logic had already advanced, which Icarus cannot undo. The earlier settling runs, with fewer delayed statements in the wrapper, showed no such line. Not fixed yet: the wrapper's delayed APB statements are the first suspect.
+The settling run at tt prints about 235 lines of `Error: time reversal (A->B) in Icarus Shim VPI!`, one on each
+reference edge, with A - B between 25 and 31 ps. The shim prints it when ngspice rejects an analog step that the
+logic has already passed, so the logic acts on that edge up to A - B late. Moving every post-edge action of the
+wrapper from a delay to the falling reference edge did not remove them, so the cause is the step rejection itself.
+q is stable for half a reference period around the edge and the codes for a whole one, so such a lag changes no
+decision. `yelka.spice.run` therefore takes a `cosim_slack`: the loop bench passes 100 ps, counts the reversals
+within it and prints their number and the largest, and any larger or unreadable reversal still fails the run.
