@@ -21,7 +21,9 @@ module pll_ctrl (
     output logic [1:0]  trim,
     output logic        bias_en,
     output logic        locked,
-    output logic        cal_fail
+    output logic        cal_fail,
+    output logic [2:0]  dither,
+    output logic        div_rst_n
 );
 
   // SEQUENCER STATES
@@ -128,6 +130,13 @@ module pll_ctrl (
   always_ff @(posedge clk_ref or negedge rst_n)
     if (!rst_n) fine <= {32'd0, {32{1'b1}}};
     else        fine <= lines;
+
+  // DITHER AND DIVIDER RESET
+  assign dither = 3'd0;
+
+  always_ff @(posedge clk_ref or negedge rst_n)
+    if (!rst_n) div_rst_n <= 1'b0;
+    else        div_rst_n <= 1'b1;
 
   // DIVIDER RATIO
   // p and s move on the falling edge, away from the divider's load at terminal count.

@@ -63,6 +63,8 @@ module loop_ctrl (
   logic [4:0]  core_p;
   logic [2:0]  core_s;
   logic [1:0]  core_trim;
+  logic [2:0]  core_dither;
+  logic        core_div_rst_n;
   integer      trace;
 
   // PRESETS AT THE OPERATING POINT
@@ -106,7 +108,9 @@ module loop_ctrl (
       .trim    (core_trim),
       .bias_en (bias_en),
       .locked  (locked),
-      .cal_fail(cal_fail)
+      .cal_fail(cal_fail),
+      .dither  (core_dither),
+      .div_rst_n(core_div_rst_n)
   );
 
   // APB WRITES

@@ -33,6 +33,8 @@ module tb_loop;
   logic        bias_en;
   logic        locked;
   logic        cal_fail;
+  logic [2:0]  dither;
+  logic        div_rst_n;
 
   int errors = 0;
 
@@ -56,7 +58,9 @@ module tb_loop;
       .trim    (trim),
       .bias_en (bias_en),
       .locked  (locked),
-      .cal_fail(cal_fail)
+      .cal_fail(cal_fail),
+      .dither  (dither),
+      .div_rst_n(div_rst_n)
   );
 
   always #(PERIOD / 2) clk_ref = ~clk_ref;

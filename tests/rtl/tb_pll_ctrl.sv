@@ -37,6 +37,8 @@ module tb_pll_ctrl;
   logic        bias_en;
   logic        locked;
   logic        cal_fail;
+  logic [2:0]  dither;
+  logic        div_rst_n;
 
   int errors = 0;
 
@@ -60,7 +62,9 @@ module tb_pll_ctrl;
       .trim    (trim),
       .bias_en (bias_en),
       .locked  (locked),
-      .cal_fail(cal_fail)
+      .cal_fail(cal_fail),
+      .dither  (dither),
+      .div_rst_n(div_rst_n)
   );
 
   // Rising edges at 5 ns plus a multiple of 10 ns, falling edges on the 10 ns grid.

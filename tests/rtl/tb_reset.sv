@@ -23,6 +23,8 @@ module tb_reset;
   logic        bias_en;
   logic        locked;
   logic        cal_fail;
+  logic [2:0]  dither;
+  logic        div_rst_n;
 
   logic        clock_on = 1'b0;
   int          unknown_bits = 0;
@@ -48,7 +50,9 @@ module tb_reset;
       .trim    (trim),
       .bias_en (bias_en),
       .locked  (locked),
-      .cal_fail(cal_fail)
+      .cal_fail(cal_fail),
+      .dither  (dither),
+      .div_rst_n(div_rst_n)
   );
 
   always #5 if (clock_on) clk_ref = ~clk_ref;
