@@ -1,0 +1,73 @@
+import numpy as np
+
+from model import cosim, edge, plant
+
+TRACK_SETTLE = 400  # cycles from the presets before a measurement in track
+
+
+def make_plant(job, cycles):
+    table = plant.BandTable.from_dict(job["table"])
+    tdc = plant.Tdc.from_dict(job["tdc"])
+    noise = plant.Noise(**job["noise"]) if job.get("noise") else None
+    delay = job["delay"]
+    loop = plant.Plant(table, tdc, delay, noise, seed=job.get("seed", 1), cycles=cycles)
+
+    # The first divider edge reaches the TDC start_offset after reference edge 0.
+    frequency = table.frequency(job.get("band", table.band), job.get("preset", plant.MID_CODE))
+    loop.phase = job.get("dco_phase", 0.0)
+    loop.next_launch = loop.phase + (job.get("start_offset", 0.0) - delay) * frequency
+    return loop
+
+
+def preset_code(table, band, ratio):
+    """Fractional fine code at which a band runs at ratio x f_ref."""
+    target = ratio * plant.F_REF
+    codes = np.arange(plant.FINE_CODES)
+    freqs = np.array([table.frequency(band, c) for c in codes])
+    if not freqs[-1] <= target <= freqs[0]:
+        raise plant.PlantError("band %d does not reach %.4f GHz" % (band, target / 1e9))
+    return float(np.interp(target, freqs[::-1], codes[::-1]))
+
+
+def nearest_band(table, ratio):
+    """Band whose fine range holds ratio x f_ref closest to mid code."""
+    target = ratio * plant.F_REF
+    return int(np.argmin(np.abs(table.centres * table.scale - target)))
+
+
+async def execute(job, logic):
+    kind = job["kind"]
+    cycles = job.get("cycles_max", 1 << 17)
+    loop = make_plant(job, cycles)
+    codes = await logic.reset([tuple(write) for write in job["writes"]])
+
+    if kind == "tones":
+        codes = await edge.run(loop, logic, codes, job.get("settle_first", TRACK_SETTLE))
+        codes, gains = await edge.tone_response(loop, logic, codes, job["frequencies"], job["amplitude"],
+                                                job["settle"], job["periods"], job["least"])
+        return {"gains": gains, "frequencies": job["frequencies"], "ratio": edge.ratio_of(codes),
+                "locked": codes.locked}
+
+    if kind == "track":
+        record = edge.Record()
+        codes = await edge.run(loop, logic, codes, job["cycles"], record)
+        first = job.get("settle_first", TRACK_SETTLE)
+        return {"error": loop.time_error(edge.ratio_of(codes), first), "fine": record.fine,
+                "bands": record.bands, "words": np.array(loop.words), "locked": record.locked}
+
+    if kind == "cold":
+        lock, record = await edge.cold_start(loop, logic, codes, job["limit"], job["hold"])
+        return {"lock_cycle": lock, "bands": record.bands, "fine": record.fine,
+                "cal_fail": record.cal_fail, "locked": record.locked}
+
+    if kind == "latency":
+        # e at -17 until edge `flip`, then +17: the first cycle in which the code rises
+        flip = job["flip"]
+        fine = []
+        for k in range(job["cycles"]):
+            word = 0 if k < flip else (1 << plant.THRESHOLDS) - 1
+            codes = await logic.step(word, [])
+            fine.append(codes.fine)
+        return {"fine": np.array(fine), "flip": flip}
+
+    raise cosim.CosimError("unknown job kind %r" % kind)
