@@ -1,0 +1,442 @@
+import math
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from yelka import dco, noise, spice, wave  # noqa: E402
+
+F_TARGET = 3.2e9
+BANDS = {"tt": 10, "ss": 3, "ff": 20}  # locking band for 3.2 GHz at fine code 32
+FINE = 32
+FREQUENCY_TOLERANCE = 60e6  # a little over two coarse steps
+STEP = 1 / (50 * F_TARGET)
+OFFSET = 1e6
+DEFAULT_TRIM = 2
+
+# KICKS
+LEAD = 5e-9
+QUIET = 1.5e-9  # bias points are taken in the last cycle before the first kick
+CHARGE = 20e-15
+KICK_WIDTH = 2e-12
+SPACING = 3  # cycles between kicks; the fit carries the overlap of their decays
+PHASES = 12  # kicks of each kind a run
+PHASES_MODEL = 8
+TAIL_CYCLES = 8
+HARMONICS = 4
+GRID = 64
+KINDS = ("tank", "pair", "tail")
+
+# DEVICE NOISE
+BIAS_POINTS = 12
+LOW_BAND = (1e4, 1e5, 1e6)
+HIGH_FREQUENCY = 1e10
+NOISE_SWEEP = "dec 1 1e4 1e10"
+
+TAIL = "m.xcore.xtail.msky130_fd_pr__nfet_01v8"
+PAIR = "m.xcore.xpair_p.msky130_fd_pr__nfet_01v8"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# DECKS
+
+def core_lines(ports, shorted):
+    """dco_core, coil_tank and coil_rid placed flat, so that the tail nodes can be kicked."""
+    src = "0" if shorted else "src"
+    lines = ["Xcore %s %s %s %s dco_core" % (ports[0], ports[1], src, " ".join(ports[2:])),
+             "Xtank outp outn vdda coil_tank"]
+    if not shorted:
+        lines.append("Xrid src 0 coil_rid")
+    return lines
+
+
+def trim_nets(trim):
+    if trim not in range(4):
+        raise BenchError("trim code %r outside 0..3" % trim)
+    return ["bias_high" if trim & 1 else "bias_low", "bias_high" if trim & 2 else "bias_low"]
+
+
+def fixture(band, stop, vdd, trim, shorted):
+    body, _ = dco.fixture([(band, FINE)], stop, vdd)
+    start = body.index("Xdco ")
+    ports = body[start:body.index("\n", start)].split()[1:-1]
+    body = body[:start] + "\n".join(core_lines(ports, shorted)) + body[body.index("\n", start):]
+    default = "Xbias vdda 0 bias_high bias_low bias_high "
+    if default not in body:
+        raise BenchError("the DCO fixture no longer places the bias cell as this bench expects")
+    return body.replace(default, "Xbias vdda 0 bias_high %s %s " % tuple(trim_nets(trim)))
+
+
+def kick_plan(period, phases):
+    """Kick times and kinds, each kind stepping through the cycle."""
+    plan = []
+    for j in range(len(KINDS) * phases):
+        kind = j % len(KINDS)
+        fraction = (j // len(KINDS) + kind / len(KINDS)) / phases
+        plan.append((LEAD + (j * SPACING + fraction) * period, KINDS[kind]))
+    return plan
+
+
+def kick_sources(plan, sign, shorted):
+    nodes = {"tank": ("outp", "outn"), "pair": ("outp", "xcore.tail"),
+             "tail": ("xcore.tail", "0" if shorted else "src")}
+    peak = sign * CHARGE / (KICK_WIDTH / 2)
+    lines = []
+    for kind in KINDS:
+        points = ["0 0"]
+        for time, name in plan:
+            if name == kind:
+                points += ["%.6e 0" % time, "%.6e %g" % (time + KICK_WIDTH / 2, peak),
+                           "%.6e 0" % (time + KICK_WIDTH)]
+        lines.append("Ikick_%s %s %s pwl(%s)" % (kind, nodes[kind][0], nodes[kind][1], " ".join(points)))
+    return lines
+
+
+def vectors(shorted):
+    names = ["v(outp)", "v(outn)", "v(xcore.tail)"]
+    return names + ([] if shorted else ["v(src)"]) + ["@%s[id]" % TAIL]
+
+
+def transient(c, band, stop, trim, shorted, extra_lines, name):
+    body = fixture(band, stop, c["vdd"], trim, shorted)
+    saves = "save " + " ".join(vectors(shorted))
+    return "\n".join([
+        "* DCO %s" % name.replace("_", " "),
+        spice.includes().rstrip(),
+        spice.kit_cells().rstrip(),
+        ".options method=trap",
+        body,
+        "\n".join(extra_lines),
+        ".ic v(outp)=%g v(outn)=%g" % (c["vdd"] + 0.05, c["vdd"] - 0.05),
+        spice.control("%s\ntran %g %g 0 %g" % (saves, STEP, stop, STEP), vectors(shorted), name),
+        ".end",
+    ]) + "\n"
+
+
+def edges(data):
+    return wave.crossings(data["time"], data["v(outp)"] - data["v(outn)"], 0.0, "rise")
+
+
+# FREQUENCY
+
+def carrier(c, band, runs):
+    """Frequency of the default core at the chosen band, before any kick."""
+    stop = LEAD
+    run = spice.run(transient(c, band, stop, DEFAULT_TRIM, False, [], "pn_frequency"), "pn_frequency")
+    runs.append(run)
+    data = run.data("pn_frequency")
+    f0 = wave.differential_frequency(data["time"], data["v(outp)"], data["v(outn)"], start=stop - 2e-9)
+    if abs(f0 - F_TARGET) > FREQUENCY_TOLERANCE:
+        raise BenchError("band %d runs at %.4f GHz, not near %.1f GHz" % (band, f0 / 1e9, F_TARGET / 1e9))
+    return f0
+
+
+def tank_loss(c, band, runs):
+    """Differential loss conductance of the tank and its loads, the pair taken out."""
+    body = fixture(band, 10e-9, c["vdd"], DEFAULT_TRIM, False)
+    text = "\n".join([
+        "* DCO tank loss",
+        spice.includes().rstrip(),
+        spice.kit_cells().rstrip(),
+        body,
+        "Itank_p 0 outp dc 0 ac 0.5",
+        "Itank_n outn 0 dc 0 ac 0.5",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "print @%s[gm] @%s[gds]" % (PAIR, PAIR),
+        "ac lin 81 2.6g 3.8g",
+        "let ytank = 0.5 / (v(outp) - v(outn))",
+        "let btank = imag(ytank)",
+        "let gtank = real(ytank)",
+        "meas ac gres find gtank when btank=0 cross=1",
+        "quit",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    run = spice.run(text, "pn_tank_loss")
+    runs.append(run)
+    loss = run.measure("gres") + (run.measure("@%s[gm]" % PAIR) - run.measure("@%s[gds]" % PAIR)) / 2
+    if loss <= 0:
+        raise BenchError("tank loss %g S is not positive" % loss)
+    return loss
+
+
+# KICKED RUNS
+
+def kicked(c, band, period, trim, shorted, phases, runs):
+    plan = kick_plan(period, phases)
+    stop = plan[-1][0] + TAIL_CYCLES * period
+    tag = "%s_trim%d" % ("short" if shorted else "rid", trim)
+    results = {}
+    for sign, label in ((1, "plus"), (-1, "minus")):
+        name = "pn_%s_%s" % (tag, label)
+        run = spice.run(transient(c, band, stop, trim, shorted, kick_sources(plan, sign, shorted), name), name)
+        runs.append(run)
+        results[label] = run.data(name)
+
+    times = np.array([time for time, _ in plan])
+    kinds = np.array([kind for _, kind in plan])
+    phases_all, response, ratio, residual = noise.kick_response(
+        edges(results["plus"]), edges(results["minus"]), times, CHARGE, KICK_WIDTH)
+    curves = {}
+    for kind in KINDS:
+        chosen = kinds == kind
+        coefficients = noise.fourier_fit(phases_all[chosen], response[chosen], HARMONICS)
+        curves[kind] = noise.evaluate(coefficients, noise.grid(GRID))
+    return curves, results["plus"], ratio, residual
+
+
+def bias_points(data, first_kick, shorted):
+    """Node voltages at evenly spaced phases of the last whole cycle before the first kick."""
+    crossings = edges(data)
+    before = crossings[crossings < first_kick]
+    if before.size < 3:
+        raise BenchError("fewer than three cycles before the first kick")
+    start, end = before[-2], before[-1]
+    times = start + (end - start) * np.arange(BIAS_POINTS) / BIAS_POINTS
+    names = {"outp": "v(outp)", "outn": "v(outn)", "tail": "v(xcore.tail)"}
+    if not shorted:
+        names["src"] = "v(src)"
+    points = {key: np.interp(times, data["time"], data[vector]) for key, vector in names.items()}
+    if shorted:
+        points["src"] = np.zeros(BIAS_POINTS)
+    inside = (data["time"] >= first_kick - QUIET) & (data["time"] < first_kick)
+    amplitude = 0.5 * max(np.ptp(data["v(outp)"][inside]), np.ptp(data["v(outn)"][inside]))
+    current = float(np.mean(data["@%s[id]" % TAIL][(data["time"] >= start) & (data["time"] < end)]))
+    return points, amplitude, current
+
+
+# DEVICE NOISE AT BIAS POINTS
+
+def pair_device():
+    """Model and sizes of the pair device, read from the netlist under test."""
+    text = pathlib.Path(spice.corner()["netlist"]).read_text().replace("\n+", " ")
+    inside = False
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == "dco_core"
+        elif inside and words[0].lower() == "xpair_p":
+            models = [word for word in words if word.startswith("sky130_fd_pr__")]
+            if not models:
+                break
+            return " ".join(words[words.index(models[0]):])
+    raise BenchError("no Xpair_p in dco_core of the netlist")
+
+
+def noise_deck(c, band, trim, shorted, points):
+    levels = dco.code_levels(band, FINE)
+    codes = " ".join("bias_high" if levels[line] else "bias_low" for line in dco.LINES)
+    src = "src_hold"
+    alters = []
+    for k in range(BIAS_POINTS):
+        alters += [
+            "alter vhold_p dc = %.6f" % points["outp"][k],
+            "alter vhold_n dc = %.6f" % points["outn"][k],
+            "alter vhold_t dc = %.6f" % points["tail"][k],
+            "alter vhold_s dc = %.6f" % points["src"][k],
+            "alter vcopy_d dc = %.6f" % points["outp"][k],
+            "alter vcopy_g dc = %.6f" % points["outn"][k],
+            "alter vcopy_s dc = %.6f" % points["tail"][k],
+            # Each noise analysis adds a spectrum plot and a totals plot
+            "noise v(pair_out) vcopy_g %s" % NOISE_SWEEP,
+            "setplot noise%d" % (4 * k + 1),
+            "wrdata pair_%d.txt onoise_spectrum" % k,
+            "noise v(tail_out) vcopy_g %s" % NOISE_SWEEP,
+            "setplot noise%d" % (4 * k + 3),
+            "wrdata tail_%d.txt onoise_spectrum" % k,
+        ]
+    means = {key: float(np.mean(values)) for key, values in points.items()}
+    return "\n".join([
+        "* DCO device noise at the cycle's bias points",
+        spice.includes().rstrip(),
+        spice.kit_cells().rstrip(),
+        dco.supply("vdda", c["vdd"]).rstrip(),
+        dco.supply("vddd", c["vdd"]).rstrip(),
+        "Xbuf_high vddd 0 0 vddd vddd bias_high sky130_fd_sc_hd__buf_2",
+        "Xbuf_low 0 0 0 vddd vddd bias_low sky130_fd_sc_hd__buf_2",
+        "Xbias vdda 0 bias_high %s %s vbias ib_buf bias" % tuple(trim_nets(trim)),
+        "Xclkbuf outp outn ib_buf clk_out clk_div vdda vddd 0 clkbuf",
+        "Xcore outp outn %s vbias %s vdda 0 dco_core" % (src, codes),
+        # Every node of the pair and tail is held, so each current below is a short-circuit noise current
+        "Vhold_p outp 0 dc %.6f" % means["outp"],
+        "Vhold_n outn 0 dc %.6f" % means["outn"],
+        "Vhold_t xcore.tail 0 dc %.6f" % means["tail"],
+        "Vhold_s src_pin 0 dc %.6f" % means["src"],
+        "Vsense_s %s src_pin 0" % src,
+        "Htail tail_out 0 Vsense_s 1",
+        "Xcopy copy_d copy_g copy_s 0 %s" % pair_device(),
+        "Vcopy_d copy_pin 0 dc %.6f" % means["outp"],
+        "Vsense_d copy_pin copy_d 0",
+        "Vcopy_g copy_g 0 dc %.6f ac 1" % means["outn"],
+        "Vcopy_s copy_s 0 dc %.6f" % means["tail"],
+        "Hpair pair_out 0 Vsense_d 1",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "op",
+        "print @%s[gm] @%s[cgg] @%s[id]" % (TAIL, TAIL, TAIL),
+        "\n".join(alters),
+        "quit",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def device_noise(c, band, trim, shorted, points, runs):
+    """Short-circuit noise of the pair and the tail at each bias point, and the tail's fT."""
+    name = "pn_noise_%s_trim%d" % ("short" if shorted else "rid", trim)
+    run = spice.run(noise_deck(c, band, trim, shorted, points), name)
+    runs.append(run)
+    ft = run.measure("@%s[gm]" % TAIL) / (2 * math.pi * run.measure("@%s[cgg]" % TAIL))
+    result = {}
+    for device in ("pair", "tail"):
+        high, low, flicker = [], [], []
+        for k in range(BIAS_POINTS):
+            frequency, density = noise.read_spectrum(run.folder / ("%s_%d.txt" % (device, k)))
+            values = noise.pick(frequency, density, LOW_BAND + (HIGH_FREQUENCY,))
+            white, slope = noise.flicker_fit(LOW_BAND, values[:-1])
+            high.append(max(values[-1] - slope / HIGH_FREQUENCY, 0.0))
+            low.append(white)
+            flicker.append(slope)
+        phases = noise.grid(BIAS_POINTS)
+        result[device] = [noise.periodic_interp(phases, np.array(values), GRID) for values in (high, low, flicker)]
+    return result, ft
+
+
+# ESTIMATE
+
+def estimate(c, band, period, loss, trim, shorted, phases, runs):
+    curves, data, ratio, residual = kicked(c, band, period, trim, shorted, phases, runs)
+    first_kick = kick_plan(period, phases)[0][0]
+    points, amplitude, current = bias_points(data, first_kick, shorted)
+    densities, ft = device_noise(c, band, trim, shorted, points, runs)
+
+    pair_high, pair_low, pair_flicker = densities["pair"]
+    tail_high, tail_low, tail_flicker = densities["tail"]
+    shares = {
+        "tank": [noise.Share(curves["tank"], noise.thermal_density(loss, c["temp"]))],
+        "pair": [noise.Share(curves["pair"], pair_high, pair_low, pair_flicker),
+                 noise.Share(noise.shift_half(curves["pair"]), noise.shift_half(pair_high),
+                             noise.shift_half(pair_low), noise.shift_half(pair_flicker))],
+        "tail": [noise.Share(curves["tail"], tail_high, tail_low, tail_flicker)],
+    }
+    every = [share for group in shares.values() for share in group]
+    result = {
+        "pn": noise.sideband(every, OFFSET),
+        "pn_white": noise.sideband(every, OFFSET, flicker=False),
+        "corner": noise.flicker_corner(every),
+        "amplitude": amplitude,
+        "current": current,
+        "ft": ft,
+        "ratio": ratio,
+        "residual": residual,
+    }
+    for kind, group in shares.items():
+        result[kind] = noise.sideband(group, OFFSET)
+    return result
+
+
+def setup(corner, runs):
+    if corner["process"] not in BANDS:
+        raise BenchError("no locking band for process %s" % corner["process"])
+    band = BANDS[corner["process"]]
+    f0 = carrier(corner, band, runs)
+    return band, f0, tank_loss(corner, band, runs)
+
+
+def dco_noise(corner, runs):
+    """White-FM phase noise at 1 MHz and the 1/f3 corner of the default core, for the loop model."""
+    band, f0, loss = setup(corner, runs)
+    default = estimate(corner, band, 1 / f0, loss, DEFAULT_TRIM, False, PHASES_MODEL, runs)
+    return {
+        "pn_1mhz_dbc": noise.dbc(default["pn_white"]),
+        "pn_1mhz_total_dbc": noise.dbc(default["pn"]),
+        "flicker_corner_hz": default["corner"],
+        "f0_hz": f0,
+        "offset_hz": OFFSET,
+    }
+
+
+# DEFAULTS IN THE LOGIC AND THE LOOP BENCH
+
+def default_trims():
+    patterns = {
+        "rtl/pll_regs.sv": r"TRIM_RESET\s*=\s*2'd(\d)",
+        "benches/loop.py": r"def compile_logic\([^)]*trim=(\d)",
+    }
+    found = []
+    for path, pattern in patterns.items():
+        match = re.search(pattern, (ROOT / path).read_text())
+        if not match:
+            raise BenchError("no default trim found in %s" % path)
+        found.append(int(match.group(1)))
+    return found
+
+
+def main():
+    c = spice.corner()
+    runs = []
+    band, f0, loss = setup(c, runs)
+    period = 1 / f0
+
+    trims = {}
+    for trim in (DEFAULT_TRIM,) + tuple(t for t in range(4) if t != DEFAULT_TRIM):
+        trims[trim] = estimate(c, band, period, loss, trim, False, PHASES, runs)
+    shorted = estimate(c, band, period, loss, DEFAULT_TRIM, True, PHASES, runs)
+    default = trims[DEFAULT_TRIM]
+
+    codes = sorted(trims)
+    knee = codes[noise.knee([trims[k]["current"] for k in codes], [trims[k]["amplitude"] for k in codes],
+                            [noise.dbc(trims[k]["pn"]) for k in codes])]
+    rtl_trim, loop_trim = default_trims()
+    rid_share = default["tail"] / default["pn"]
+    short_share = shorted["tail"] / shorted["pn"]
+
+    print("# every pn_ and rid_ figure is an estimate from kicked transients and .noise at the"
+          " cycle's bias points, since ngspice devices are silent in transient")
+    print("f0_ghz = %.4f" % (f0 / 1e9))
+    print("band = %d" % band)
+    print("pn_1mhz_dbc = %.2f" % noise.dbc(default["pn"]))
+    print("pn_tank_dbc = %.2f" % noise.dbc(default["tank"]))
+    print("pn_pair_dbc = %.2f" % noise.dbc(default["pair"]))
+    print("pn_tail_dbc = %.2f" % noise.dbc(default["tail"]))
+    print("pn_white_1mhz_dbc = %.2f" % noise.dbc(default["pn_white"]))
+    print("flicker_corner_khz = %.1f" % (default["corner"] / 1e3))
+    print("pn_short_1mhz_dbc = %.2f" % noise.dbc(shorted["pn"]))
+    print("pn_short_tail_dbc = %.2f" % noise.dbc(shorted["tail"]))
+    print("rid_gain_db = %.2f" % (noise.dbc(shorted["pn"]) - noise.dbc(default["pn"])))
+    print("tail_share_pct = %.1f" % (100 * rid_share))
+    print("tail_share_short_pct = %.1f" % (100 * short_share))
+    print("tail_reduction_db = %.2f" % (noise.dbc(shorted["tail"]) - noise.dbc(default["tail"])))
+    print("tail_ft_ghz = %.2f" % (default["ft"] / 1e9))
+    print("rid_theory_db = %.2f" % (-20 * math.log10(2 * f0 / default["ft"])))
+    for trim in codes:
+        print("amp_trim%d_v = %.3f" % (trim, trims[trim]["amplitude"]))
+        print("pn_trim%d_dbc = %.2f" % (trim, noise.dbc(trims[trim]["pn"])))
+        print("tail_trim%d_ma = %.3f" % (trim, trims[trim]["current"] * 1e3))
+    print("trim_knee = %d" % knee)
+    print("trim_reset_rtl = %d" % rtl_trim)
+    print("trim_loop_bench = %d" % loop_trim)
+    print("kick_decay_ratio = %.3f" % default["ratio"])
+    print("kick_fit_residual_fs = %.2f" % (default["residual"] * 1e15))
+    print("cpu_s = %.1f" % sum(run.cpu_s for run in runs))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, spice.SimulationError, wave.MeasurementError, noise.NoiseError, dco.CodeError) as error:
+        print("pn bench failed: %s" % error, file=sys.stderr)
+        sys.exit(1)

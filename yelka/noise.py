@@ -1,0 +1,280 @@
+"""Phase noise from kicked oscillator runs and device noise at the cycle's bias points."""
+
+import math
+import pathlib
+
+import numpy as np
+from scipy import optimize
+
+BOLTZMANN = 1.380649e-23
+
+
+class NoiseError(ValueError):
+    pass
+
+
+def _vector(values, name, size=None):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0:
+        raise NoiseError("%s must be a non-empty 1-D array" % name)
+    if not np.all(np.isfinite(values)):
+        raise NoiseError("%s holds nan or inf" % name)
+    if size is not None and values.size != size:
+        raise NoiseError("%s has %d values, expected %d" % (name, values.size, size))
+    return values
+
+
+# KICK RESPONSE
+
+def kick_phases(crossings, kick_times):
+    """Phase in radians of each kick after the preceding rising crossing."""
+    crossings = _vector(crossings, "crossings")
+    kick_times = _vector(kick_times, "kick times")
+    if crossings.size < 3 or np.any(np.diff(crossings) <= 0):
+        raise NoiseError("crossings must rise and number three or more")
+    index = np.searchsorted(crossings, kick_times) - 1
+    if np.any(index < 0) or np.any(index >= crossings.size - 1):
+        raise NoiseError("a kick lies outside the crossings")
+    period = crossings[index + 1] - crossings[index]
+    return 2 * math.pi * (kick_times - crossings[index]) / period
+
+
+def _design(first, count, ratio):
+    """Step and decay columns of every kick over crossings 0..count-1."""
+    kicks = len(first)
+    matrix = np.zeros((count, 2 * kicks))
+    n = np.arange(count)
+    for j, start in enumerate(first):
+        after = n >= start
+        matrix[after, 2 * j] = 1.0
+        matrix[after, 2 * j + 1] = ratio ** (n[after] - start)
+    return matrix
+
+
+def kick_response(plus, minus, kick_times, charge, width=0.0):
+    """Settled phase shift per coulomb of each kick, with its phase in the cycle.
+
+    plus and minus are the rising crossings of runs kicked with +charge and -charge.
+    Every kick's response is taken as a step plus one exponential decay a cycle, shared by
+    all kicks, so kicks may follow one another before the amplitude has settled. Returns
+    phases (rad), response (rad/C), the decay ratio a cycle and the rms fit residual (s)."""
+    plus = _vector(plus, "plus crossings")
+    minus = _vector(minus, "minus crossings")
+    kick_times = _vector(kick_times, "kick times")
+    if charge <= 0:
+        raise NoiseError("charge must be positive")
+    if np.any(np.diff(kick_times) <= 0):
+        raise NoiseError("kick times must rise")
+    count = min(plus.size, minus.size)
+    if abs(plus.size - minus.size) > 1:
+        raise NoiseError("the runs differ by %d crossings" % abs(plus.size - minus.size))
+    plus, minus = plus[:count], minus[:count]
+    centre = 0.5 * (plus + minus)
+    shift = 0.5 * (plus - minus)
+    period = np.median(np.diff(centre))
+    if np.any(np.abs(shift) > 0.1 * period):
+        raise NoiseError("the kicked runs drift apart by more than a tenth of a cycle")
+
+    phases = kick_phases(centre, kick_times)
+    first = np.searchsorted(centre, kick_times + width)
+    if np.any(np.diff(first) < 2):
+        raise NoiseError("kicks must lie two or more crossings apart")
+    if first[-1] > count - 4:
+        raise NoiseError("fewer than four crossings after the last kick")
+    if np.any(np.abs(shift[:first[0]]) > 1e-3 * period):
+        raise NoiseError("the runs differ before the first kick")
+
+    rows = slice(first[0], count)
+    target = shift[rows]
+
+    def residual(ratio):
+        matrix = _design(first, count, ratio)[rows]
+        solution, *_ = np.linalg.lstsq(matrix, target, rcond=None)
+        return float(np.sum((matrix @ solution - target) ** 2)), solution
+
+    best = optimize.minimize_scalar(lambda r: residual(r)[0], bounds=(0.05, 0.97), method="bounded",
+                                    options={"xatol": 1e-4})
+    ratio = float(best.x)
+    error, solution = residual(ratio)
+    steps = solution[0::2]
+    response = -2 * math.pi * steps / period / charge
+    return phases, response, ratio, math.sqrt(error / target.size)
+
+
+# PERIODIC FUNCTIONS OF PHASE
+
+def fourier_fit(phases, values, harmonics):
+    """Least-squares Fourier coefficients (a0, a1, b1, ...) of samples at arbitrary phases."""
+    phases = _vector(phases, "phases")
+    values = _vector(values, "values", phases.size)
+    if harmonics < 0 or phases.size < 2 * harmonics + 1:
+        raise NoiseError("%d samples cannot fit %d harmonics" % (phases.size, harmonics))
+    columns = [np.ones_like(phases)]
+    for n in range(1, harmonics + 1):
+        columns += [np.cos(n * phases), np.sin(n * phases)]
+    matrix = np.column_stack(columns)
+    if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+        raise NoiseError("the phases do not spread over the cycle")
+    coefficients, *_ = np.linalg.lstsq(matrix, values, rcond=None)
+    return coefficients
+
+
+def evaluate(coefficients, phases):
+    phases = np.asarray(phases, dtype=float)
+    result = np.full_like(phases, coefficients[0])
+    for n in range(1, (len(coefficients) - 1) // 2 + 1):
+        result += coefficients[2 * n - 1] * np.cos(n * phases) + coefficients[2 * n] * np.sin(n * phases)
+    return result
+
+
+def grid(points):
+    return 2 * math.pi * np.arange(points) / points
+
+
+def periodic_interp(phases, values, points):
+    """Values at sample phases, linearly interpolated onto a uniform grid of the cycle."""
+    phases = _vector(phases, "phases") % (2 * math.pi)
+    values = _vector(values, "values", phases.size)
+    order = np.argsort(phases)
+    return np.interp(grid(points), phases[order], values[order], period=2 * math.pi)
+
+
+def shift_half(values):
+    """A function on a uniform grid moved by half a cycle, for the other half of a pair."""
+    values = np.asarray(values, dtype=float)
+    if values.size % 2:
+        raise NoiseError("half-cycle shift needs an even grid")
+    return np.roll(values, values.size // 2)
+
+
+# DEVICE NOISE
+
+def flicker_fit(frequencies, densities):
+    """White level (A2/Hz) and flicker coefficient K (A2) of S = W + K/f, fitted in ratio."""
+    frequencies = _vector(frequencies, "frequencies")
+    densities = _vector(densities, "densities", frequencies.size)
+    if frequencies.size < 2 or np.any(frequencies <= 0) or np.any(densities <= 0):
+        raise NoiseError("need two or more positive frequencies and densities")
+    weight = 1 / densities
+    matrix = np.column_stack([weight, weight / frequencies])
+    (white, flicker), *_ = np.linalg.lstsq(matrix, np.ones_like(densities), rcond=None)
+    return max(white, 0.0), max(flicker, 0.0)
+
+
+def thermal_density(conductance, temp_c):
+    """Two-sided thermal current noise of a conductance, as a one-sided density in A2/Hz."""
+    if conductance < 0:
+        raise NoiseError("negative conductance %g S" % conductance)
+    return 4 * BOLTZMANN * (temp_c + 273.15) * conductance
+
+
+def read_spectrum(path):
+    """Frequencies and current densities (A2/Hz) from a wrdata file of onoise_spectrum across 1 ohm."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise NoiseError("no noise spectrum %s" % path)
+    with open(path) as handle:
+        names = handle.readline().split()
+        try:
+            rows = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise NoiseError("garbled noise spectrum %s: %s" % (path.name, error))
+    if names != ["frequency", "onoise_spectrum"] or rows.size == 0 or rows.shape[1] != 2:
+        raise NoiseError("%s is not a frequency and onoise_spectrum table" % path.name)
+    frequency, density = _vector(rows[:, 0], "frequency"), _vector(rows[:, 1], "onoise_spectrum")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0) or np.any(density < 0):
+        raise NoiseError("%s holds a frequency or density out of order" % path.name)
+    return frequency, density ** 2
+
+
+def pick(frequency, density, wanted):
+    """Densities at exactly the frequencies wanted, which the sweep must hold."""
+    frequency = _vector(frequency, "frequency")
+    density = _vector(density, "density", frequency.size)
+    result = []
+    for target in wanted:
+        index = int(np.argmin(np.abs(frequency - target)))
+        if abs(frequency[index] / target - 1) > 1e-6:
+            raise NoiseError("the sweep holds no point at %g Hz" % target)
+        result.append(density[index])
+    return np.array(result)
+
+
+# PHASE NOISE
+
+class Share:
+    """One noise source: its response per coulomb and its densities on the same uniform grid.
+
+    white_high is the white density near the carrier and its harmonics, white_low and
+    flicker (A2, density K/f) the part near zero frequency, which only the mean of the
+    response converts."""
+
+    def __init__(self, response, white_high, white_low=None, flicker=None):
+        self.response = _vector(response, "response")
+        size = self.response.size
+        self.white_high = _vector(np.broadcast_to(white_high, (size,)), "white density", size)
+        low = self.white_high if white_low is None else np.broadcast_to(white_low, (size,))
+        self.white_low = _vector(low, "low white density", size)
+        self.flicker = _vector(np.broadcast_to(0.0 if flicker is None else flicker, (size,)), "flicker", size)
+        for name, values in (("white density", self.white_high), ("low white density", self.white_low),
+                             ("flicker", self.flicker)):
+            if np.any(values < 0):
+                raise NoiseError("%s is negative" % name)
+
+    def terms(self):
+        """Phase diffusion terms: (white, flicker), in rad2 Hz per (A2/Hz) scaled as for L."""
+        h = self.response
+        mean_high = np.mean(h * np.sqrt(self.white_high))
+        folded = np.mean(h ** 2 * self.white_high) - mean_high ** 2
+        white = np.mean(h * np.sqrt(self.white_low)) ** 2 + folded
+        flicker = np.mean(h * np.sqrt(self.flicker)) ** 2
+        return white, flicker
+
+
+def sideband(shares, offset, flicker=True):
+    """Single-sideband phase noise L (1/Hz) at an offset from the carrier."""
+    if offset <= 0:
+        raise NoiseError("offset must be positive")
+    total = 0.0
+    for share in shares:
+        white, slow = share.terms()
+        total += white + (slow / offset if flicker else 0.0)
+    return total / (8 * math.pi ** 2 * offset ** 2)
+
+
+def flicker_corner(shares):
+    """Offset where the 1/f3 part of L equals its 1/f2 part."""
+    white = sum(share.terms()[0] for share in shares)
+    slow = sum(share.terms()[1] for share in shares)
+    if white <= 0:
+        raise NoiseError("no white phase noise")
+    return slow / white
+
+
+def dbc(value):
+    if not value > 0:
+        raise NoiseError("phase noise %r is not positive" % value)
+    return 10 * math.log10(value)
+
+
+# TRIM KNEE
+
+def knee(currents, amplitudes, noise_dbc):
+    """Index of the lowest current beyond which more current buys little.
+
+    A step is worth taking while it raises the amplitude by at least half the current's ratio
+    and lowers the phase noise by at least half of 20 log of that ratio, as a current-limited
+    core would. The inputs may come in any order of current."""
+    currents = _vector(currents, "currents")
+    amplitudes = _vector(amplitudes, "amplitudes", currents.size)
+    noise_dbc = _vector(noise_dbc, "phase noise", currents.size)
+    if currents.size < 2 or np.any(currents <= 0) or np.unique(currents).size != currents.size:
+        raise NoiseError("need two or more distinct positive currents")
+    order = np.argsort(currents)
+    for low, high in zip(order[:-1], order[1:]):
+        ratio = currents[high] / currents[low]
+        amplitude_gain = amplitudes[high] / amplitudes[low] - 1
+        noise_gain = noise_dbc[low] - noise_dbc[high]
+        if amplitude_gain < 0.5 * (ratio - 1) or noise_gain < 0.5 * 20 * math.log10(ratio):
+            return int(low)
+    return int(order[-1])
