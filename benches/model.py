@@ -82,8 +82,11 @@ def blocks(corner, runs, notes):
 # JOBS
 
 def gains(found, ratio):
-    design = linear.design(ratio, plant.F_REF, found["table"].lsb, found["tdc"].step, latency=LOGIC_LATENCY)
-    return linear.quantise(design)
+    """Tracking gains of the linear design at the band and code that hold ratio x f_ref."""
+    table = found["table"]
+    band = jobs.nearest_band(table, ratio)
+    lsb = jobs.local_lsb(table, band, jobs.preset_code(table, band, ratio))
+    return linear.quantise(linear.design(ratio, plant.F_REF, lsb, found["tdc"].step, latency=LOGIC_LATENCY))
 
 
 def base_job(found, ratio, noise=True, seed=1, dither=True):

@@ -29,6 +29,12 @@ def preset_code(table, band, ratio):
     return float(np.interp(target, freqs[::-1], codes[::-1]))
 
 
+def local_lsb(table, band, code):
+    """Frequency step of one fine code at a fractional code (Hz, positive)."""
+    low = int(np.clip(np.floor(code), 0, plant.FINE_CODES - 2))
+    return float(table.frequency(band, low) - table.frequency(band, low + 1))
+
+
 def nearest_band(table, ratio):
     """Band whose fine range holds ratio x f_ref closest to mid code."""
     target = ratio * plant.F_REF
