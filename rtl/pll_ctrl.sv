@@ -26,27 +26,71 @@ module pll_ctrl (
     output logic        div_rst_n
 );
 
-  // SEQUENCER STATES
-  // Codes 1 to 4, 6 and 7 are kept for the states still to be built.
-  localparam logic [3:0] RESET = 4'd0;
-  localparam logic [3:0] TRACK = 4'd5;
-
+  // Registers
   logic              enable;
   logic              track;
   logic              n_sel;
-  logic              run;
-  logic [3:0]        state;
+  logic              bias_bit;
+  logic              dither_off;
   logic [4:0]        preset_coarse;
-  logic [21:0]       preset_fine;
+  logic [22:0]       preset_fine;
   logic [15:0]       kp;
   logic [15:0]       ki;
   logic [15:0]       gain;
-  logic [16:0]       q_sample;
+  logic [15:0]       kp_acq;
+  logic [15:0]       ki_acq;
+  logic [15:0]       k_design;
+  logic [15:0]       count_lsb;
+  logic [5:0]        band_lsb;
+  logic [2:0]        amplitude;
+
+  // Error and dither
+  logic [4:0]        ones_now;
+  logic [4:0]        ones;
+  logic [2:0]        d_sample;
+  logic              on_sample;
+  logic              random_bit;
+  logic              dither_active;
+  logic              aid;
+  logic [1:0]        slip_sign;
   logic signed [5:0] e;
-  logic [21:0]       y;
-  logic [5:0]        code_next;
-  logic [5:0]        code;
+  logic signed [9:0] e_fine;
+  logic              end_code;
+
+  // Filter
+  logic              run;
+  logic              integrate;
+  logic              load;
+  logic [22:0]       load_value;
+  logic              acquire;
+  logic signed [3:0] offset;
+  logic [6:0]        code_next;
+  logic [6:0]        code;
+  logic [22:0]       y;
+  logic [6:0]        acc_code;
+  logic              acc_top;
+  logic              acc_bottom;
   logic [63:0]       lines;
+
+  // Sequencer
+  logic [3:0]        state;
+  logic [2:0]        cause;
+  logic [1:0]        band_steps;
+  logic [15:0]       search_count;
+  logic              search_ratio;
+  logic              lock;
+  logic              loss;
+  logic              settled;
+  logic              detector_clear;
+  logic              norm_start;
+  logic              norm_abort;
+  logic              norm_done;
+  logic              k_low;
+  logic              k_high;
+  logic [15:0]       norm_gain;
+  logic              gain_load;
+
+  // Edge count
   logic [3:0]        gray;
   logic [15:0]       edge_count;
 
@@ -65,78 +109,180 @@ module pll_ctrl (
       .enable       (enable),
       .track        (track),
       .n_sel        (n_sel),
-      .bias_en      (bias_en),
+      .bias_en      (bias_bit),
+      .dither_off   (dither_off),
       .preset_coarse(preset_coarse),
       .preset_fine  (preset_fine),
       .kp           (kp),
       .ki           (ki),
       .gain         (gain),
       .trim         (trim),
+      .kp_acq       (kp_acq),
+      .ki_acq       (ki_acq),
+      .k_design     (k_design),
+      .count_lsb    (count_lsb),
+      .band_lsb     (band_lsb),
+      .amplitude    (amplitude),
+      .gain_load    (gain_load),
+      .gain_value   (norm_gain),
       .locked       (locked),
       .cal_fail     (cal_fail),
       .state        (state),
+      .cause        (cause),
+      .band_steps   (band_steps),
       .edge_count   (edge_count),
       .fine_now     (y),
       .fine_code    (code),
-      .coarse       (coarse)
+      .coarse       (coarse),
+      .search_count (search_count)
   );
 
-  // MODE
-  // Only start-in-track runs the filter until the sequencer is built.
-  assign run      = enable && track;
-  assign locked   = 1'b0;
-  assign cal_fail = 1'b0;
-  assign coarse   = preset_coarse;
-
-  always_ff @(posedge clk_ref or negedge rst_n)
-    if (!rst_n) state <= RESET;
-    else        state <= run ? TRACK : RESET;
+  assign bias_en = bias_bit || (state != 4'd0);
 
   // PHASE ERROR
-  // q is registered with no logic in front, because the TDC launches it on the
-  // falling edge and only half a period remains. The fine lines that follow
-  // from a sample change on the third rising edge after it.
+  // The ones count sits in front of the sample flop. q settles half a period
+  // before this edge, and the count leaves the whole next period to the filter.
+  always_comb begin
+    ones_now = '0;
+    for (int k = 0; k < 17; k++) ones_now = ones_now + 5'(q[k]);
+  end
+
   always_ff @(posedge clk_ref or negedge rst_n)
-    if (!rst_n) q_sample <= 17'h000FF;
-    else        q_sample <= q;
+    if (!rst_n) ones <= 5'd8;
+    else        ones <= ones_now;
+
+  pll_dither dither_source (
+      .clk       (clk_ref),
+      .rst_n     (rst_n),
+      .enable    (dither_active),
+      .dither    (dither),
+      .d_sample  (d_sample),
+      .on_sample (on_sample),
+      .random_bit(random_bit)
+  );
 
   pll_tdc_error tdc_error (
-      .q(q_sample),
-      .e(e)
+      .ones     (ones),
+      .d        (d_sample),
+      .subtract (on_sample),
+      .aid      (aid),
+      .slip_sign(slip_sign),
+      .e        (e),
+      .e_fine   (e_fine),
+      .end_code (end_code)
   );
 
   // LOOP FILTER
   pll_pi_filter filter (
-      .clk      (clk_ref),
-      .rst_n    (rst_n),
-      .run      (run),
-      .preset   (preset_fine),
-      .kp       (kp),
-      .ki       (ki),
-      .gain     (gain),
-      .e        (e),
-      .code_next(code_next),
-      .code     (code),
-      .y        (y)
+      .clk       (clk_ref),
+      .rst_n     (rst_n),
+      .run       (run),
+      .integrate (integrate),
+      .load      (load),
+      .load_value(load_value),
+      .acquire   (acquire),
+      .kp        (kp),
+      .ki        (ki),
+      .kp_acq    (kp_acq),
+      .ki_acq    (ki_acq),
+      .gain      (gain),
+      .offset    (offset),
+      .e         (e_fine),
+      .code_next (code_next),
+      .code      (code),
+      .y         (y),
+      .acc_code  (acc_code),
+      .acc_top   (acc_top),
+      .acc_bottom(acc_bottom)
   );
 
-  // FINE CODE
+  // FINE LINES
+  // Registered after the decoder so that the bank never sees a glitch.
   pll_thermometer decoder (
       .code (code_next),
       .lines(lines)
   );
 
-  // The fine lines are flops so that the bank never sees a decoder glitch.
   always_ff @(posedge clk_ref or negedge rst_n)
     if (!rst_n) fine <= {32'd0, {32{1'b1}}};
     else        fine <= lines;
 
-  // DITHER AND DIVIDER RESET
-  assign dither = 3'd0;
+  // SEQUENCER
+  pll_sequencer sequencer (
+      .clk           (clk_ref),
+      .rst_n         (rst_n),
+      .enable        (enable),
+      .track         (track),
+      .n_sel         (n_sel),
+      .dither_off    (dither_off),
+      .preset_coarse (preset_coarse),
+      .preset_fine   (preset_fine),
+      .count_lsb     (count_lsb),
+      .band_lsb      (band_lsb),
+      .e             (e_fine),
+      .end_code      (end_code),
+      .edge_count    (edge_count),
+      .acc_code      (acc_code),
+      .acc_top       (acc_top),
+      .acc_bottom    (acc_bottom),
+      .lock          (lock),
+      .loss          (loss),
+      .settled       (settled),
+      .norm_done     (norm_done),
+      .k_low         (k_low),
+      .k_high        (k_high),
+      .state         (state),
+      .band          (coarse),
+      .search_ratio  (search_ratio),
+      .div_rst_n     (div_rst_n),
+      .run           (run),
+      .integrate     (integrate),
+      .load          (load),
+      .load_value    (load_value),
+      .acquire       (acquire),
+      .aid           (aid),
+      .slip_sign     (slip_sign),
+      .dither_active (dither_active),
+      .norm_start    (norm_start),
+      .norm_abort    (norm_abort),
+      .detector_clear(detector_clear),
+      .gain_load     (gain_load),
+      .locked        (locked),
+      .cal_fail      (cal_fail),
+      .cause         (cause),
+      .band_steps    (band_steps),
+      .search_count  (search_count)
+  );
 
-  always_ff @(posedge clk_ref or negedge rst_n)
-    if (!rst_n) div_rst_n <= 1'b0;
-    else        div_rst_n <= 1'b1;
+  pll_lock_detect lock_detect (
+      .clk     (clk_ref),
+      .rst_n   (rst_n),
+      .clear   (detector_clear),
+      .e       (e_fine),
+      .end_code(end_code),
+      .lock    (lock),
+      .loss    (loss),
+      .settled (settled)
+  );
+
+  pll_normalise normalise (
+      .clk       (clk_ref),
+      .rst_n     (rst_n),
+      .start     (norm_start),
+      .abort     (norm_abort),
+      .e         (e_fine),
+      .code      (code),
+      .base      (acc_code),
+      .k_design  (k_design),
+      .amplitude (amplitude),
+      .random_bit(random_bit),
+      .offset    (offset),
+      .busy      (),
+      .done      (norm_done),
+      .gain      (norm_gain),
+      .k_low     (k_low),
+      .k_high    (k_high)
+  );
 
   // DIVIDER RATIO
   // p and s move on the falling edge, away from the divider's load at terminal count.
@@ -144,6 +290,9 @@ module pll_ctrl (
     if (!rst_n) begin
       p <= 5'd15;
       s <= 3'd1;
+    end else if (search_ratio) begin
+      p <= 5'd4;
+      s <= 3'd0;
     end else if (n_sel) begin
       p <= 5'd16;
       s <= 3'd0;

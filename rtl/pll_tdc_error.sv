@@ -1,17 +1,31 @@
-// Mid-riser phase error from the TDC thermometer.
+// Phase error in half TDC steps from the ones count, with the dither taken out.
 `timescale 1ns / 1ps
 
 module pll_tdc_error (
-    input  logic        [16:0] q,
-    output logic signed [5:0]  e    // 2 * ones - 17, odd, never zero
+    input  logic        [4:0] ones,
+    input  logic        [2:0] d,          // dither word of this conversion
+    input  logic              subtract,   // dither was applied to this conversion
+    input  logic              aid,        // frequency aid during pull-in
+    input  logic        [1:0] slip_sign,  // 01 slips ahead, 10 slips behind
+    output logic signed [5:0] e,          // 2 q - 17, odd, never zero
+    output logic signed [9:0] e_fine,     // e less the dither, 3 fractional bits
+    output logic              end_code
 );
 
-  logic [4:0] ones;
+  logic signed [9:0] offset;
 
-  always_comb begin
-    ones = '0;
-    for (int k = 0; k < 17; k++) ones = ones + 5'(q[k]);
-    e = $signed({1'b0, ones}) * 6'sd2 - 6'sd17;
-  end
+  assign e        = $signed({1'b0, ones}) * 6'sd2 - 6'sd17;
+  assign end_code = (ones == 5'd0) || (ones == 5'd17);
+
+  // The dither delays the reference, which raises q by d/8 of a step on
+  // average, so (2d - 7)/8 half steps are subtracted.
+  assign offset = subtract ? $signed({6'd0, d, 1'b0}) - 10'sd7 : 10'sd0;
+
+  // FREQUENCY AID
+  // At an end code the slips since the phase left the range give the sign.
+  always_comb
+    if (aid && end_code && slip_sign == 2'b01)      e_fine = 10'sd136;
+    else if (aid && end_code && slip_sign == 2'b10) e_fine = -10'sd136;
+    else                                            e_fine = 10'(e) * 10'sd8 - offset;
 
 endmodule

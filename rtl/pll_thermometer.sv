@@ -1,8 +1,8 @@
-// Fine code to 64 thermometer lines.
+// Fine code 0 to 64 to 64 thermometer lines.
 `timescale 1ns / 1ps
 
 module pll_thermometer (
-    input  logic [5:0]  code,
+    input  logic [6:0]  code,
     output logic [63:0] lines
 );
 
