@@ -23,11 +23,11 @@ LEAD = 5e-9
 QUIET = 1.5e-9  # bias points are taken in the last cycle before the first kick
 CHARGE = 20e-15
 KICK_WIDTH = 2e-12
-SPACING = 3  # cycles between kicks; the fit carries the overlap of their decays
-PHASES = 12  # kicks of each kind a run
-PHASES_MODEL = 8
+SPACING = 5  # cycles between kicks; the fit carries the overlap of their decays
+PHASES = 8  # kicks of each kind a run
+PHASES_MODEL = 7
 TAIL_CYCLES = 8
-HARMONICS = 4
+HARMONICS = 3
 GRID = 64
 KINDS = ("tank", "pair", "tail")
 
@@ -184,14 +184,14 @@ def kicked(c, band, period, trim, shorted, phases, runs):
 
     times = np.array([time for time, _ in plan])
     kinds = np.array([kind for _, kind in plan])
-    phases_all, response, ratio, residual = noise.kick_response(
-        edges(results["plus"]), edges(results["minus"]), times, CHARGE, KICK_WIDTH)
+    phases_all, response, ratios, residual = noise.kick_response(
+        edges(results["plus"]), edges(results["minus"]), times, CHARGE, KICK_WIDTH, kinds)
     curves = {}
     for kind in KINDS:
         chosen = kinds == kind
         coefficients = noise.fourier_fit(phases_all[chosen], response[chosen], HARMONICS)
         curves[kind] = noise.evaluate(coefficients, noise.grid(GRID))
-    return curves, results["plus"], ratio, residual
+    return curves, results["plus"], ratios, residual
 
 
 def bias_points(data, first_kick, shorted):
@@ -318,7 +318,7 @@ def device_noise(c, band, trim, shorted, points, runs):
 # ESTIMATE
 
 def estimate(c, band, period, loss, trim, shorted, phases, runs):
-    curves, data, ratio, residual = kicked(c, band, period, trim, shorted, phases, runs)
+    curves, data, ratios, residual = kicked(c, band, period, trim, shorted, phases, runs)
     first_kick = kick_plan(period, phases)[0][0]
     points, amplitude, current = bias_points(data, first_kick, shorted)
     densities, ft = device_noise(c, band, trim, shorted, points, runs)
@@ -340,7 +340,7 @@ def estimate(c, band, period, loss, trim, shorted, phases, runs):
         "amplitude": amplitude,
         "current": current,
         "ft": ft,
-        "ratio": ratio,
+        "ratios": ratios,
         "residual": residual,
     }
     for kind, group in shares.items():
@@ -429,7 +429,8 @@ def main():
     print("trim_knee = %d" % knee)
     print("trim_reset_rtl = %d" % rtl_trim)
     print("trim_loop_bench = %d" % loop_trim)
-    print("kick_decay_ratio = %.3f" % default["ratio"])
+    for kind in KINDS:
+        print("kick_decay_%s = %.3f" % (kind, default["ratios"][kind]))
     print("kick_fit_residual_fs = %.2f" % (default["residual"] * 1e15))
     print("cpu_s = %.1f" % sum(run.cpu_s for run in runs))
 

@@ -11,7 +11,7 @@ PERIOD = 1 / 3.2e9
 CHARGE = 20e-15
 
 
-def kicked_runs(steps, kick_fractions, ratio=0.7, spacing=3, jump=0.4, drift=2e-16):
+def kicked_runs(steps, kick_fractions, ratio=0.7, spacing=5, jump=0.4, drift=2e-16):
     """Crossings of a +charge and a -charge run of an oscillator with known kick steps (s).
 
     Each kick moves the crossings by its step at once plus jump times the step decaying by ratio
@@ -21,11 +21,14 @@ def kicked_runs(steps, kick_fractions, ratio=0.7, spacing=3, jump=0.4, drift=2e-
     common = n * PERIOD + drift * n ** 2
     kick_times = []
     response = np.zeros(cycles)
+    ratios = np.broadcast_to(ratio, (len(steps),))
     for j, (step, fraction) in enumerate(zip(steps, kick_fractions)):
         cycle = 10 + spacing * j
-        kick_times.append(cycle * PERIOD + fraction * PERIOD)
+        kick_times.append(common[cycle] + fraction * (common[cycle + 1] - common[cycle]))
         after = n > cycle
-        response[after] += step + jump * step * ratio ** (n[after] - cycle - 1)
+        response[after] += step + jump * step * ratios[j] ** (n[after] - cycle - 1)
+        # The crossing right after the kick moves by more than the decay describes
+        response[cycle + 1] += 0.3 * step
     return common + response, common - response, np.array(kick_times)
 
 
@@ -38,9 +41,20 @@ def test_kick_steps_recovered_with_overlapping_decays():
     phases, response, ratio, residual = noise.kick_response(plus, minus, times, CHARGE)
     expected = -2 * math.pi * np.array(steps) / PERIOD / CHARGE
     assert response == pytest.approx(expected, rel=1e-3)
-    assert ratio == pytest.approx(0.7, abs=1e-3)
-    assert phases == pytest.approx(2 * math.pi * np.array(fractions), abs=5e-3)
+    assert ratio == {0: pytest.approx(0.7, abs=1e-3)}
+    assert phases == pytest.approx(2 * math.pi * np.array(fractions), abs=1e-6)
     assert residual < 1e-17
+
+
+def test_each_group_keeps_its_own_decay():
+    steps = [0.4e-12, -1.2e-12, 0.25e-12, 0.05e-12, -0.6e-12, 0.9e-12]
+    fractions = [0.1, 0.3, 0.45, 0.6, 0.8, 0.95]
+    groups = ["tank", "tail"] * 3
+    plus, minus, times = kicked_runs(steps, fractions, ratio=[0.6, 0.85] * 3)
+    _, response, ratios, _ = noise.kick_response(plus, minus, times, CHARGE, groups=groups)
+    assert response == pytest.approx(-2 * math.pi * np.array(steps) / PERIOD / CHARGE, rel=1e-3)
+    assert ratios["tank"] == pytest.approx(0.6, abs=1e-3)
+    assert ratios["tail"] == pytest.approx(0.85, abs=1e-3)
 
 
 def test_late_crossing_is_phase_lag():
@@ -74,7 +88,7 @@ def test_garbled_kick_input_fails(change):
     elif change == "early":
         plus[2] += 0.01 * PERIOD
     elif change == "crowded":
-        times[1] = times[0] + 0.5 * PERIOD
+        times[1] = times[0] + 2 * PERIOD
     elif change == "late":
         times[-1] = plus[-2]
     elif change == "order":

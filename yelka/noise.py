@@ -39,25 +39,27 @@ def kick_phases(crossings, kick_times):
     return 2 * math.pi * (kick_times - crossings[index]) / period
 
 
-def _design(first, count, ratio):
+def _design(first, count, ratios):
     """Step and decay columns of every kick over crossings 0..count-1."""
     kicks = len(first)
     matrix = np.zeros((count, 2 * kicks))
     n = np.arange(count)
-    for j, start in enumerate(first):
+    for j, (start, ratio) in enumerate(zip(first, ratios)):
         after = n >= start
         matrix[after, 2 * j] = 1.0
         matrix[after, 2 * j + 1] = ratio ** (n[after] - start)
     return matrix
 
 
-def kick_response(plus, minus, kick_times, charge, width=0.0):
+def kick_response(plus, minus, kick_times, charge, width=0.0, groups=None):
     """Settled phase shift per coulomb of each kick, with its phase in the cycle.
 
     plus and minus are the rising crossings of runs kicked with +charge and -charge.
-    Every kick's response is taken as a step plus one exponential decay a cycle, shared by
-    all kicks, so kicks may follow one another before the amplitude has settled. Returns
-    phases (rad), response (rad/C), the decay ratio a cycle and the rms fit residual (s)."""
+    Every kick's response is taken as a step plus one exponential decay a cycle, whose ratio
+    is shared by the kicks of a group, so kicks may follow one another before the amplitude
+    has settled. The first crossing after a kick is left out of the fit, because the kick
+    moves it at once by an amount the decay does not describe. Returns phases (rad),
+    response (rad/C), the decay ratio of each group and the rms fit residual (s)."""
     plus = _vector(plus, "plus crossings")
     minus = _vector(minus, "minus crossings")
     kick_times = _vector(kick_times, "kick times")
@@ -65,6 +67,10 @@ def kick_response(plus, minus, kick_times, charge, width=0.0):
         raise NoiseError("charge must be positive")
     if np.any(np.diff(kick_times) <= 0):
         raise NoiseError("kick times must rise")
+    labels = np.zeros(kick_times.size, dtype=int) if groups is None else np.asarray(groups)
+    if labels.shape != kick_times.shape:
+        raise NoiseError("one group label a kick")
+    names, labels = np.unique(labels, return_inverse=True)
     count = min(plus.size, minus.size)
     if abs(plus.size - minus.size) > 1:
         raise NoiseError("the runs differ by %d crossings" % abs(plus.size - minus.size))
@@ -77,28 +83,35 @@ def kick_response(plus, minus, kick_times, charge, width=0.0):
 
     phases = kick_phases(centre, kick_times)
     first = np.searchsorted(centre, kick_times + width)
-    if np.any(np.diff(first) < 2):
-        raise NoiseError("kicks must lie two or more crossings apart")
+    if np.any(np.diff(first) < 3):
+        raise NoiseError("kicks must lie three or more crossings apart")
     if first[-1] > count - 4:
         raise NoiseError("fewer than four crossings after the last kick")
     if np.any(np.abs(shift[:first[0]]) > 1e-3 * period):
         raise NoiseError("the runs differ before the first kick")
 
-    rows = slice(first[0], count)
+    rows = np.ones(count, dtype=bool)
+    rows[:first[0]] = False
+    rows[first] = False
     target = shift[rows]
 
-    def residual(ratio):
-        matrix = _design(first, count, ratio)[rows]
+    def solve(group_ratios):
+        matrix = _design(first, count, np.asarray(group_ratios)[labels])[rows]
         solution, *_ = np.linalg.lstsq(matrix, target, rcond=None)
         return float(np.sum((matrix @ solution - target) ** 2)), solution
 
-    best = optimize.minimize_scalar(lambda r: residual(r)[0], bounds=(0.05, 0.97), method="bounded",
-                                    options={"xatol": 1e-4})
-    ratio = float(best.x)
-    error, solution = residual(ratio)
-    steps = solution[0::2]
-    response = -2 * math.pi * steps / period / charge
-    return phases, response, ratio, math.sqrt(error / target.size)
+    ratios = np.full(names.size, 0.7)
+    for _ in range(4):
+        for g in range(names.size):
+            def error(value, g=g):
+                trial = ratios.copy()
+                trial[g] = value
+                return solve(trial)[0]
+            ratios[g] = optimize.minimize_scalar(error, bounds=(0.05, 0.97), method="bounded",
+                                                 options={"xatol": 1e-4}).x
+    error, solution = solve(ratios)
+    response = -2 * math.pi * solution[0::2] / period / charge
+    return phases, response, dict(zip(names.tolist(), ratios.tolist())), math.sqrt(error / target.size)
 
 
 # PERIODIC FUNCTIONS OF PHASE
