@@ -1,3 +1,5 @@
+.subckt tdc ref div d0 d1 d2 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 vddd vss
+
 * GATES
 .subckt tdc_inv_port a y vddd vss
 xpa y a vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ twice the unit, to give the port edge a sharp switching point
@@ -88,8 +90,29 @@ xn5 n3 y vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 p
 xout qb q vddd vss tdc_inv_port
 .ends tdc_flop
 
-* TDC
-.subckt tdc ref div q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 vddd vss
+* DITHER STAGE
+* A switched load is the slow stage's load inverter with its sources on the
+* control lines. Off, both devices see a reversed or zero gate drive and only
+* overlap and depletion charge remain, so the delay step tracks the vernier step.
+.subckt tdc_load_switched a on_p on_n vddd vss
+xpl out a on_p vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ half the slow-stage load
+xnl out a on_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ half the slow-stage load
+.ends tdc_load_switched
+
+.subckt tdc_dither a y on_p0 on_n0 on_p1 on_n1 on_p2 on_n2 vddd vss
+xi1 a mid vddd vss tdc_inv_line
+xi2 a mid vddd vss tdc_inv_line
+xi3 a mid vddd vss tdc_inv_line
+xl0 mid on_p0 on_n0 vddd vss tdc_load_switched
+xl1a mid on_p1 on_n1 vddd vss tdc_load_switched
+xl1b mid on_p1 on_n1 vddd vss tdc_load_switched
+xl2a mid on_p2 on_n2 vddd vss tdc_load_switched
+xl2b mid on_p2 on_n2 vddd vss tdc_load_switched
+xl2c mid on_p2 on_n2 vddd vss tdc_load_switched
+xl2d mid on_p2 on_n2 vddd vss tdc_load_switched
+xout mid y vddd vss tdc_inv_drive
+.ends tdc_dither
+
 
 * INPUTS
 xref_in ref ref_b vddd vss tdc_inv_port
@@ -108,15 +131,29 @@ xcd2 cd1 cd2 vddd vss tdc_inv
 xcd3 cd2 cd3 vddd vss tdc_inv
 xcd4 cd3 cd4 vddd vss tdc_inv
 xcd5 cd4 cd5 vddd vss tdc_inv
-xclr cd2 cd5 clr_n vddd vss tdc_nand
+xcd6 cd5 cd6 vddd vss tdc_inv
+xcd7 cd6 cd7 vddd vss tdc_inv
+xclr cd2 cd7 clr_n vddd vss tdc_nand
 
 * EDGE CAPTURE
 xcap_ref ref_i clr_n ref_y vddd vss tdc_capture
 xcap_div div_i clr_n div_y vddd vss tdc_capture
 xref_s1 ref_y ref_yb vddd vss tdc_inv
 xdiv_s1 div_y div_yb vddd vss tdc_inv
-xref_s2 ref_yb rs vddd vss tdc_inv_drive
-xdiv_s2 div_yb ds vddd vss tdc_inv_drive
+xref_s2 ref_yb ref_p vddd vss tdc_inv_drive
+xdiv_s2 div_yb div_p vddd vss tdc_inv_drive
+
+* DITHER
+* The div side carries the same stage with every load held off, so d = 0 adds
+* no offset.
+xdn0 d0 on_n0 vddd vss tdc_inv
+xdp0 on_n0 on_p0 vddd vss tdc_inv
+xdn1 d1 on_n1 vddd vss tdc_inv
+xdp1 on_n1 on_p1 vddd vss tdc_inv
+xdn2 d2 on_n2 vddd vss tdc_inv
+xdp2 on_n2 on_p2 vddd vss tdc_inv
+xref_dither ref_p rs on_p0 on_n0 on_p1 on_n1 on_p2 on_n2 vddd vss tdc_dither
+xdiv_dither div_p ds vss vddd vss vddd vss vddd vddd vss tdc_dither
 
 * UPPER HALF, DIV SLOW
 xru1 rs ru1 vddd vss tdc_stage_fast
@@ -159,61 +196,62 @@ xrl_end rl8 rl_end vddd vss tdc_inv_line $ load of a next stage
 xdl_end dl8 dl_end vddd vss tdc_inv_line $ load of a next stage
 
 * ARBITERS
-xa0 rl8 dl8 r0 d0 vddd vss tdc_arbiter
-xa1 rl7 dl7 r1 d1 vddd vss tdc_arbiter
-xa2 rl6 dl6 r2 d2 vddd vss tdc_arbiter
-xa3 rl5 dl5 r3 d3 vddd vss tdc_arbiter
-xa4 rl4 dl4 r4 d4 vddd vss tdc_arbiter
-xa5 rl3 dl3 r5 d5 vddd vss tdc_arbiter
-xa6 rl2 dl2 r6 d6 vddd vss tdc_arbiter
-xa7 rl1 dl1 r7 d7 vddd vss tdc_arbiter
-xa8 rs ds r8 d8 vddd vss tdc_arbiter
-xa9 ru1 du1 r9 d9 vddd vss tdc_arbiter
-xa10 ru2 du2 r10 d10 vddd vss tdc_arbiter
-xa11 ru3 du3 r11 d11 vddd vss tdc_arbiter
-xa12 ru4 du4 r12 d12 vddd vss tdc_arbiter
-xa13 ru5 du5 r13 d13 vddd vss tdc_arbiter
-xa14 ru6 du6 r14 d14 vddd vss tdc_arbiter
-xa15 ru7 du7 r15 d15 vddd vss tdc_arbiter
-xa16 ru8 du8 r16 d16 vddd vss tdc_arbiter
+xa0 rl8 dl8 rf0 df0 vddd vss tdc_arbiter
+xa1 rl7 dl7 rf1 df1 vddd vss tdc_arbiter
+xa2 rl6 dl6 rf2 df2 vddd vss tdc_arbiter
+xa3 rl5 dl5 rf3 df3 vddd vss tdc_arbiter
+xa4 rl4 dl4 rf4 df4 vddd vss tdc_arbiter
+xa5 rl3 dl3 rf5 df5 vddd vss tdc_arbiter
+xa6 rl2 dl2 rf6 df6 vddd vss tdc_arbiter
+xa7 rl1 dl1 rf7 df7 vddd vss tdc_arbiter
+xa8 rs ds rf8 df8 vddd vss tdc_arbiter
+xa9 ru1 du1 rf9 df9 vddd vss tdc_arbiter
+xa10 ru2 du2 rf10 df10 vddd vss tdc_arbiter
+xa11 ru3 du3 rf11 df11 vddd vss tdc_arbiter
+xa12 ru4 du4 rf12 df12 vddd vss tdc_arbiter
+xa13 ru5 du5 rf13 df13 vddd vss tdc_arbiter
+xa14 ru6 du6 rf14 df14 vddd vss tdc_arbiter
+xa15 ru7 du7 rf15 df15 vddd vss tdc_arbiter
+xa16 ru8 du8 rf16 df16 vddd vss tdc_arbiter
 
 * RETIMING
-xf0 d0 ck q0 vddd vss tdc_flop
-xf1 d1 ck q1 vddd vss tdc_flop
-xf2 d2 ck q2 vddd vss tdc_flop
-xf3 d3 ck q3 vddd vss tdc_flop
-xf4 d4 ck q4 vddd vss tdc_flop
-xf5 d5 ck q5 vddd vss tdc_flop
-xf6 d6 ck q6 vddd vss tdc_flop
-xf7 d7 ck q7 vddd vss tdc_flop
-xf8 d8 ck q8 vddd vss tdc_flop
-xf9 d9 ck q9 vddd vss tdc_flop
-xf10 d10 ck q10 vddd vss tdc_flop
-xf11 d11 ck q11 vddd vss tdc_flop
-xf12 d12 ck q12 vddd vss tdc_flop
-xf13 d13 ck q13 vddd vss tdc_flop
-xf14 d14 ck q14 vddd vss tdc_flop
-xf15 d15 ck q15 vddd vss tdc_flop
-xf16 d16 ck q16 vddd vss tdc_flop
+xf0 df0 ck q0 vddd vss tdc_flop
+xf1 df1 ck q1 vddd vss tdc_flop
+xf2 df2 ck q2 vddd vss tdc_flop
+xf3 df3 ck q3 vddd vss tdc_flop
+xf4 df4 ck q4 vddd vss tdc_flop
+xf5 df5 ck q5 vddd vss tdc_flop
+xf6 df6 ck q6 vddd vss tdc_flop
+xf7 df7 ck q7 vddd vss tdc_flop
+xf8 df8 ck q8 vddd vss tdc_flop
+xf9 df9 ck q9 vddd vss tdc_flop
+xf10 df10 ck q10 vddd vss tdc_flop
+xf11 df11 ck q11 vddd vss tdc_flop
+xf12 df12 ck q12 vddd vss tdc_flop
+xf13 df13 ck q13 vddd vss tdc_flop
+xf14 df14 ck q14 vddd vss tdc_flop
+xf15 df15 ck q15 vddd vss tdc_flop
+xf16 df16 ck q16 vddd vss tdc_flop
 
 * ARBITER BALANCE
 * The ref side of each latch carries the same gate load as the flop on the div side.
-xb0 r0 rb0 vddd vss tdc_inv
-xb1 r1 rb1 vddd vss tdc_inv
-xb2 r2 rb2 vddd vss tdc_inv
-xb3 r3 rb3 vddd vss tdc_inv
-xb4 r4 rb4 vddd vss tdc_inv
-xb5 r5 rb5 vddd vss tdc_inv
-xb6 r6 rb6 vddd vss tdc_inv
-xb7 r7 rb7 vddd vss tdc_inv
-xb8 r8 rb8 vddd vss tdc_inv
-xb9 r9 rb9 vddd vss tdc_inv
-xb10 r10 rb10 vddd vss tdc_inv
-xb11 r11 rb11 vddd vss tdc_inv
-xb12 r12 rb12 vddd vss tdc_inv
-xb13 r13 rb13 vddd vss tdc_inv
-xb14 r14 rb14 vddd vss tdc_inv
-xb15 r15 rb15 vddd vss tdc_inv
-xb16 r16 rb16 vddd vss tdc_inv
+xb0 rf0 rb0 vddd vss tdc_inv
+xb1 rf1 rb1 vddd vss tdc_inv
+xb2 rf2 rb2 vddd vss tdc_inv
+xb3 rf3 rb3 vddd vss tdc_inv
+xb4 rf4 rb4 vddd vss tdc_inv
+xb5 rf5 rb5 vddd vss tdc_inv
+xb6 rf6 rb6 vddd vss tdc_inv
+xb7 rf7 rb7 vddd vss tdc_inv
+xb8 rf8 rb8 vddd vss tdc_inv
+xb9 rf9 rb9 vddd vss tdc_inv
+xb10 rf10 rb10 vddd vss tdc_inv
+xb11 rf11 rb11 vddd vss tdc_inv
+xb12 rf12 rb12 vddd vss tdc_inv
+xb13 rf13 rb13 vddd vss tdc_inv
+xb14 rf14 rb14 vddd vss tdc_inv
+xb15 rf15 rb15 vddd vss tdc_inv
+xb16 rf16 rb16 vddd vss tdc_inv
 
 .ends tdc
+
