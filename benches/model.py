@@ -14,10 +14,17 @@ from model import loop as linear  # noqa: E402
 from yelka import dco, divider, spice, tdc, wave  # noqa: E402
 from yelka import loop as loop_measure  # noqa: E402
 
+F_REF = plant.F_REF
 RATIOS = (31, 32)
-LOGIC_LATENCY = 2  # reference edges from a TDC compare to the fine lines
 DIV_EDGES = 2
 LATENCY_FLIP = 8
+FILTER_REGISTERS = (cosim.KP, cosim.KI, cosim.K_DESIGN)
+
+# COLD START
+LOCK_LIMIT = 3000  # cycles, 30 us
+LOCK_HOLD = 64
+START_PHASES = 16
+SCALES = (0.94, 0.97, 1.0, 1.03, 1.06)
 
 # TONE RESPONSE
 TONES = [0.2e6, 0.4e6, 0.6e6, 0.8e6, 1.0e6, 1.25e6, 1.6e6, 2.0e6, 3.0e6, 5.0e6, 8.0e6]
@@ -25,12 +32,12 @@ AMPLITUDE = 0.8e-12  # reference phase modulation, s peak
 TONE_SETTLE = 150
 TONE_PERIODS = 6
 TONE_LEAST = 1500
+LOCKED_SETTLE = 400  # cycles after the lock flag before a measurement
 
 # JITTER
 JITTER_CYCLES = 1 << 15
-JITTER_SETTLE = 600
 
-# DCO NOISE, design values until the pn bench measures them
+# DCO NOISE until the pn bench measures it
 DESIGN_NOISE = plant.Noise(dco_dbc=-112.0, flicker_corner=1e6)
 
 
@@ -51,6 +58,38 @@ def load_bench(name):
 
 # BLOCKS AT THE CORNER
 
+def dither_step(corner, runs, step, notes):
+    """Delay that one count of d adds to the reference path, from the tdc bench's own deck."""
+    bench = load_bench("tdc")
+    if not hasattr(bench, "dither_plan"):
+        notes.append("the TDC dither step is the design value, an eighth of the measured mean step")
+        return step / 8
+    try:
+        cycles = [(None, 0, 0)] * bench.SETTLE + bench.dither_plan()
+        text = bench.deck(cycles, corner, bench.START_NODES)
+        nodes, period, settle = bench.START_NODES, bench.PERIOD, bench.SETTLE
+    except AttributeError as error:
+        raise BenchError("benches/tdc.py no longer offers %s" % error)
+    run = spice.run(text, "tdc_dither")
+    runs.append(run)
+    skews = tdc.start_skews(run.data(), corner["vdd"], period, *nodes)
+    codes = np.array([code for _, _, code in cycles])
+    measured, _ = tdc.dither_step(codes[settle:], skews[settle:])
+    return float(measured)
+
+
+def dco_noise(corner, runs, notes):
+    pn = load_bench("pn") if (ROOT / "benches" / "pn.py").is_file() else None
+    if pn is None or not hasattr(pn, "dco_noise"):
+        notes.append("DCO noise is a design estimate (%.0f dBc/Hz at 1 MHz, 1/f^3 corner at %.0f kHz), "
+                     "not a pn bench figure" % (DESIGN_NOISE.dco_dbc, DESIGN_NOISE.flicker_corner / 1e3))
+        return DESIGN_NOISE
+    found = pn.dco_noise(corner, runs)
+    notes.append("DCO noise comes from the pn bench's impulse sensitivity and .noise at this corner, "
+                 "itself an estimate")
+    return plant.Noise(dco_dbc=float(found["pn_1mhz_dbc"]), flicker_corner=float(found["flicker_corner_hz"]))
+
+
 def blocks(corner, runs, notes):
     loop_bench = load_bench("loop")
     fit = loop_bench.fit_dco(corner, runs)
@@ -58,135 +97,69 @@ def blocks(corner, runs, notes):
     table = plant.band_table(loop_bench.SEARCH_BANDS, fit["search"], fit["band"], fit["base"], fit["slope"],
                              fit["curve"])
     step = (thresholds[-1] - thresholds[0]) / (plant.THRESHOLDS - 1)
-
-    delay, run = divider.measure_delay(32 * plant.F_REF, n=32, edges=DIV_EDGES, name="div_delay")
+    delay, run = divider.measure_delay(32 * F_REF, n=32, edges=DIV_EDGES, name="div_delay")
     runs.append(run)
-
-    # The TDC has no dither ports yet, so its dither step is the design value.
-    dither_step = step / 8
-    notes.append("the TDC dither step is the design value, an eighth of the measured mean step")
-
-    pn = ROOT / "benches" / "pn.py"
-    noise = DESIGN_NOISE
-    if pn.is_file() and hasattr(load_bench("pn"), "dco_noise"):
-        measured = load_bench("pn").dco_noise(corner, runs)
-        noise = plant.Noise(dco_dbc=measured["pn_1mhz_dbc"], flicker_corner=measured["flicker_corner_hz"])
-        notes.append("DCO noise is a schematic estimate from the pn bench's impulse sensitivity and .noise")
-    else:
-        notes.append("DCO noise is a design estimate (L(1 MHz) of %.0f dBc/Hz, 1/f^3 corner %.0f kHz), "
-                     "not yet measured by the pn bench" % (noise.dco_dbc, noise.flicker_corner / 1e3))
-    return {"fit": fit, "table": table, "tdc": plant.Tdc(thresholds, dither_step), "delay": delay,
-            "noise": noise}
+    return {"fit": fit, "table": table, "tdc": plant.Tdc(thresholds, dither_step(corner, runs, step, notes)),
+            "delay": delay, "noise": dco_noise(corner, runs, notes)}
 
 
 # JOBS
 
-def gains(found, ratio):
-    """Tracking gains of the linear design at the band and code that hold ratio x f_ref."""
-    table = found["table"]
-    band = jobs.nearest_band(table, ratio)
-    lsb = jobs.local_lsb(table, band, jobs.preset_code(table, band, ratio))
-    return linear.quantise(linear.design(ratio, plant.F_REF, lsb, found["tdc"].step, latency=LOGIC_LATENCY))
-
-
-def base_job(found, ratio, noise=True, seed=1, dither=True):
-    table = found["table"]
-    band = jobs.nearest_band(table, ratio)
-    preset = jobs.preset_code(table, band, ratio)
-    loop = gains(found, ratio)
-    writes = cosim.track_writes(band, preset, ratio, kp=loop.kp, ki=loop.ki, dither=dither)
+def base_job(found, ratio, noise=True, seed=1, dither=True, scale=1.0, start=0.0):
     return {
-        "table": table.to_dict(), "tdc": found["tdc"].to_dict(), "delay": found["delay"],
-        "noise": found["noise"].to_dict() if noise else None, "seed": seed, "band": band, "preset": preset,
-        "start_offset": -2 * found["tdc"].step, "writes": writes,
+        "table": found["table"].scaled(scale).to_dict(), "tdc": found["tdc"].to_dict(), "delay": found["delay"],
+        "noise": found["noise"].to_dict() if noise else None, "seed": seed, "start_offset": start,
+        "writes": cosim.cold_writes(ratio, dither=dither), "cold": True, "limit": LOCK_LIMIT, "hold": LOCK_HOLD,
     }
 
 
+def tone_count(frequency):
+    cycle = F_REF / frequency
+    return int(np.ceil(max(TONE_PERIODS * cycle, TONE_LEAST) / cycle) * cycle)
+
+
 def plan(found):
-    latency = dict(base_job(found, 32, noise=False), kind="latency", flip=LATENCY_FLIP, cycles=LATENCY_FLIP + 12)
+    table = found["table"]
+    band = jobs.nearest_band(table, 32)
+    latency = dict(base_job(found, 32, noise=False), kind="latency", cold=False, flip=LATENCY_FLIP,
+                   cycles=LATENCY_FLIP + 12, reads=list(FILTER_REGISTERS),
+                   writes=cosim.track_writes(band, jobs.preset_code(table, band, 32), 32))
     plans = [("latency", 32, True, latency)]
+    tone_cycles = LOCKED_SETTLE + sum(TONE_SETTLE + tone_count(f) for f in TONES)
     for ratio in RATIOS:
         for dither in (True, False):
             job = dict(base_job(found, ratio, seed=10 + ratio, dither=dither), kind="tones", frequencies=TONES,
                        amplitude=AMPLITUDE, settle=TONE_SETTLE, periods=TONE_PERIODS, least=TONE_LEAST,
-                       settle_first=400)
-            job["cycles_max"] = 400 + sum(TONE_SETTLE + tone_count(f) for f in TONES) + 8
+                       settle_first=LOCKED_SETTLE, cycles_max=LOCK_LIMIT + tone_cycles + 64,
+                       reads=[cosim.GAIN])
             plans.append(("tones", ratio, dither, job))
         for noise in (True, False):
             job = dict(base_job(found, ratio, noise=noise, seed=20 + ratio), kind="track",
-                       cycles=JITTER_SETTLE + JITTER_CYCLES, settle_first=JITTER_SETTLE,
-                       cycles_max=JITTER_SETTLE + JITTER_CYCLES + 8)
+                       cycles=LOCKED_SETTLE + JITTER_CYCLES, settle_first=LOCKED_SETTLE,
+                       cycles_max=LOCK_LIMIT + LOCKED_SETTLE + JITTER_CYCLES + 64)
             plans.append(("jitter" if noise else "wander", ratio, True, job))
+    for ratio in RATIOS:
+        for scale in SCALES:
+            for phase in range(START_PHASES):
+                start = (phase / START_PHASES - 0.5) / F_REF
+                job = dict(base_job(found, ratio, seed=100 + phase, scale=scale, start=start), kind="cold",
+                           cold=False, cycles_max=LOCK_LIMIT + 8)
+                plans.append(("lock", ratio, scale, job))
     return plans
-
-
-def tone_count(frequency):
-    cycle = plant.F_REF / frequency
-    return int(np.ceil(max(TONE_PERIODS * cycle, TONE_LEAST) / cycle) * cycle)
 
 
 # FIGURES
 
-def show(value):
-    if isinstance(value, float):
-        return "%.6g" % value
-    return str(value)
-
-
-def main():
-    corner = spice.corner()
-    runs = []
-    notes = []
-    figures = []
-    status = 0
-    cosim_cpu = 0.0
-    try:
-        found = blocks(corner, runs, notes)
-        fit = found["fit"]
-        figures += [
-            ("band", fit["band"]), ("kdco_khz", found["table"].lsb / 1e3),
-            ("tdc_step_ps", found["tdc"].step * 1e12), ("dither_step_ps", found["tdc"].dither_step * 1e12),
-            ("div_delay_ps", found["delay"] * 1e12), ("dco_pn_dbc", found["noise"].dco_dbc),
-            ("latency_design", LOGIC_LATENCY),
-        ]
-
-        plans = plan(found)
-        results, cosim_cpu = cosim.simulate("model.cosim_top", [job for *_, job in plans],
-                                            corner["dir"] / "cosim")
-        latency = measure.latency(results[0]["fine"], results[0]["flip"])
-        figures.append(("latency_measured", latency))
-        by_ratio = {ratio: [] for ratio in RATIOS}
-        for (kind, ratio, dither, _), result in zip(plans[1:], results[1:]):
-            by_ratio[ratio].append((kind, dither, result))
-
-        for ratio in RATIOS:
-            loop = gains(found, ratio)
-            written = dataclasses.replace(loop, latency=latency)
-            figures += [("ratio", ratio), ("kp", loop.kp), ("ki", loop.ki),
-                        ("bw_mhz_design", linear.bandwidth(loop) / 1e6),
-                        ("peaking_db_design", linear.peaking_db(loop))]
-            for kind, dither, result in by_ratio[ratio]:
-                if kind == "tones":
-                    suffix = "" if dither else "_nodither"
-                    figures += response_figures(result, written, suffix)
-                elif kind == "jitter":
-                    figures.append(("jitter_ps", measure.integrated_jitter(result["error"]) * 1e12))
-                else:
-                    figures.append(("wander_ps", measure.integrated_jitter(result["error"]) * 1e12))
-        notes.append("jitter_ps is a model estimate with DCO, reference and TDC noise; wander_ps is the same "
-                     "band of a noiseless run, which is not random jitter")
-    except (BenchError, spice.SimulationError, cosim.CosimError, measure.MeasurementError, plant.PlantError,
-            tdc.MeasurementError, wave.MeasurementError, dco.CodeError, divider.MeasurementError,
-            loop_measure.LoopError, ValueError) as error:
-        print("model bench: %s" % error, file=sys.stderr)
-        status = 1
-
-    for name, value in figures:
-        print("%s = %s" % (name, show(value)))
-    for note in notes:
-        print("note: %s" % note)
-    print("cpu_s = %.1f" % (sum(run.cpu_s for run in runs) + cosim_cpu))
-    return status
+def designed_loop(found, ratio, registers, latency, gain=None):
+    """The loop that the logic's registers describe, at the band and code that hold ratio x f_ref."""
+    table = found["table"]
+    band = jobs.nearest_band(table, ratio)
+    lsb = jobs.local_lsb(table, band, jobs.preset_code(table, band, ratio))
+    loop = linear.Loop(ratio, F_REF, lsb, found["tdc"].step, registers[cosim.KP] / 65536,
+                       registers[cosim.KI] / 65536, latency=latency)
+    if gain is None:
+        gain = registers[cosim.K_DESIGN] / 65536 / loop.normalised_gain
+    return dataclasses.replace(loop, gain=gain)
 
 
 def response_figures(result, loop, suffix):
@@ -206,6 +179,81 @@ def response_figures(result, loop, suffix):
         figures.append(("bw_above_mhz_tones" + suffix, frequencies[-1] / 1e6))
     figures.append(("peaking_db_tones" + suffix, measure.peaking_db(gains)))
     return figures
+
+
+def show(value):
+    if isinstance(value, (float, np.floating)):
+        return "%.6g" % value
+    return str(value)
+
+
+def main():
+    corner = spice.corner()
+    runs = []
+    notes = []
+    figures = []
+    status = 0
+    cosim_cpu = 0.0
+    try:
+        found = blocks(corner, runs, notes)
+        figures += [
+            ("band", found["fit"]["band"]), ("kdco_khz", found["table"].lsb / 1e3),
+            ("coarse_step_mhz", found["fit"]["coarse_step"] / 1e6),
+            ("tdc_step_ps", found["tdc"].step * 1e12), ("dither_step_ps", found["tdc"].dither_step * 1e12),
+            ("div_delay_ps", found["delay"] * 1e12), ("dco_pn_dbc", found["noise"].dco_dbc),
+            ("dco_flicker_corner_khz", found["noise"].flicker_corner / 1e3),
+        ]
+
+        plans = plan(found)
+        results, cosim_cpu = cosim.simulate("model.cosim_top", [job for *_, job in plans], corner["dir"] / "cosim")
+        latency = measure.latency(results[0]["fine"], results[0]["flip"])
+        registers = results[0]["registers"]
+        figures += [("latency_cycles", latency), ("kp", registers[cosim.KP] / 65536),
+                    ("ki", registers[cosim.KI] / 65536), ("k_design", registers[cosim.K_DESIGN] / 65536)]
+
+        lock_times = []
+        measured = {}
+        for (kind, ratio, detail, _), result in zip(plans[1:], results[1:]):
+            if kind == "lock":
+                cycle = result["lock_cycle"]
+                lock_times.append(None if cycle is None else cycle / F_REF)
+            else:
+                measured[kind, ratio, detail] = result
+
+        for ratio in RATIOS:
+            figures.append(("ratio", ratio))
+            for dither in (True, False):
+                result = measured["tones", ratio, dither]
+                design = designed_loop(found, ratio, registers, latency)
+                gain = result["registers"][cosim.GAIN] / 4096
+                suffix = "" if dither else "_nodither"
+                figures.append(("gain_error_pct" + suffix, (gain / design.gain - 1) * 100))
+                figures.append(("bw_mhz_design" + suffix, linear.bandwidth(design) / 1e6))
+                figures += response_figures(result, designed_loop(found, ratio, registers, latency, gain), suffix)
+            figures.append(("jitter_ps", measure.integrated_jitter(measured["jitter", ratio, True]["error"]) * 1e12))
+            figures.append(("wander_ps", measure.integrated_jitter(measured["wander", ratio, True]["error"]) * 1e12))
+
+        slowest = measure.slowest(lock_times)
+        failed = sum(time is None for time in lock_times)
+        figures += [("lock_starts", len(lock_times)), ("lock_missed", failed),
+                    ("lock_us", min(slowest, LOCK_LIMIT / F_REF) * 1e6)]
+        if failed:
+            notes.append("%d of %d cold starts did not lock within %.0f us, and lock_us stands at that limit"
+                         % (failed, len(lock_times), LOCK_LIMIT / F_REF * 1e6))
+        notes.append("jitter_ps is a model estimate with DCO, reference and TDC noise; wander_ps is the same band "
+                     "of a noiseless run and is not random jitter")
+    except (BenchError, spice.SimulationError, cosim.CosimError, measure.MeasurementError, plant.PlantError,
+            tdc.MeasurementError, wave.MeasurementError, dco.CodeError, divider.MeasurementError,
+            loop_measure.LoopError, ValueError, KeyError) as error:
+        print("model bench: %s" % error, file=sys.stderr)
+        status = 1
+
+    for name, value in figures:
+        print("%s = %s" % (name, show(value)))
+    for note in notes:
+        print("note: %s" % note)
+    print("cpu_s = %.1f" % (sum(run.cpu_s for run in runs) + cosim_cpu))
+    return status
 
 
 if __name__ == "__main__":

@@ -41,39 +41,69 @@ def nearest_band(table, ratio):
     return int(np.argmin(np.abs(table.centres * table.scale - target)))
 
 
+async def read_registers(loop, logic, codes, addresses):
+    """Register values read over the bus while the loop keeps running."""
+    for address in addresses:
+        logic.read(address, address)
+    while logic.bus.busy:
+        codes = await edge.run(loop, logic, codes, 1)
+    return codes, {address: logic.bus.replies[address] for address in addresses}
+
+
+async def lock(loop, logic, codes, job):
+    """Cold start until the lock flag has held; fails if it never does."""
+    cycle, record = await edge.cold_start(loop, logic, codes, job["limit"], job["hold"])
+    if cycle is None:
+        raise cosim.CosimError("no lock within %d cycles (band %d, fine %d, cal_fail %d)"
+                               % (job["limit"], record.bands[-1], record.fine[-1], record.cal_fail[-1]))
+    return record.codes[-1], cycle
+
+
 async def execute(job, logic):
     kind = job["kind"]
     cycles = job.get("cycles_max", 1 << 17)
     loop = make_plant(job, cycles)
     codes = await logic.reset([tuple(write) for write in job["writes"]])
+    result = {}
+    if job.get("cold") and kind != "cold":
+        codes, result["lock_cycle"] = await lock(loop, logic, codes, job)
+        codes, result["registers"] = await read_registers(loop, logic, codes, job.get("reads", []))
 
     if kind == "tones":
         codes = await edge.run(loop, logic, codes, job.get("settle_first", TRACK_SETTLE))
         codes, gains = await edge.tone_response(loop, logic, codes, job["frequencies"], job["amplitude"],
                                                 job["settle"], job["periods"], job["least"])
-        return {"gains": gains, "frequencies": job["frequencies"], "ratio": edge.ratio_of(codes),
-                "locked": codes.locked}
+        result.update(gains=gains, frequencies=job["frequencies"], ratio=edge.ratio_of(codes),
+                      locked=codes.locked)
+        return result
 
     if kind == "track":
         record = edge.Record()
+        first = loop.k + job.get("settle_first", TRACK_SETTLE)
         codes = await edge.run(loop, logic, codes, job["cycles"], record)
-        first = job.get("settle_first", TRACK_SETTLE)
-        return {"error": loop.time_error(edge.ratio_of(codes), first), "fine": record.fine,
-                "bands": record.bands, "words": np.array(loop.words), "locked": record.locked}
+        result.update(error=loop.time_error(edge.ratio_of(codes), first), fine=record.fine, bands=record.bands,
+                      words=np.array(loop.words), locked=record.locked)
+        return result
 
     if kind == "cold":
-        lock, record = await edge.cold_start(loop, logic, codes, job["limit"], job["hold"])
-        return {"lock_cycle": lock, "bands": record.bands, "fine": record.fine,
-                "cal_fail": record.cal_fail, "locked": record.locked}
+        cycle, record = await edge.cold_start(loop, logic, codes, job["limit"], job["hold"])
+        result.update(lock_cycle=cycle, bands=record.bands, fine=record.fine, cal_fail=record.cal_fail,
+                      locked=record.locked)
+        return result
 
     if kind == "latency":
         # e at -17 until edge `flip`, then +17: the first cycle in which the code rises
         flip = job["flip"]
+        for address in job.get("reads", []):
+            logic.read(address, address)
         fine = []
         for k in range(job["cycles"]):
             word = 0 if k < flip else (1 << plant.THRESHOLDS) - 1
             codes = await logic.step(word, [])
             fine.append(codes.fine)
-        return {"fine": np.array(fine), "flip": flip}
+        if logic.bus.busy:
+            raise cosim.CosimError("register reads still pending after %d cycles" % job["cycles"])
+        result.update(fine=np.array(fine), flip=flip, registers=dict(logic.bus.replies))
+        return result
 
     raise cosim.CosimError("unknown job kind %r" % kind)
