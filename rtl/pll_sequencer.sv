@@ -215,7 +215,14 @@ module pll_sequencer (
     norm_start    = 1'b0;
     dither_active = 1'b0;
     case (state)
-      RESET, BIAS_WAIT: load = 1'b1;
+      // Start in track runs the filter from the edge that sets enable.
+      RESET:
+        if (enable && track_mode) begin
+          run           = 1'b1;
+          integrate     = 1'b1;
+          dither_active = 1'b1;
+        end else load = 1'b1;
+      BIAS_WAIT: load = 1'b1;
       BAND_SEARCH: begin
         load       = 1'b1;
         load_value = 23'd32 << 16;

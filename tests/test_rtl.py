@@ -6,10 +6,12 @@ from pathlib import Path
 
 import pytest
 
+from yelka import logic
+
 ROOT = Path(__file__).resolve().parent.parent
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 BENCHES = ["tb_tdc_error", "tb_thermometer", "tb_sigma_delta", "tb_pi_filter", "tb_edge_count",
-           "tb_pll_ctrl", "tb_reset", "tb_loop"]
+           "tb_lock_detect", "tb_dither", "tb_pll_ctrl", "tb_reset", "tb_loop", "tb_sequencer"]
 
 
 def tool(name):
@@ -44,9 +46,62 @@ def test_bench_passes(name, tmp_path):
 
 def test_reset_leaves_no_unknown_output(tmp_path):
     result = run_bench("tb_reset", RTL, tmp_path)
-    found = re.search(r"unknown output bits after reset: (\d+)", result.stdout)
+    found = re.search(r"^reset_unknowns = (\d+)$", result.stdout, re.M)
     assert found, result.stdout + result.stderr
     assert int(found.group(1)) == 0
+
+
+# FIGURES PRINTED BY THE BENCHES
+def test_latency_and_gain_write(tmp_path):
+    result = run_bench("tb_pll_ctrl", RTL, tmp_path)
+    latency = re.search(r"^latency_cycles = (\d+)$", result.stdout, re.M)
+    gain = re.search(r"^gain_write_cycles = (\d+)$", result.stdout, re.M)
+    assert latency and gain, result.stdout
+    assert int(latency.group(1)) == 2
+    assert int(gain.group(1)) <= 2
+
+
+# RESET FIGURE FOR THE LOGIC BENCH
+def copy_rtl(tmp_path, patch=None):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "rtl", copy / "rtl")
+    if patch:
+        applied = subprocess.run([tool("patch"), "-p1", "-s", "-i", str(patch)], cwd=copy,
+                                 capture_output=True, text=True)
+        assert applied.returncode == 0, applied.stdout + applied.stderr
+    return copy / "rtl"
+
+
+def test_reset_unknowns_clean(tmp_path):
+    assert logic.reset_unknowns(tmp_path / "run") == 0
+
+
+def test_reset_unknowns_counts_a_flop_without_reset(tmp_path):
+    # trim is 2 bits and stays unknown at all five checks, having never been written.
+    rtl = copy_rtl(tmp_path, ROOT / "tests" / "cases" / "rtl_faults" / "13_trim_no_reset.patch")
+    assert logic.reset_unknowns(tmp_path / "run", rtl=rtl) == 10
+
+
+def test_reset_unknowns_raises_on_a_compile_error(tmp_path):
+    rtl = copy_rtl(tmp_path)
+    (rtl / "pll_regs.sv").write_text((rtl / "pll_regs.sv").read_text().replace("endmodule", ""))
+    with pytest.raises(logic.LogicError):
+        logic.reset_unknowns(tmp_path / "run", rtl=rtl)
+
+
+def test_reset_unknowns_raises_without_sources(tmp_path):
+    (tmp_path / "empty").mkdir()
+    with pytest.raises(logic.LogicError):
+        logic.reset_unknowns(tmp_path / "run", rtl=tmp_path / "empty")
+    with pytest.raises(logic.LogicError):
+        logic.reset_unknowns(tmp_path / "run", bench=tmp_path / "missing.sv")
+
+
+def test_reset_unknowns_raises_on_a_silent_bench(tmp_path):
+    bench = tmp_path / "tb_reset.sv"
+    bench.write_text("module tb_reset;\n  initial $display(\"PASS tb_reset\");\nendmodule\n")
+    with pytest.raises(logic.LogicError):
+        logic.reset_unknowns(tmp_path / "run", bench=bench)
 
 
 def test_rtl_compiles_without_warnings(tmp_path):
@@ -85,14 +140,28 @@ def test_faults_present():
 
 @pytest.mark.parametrize("patch", FAULTS, ids=[patch.stem for patch in FAULTS])
 def test_bench_catches_fault(patch, tmp_path):
-    copy = tmp_path / "copy"
-    shutil.copytree(ROOT / "rtl", copy / "rtl")
-    applied = subprocess.run([tool("patch"), "-p1", "-s", "-i", str(patch)], cwd=copy,
-                             capture_output=True, text=True)
-    assert applied.returncode == 0, applied.stdout + applied.stderr
     bench = fault_bench(patch)
-    result = run_bench(bench, sorted((copy / "rtl").glob("*.sv")), tmp_path)
+    rtl = copy_rtl(tmp_path, patch)
+    result = run_bench(bench, sorted(rtl.glob("*.sv")), tmp_path)
     assert not passed(result, bench), f"{bench} passed with {patch.name} applied"
+
+
+# The logic fault of the specification is aimed at the cocotb bench, and the
+# sequencer testbench catches it too.
+LOGIC_FAULTS = sorted((ROOT / "tests" / "faults").glob("logic_*.patch"))
+
+
+def test_logic_fault_present():
+    assert len(LOGIC_FAULTS) == 1
+    assert LOGIC_FAULTS[0].read_text().startswith("Deliberate test bug")
+
+
+@pytest.mark.parametrize("patch", LOGIC_FAULTS, ids=[patch.stem for patch in LOGIC_FAULTS])
+def test_sequencer_bench_catches_logic_fault(patch, tmp_path):
+    rtl = copy_rtl(tmp_path, patch)
+    result = run_bench("tb_sequencer", sorted(rtl.glob("*.sv")), tmp_path)
+    assert not passed(result, "tb_sequencer")
+    assert "band steps on a plain cold start" in result.stdout
 
 
 # SYNTHESIS
@@ -136,6 +205,11 @@ def test_source_rules(path):
 
 
 def test_rtl_present():
-    assert {path.stem for path in RTL} >= {"pll_ctrl", "pll_regs", "pll_pi_filter", "pll_gain_products",
-                                           "pll_thermometer", "pll_tdc_error", "pll_gray_counter",
-                                           "pll_edge_count"}
+    assert {path.stem for path in RTL} == {"pll_ctrl", "pll_regs", "pll_pi_filter", "pll_thermometer",
+                                           "pll_tdc_error", "pll_gray_counter", "pll_edge_count",
+                                           "pll_dither", "pll_lock_detect", "pll_normalise", "pll_sequencer"}
+
+
+def test_no_delay_in_rtl():
+    for path in RTL:
+        assert not re.search(r"#\s*[\d(]", path.read_text()), path.name

@@ -119,21 +119,27 @@ module tb_loop;
   endtask
 
   // TDC
-  // Compares the reference edge with the latest divider edge and sets q on the
-  // falling edge. Thresholds sit at (k - 8) steps, so q8 is the sign.
+  // Compares the reference edge, delayed by d/8 of a step, with the latest
+  // divider edge and sets q on the falling edge. Thresholds sit at (k - 8)
+  // steps, so q8 is the sign.
   int  ones_history[0:CYCLES-1];
   int  code_history[0:CYCLES-1];
   int  edge_index = 0;
   real reference_edge;
 
-  always @(posedge clk_ref) reference_edge = $realtime;
+  int  d_compare;
+
+  always @(posedge clk_ref) begin
+    reference_edge = $realtime;
+    d_compare      = dither;
+  end
 
   always @(negedge clk_ref)
     if (running) begin
       real lead;
       lead = reference_edge - last_div;
       if (lead < -PERIOD / 2 || lead > PERIOD / 2) lead = -PERIOD;
-      for (int k = 0; k < 17; k++) q[k] = (lead > (k - 8) * STEP);
+      for (int k = 0; k < 17; k++) q[k] = (lead + d_compare * STEP / 8.0 > (k - 8) * STEP);
       fine_copy = fine;
       if (edge_index < CYCLES) begin
         ones_history[edge_index] = $countones(q);

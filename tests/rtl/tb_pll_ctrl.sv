@@ -1,25 +1,32 @@
-// Self-checking bench of the loop controller through its APB port.
+// Register map, start-in-track loop, latency and gain write of the loop controller.
 `timescale 1ns / 1ps
 
 module tb_pll_ctrl;
 
   // REGISTER OFFSETS
-  localparam logic [7:0] CTRL          = 8'h00;
-  localparam logic [7:0] PRESET_COARSE = 8'h04;
-  localparam logic [7:0] PRESET_FINE   = 8'h08;
-  localparam logic [7:0] KP            = 8'h0C;
-  localparam logic [7:0] KI            = 8'h10;
-  localparam logic [7:0] GAIN          = 8'h14;
-  localparam logic [7:0] TRIM          = 8'h18;
-  localparam logic [7:0] STATUS        = 8'h1C;
-  localparam logic [7:0] FINE_NOW      = 8'h20;
-  localparam logic [7:0] CODE_NOW      = 8'h24;
+  localparam logic [7:0] CTRL           = 8'h00;
+  localparam logic [7:0] PRESET_COARSE  = 8'h04;
+  localparam logic [7:0] PRESET_FINE    = 8'h08;
+  localparam logic [7:0] KP             = 8'h0C;
+  localparam logic [7:0] KI             = 8'h10;
+  localparam logic [7:0] GAIN           = 8'h14;
+  localparam logic [7:0] TRIM           = 8'h18;
+  localparam logic [7:0] STATUS         = 8'h1C;
+  localparam logic [7:0] FINE_NOW       = 8'h20;
+  localparam logic [7:0] CODE_NOW       = 8'h24;
+  localparam logic [7:0] KP_ACQ         = 8'h28;
+  localparam logic [7:0] KI_ACQ         = 8'h2C;
+  localparam logic [7:0] K_DESIGN       = 8'h30;
+  localparam logic [7:0] COUNT_LSB      = 8'h34;
+  localparam logic [7:0] BAND_LSB       = 8'h38;
+  localparam logic [7:0] NORM_AMPLITUDE = 8'h3C;
+  localparam logic [7:0] SEARCH_COUNT   = 8'h40;
 
-  localparam logic [39:0] UNMAPPED = {8'hFC, 8'h40, 8'h0D, 8'h02, 8'h28};
+  localparam logic [39:0] UNMAPPED = {8'hFC, 8'h44, 8'h0D, 8'h02, 8'h80};
 
   logic        clk_ref = 1'b0;
   logic        rst_n;
-  logic [16:0] q = 17'h001FF;
+  logic [16:0] q = 17'h000FF;
   logic        div = 1'b0;
   logic        psel = 1'b0;
   logic        penable = 1'b0;
@@ -43,27 +50,27 @@ module tb_pll_ctrl;
   int errors = 0;
 
   pll_ctrl dut (
-      .clk_ref (clk_ref),
-      .rst_n   (rst_n),
-      .q       (q),
-      .div     (div),
-      .psel    (psel),
-      .penable (penable),
-      .pwrite  (pwrite),
-      .paddr   (paddr),
-      .pwdata  (pwdata),
-      .prdata  (prdata),
-      .pready  (pready),
-      .pslverr (pslverr),
-      .coarse  (coarse),
-      .fine    (fine),
-      .p       (p),
-      .s       (s),
-      .trim    (trim),
-      .bias_en (bias_en),
-      .locked  (locked),
-      .cal_fail(cal_fail),
-      .dither  (dither),
+      .clk_ref  (clk_ref),
+      .rst_n    (rst_n),
+      .q        (q),
+      .div      (div),
+      .psel     (psel),
+      .penable  (penable),
+      .pwrite   (pwrite),
+      .paddr    (paddr),
+      .pwdata   (pwdata),
+      .prdata   (prdata),
+      .pready   (pready),
+      .pslverr  (pslverr),
+      .coarse   (coarse),
+      .fine     (fine),
+      .p        (p),
+      .s        (s),
+      .trim     (trim),
+      .bias_en  (bias_en),
+      .locked   (locked),
+      .cal_fail (cal_fail),
+      .dither   (dither),
       .div_rst_n(div_rst_n)
   );
 
@@ -80,9 +87,10 @@ module tb_pll_ctrl;
   // one nanosecond into the access phase and the transfer ends on the rising edge.
   logic [31:0] read_data;
   logic        read_error;
-  int          sample_edge;
-  logic        counting = 1'b0;
-  int          run_edges = 0;
+  int          edges = 0;
+  int          write_edge;
+
+  always @(posedge clk_ref) edges++;
 
   task automatic apb(input logic write, input logic [7:0] address, input logic [31:0] data);
     @(negedge clk_ref);
@@ -94,11 +102,11 @@ module tb_pll_ctrl;
     @(negedge clk_ref);
     penable = 1'b1;
     #1;
-    read_data   = prdata;
-    read_error  = pslverr;
-    sample_edge = run_edges;
+    read_data  = prdata;
+    read_error = pslverr;
     if (pready !== 1'b1) fail("pready low");
     @(posedge clk_ref);
+    write_edge = edges;
     #1;
     psel    = 1'b0;
     penable = 1'b0;
@@ -117,16 +125,19 @@ module tb_pll_ctrl;
   endtask
 
   // REFERENCE OF THE RUNNING LOOP
-  // Valid for G = 1.0, where the filter arithmetic is exact. Values are in units
-  // of 2^-20 LSB. The q read on one edge reaches the accumulator three edges later.
-  localparam longint TOP = (longint'(64) << 20) - 1;
+  // Valid for G = 1.0 with dither off, where the filter arithmetic is exact.
+  // Values are in units of 2^-23 LSB. The q set after one falling edge is
+  // counted on the next rising edge and reaches the filter on the one after.
+  localparam longint TOP = longint'(64) << 23;
 
+  bit          modelling = 1'b0;
   longint      model_acc;
   longint      model_y;
-  longint      model_ki;
   longint      model_kp;
-  longint      y_history[0:1023];
-  logic [16:0] q_before[1:3];
+  longint      model_ki;
+  longint      model_residue;
+  longint      model_code;
+  logic [16:0] q_last;
 
   function automatic longint clamp(input longint value);
     if (value < 0) return 0;
@@ -136,30 +147,32 @@ module tb_pll_ctrl;
 
   function automatic int error_of(input logic [16:0] pattern);
     logic [16:0] copy = pattern;
-    return 2 * $countones(copy) - 17;
+    return 8 * (2 * $countones(copy) - 17);
   endfunction
 
   always @(posedge clk_ref) begin
-    if (counting) begin
-      model_acc = clamp(model_acc + model_ki * error_of(q_before[3]));
-      model_y   = clamp(model_acc + model_kp * error_of(q_before[3]));
-      run_edges++;
-      y_history[run_edges] = model_y >> 4;
+    if (modelling) begin
+      longint sum;
+      longint z;
+      sum = model_acc + model_ki * error_of(q_last);
+      if (sum > TOP)    model_y = clamp(TOP + model_kp * error_of(q_last));
+      else if (sum < 0) model_y = clamp(model_kp * error_of(q_last));
+      else              model_y = clamp(sum + model_kp * error_of(q_last));
+      model_acc     = clamp(sum);
+      z             = model_y + model_residue;
+      model_code    = z >> 23;
+      model_residue = z & ((longint'(1) << 23) - 1);
     end
-    q_before[3] = q_before[2];
-    q_before[2] = q_before[1];
-    q_before[1] = q;
+    q_last = q;
   end
 
-  // Code and lines checked on every falling edge against the edge just before.
   logic [63:0] fine_copy;
   always @(negedge clk_ref)
-    if (counting && run_edges > 0) begin
+    if (modelling) begin
       fine_copy = fine;
-      if (fine !== (64'd1 << $countones(fine_copy)) - 64'd1) fail($sformatf("fine lines %h not a thermometer", fine));
-      if ($countones(fine_copy) != (model_y >> 20) && $countones(fine_copy) != (model_y >> 20) + 1)
-        fail($sformatf("code %0d after edge %0d, model y %f", $countones(fine_copy), run_edges,
-                       model_y / 1048576.0));
+      if (fine !== ((model_code == 64) ? '1 : (64'd1 << model_code) - 64'd1))
+        fail($sformatf("fine lines %h, model code %0d", fine, model_code));
+      if (longint'(dut.y) != (model_y >> 7)) fail($sformatf("y %h, model %h", dut.y, model_y >> 7));
     end
 
   // DIVIDER RATIO ON THE FALLING EDGE
@@ -167,7 +180,7 @@ module tb_pll_ctrl;
   always @(p or s)
     if (rst_n === 1'b1) begin
       ratio_changes++;
-      if (clk_ref !== 1'b0 || longint'($realtime * 1000.0) % 10000 != 0) fail($sformatf("p or s changed away from a falling edge"));
+      if (clk_ref !== 1'b0 || longint'($realtime * 1000.0) % 10000 != 0) fail("p or s changed away from a falling edge");
     end
 
   // DIVIDER
@@ -180,11 +193,27 @@ module tb_pll_ctrl;
     end
   endtask
 
-  logic [5:0]  code_low;
-  logic [5:0]  code_high;
-  logic [25:0] acc_before;
-  logic [25:0] acc_after;
+  // Rising edges from an event until the lines or y change
+  task automatic edges_until_change(input bit watch_y, output int count);
+    logic [63:0] lines_before;
+    logic [22:0] y_before;
+    lines_before = fine;
+    y_before     = dut.y;
+    count        = 0;
+    while ((watch_y ? dut.y === y_before : fine === lines_before) && count < 20) begin
+      @(posedge clk_ref);
+      #0.5;
+      count++;
+    end
+  endtask
+
+  logic [29:0] acc_before;
+  logic [29:0] acc_after;
+  int          latency;
+  int          gain_cycles;
   int          code;
+  int          code_low;
+  int          code_high;
 
   initial begin
     // RESET
@@ -204,8 +233,15 @@ module tb_pll_ctrl;
     expect_register(STATUS, 32'h0);
     expect_register(FINE_NOW, 32'h0020_0000);
     expect_register(CODE_NOW, 32'h0000_1020);
+    expect_register(KP_ACQ, 32'd22282);
+    expect_register(KI_ACQ, 32'd524);
+    expect_register(K_DESIGN, 32'd13107);
+    expect_register(COUNT_LSB, 32'd2560);
+    expect_register(BAND_LSB, 32'd32);
+    expect_register(NORM_AMPLITUDE, 32'd4);
+    expect_register(SEARCH_COUNT, 32'd0);
     if (coarse !== 5'd16 || fine !== 64'h0000_0000_FFFF_FFFF || p !== 5'd15 || s !== 3'd1 || trim !== 2'd2 ||
-        bias_en !== 1'b0 || locked !== 1'b0 || cal_fail !== 1'b0)
+        bias_en !== 1'b0 || locked !== 1'b0 || cal_fail !== 1'b0 || dither !== 3'd0 || div_rst_n !== 1'b1)
       fail("outputs after reset");
 
     // WRITE AND READ BACK
@@ -215,28 +251,42 @@ module tb_pll_ctrl;
     write_register(KI, 32'hABCD_5678);
     write_register(GAIN, 32'h1234_9ABC);
     write_register(TRIM, 32'hFFFF_FFFD);
+    write_register(KP_ACQ, 32'hFFFF_2345);
+    write_register(KI_ACQ, 32'hFFFF_3456);
+    write_register(K_DESIGN, 32'hFFFF_4567);
+    write_register(COUNT_LSB, 32'hFFFF_5678);
+    write_register(BAND_LSB, 32'hFFFF_FFE5);
+    write_register(NORM_AMPLITUDE, 32'hFFFF_FFFB);
     write_register(CTRL, 32'hFFFF_FFF8);
     expect_register(PRESET_COARSE, 32'h07);
-    expect_register(PRESET_FINE, 32'h003F_FFFF);
+    expect_register(PRESET_FINE, 32'h007F_FFFF);
     expect_register(KP, 32'h1234);
     expect_register(KI, 32'h5678);
     expect_register(GAIN, 32'h9ABC);
     expect_register(TRIM, 32'h1);
-    expect_register(CTRL, 32'h8);
+    expect_register(KP_ACQ, 32'h2345);
+    expect_register(KI_ACQ, 32'h3456);
+    expect_register(K_DESIGN, 32'h4567);
+    expect_register(COUNT_LSB, 32'h5678);
+    expect_register(BAND_LSB, 32'h25);
+    expect_register(NORM_AMPLITUDE, 32'h3);
+    expect_register(CTRL, 32'h18);
     if (coarse !== 5'd7 || trim !== 2'd1 || bias_en !== 1'b1) fail("outputs do not follow the registers");
 
-    // The top preset
-    expect_register(FINE_NOW, 32'h003F_FFFF);
-    expect_register(CODE_NOW, 32'h0000_073F);
-    if (fine !== 64'h7FFF_FFFF_FFFF_FFFF) fail("fine lines at the top preset");
+    // A preset above 64 drives every line
+    expect_register(FINE_NOW, 32'h0040_0000);
+    expect_register(CODE_NOW, 32'h0000_0740);
+    if (fine !== '1) fail("fine lines at the top preset");
 
     // READ-ONLY REGISTERS
     write_register(STATUS, 32'hFFFF_FFFF);
     write_register(FINE_NOW, 32'hFFFF_FFFF);
     write_register(CODE_NOW, 32'hFFFF_FFFF);
+    write_register(SEARCH_COUNT, 32'hFFFF_FFFF);
     expect_register(STATUS, 32'h0);
-    expect_register(FINE_NOW, 32'h003F_FFFF);
-    expect_register(CODE_NOW, 32'h0000_073F);
+    expect_register(FINE_NOW, 32'h0040_0000);
+    expect_register(CODE_NOW, 32'h0000_0740);
+    expect_register(SEARCH_COUNT, 32'h0);
 
     // UNMAPPED ADDRESSES
     for (int i = 0; i < 5; i++) begin
@@ -248,7 +298,7 @@ module tb_pll_ctrl;
       apb(1'b1, address, 32'hFFFF_FFFF);
       if (read_error !== 1'b1) fail($sformatf("no pslverr on write to %h", address));
     end
-    expect_register(CTRL, 32'h8);
+    expect_register(CTRL, 32'h18);
     expect_register(PRESET_COARSE, 32'h07);
     expect_register(KP, 32'h1234);
     expect_register(TRIM, 32'h1);
@@ -273,81 +323,88 @@ module tb_pll_ctrl;
     if (p !== 5'd15 || s !== 3'd1) fail($sformatf("N = 31 gives p %0d s %0d", p, s));
     if (ratio_changes < 2) fail("p and s did not move");
 
-    // ENABLE WITHOUT TRACK
-    // Without the sequencer the codes stay at the presets and the state reads RESET.
-    write_register(CTRL, 32'h1);
-    q = 17'h00000;
-    repeat (4) @(negedge clk_ref);
-    expect_register(STATUS, 32'h0);
-    expect_register(FINE_NOW, 32'h002D_B333);
-    if (fine !== (64'd1 << 45) - 64'd1) fail("fine lines moved without track");
-
     // START IN TRACK
-    // G = 1.0, KP = 0.5, KI = 0.125, from 20.0 with the divider late.
-    write_register(CTRL, 32'h0);
+    // G = 1.0, KP = 0.5, KI = 0.125, dither off, from 20.0 with the divider late.
     write_register(KP, 32'd32768);
     write_register(KI, 32'd8192);
     write_register(GAIN, 32'd4096);
     write_register(PRESET_FINE, 32'h0014_0000);
-    repeat (20) @(negedge clk_ref);
-    model_kp  = 32768 * 16;
-    model_ki  = 8192 * 16;
-    model_acc = 20 << 20;
-    model_y   = 20 << 20;
-    write_register(CTRL, 32'h3);
-    counting = 1'b1;
-
+    repeat (4) @(negedge clk_ref);
+    model_kp      = longint'(32768) * 16;
+    model_ki      = longint'(8192) * 16;
+    model_acc     = longint'(20) << 23;
+    model_y       = longint'(20) << 23;
+    model_residue = 0;
+    model_code    = 20;
+    apb(1'b1, CTRL, 32'h13);
+    modelling = 1'b1;
     expect_register(STATUS, 32'h50);
-    if (sample_edge < 1) fail("no running edge before the read");
-    else if (read_data[7:4] !== 4'd5) fail("state is not TRACK");
-
-    // Hand values for the first edges: acc 17.875, 15.75 and y 9.375, 7.25.
-    if (y_history[1] !== 614400 || y_history[2] !== 475136) fail("model start");
-    apb(1'b0, FINE_NOW, 32'd0);
-    if (read_data !== y_history[sample_edge]) fail($sformatf("FINE_NOW %h after %0d edges, model %h",
-                                                              read_data, sample_edge, y_history[sample_edge]));
+    if (div_rst_n !== 1'b1) fail("divider held in reset in track");
 
     // Error sequence applied on falling edges, as the retimed TDC does.
     for (int n = 0; n < 200; n++) begin
       @(negedge clk_ref);
       #0.5;
       case ((n / 7) % 6)
-        0: q = 17'h1FFFF;                 // +17
-        1: q = 17'h001FF;                 // +1
-        2: q = 17'h000FF;                 // -1
-        3: q = 17'h00FFF;                 // +7
-        4: q = 17'h00007;                 // -11
+        0: q = 17'h1FFFF;
+        1: q = 17'h001FF;
+        2: q = 17'h000FF;
+        3: q = 17'h00FFF;
+        4: q = 17'h00007;
         default: q = (n % 2) ? 17'h001FF : 17'h000FF;
       endcase
     end
-    apb(1'b0, FINE_NOW, 32'd0);
-    if (read_data !== y_history[sample_edge]) fail($sformatf("FINE_NOW %h after %0d edges, model %h",
-                                                              read_data, sample_edge, y_history[sample_edge]));
 
-    // TOP RAIL AND RELEASE
+    // TOP RAIL, CODE 64 AND RELEASE
     q = 17'h1FFFF;
-    repeat (40) @(negedge clk_ref);
-    expect_register(FINE_NOW, 32'h003F_FFFF);
+    repeat (60) @(negedge clk_ref);
+    expect_register(FINE_NOW, 32'h0040_0000);
+    if (fine !== '1) fail("code 64 does not drive every line");
     q = 17'h00FFF;
     repeat (3) @(negedge clk_ref);
     q = 17'h00000;
     repeat (5) @(negedge clk_ref);
-    apb(1'b0, FINE_NOW, 32'd0);
-    if (read_data !== y_history[sample_edge]) fail("FINE_NOW after leaving the rail");
-    counting = 1'b0;
+    modelling = 1'b0;
+
+    // LATENCY
+    // KI = 0 and y = 32.5 + 0.5 e, an integer, so the lines only move with q.
+    write_register(CTRL, 32'h10);
+    write_register(KI, 32'd0);
+    write_register(KP, 32'd32768);
+    write_register(PRESET_FINE, 32'h0020_8000);
+    q = 17'h000FF;
+    write_register(CTRL, 32'h13);
+    repeat (10) @(negedge clk_ref);
+    q = 17'h1FFFF;
+    edges_until_change(1'b0, latency);
+    $display("latency_cycles = %0d", latency);
+    if (latency != 2) fail($sformatf("fine lines follow q after %0d edges", latency));
+
+    // GAIN WRITE
+    // With a constant error the lines follow G KP e, so y moves once the new gain acts.
+    repeat (5) @(negedge clk_ref);
+    fork
+      write_register(KP, 32'd16384);
+      begin
+        wait (psel && penable);
+        @(posedge clk_ref);
+        #0.5;
+        edges_until_change(1'b1, gain_cycles);
+      end
+    join
+    $display("gain_write_cycles = %0d", gain_cycles);
+    if (gain_cycles > 2) fail($sformatf("a KP write acts after %0d edges", gain_cycles));
 
     // LOADING G MOVES NO CODE
-    // Dither across the middle threshold, then double G. The new products are
-    // in use about 20 edges after the write.
-    write_register(CTRL, 32'h0);
+    // Dither across the middle threshold, then double G.
+    write_register(CTRL, 32'h10);
     write_register(KP, 32'd11141);
     write_register(KI, 32'd131);
     write_register(GAIN, 32'd4096);
     write_register(PRESET_FINE, 32'h0020_0000);
-    repeat (20) @(negedge clk_ref);
-    write_register(CTRL, 32'h3);
-    code_low  = 6'd63;
-    code_high = 6'd0;
+    write_register(CTRL, 32'h13);
+    code_low  = 64;
+    code_high = 0;
     for (int n = 0; n < 40; n++) begin
       @(negedge clk_ref);
       q = (n % 2) ? 17'h001FF : 17'h000FF;
@@ -356,15 +413,10 @@ module tb_pll_ctrl;
       if (code < code_low) code_low = code;
       if (code > code_high) code_high = code;
     end
-    // Across the edge where the new products arrive, acc may move by one G KI step.
-    write_register(GAIN, 32'd8192);
-    repeat (16) @(negedge clk_ref);
-    q = 17'h001FF;
     acc_before = dut.filter.acc;
-    repeat (4) @(negedge clk_ref);
+    write_register(GAIN, 32'd8192);
     acc_after = dut.filter.acc;
-    if (dut.filter.gki !== 24'd4192) fail("G KI did not follow the new G");
-    if (acc_after > acc_before + 4 * (26'd4192) || acc_before > acc_after + 4 * (26'd4192))
+    if (acc_after > acc_before + 30'd60000 || acc_before > acc_after + 30'd60000)
       fail($sformatf("accumulator moved from %h to %h on loading G", acc_before, acc_after));
     for (int n = 0; n < 40; n++) begin
       @(negedge clk_ref);

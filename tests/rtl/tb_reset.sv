@@ -58,11 +58,11 @@ module tb_reset;
   always #5 if (clock_on) clk_ref = ~clk_ref;
   always #1.7 if (clock_on) div = ~div;
 
-  logic [128:0] outputs;
-  assign outputs = {prdata, pready, pslverr, coarse, fine, p, s, trim, bias_en, locked, cal_fail};
+  logic [132:0] outputs;
+  assign outputs = {prdata, pready, pslverr, coarse, fine, p, s, trim, bias_en, locked, cal_fail, dither, div_rst_n};
 
   // Unknown or floating bits on every output, and the reset values.
-  task automatic check(input string moment);
+  task automatic check(input string moment, input logic released);
     for (int k = 0; k < $bits(outputs); k++)
       if (outputs[k] !== 1'b0 && outputs[k] !== 1'b1) begin
         if (unknown_bits < 10) $display("ERROR %s: output bit %0d is %b", moment, k, outputs[k]);
@@ -70,7 +70,7 @@ module tb_reset;
       end
     if (coarse !== 5'd16 || fine !== 64'h0000_0000_FFFF_FFFF || p !== 5'd15 || s !== 3'd1 || trim !== 2'd2 ||
         bias_en !== 1'b0 || locked !== 1'b0 || cal_fail !== 1'b0 || pready !== 1'b1 || pslverr !== 1'b0 ||
-        prdata !== 32'd0) begin
+        prdata !== 32'd0 || dither !== 3'd0 || div_rst_n !== released) begin
       $display("ERROR %s: reset values", moment);
       errors++;
     end
@@ -80,15 +80,15 @@ module tb_reset;
     // ASSERTION WITHOUT A CLOCK
     rst_n = 1'b1;
     #1 rst_n = 1'b0;
-    #1 check("reset asserted, no clock");
+    #1 check("reset asserted, no clock", 1'b0);
 
     // CLOCKS IN RESET
     clock_on = 1'b1;
-    #50 check("reset with clocks");
+    #50 check("reset with clocks", 1'b0);
 
     // RELEASE
     @(negedge clk_ref) rst_n = 1'b1;
-    #50 check("after release");
+    #50 check("after release", 1'b1);
 
     // RESET WHILE RUNNING
     @(negedge clk_ref);
@@ -107,11 +107,11 @@ module tb_reset;
       errors++;
     end
     #2.3 rst_n = 1'b0;
-    #1 check("second reset");
+    #1 check("second reset", 1'b0);
     @(negedge clk_ref) rst_n = 1'b1;
-    #50 check("after second release");
+    #50 check("after second release", 1'b1);
 
-    $display("unknown output bits after reset: %0d", unknown_bits);
+    $display("reset_unknowns = %0d", unknown_bits);
     if (unknown_bits == 0 && errors == 0) $display("PASS tb_reset");
     else $fatal(1, "FAIL tb_reset: %0d unknown bits, %0d errors", unknown_bits, errors);
     $finish;
