@@ -73,6 +73,10 @@ module loop_ctrl (
   // the DCO started 29 MHz fast and took about 100 ns to settle.
   localparam logic [5:0] PRESET_CODE = 6'((`PRESET_FINE) >> 16);
 
+  // The wrapper does not pass pll_ctrl's dither word to the TDC, so the
+  // controller must not subtract one.
+  localparam logic [31:0] DITHER_OFF = 32'h10;
+
   assign coarse = configured ? core_coarse : 5'(`PRESET_COARSE);
   assign p      = configured ? core_p : ((`CTRL & 4'b0100) != 0 ? 5'd16 : 5'd15);
   assign s      = configured ? core_s : ((`CTRL & 4'b0100) != 0 ? 3'd0 : 3'd1);
@@ -146,7 +150,7 @@ module loop_ctrl (
     write(8'h10, `KI);
     write(8'h14, `GAIN);
     write(8'h18, `TRIM);
-    write(8'h00, `CTRL & 4'b1100);
+    write(8'h00, DITHER_OFF | 32'(`CTRL & 4'b1100));
 
     // The gain products are formed serially and follow a write after 18 edges.
     repeat (20) begin
@@ -161,7 +165,7 @@ module loop_ctrl (
     repeat (`HOLD) @(posedge ref_in);
     @(negedge ref_in);
     paddr   = 8'h00;
-    pwdata  = `CTRL;
+    pwdata  = DITHER_OFF | 32'(`CTRL);
     pwrite  = 1'b1;
     psel    = 1'b1;
     @(posedge ref_in);
