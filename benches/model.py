@@ -27,11 +27,15 @@ START_PHASES = 16
 SCALES = (0.94, 0.97, 1.0, 1.03, 1.06)
 
 # TONE RESPONSE
-TONES = [0.2e6, 0.4e6, 0.6e6, 0.8e6, 1.0e6, 1.25e6, 1.6e6, 2.0e6, 3.0e6, 5.0e6, 8.0e6]
+# The TDC's quantization leaves about 0.1 ps in a 70 kHz bin against a 0.8 ps tone,
+# so each dithered tone runs 4000 cycles and the loop is fitted to all of them.
+TONES = [0.25e6, 0.5e6, 0.8e6, 1.1e6, 1.5e6, 2.2e6, 4.0e6]
+TONES_NODITHER = [0.5e6, 1.0e6, 2.0e6, 4.0e6, 8.0e6, 12.5e6]
 AMPLITUDE = 0.8e-12  # reference phase modulation, s peak
 TONE_SETTLE = 150
 TONE_PERIODS = 6
-TONE_LEAST = 1500
+TONE_LEAST = 4000
+TONE_LEAST_NODITHER = 1000
 LOCKED_SETTLE = 400  # cycles after the lock flag before a measurement
 
 # JITTER
@@ -113,9 +117,9 @@ def base_job(found, ratio, noise=True, seed=1, dither=True, scale=1.0, start=0.0
     }
 
 
-def tone_count(frequency):
+def tone_count(frequency, least):
     cycle = F_REF / frequency
-    return int(np.ceil(max(TONE_PERIODS * cycle, TONE_LEAST) / cycle) * cycle)
+    return int(np.ceil(max(TONE_PERIODS * cycle, least) / cycle) * cycle)
 
 
 def plan(found):
@@ -125,11 +129,12 @@ def plan(found):
                    cycles=LATENCY_FLIP + 12, reads=list(FILTER_REGISTERS),
                    writes=cosim.track_writes(band, jobs.preset_code(table, band, 32), 32))
     plans = [("latency", 32, True, latency)]
-    tone_cycles = LOCKED_SETTLE + sum(TONE_SETTLE + tone_count(f) for f in TONES)
     for ratio in RATIOS:
         for dither in (True, False):
-            job = dict(base_job(found, ratio, seed=10 + ratio, dither=dither), kind="tones", frequencies=TONES,
-                       amplitude=AMPLITUDE, settle=TONE_SETTLE, periods=TONE_PERIODS, least=TONE_LEAST,
+            tones, least = (TONES, TONE_LEAST) if dither else (TONES_NODITHER, TONE_LEAST_NODITHER)
+            tone_cycles = LOCKED_SETTLE + sum(TONE_SETTLE + tone_count(f, least) for f in tones)
+            job = dict(base_job(found, ratio, seed=10 + ratio, dither=dither), kind="tones", frequencies=tones,
+                       amplitude=AMPLITUDE, settle=TONE_SETTLE, periods=TONE_PERIODS, least=least,
                        settle_first=LOCKED_SETTLE, cycles_max=LOCK_LIMIT + tone_cycles + 64,
                        reads=[cosim.GAIN])
             plans.append(("tones", ratio, dither, job))

@@ -93,6 +93,22 @@ async def cold_start(loop, logic, codes, limit, hold):
     return measure.lock_cycle(record.locked), record
 
 
+# CHECKS
+
+def holds_target(table, band, ratio):
+    """True when the band's fine range reaches ratio x f_ref."""
+    target = ratio * F_REF
+    return table.frequency(band, plant.FINE_CODES - 1) <= target <= table.frequency(band, 0)
+
+
+def held(values):
+    """True when every value equals the first."""
+    values = np.asarray(values)
+    if values.size == 0:
+        raise measure.MeasurementError("nothing to compare")
+    return bool(np.all(values == values.flat[0]))
+
+
 # LOCK SEQUENCE
 
 def lock_sequence(record, period=8):

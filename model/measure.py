@@ -70,12 +70,12 @@ def bandwidth(frequencies, gains):
     return float(np.exp(x0 + (x1 - x0) * (-3.0103 - y0) / (y1 - y0)))
 
 
-def fit_loop(frequencies, gains, loop):
+def fit_loop(frequencies, gains, loop, integral=False):
     """The linear loop whose closed-loop response best matches measured tone gains.
 
-    Both filter paths are scaled, the proportional one by g and the integral one by
-    g r, so a TDC whose gain in lock differs from its step shows as g. Returns the
-    fitted loop and the rms misfit against the mean measured gain.
+    Both filter paths are scaled by g, so a TDC whose gain in lock differs from its
+    step shows as g. With integral set, the integral path gets a scale r of its own.
+    Returns the fitted loop and the rms misfit against the mean measured gain.
     """
     frequencies = _series(frequencies, "frequencies")
     gains = np.asarray(gains, dtype=complex)
@@ -83,14 +83,16 @@ def fit_loop(frequencies, gains, loop):
         raise MeasurementError("one finite gain is needed at each frequency")
 
     def build(params):
-        scale, ratio = np.exp(params)
+        scale = np.exp(params[0])
+        ratio = np.exp(params[1]) if integral else 1.0
         return dataclasses.replace(loop, kp=loop.kp * scale, ki=loop.ki * scale * ratio)
 
     def residual(params):
         miss = linear.closed_loop(build(params), frequencies) - gains
         return np.concatenate([miss.real, miss.imag])
 
-    result = optimize.least_squares(residual, [0.0, 0.0], bounds=([-4.0, -4.0], [4.0, 4.0]))
+    count = 2 if integral else 1
+    result = optimize.least_squares(residual, [0.0] * count, bounds=([-4.0] * count, [4.0] * count))
     if not result.success:
         raise MeasurementError("the loop fit did not converge: %s" % result.message)
     fitted = build(result.x)

@@ -189,6 +189,8 @@ class Plant:
         self.running = True
         self.edges = []                      # divider edges at the TDC port, s
         self.modulation = modulation or (lambda time: 0.0)
+        self.drift_rate = 0.0                # Hz a cycle added to every band, for tuning-curve drift
+        self.offset = 0.0
         self.phases = []
         self.fine = []
         self.bands = []
@@ -210,7 +212,8 @@ class Plant:
         start = k * PERIOD
         if not (0 <= codes.band < BANDS and 0 <= codes.fine < FINE_CODES):
             raise PlantError("codes out of range at cycle %d: band %r, fine %r" % (k, codes.band, codes.fine))
-        frequency = self.grid[codes.band][codes.fine]
+        frequency = self.grid[codes.band][codes.fine] + self.offset
+        self.offset += self.drift_rate
         advance = frequency * PERIOD
         if self.drift is not None:
             if k >= len(self.drift):

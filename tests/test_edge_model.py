@@ -218,11 +218,22 @@ def test_fit_recovers_a_scaled_loop():
     true = dataclasses.replace(loop, kp=loop.kp * 2.5, ki=loop.ki * 2.5 * 0.8)
     frequencies = np.geomspace(0.2e6, 8e6, 11)
     gains = linear.closed_loop(true, frequencies)
-    fitted, misfit = measure.fit_loop(frequencies, gains, loop)
+    fitted, misfit = measure.fit_loop(frequencies, gains, loop, integral=True)
     assert fitted.kp / loop.kp == pytest.approx(2.5, rel=1e-4)
     assert fitted.ki / loop.ki == pytest.approx(2.0, rel=1e-4)
     assert misfit < 1e-6
     assert linear.bandwidth(fitted) == pytest.approx(linear.bandwidth(true), rel=1e-4)
+
+
+def test_fit_of_gain_alone():
+    loop = linear.Loop(32, F_REF, 628e3, 10e-12, 0.12, 0.0012, latency=2)
+    true = dataclasses.replace(loop, kp=loop.kp * 0.6, ki=loop.ki * 0.6)
+    frequencies = np.geomspace(0.2e6, 8e6, 9)
+    fitted, misfit = measure.fit_loop(frequencies, linear.closed_loop(true, frequencies), loop)
+    assert fitted.kp / loop.kp == pytest.approx(0.6, rel=1e-4)
+    assert fitted.ki / fitted.kp == pytest.approx(loop.ki / loop.kp)
+    with pytest.raises(measure.MeasurementError):
+        measure.fit_loop(frequencies, np.r_[linear.closed_loop(true, frequencies[:-1]), np.nan], loop)
 
 
 def test_jitter_of_a_tone_and_of_white_noise():

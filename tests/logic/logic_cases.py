@@ -1,0 +1,258 @@
+import dataclasses
+
+import cocotb
+import numpy as np
+
+from model import cosim, edge, jobs, plant
+
+F_REF = plant.F_REF
+LIMIT = 2000  # cycles, the specification's 20 us
+HOLD = 64
+HELD = 200  # cycles over which codes must stay put after cal_fail
+
+
+class CheckedLogic(cosim.RtlLogic):
+    """The RTL, with the filter's error checked on every edge."""
+
+    def __init__(self, dut, zeros):
+        super().__init__(dut)
+        self.error = dut.dut.e_fine
+        self.zeros = zeros
+
+    async def step(self, word, edges):
+        codes = await super().step(word, edges)
+        try:
+            value = self.error.value.to_signed()
+        except ValueError:
+            raise cosim.CosimError("e is unknown at cycle %d" % self.cycle)
+        if value == 0:
+            self.zeros.append(self.cycle)
+        return codes
+
+
+class Case:
+    def __init__(self, dut, setup, zeros):
+        self.dut = dut
+        self.setup = setup
+        self.zeros = zeros
+
+    def table(self, step=None, lsb=None, target=None, code=None, ratio=32):
+        """The nominal tuning curve, or one with its own coarse step that puts a target at a fine code of band 16."""
+        table = plant.BandTable.from_dict(self.setup["table"])
+        if step is None:
+            return table
+        lsb = lsb or table.lsb
+        centres = table.centres[16] - (np.arange(plant.BANDS) - 16) * step
+        table = plant.BandTable(centres, lsb, 0.0, 16)
+        if target is not None:
+            shift = target - table.frequency(16, code)
+            table = dataclasses.replace(table, centres=table.centres + shift)
+        return table
+
+    async def start(self, table, ratio, start=0.0, writes=(), seed=1, cycles=LIMIT + 4000):
+        job = {"table": table.to_dict(), "tdc": self.setup["tdc"], "delay": self.setup["delay"],
+               "noise": self.setup["noise"], "seed": seed, "start_offset": start}
+        self.loop = jobs.make_plant(job, cycles)
+        self.logic = CheckedLogic(self.dut, self.zeros)
+        self.record = edge.Record()
+        return await self.logic.reset(list(writes) + cosim.cold_writes(ratio))
+
+    async def until(self, codes, test, limit):
+        """Run until test(codes) holds; returns the codes and the cycles taken, or None."""
+        for cycle in range(limit):
+            if test(codes):
+                return codes, cycle
+            codes = await edge.run(self.loop, self.logic, codes, 1, self.record)
+        return codes, None
+
+    async def locked(self, codes, limit=LIMIT):
+        """Run until the lock flag has held HOLD cycles; returns the codes and the lock cycle."""
+        count = [0]
+
+        def test(now):
+            count[0] = count[0] + 1 if now.locked else 0
+            return count[0] >= HOLD or now.cal_fail
+
+        codes, cycle = await self.until(codes, test, limit + HOLD)
+        if cycle is None or codes.cal_fail:
+            return codes, None
+        return codes, cycle - HOLD
+
+    async def status(self, codes):
+        codes, values = await jobs.read_registers(self.loop, self.logic, codes, [cosim.STATUS, cosim.GAIN])
+        status = values[cosim.STATUS]
+        return codes, {"state": (status >> 4) & 0xF, "cause": (status >> 8) & 0x7,
+                       "band_steps": (status >> 11) & 0x3, "gain": values[cosim.GAIN] / 4096}
+
+
+def describe(codes):
+    return "band %d, fine %d, locked %d, cal_fail %d" % (codes.band, codes.fine, codes.locked, codes.cal_fail)
+
+
+# CASES
+
+async def cold_start(case, ratio):
+    table = case.table()
+    for phase in (0, 5, 11):
+        codes = await case.start(table, ratio, start=(phase / 16 - 0.5) / F_REF, seed=phase)
+        codes, cycle = await case.locked(codes)
+        if cycle is None:
+            return "start phase %d/16 did not lock in 20 us (%s)" % (phase, describe(codes))
+        if not edge.holds_target(table, codes.band, ratio):
+            return "start phase %d/16 locked in band %d, which cannot reach the target" % (phase, codes.band)
+    return None
+
+
+async def rail_target(case, ratio):
+    # A coarse step of nearly a whole fine span, so the band search can keep a band
+    # whose fine range ends 2 MHz short of the target.
+    base = case.table()
+    span = base.lsb * 64
+    step = span - 2e6
+    target = ratio * F_REF
+    table = case.table(step=step, target=target - 2e6, code=0)
+    writes = [(cosim.BAND_LSB, int(round(step / base.lsb)))]
+    for phase in (0, 8):
+        codes = await case.start(table, ratio, start=(phase / 16 - 0.5) / F_REF, writes=writes, seed=phase)
+        codes, cycle = await case.locked(codes)
+        if cycle is None:
+            return "start phase %d/16 did not lock in 20 us (%s)" % (phase, describe(codes))
+    return None
+
+
+async def overshoot(case):
+    # The target sits 6 codes from the top rail in a band that holds it, so pull-in
+    # from the counted preset overshoots into the rail.
+    base = case.table()
+    step = base.lsb * 64 - 2e6
+    table = case.table(step=step, target=32 * F_REF, code=58)
+    writes = [(cosim.BAND_LSB, int(round(step / base.lsb)))]
+    for phase in (0, 4, 8, 12):
+        codes = await case.start(table, 32, start=(phase / 16 - 0.5) / F_REF, writes=writes, seed=phase)
+        codes, cycle = await case.locked(codes)
+        if cycle is None:
+            return "start phase %d/16 did not lock in 20 us (%s)" % (phase, describe(codes))
+        codes, status = await case.status(codes)
+        if status["band_steps"]:
+            return "start phase %d/16 took %d band steps" % (phase, status["band_steps"])
+    return None
+
+
+async def drift(case):
+    table = case.table()
+    codes = await case.start(table, 32)
+    codes, cycle = await case.locked(codes)
+    if cycle is None:
+        return "no lock before the drift (%s)" % describe(codes)
+    band = codes.band
+
+    # 8 kHz a cycle moves the code about one LSB in 80 cycles, well inside the loop bandwidth
+    case.loop.drift_rate = 8e3
+    codes, cycle = await case.until(codes, lambda now: now.band != band or now.cal_fail, 6000)
+    if cycle is None or codes.cal_fail:
+        return "the band never stepped (%s)" % describe(codes)
+    if codes.band != band + 1:
+        return "the band went from %d to %d" % (band, codes.band)
+    case.loop.drift_rate = 0.0
+    codes, cycle = await case.locked(codes)
+    if cycle is None:
+        return "no relock after the band step (%s)" % describe(codes)
+    return None
+
+
+async def change_ratio(case):
+    table = case.table()
+    codes = await case.start(table, 32)
+    codes, cycle = await case.locked(codes)
+    if cycle is None:
+        return "no lock at N = 32 (%s)" % describe(codes)
+    case.logic.write(cosim.CTRL, cosim.control(31))
+    codes = await edge.run(case.loop, case.logic, codes, 4, case.record)
+    codes, cycle = await case.locked(codes)
+    if cycle is None:
+        return "no lock at N = 31 within 20 us of the change (%s)" % describe(codes)
+    if (codes.p, codes.s) != (15, 1):
+        return "P = %d and S = %d after the change" % (codes.p, codes.s)
+    return None
+
+
+async def normalise_at_rails(case):
+    # K from the tuning curve at the lock point must match the design value within 10%
+    # wherever NORMALISE starts.
+    base = case.table()
+    step = base.lsb * 64 - 2e6
+    writes = [(cosim.BAND_LSB, int(round(step / base.lsb)))]
+    k_design = None
+    for code in (32, 0, 4, 59, 63):
+        table = case.table(step=step, target=32 * F_REF, code=code)
+        codes = await case.start(table, 32, writes=writes, seed=code)
+        codes, cycle = await case.locked(codes)
+        if cycle is None:
+            return "target at code %d: no lock (%s)" % (code, describe(codes))
+        codes, status = await case.status(codes)
+        if k_design is None:
+            codes, values = await jobs.read_registers(case.loop, case.logic, codes, [cosim.K_DESIGN])
+            k_design = values[cosim.K_DESIGN] / 65536
+        lsb = jobs.local_lsb(table, codes.band, codes.fine)
+        product = status["gain"] * lsb / (32 * F_REF * F_REF * plant.Tdc.from_dict(case.setup["tdc"]).step)
+        if abs(product / k_design - 1) > 0.1:
+            return "target at code %d: G K is %.3f against %.3f" % (code, product, k_design)
+    return None
+
+
+async def out_of_range(case, side):
+    table = case.table()
+    step = -np.mean(np.diff(table.centres))
+    target = 32 * F_REF
+    if side == "fast":
+        table = table.shifted(-((target - table.frequency(31, 64)) / step) - 2)
+        expected, band = 2, 31
+    else:
+        table = table.shifted((table.frequency(0, 0) - target) / step + 2)
+        expected, band = 1, 0
+    codes = await case.start(table, 32)
+    codes, cycle = await case.until(codes, lambda now: now.cal_fail, LIMIT)
+    if cycle is None:
+        return "no cal_fail within 20 us (%s)" % describe(codes)
+    before = codes
+    record = edge.Record()
+    codes = await edge.run(case.loop, case.logic, codes, HELD, record)
+    codes, status = await case.status(codes)
+    if status["cause"] != expected:
+        return "cause %d where %d was expected" % (status["cause"], expected)
+    if not (edge.held(record.bands) and edge.held(record.fine) and record.bands[0] == before.band):
+        return "codes moved after cal_fail"
+    if codes.band != band:
+        return "band %d held where %d was expected" % (codes.band, band)
+    return None
+
+
+CASES = [
+    ("cold_start_n31", lambda case: cold_start(case, 31)),
+    ("cold_start_n32", lambda case: cold_start(case, 32)),
+    ("rail_target_n31", lambda case: rail_target(case, 31)),
+    ("rail_target_n32", lambda case: rail_target(case, 32)),
+    ("overshoot_at_rail", overshoot),
+    ("drift_while_locked", drift),
+    ("change_of_n", change_ratio),
+    ("normalise_near_rails", normalise_at_rails),
+    ("out_of_range_fast", lambda case: out_of_range(case, "fast")),
+    ("out_of_range_slow", lambda case: out_of_range(case, "slow")),
+]
+
+
+@cocotb.test()
+async def logic_cases(dut):
+    setup = cosim.load_jobs()[0]
+    zeros = []
+    results = []
+    for name, run in CASES:
+        case = Case(dut, setup, zeros)
+        try:
+            problem = await run(case)
+        except (cosim.CosimError, plant.PlantError) as error:
+            problem = str(error)
+        results.append({"name": name, "problem": problem})
+    results.append({"name": "e_never_zero",
+                    "problem": "e was zero on %d edges" % len(zeros) if zeros else None})
+    cosim.save_results([results])
