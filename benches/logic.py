@@ -51,6 +51,9 @@ def main():
     except (ImportError, AttributeError) as error:
         print("logic bench: the reset test is not available: %s" % error, file=sys.stderr)
         status = 1
+    except RuntimeError as error:
+        print("logic bench: the reset test failed to run: %s" % error, file=sys.stderr)
+        status = 1
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 

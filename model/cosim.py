@@ -2,10 +2,10 @@ import json
 import os
 import pathlib
 import pickle
-import re
 import resource
 import shutil
 import subprocess
+import sys
 
 from model import plant
 
@@ -30,6 +30,8 @@ CODE_NOW = 0x24
 KP_ACQ = 0x28
 KI_ACQ = 0x2C
 K_DESIGN = 0x30
+COUNT_LSB = 0x34
+BAND_LSB = 0x38
 ENABLE, TRACK, N_SEL, BIAS_EN, DITHER_OFF = 1, 2, 4, 8, 16
 
 
@@ -65,9 +67,11 @@ def simulate(module, jobs, folder, test_path=None, rtl=None):
         results_path.unlink()
 
     sources = rtl_sources(rtl)
-    paths = [str(ROOT)] + ([str(test_path)] if test_path else [])
-    environment = {"YELKA_JOBS": str(jobs_path), "YELKA_RESULTS": str(results_path),
-                   "PYTHONPATH": os.pathsep.join(paths + [os.environ.get("PYTHONPATH", "")])}
+    # The runner hands its own sys.path to the simulator's Python.
+    for path in [str(ROOT)] + ([str(test_path)] if test_path else []):
+        if path not in sys.path:
+            sys.path.insert(0, path)
+    environment = {"YELKA_JOBS": str(jobs_path), "YELKA_RESULTS": str(results_path)}
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     runner = get_runner("icarus")
     log = folder / "cocotb.log"
@@ -206,7 +210,8 @@ class RtlLogic:
         self.q_handle.value = word
         now = self.cycle * PERIOD_PS * 1e-12 + WAKE_PS * 1e-12
         for edge in edges:
-            delay = int(round((edge - now) / FS))
+            # an edge within the wake-up time of its reference edge reaches the logic at once
+            delay = max(int(round((edge - now) / FS)), 1) if edge > now - WAKE_PS * 1e-12 else 0
             if not 0 < delay < (1 << 31):
                 raise CosimError("divider edge %.4g s away from cycle %d" % (edge - now, self.cycle))
             self.toggle[self.slot] ^= 1

@@ -36,18 +36,13 @@ class Case:
         self.setup = setup
         self.zeros = zeros
 
-    def table(self, step=None, lsb=None, target=None, code=None, ratio=32):
-        """The nominal tuning curve, or one with its own coarse step that puts a target at a fine code of band 16."""
+    def table(self, target=None, band=16, code=None):
+        """The nominal tuning curve, moved so that a band reaches a target at a fine code."""
         table = plant.BandTable.from_dict(self.setup["table"])
-        if step is None:
+        if target is None:
             return table
-        lsb = lsb or table.lsb
-        centres = table.centres[16] - (np.arange(plant.BANDS) - 16) * step
-        table = plant.BandTable(centres, lsb, 0.0, 16)
-        if target is not None:
-            shift = target - table.frequency(16, code)
-            table = dataclasses.replace(table, centres=table.centres + shift)
-        return table
+        shift = table.frequency(band, code) - target
+        return dataclasses.replace(table, centres=table.centres - shift)
 
     async def start(self, table, ratio, start=0.0, writes=(), seed=1, cycles=LIMIT + 4000):
         job = {"table": table.to_dict(), "tdc": self.setup["tdc"], "delay": self.setup["delay"],
@@ -104,37 +99,28 @@ async def cold_start(case, ratio):
 
 
 async def rail_target(case, ratio):
-    # A coarse step of nearly a whole fine span, so the band search can keep a band
-    # whose fine range ends 2 MHz short of the target.
-    base = case.table()
-    span = base.lsb * 64
-    step = span - 2e6
-    target = ratio * F_REF
-    table = case.table(step=step, target=target - 2e6, code=0)
-    writes = [(cosim.BAND_LSB, int(round(step / base.lsb)))]
-    for phase in (0, 8):
-        codes = await case.start(table, ratio, start=(phase / 16 - 0.5) / F_REF, writes=writes, seed=phase)
+    # The target lies 1 to 3 MHz beyond the fast end of band 16.
+    for phase, beyond in ((0, 1e6), (6, 2e6), (11, 3e6)):
+        table = case.table(ratio * F_REF - beyond, code=0)
+        codes = await case.start(table, ratio, start=(phase / 16 - 0.5) / F_REF, seed=phase)
         codes, cycle = await case.locked(codes)
         if cycle is None:
-            return "start phase %d/16 did not lock in 20 us (%s)" % (phase, describe(codes))
+            return "%.0f MHz beyond the rail: no lock in 20 us (%s)" % (beyond / 1e6, describe(codes))
     return None
 
 
 async def overshoot(case):
-    # The target sits 6 codes from the top rail in a band that holds it, so pull-in
-    # from the counted preset overshoots into the rail.
-    base = case.table()
-    step = base.lsb * 64 - 2e6
-    table = case.table(step=step, target=32 * F_REF, code=58)
-    writes = [(cosim.BAND_LSB, int(round(step / base.lsb)))]
-    for phase in (0, 4, 8, 12):
-        codes = await case.start(table, 32, start=(phase / 16 - 0.5) / F_REF, writes=writes, seed=phase)
+    # The target sits 14 and 17 codes from the top rail of a band that holds it, where
+    # pull-in from the counted preset can run into the rail.
+    for phase, code in ((0, 47), (4, 50), (8, 47), (12, 50)):
+        table = case.table(32 * F_REF, code=code)
+        codes = await case.start(table, 32, start=(phase / 16 - 0.5) / F_REF, seed=phase)
         codes, cycle = await case.locked(codes)
         if cycle is None:
-            return "start phase %d/16 did not lock in 20 us (%s)" % (phase, describe(codes))
+            return "target at code %d: no lock in 20 us (%s)" % (code, describe(codes))
         codes, status = await case.status(codes)
         if status["band_steps"]:
-            return "start phase %d/16 took %d band steps" % (phase, status["band_steps"])
+            return "target at code %d: %d band steps" % (code, status["band_steps"])
     return None
 
 
@@ -150,7 +136,8 @@ async def drift(case):
     case.loop.drift_rate = 8e3
     codes, cycle = await case.until(codes, lambda now: now.band != band or now.cal_fail, 6000)
     if cycle is None or codes.cal_fail:
-        return "the band never stepped (%s)" % describe(codes)
+        codes, status = await case.status(codes)
+        return "the band never stepped (%s, state %d, cause %d)" % (describe(codes), status["state"], status["cause"])
     if codes.band != band + 1:
         return "the band went from %d to %d" % (band, codes.band)
     case.loop.drift_rate = 0.0
@@ -177,15 +164,13 @@ async def change_ratio(case):
 
 
 async def normalise_at_rails(case):
-    # K from the tuning curve at the lock point must match the design value within 10%
-    # wherever NORMALISE starts.
-    base = case.table()
-    step = base.lsb * 64 - 2e6
-    writes = [(cosim.BAND_LSB, int(round(step / base.lsb)))]
+    # G K at the lock point must match the design value within 10% wherever the
+    # target sits in the band that the search meets first.
     k_design = None
+    tdc = plant.Tdc.from_dict(case.setup["tdc"])
     for code in (32, 0, 4, 59, 63):
-        table = case.table(step=step, target=32 * F_REF, code=code)
-        codes = await case.start(table, 32, writes=writes, seed=code)
+        table = case.table(32 * F_REF, code=code)
+        codes = await case.start(table, 32, seed=code)
         codes, cycle = await case.locked(codes)
         if cycle is None:
             return "target at code %d: no lock (%s)" % (code, describe(codes))
@@ -194,7 +179,7 @@ async def normalise_at_rails(case):
             codes, values = await jobs.read_registers(case.loop, case.logic, codes, [cosim.K_DESIGN])
             k_design = values[cosim.K_DESIGN] / 65536
         lsb = jobs.local_lsb(table, codes.band, codes.fine)
-        product = status["gain"] * lsb / (32 * F_REF * F_REF * plant.Tdc.from_dict(case.setup["tdc"]).step)
+        product = status["gain"] * lsb / (32 * F_REF * F_REF * tdc.step)
         if abs(product / k_design - 1) > 0.1:
             return "target at code %d: G K is %.3f against %.3f" % (code, product, k_design)
     return None
@@ -252,6 +237,8 @@ async def logic_cases(dut):
             problem = await run(case)
         except (cosim.CosimError, plant.PlantError) as error:
             problem = str(error)
+        except Exception as error:  # a broken case counts as a failure and the others still run
+            problem = "crashed: %s: %s" % (type(error).__name__, error)
         results.append({"name": name, "problem": problem})
     results.append({"name": "e_never_zero",
                     "problem": "e was zero on %d edges" % len(zeros) if zeros else None})
