@@ -40,7 +40,8 @@ def _window(t, v, start, stop):
         raise SpectrumError("time does not increase")
     if not stop > start:
         raise SpectrumError("empty window")
-    if t[0] > start or t[-1] < stop:
+    slack = 0.5 * np.median(np.diff(t))  # the last point may fall a rounding short of stop
+    if t[0] > start + slack or t[-1] < stop - slack:
         raise SpectrumError("waveform covers %.4g..%.4g s, the window needs %.4g..%.4g s"
                             % (t[0], t[-1], start, stop))
     inside = (t >= start) & (t <= stop)
