@@ -13,11 +13,12 @@ sys.path.insert(0, str(ROOT))
 from model import cosim, plant  # noqa: E402
 
 # NOMINAL BLOCKS
-# The logic bench has no corner, so it runs on the tt figures of the block benches:
-# a 3.44 to 2.83 GHz band table with a 628 kHz fine LSB, a 9.6 ps TDC step and a
-# 446 ps divider delay, with the design's noise.
-CENTRES = 1 / np.sqrt(np.linspace(1 / 3.44e9 ** 2, 1 / 2.83e9 ** 2, plant.BANDS))
-FINE_LSB = 628e3
+# The logic bench has no corner, so it runs on a band table fitted to the tt figures
+# of the dco bench (3.443 GHz at band 0 fine 0, 2.813 GHz at band 31 with every line
+# on, 35.9% least overlap), with centres linear in 1/f^2, a 9.6 ps TDC step, a 446 ps
+# divider delay and the design's noise.
+CENTRES = 1 / np.sqrt(np.linspace(1 / 3.42270e9 ** 2, 1 / 2.82441e9 ** 2, plant.BANDS))
+FINE_LSB = 458.46e3  # at band 16
 TDC_STEP = 9.6e-12
 DIV_DELAY = 446e-12
 

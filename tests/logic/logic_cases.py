@@ -9,6 +9,8 @@ F_REF = plant.F_REF
 LIMIT = 2000  # cycles, the specification's 20 us
 HOLD = 64
 HELD = 200  # cycles over which codes must stay put after cal_fail
+NORMALISE = 4
+RAIL_MARGIN = 12
 
 
 class CheckedLogic(cosim.RtlLogic):
@@ -17,7 +19,10 @@ class CheckedLogic(cosim.RtlLogic):
     def __init__(self, dut, zeros):
         super().__init__(dut)
         self.error = dut.dut.e_fine
+        self.state = dut.dut.state
         self.zeros = zeros
+        self.last_state = None
+        self.entries = []  # fine code on each entry to NORMALISE
 
     async def step(self, word, edges):
         codes = await super().step(word, edges)
@@ -27,6 +32,10 @@ class CheckedLogic(cosim.RtlLogic):
             raise cosim.CosimError("e is unknown at cycle %d" % self.cycle)
         if value == 0:
             self.zeros.append(self.cycle)
+        state = self.state.value.to_unsigned()
+        if state == NORMALISE and self.last_state != NORMALISE:
+            self.entries.append(codes.fine)
+        self.last_state = state
         return codes
 
 
@@ -36,9 +45,10 @@ class Case:
         self.setup = setup
         self.zeros = zeros
 
-    def table(self, target=None, band=16, code=None):
+    def table(self, target=None, band=16, code=None, lsb_scale=1.0):
         """The nominal tuning curve, moved so that a band reaches a target at a fine code."""
         table = plant.BandTable.from_dict(self.setup["table"])
+        table = dataclasses.replace(table, lsb=table.lsb * lsb_scale)
         if target is None:
             return table
         shift = table.frequency(band, code) - target
@@ -125,25 +135,32 @@ async def overshoot(case):
 
 
 async def drift(case):
-    table = case.table()
-    codes = await case.start(table, 32)
+    # Once locked, the curve drifts by 2 kHz a cycle towards the nearer rail, which the
+    # loop follows with about 1.6 half steps of error, until the rail rule steps the band.
+    table = case.table(32 * F_REF, code=50)
+    codes = await case.start(table, 32, cycles=16000)
     codes, cycle = await case.locked(codes)
     if cycle is None:
         return "no lock before the drift (%s)" % describe(codes)
     band = codes.band
+    upward = codes.fine >= 32
+    expected = band + 1 if upward else band - 1
 
-    # 8 kHz a cycle moves the code about one LSB in 80 cycles, well inside the loop bandwidth
-    case.loop.drift_rate = 8e3
-    codes, cycle = await case.until(codes, lambda now: now.band != band or now.cal_fail, 6000)
+    # a faster DCO needs a higher code
+    case.loop.drift_rate = 2e3 if upward else -2e3
+    codes, cycle = await case.until(codes, lambda now: now.band != band or now.cal_fail, 12000)
     if cycle is None or codes.cal_fail:
         codes, status = await case.status(codes)
         return "the band never stepped (%s, state %d, cause %d)" % (describe(codes), status["state"], status["cause"])
-    if codes.band != band + 1:
+    if codes.band != expected:
         return "the band went from %d to %d" % (band, codes.band)
-    case.loop.drift_rate = 0.0
+
+    # At 2 kHz a cycle the tracking error stays above the lock detector's 1.5 half
+    # steps, so the relock is judged with the drift slowed to 0.5 kHz a cycle.
+    case.loop.drift_rate /= 4
     codes, cycle = await case.locked(codes)
     if cycle is None:
-        return "no relock after the band step (%s)" % describe(codes)
+        return "no relock within 20 us of the band step (%s)" % describe(codes)
     return None
 
 
@@ -165,15 +182,19 @@ async def change_ratio(case):
 
 async def normalise_at_rails(case):
     # G K at the lock point must match the design value within 10% wherever the
-    # target sits in the band that the search meets first.
+    # target sits, and NORMALISE must have been entered near each rail at least once.
+    # The fine bank is cut to 85% so that adjacent bands overlap by 25%, near the
+    # specification's least, where the band search can end with the code near a rail.
     k_design = None
+    entries = []
     tdc = plant.Tdc.from_dict(case.setup["tdc"])
-    for code in (32, 0, 4, 59, 63):
-        table = case.table(32 * F_REF, code=code)
+    for code in (32, 0, 4, 8, 12, 52, 56, 59, 63):
+        table = case.table(32 * F_REF, code=code, lsb_scale=0.85)
         codes = await case.start(table, 32, seed=code)
         codes, cycle = await case.locked(codes)
         if cycle is None:
             return "target at code %d: no lock (%s)" % (code, describe(codes))
+        entries += case.logic.entries
         codes, status = await case.status(codes)
         if k_design is None:
             codes, values = await jobs.read_registers(case.loop, case.logic, codes, [cosim.K_DESIGN])
@@ -182,6 +203,8 @@ async def normalise_at_rails(case):
         product = status["gain"] * lsb / (32 * F_REF * F_REF * tdc.step)
         if abs(product / k_design - 1) > 0.1:
             return "target at code %d: G K is %.3f against %.3f" % (code, product, k_design)
+    if min(entries) >= RAIL_MARGIN or max(entries) <= 64 - RAIL_MARGIN:
+        return "NORMALISE was entered only at codes %s" % sorted(set(entries))
     return None
 
 
