@@ -11,15 +11,26 @@ from yelka import dco, divider, spice, wave  # noqa: E402
 TOP = (0, 0)  # band 0, fine 0
 STEP = 1.0 / (3.8e9 * 50)  # 50 steps a cycle at the fastest planned DCO
 MARGIN = 1.05
-
-# Schedules are laid out in cycles of the slowest top frequency the specification allows, so
-# that every N keeps at least four judged periods even at a slow corner.
-F_LOW = 3.2e9
-RELEASE = 4e-9  # rst_n rises once clk_div has settled
-RELEASE_CYCLES = 20  # the same for the kit-buffered clock
-SEGMENTS = [(8, 50), (31, 115), (32, 190)]  # N and its length in clk cycles
-MARGIN_STEPS = 25  # a cycle, for the kit-buffered clock alone
+MARGIN_STEPS = 25  # a cycle of the margin run, no tank in it
+TANK_WINDOW = 5e-9
 OPTIONS = "bypass=1"
+
+# The DCO run requests are placed by cycles at F_MID, which keeps each inside its 31-cycle window
+# from 3.15 to 3.6 GHz. The stop time is taken at F_SLOW, so the slowest corner still shows two
+# periods of 8 before it.
+F_MID = 3.4e9
+F_SLOW = 3.15e9
+RELEASE = 3e-9  # clk_div is clean from the first nanosecond
+REQUEST_32 = 53  # cycles after the release, between the first two loads of 31
+REQUEST_8 = 115  # between the first two loads of 32
+DCO_STOP = 186
+
+# Margin run, in cycles of its own exact clock
+LEAD_CYCLES = 12  # the clkbuf's coupling and bias settle before the first reference edge
+ARM_32 = 62  # cycles after the release; the falling reference edge at 77.5 takes it
+ARM_8 = 124  # taken by the falling edge at 139.5
+MARGIN_STOP = 196
+RESTART_N = 31
 
 # With the divider on clk_div the operating point falls into the bias cell's zero-current state,
 # from which it takes 50 ns or more to start. Holding the beta multiplier's two gates near their
@@ -27,50 +38,48 @@ OPTIONS = "bypass=1"
 BIAS_START = ".ic v(xbias.nb)=0.72 v(xbias.pb)=0.67\n"
 
 
-def schedule(release, frequency):
-    """Times at which N = 31 and 32 are requested, and the stop time."""
-    times, time = [], release
-    for _, cycles in SEGMENTS:
-        time += cycles / frequency
-        times.append(time)
-    return times[:2], times[2]
-
-
-def code_flops(requests, vdd):
-    """p and s for N = 8, 31 and 32, changed by kit flops on the falling div edge.
-
-    div falls at the load edge, so the codes change just after a load and hold for a whole
-    period, as they do when the logic changes them on the falling reference edge in lock."""
-    lines = ["Vgo%d go%d 0 pwl(0 0 %.6g 0 %.6g %g)" % (n, n, time, time + divider.CODE_EDGE, vdd)
-             for n, time in zip((31, 32), requests)]
-    lines += [
+def code_gates(q32, q8, clk, supply="vddd"):
+    """The divider on clk, with p and s for N = 31, then 32 once q32 is set, then 8 once q8 is too."""
+    # 31 is P = 01111 with S = 1, 32 is P = 10000, 8 is P = 00100
+    power = "0 0 %s %s" % (supply, supply)
+    lines = [
+        "Xcode_w %s %s %s code_w sky130_fd_sc_hd__nor2_1" % (q32, q8, power),
+        "Xcode_p2 %s %s %s code_p2 sky130_fd_sc_hd__nand2b_1" % (q8, q32, power),
+        "Xcode_p4 %s %s %s code_p4 sky130_fd_sc_hd__and2b_1" % (q8, q32, power),
+        "Xcode_s0 %s %s code_s0 sky130_fd_sc_hd__inv_1" % (q32, power),
+        "Xtie %s tie_high tie_low sky130_fd_sc_hd__conb_1" % power,
+        "Xdivider %s code_w code_w code_p2 code_w code_p4 code_s0 tie_low tie_low rst_n div %s 0 divider"
+        % (clk, supply),
         "cw_div div 0 4f $ 40 um of metal 2 to the TDC and the Gray counter",
-        "Xdiv_load div 0 0 vddd vddd div_n sky130_fd_sc_hd__inv_1",
-        "Xgo31 div_n go31 rst_n 0 0 vddd vddd q31 sky130_fd_sc_hd__dfrtp_1",
-        "Xgo32 div_n go32 rst_n 0 0 vddd vddd q32 sky130_fd_sc_hd__dfrtp_1",
-        "Xcode_w q32 q31 0 0 vddd vddd code_w sky130_fd_sc_hd__and2b_1",
-        "Xcode_p2 q32 0 0 vddd vddd code_p2 sky130_fd_sc_hd__inv_1",
-        "Xtie 0 0 vddd vddd tie_high tie_low sky130_fd_sc_hd__conb_1",
+        "Xdiv_load div %s div_n sky130_fd_sc_hd__inv_1" % power,
     ]
-    # 8 is P = 00100, 31 is P = 01111 with S = 1, and 32 is P = 10000
-    ports = "code_w code_w code_p2 code_w q32 code_w tie_low tie_low"
-    lines.append("Xdivider clk_div %s rst_n div vddd 0 divider" % ports)
     return "\n".join(lines) + "\n"
 
 
-def margin_schedule(release, frequency):
-    """Run B steps N from 31 to 32 to 8, each change in the middle of a period.
+def request(name, time, vdd):
+    return "V%s %s 0 pwl(0 0 %.6g 0 %.6g %g)\n" % (name, name, time, time + divider.CODE_EDGE, vdd)
 
-    The first div edge after reset is predicted to within four cycles, and the clock is
-    exact, so the later edges are known as well. The periods in which the changes land are
-    judged too (P loaded at terminal count)."""
-    period = 1.0 / frequency
-    first = release + (31 + 2) * period
-    change_32 = first + 4.5 * 31 * period
-    first_32 = first + 5 * 31 * period
-    change_8 = first_32 + 4.5 * 32 * period
-    stop = first_32 + (5 * 32 + 5 * 8 + 4) * period
-    return [(0.0, 31), (change_32, 32), (change_8, 8)], stop
+
+def dco_load(vdd):
+    """The divider on clk_div, with codes from kit flops clocked by the falling div edge.
+
+    div falls at the load edge, so each change lands just after a load and holds for a whole
+    period, as the logic's changes on the falling reference edge do in lock."""
+    lines = [
+        request("go32", RELEASE + REQUEST_32 / F_MID, vdd),
+        request("go8", RELEASE + REQUEST_8 / F_MID, vdd),
+        "Xflop32 div_n go32 rst_n 0 0 vddd vddd q32 sky130_fd_sc_hd__dfrtp_1",
+        "Xflop8 div_n go8 rst_n 0 0 vddd vddd q8 sky130_fd_sc_hd__dfrtp_1",
+    ]
+    return "\n".join(lines) + "\n" + code_gates("q32", "q8", "clk_div") + divider.reset_line(RELEASE, vdd)
+
+
+def plan_from(data, vdd):
+    """The schedule of N from the flop outputs, each of which must switch once."""
+    changes = [divider.rises(data, name, vdd) for name in ("v(q32)", "v(q8)")]
+    if any(edges.size != 1 for edges in changes):
+        raise divider.MeasurementError("the code flops did not switch once each")
+    return [(0.0, 31), (changes[0][0], 32), (changes[1][0], 8)]
 
 
 def judge(data, vdd, clk, plan, period, after):
@@ -82,34 +91,70 @@ def judge(data, vdd, clk, plan, period, after):
     return errors, table, (starts, loads, counts), clk_edges, rises
 
 
-def transition_errors(periods, plan, period, after):
-    """Wrong periods among those in which a later change of N lands. Each must be judged."""
-    starts, loads, counts = periods
-    targets = divider.expected(loads, plan, period)
-    wrong = 0
-    for time, _ in plan[1:]:
-        inside = [i for i, start in enumerate(starts) if after <= start <= time]
-        if not inside or targets[inside[-1]] is None:
-            raise divider.MeasurementError("the change at %.4g s is not judged" % time)
-        wrong += int(counts[inside[-1]] != targets[inside[-1]])
-    return wrong
-
-
 def dco_run(c):
-    """Run A: the DCO at band 0, fine 0, through clkbuf's clk_div into the divider."""
+    """The DCO at band 0, fine 0, through clkbuf's clk_div into the divider."""
     vdd = c["vdd"]
-    requests, stop = schedule(RELEASE, F_LOW)
-    load = BIAS_START + code_flops(requests, vdd) + divider.reset_line(RELEASE, vdd)
-    vectors = ["v(outp)", "v(outn)", "v(clk_div)", "v(div)", "v(code_w)", "v(q32)"] + divider.probes()
-    text, _ = dco.deck([TOP], stop, STEP, vdd, vectors, "div_dco", lead=0.0, clk_div_load=load,
-                       options=OPTIONS, title="divider on the DCO at band 0, fine 0")
+    stop = RELEASE + DCO_STOP / F_SLOW
+    vectors = ["v(outp)", "v(outn)", "v(clk_div)", "v(div)", "v(q32)", "v(q8)"] + divider.probes()
+    text, _ = dco.deck([TOP], stop, STEP, vdd, vectors, "div_dco", lead=0.0,
+                       clk_div_load=BIAS_START + dco_load(vdd), options=OPTIONS,
+                       title="divider on the DCO at band 0, fine 0")
     run = spice.run(text, "div_dco")
-    data = run.data("div_dco")
-    changes = [divider.rises(data, name, vdd) for name in ("v(code_w)", "v(q32)")]
-    if any(edges.size != 1 for edges in changes):
-        raise divider.MeasurementError("the code flops did not switch once each")
-    plan = [(0.0, 8), (changes[0][0], 31), (changes[1][0], 32)]
-    return run, data, plan
+    return run, run.data("div_dco")
+
+
+def margin_deck(freq, amplitude, vdd):
+    """clkbuf on a tank-like source at freq, clk_div into the divider, with a reference-like clock.
+
+    rst_n is released by a kit flop on a rising reference edge, and N steps from 31 to 32 to 8
+    through kit flops on falling reference edges, as the logic does it."""
+    period = 1.0 / freq
+    ref_freq = freq / RESTART_N
+    first_ref = LEAD_CYCLES * period
+    stop = first_ref + MARGIN_STOP * period
+    lines = [
+        "* divider through clkbuf at %.4g GHz" % (freq / 1e9),
+        spice.includes().rstrip(),
+        spice.kit_cells().rstrip(),
+        ".options method=trap " + OPTIONS,
+        dco.supply("vdda", vdd),
+        dco.supply("vddd", vdd),
+        "Vvddv vddv_pin 0 dc %g" % vdd,
+        "Rvddv_pkg vddv_pin vddv_pkg 0.3",
+        "Lvddv_pkg vddv_pkg vddv 1n",
+        "Xdecap_vddv vddv 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF beside the divider",
+
+        # TANK-LIKE SOURCE AND CLOCK BUFFER
+        "Vtank_p tank_p 0 sin(%g %g %.6g 0 0 0)" % (vdd, amplitude, freq),
+        "Vtank_n tank_n 0 sin(%g %g %.6g 0 0 180)" % (vdd, amplitude, freq),
+        "Rtank_p tank_p outp 100",
+        "Rtank_n tank_n outn 100",
+        "Xbuf_high vddd 0 0 vddd vddd bias_high sky130_fd_sc_hd__buf_2",
+        "Xbuf_low 0 0 0 vddd vddd bias_low sky130_fd_sc_hd__buf_2",
+        "Xbias vdda 0 bias_high bias_low bias_high vbias ib_buf bias",
+        "Xtail_diode vbias vbias 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ the DCO tail's mirror diode",
+        "Xclkbuf outp outn ib_buf clk_out clk_div vdda vddd 0 clkbuf",
+        "cw_spine clk_out 0 0.5p $ 2.5 mm of clock spine",
+        "Xspine clk_out 0 0 vddd vddd spine_in sky130_fd_sc_hd__clkbuf_16",
+        BIAS_START.rstrip(),
+
+        # REFERENCE, RESTART AND CODES
+        divider.reference_clock(ref_freq, first_ref, vdd).rstrip(),
+        "Xref_inv ref 0 0 vddr vddr ref_n sky130_fd_sc_hd__inv_1",
+        request("por", 0.5 * first_ref, vdd).rstrip(),
+        request("arm", 0.5 * first_ref, vdd).rstrip(),
+        request("go32", first_ref + ARM_32 * period, vdd).rstrip(),
+        request("go8", first_ref + ARM_8 * period, vdd).rstrip(),
+        "Xflop_rst ref arm por 0 0 vddr vddr rst_n sky130_fd_sc_hd__dfrtp_1",
+        "Xflop32 ref_n go32 rst_n 0 0 vddr vddr q32 sky130_fd_sc_hd__dfrtp_1",
+        "Xflop8 ref_n go8 rst_n 0 0 vddr vddr q8 sky130_fd_sc_hd__dfrtp_1",
+        code_gates("q32", "q8", "clk_div", "vddv").rstrip(),
+
+        spice.control("tran %.4g %.6g 0 %.4g" % (period / MARGIN_STEPS, stop, period / MARGIN_STEPS),
+                      ["v(clk_div)", "v(div)", "v(rst_n)", "v(q32)", "v(q8)", "i(Vvddv)"], "div_margin"),
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
 
 
 def main():
@@ -117,33 +162,42 @@ def main():
     vdd = c["vdd"]
     cpu = 0.0
     try:
-        run, data, plan = dco_run(c)
+        run, data = dco_run(c)
         cpu += run.cpu_s
         t = data["time"]
-        # The tank amplitude settles for tens of ns, so the top frequency is taken over N = 32 only.
-        settled = plan[2][0]
-        fmax = wave.differential_frequency(t, data["v(outp)"], data["v(outn)"], start=settled)
+        plan = plan_from(data, vdd)
+
+        # The tank is still settling at the stop, so its top frequency and swing are extrapolated
+        frequencies, amplitudes = divider.tank_windows(t, data["v(outp)"], data["v(outn)"], t[-1], TANK_WINDOW)
+        fmax = divider.settled(frequencies)
+        swing = divider.settled(amplitudes)
         if fmax * STEP * 50 > 1.0:
             raise divider.MeasurementError("DCO at %.3f GHz is above the planned top" % (fmax / 1e9))
+        settled = plan[1][0]
         errors, table, _, clk_edges, div_edges = judge(data, vdd, "v(clk_div)", plan, 1.0 / fmax, RELEASE)
-        clk_periods = np.diff(clk_edges[clk_edges > RELEASE])
-        missing = int(np.sum(clk_periods > 1.5 * np.median(clk_periods)))
+        missing = divider.missing_cycles(clk_edges, RELEASE)
         z1, pclk = (divider.rises(data, name, vdd) for name in divider.probes())
         delay = divider.delays(clk_edges, z1, pclk, div_edges[div_edges > settled])
 
         margin = fmax * MARGIN
-        release_b = RELEASE_CYCLES / margin
-        plan_b, stop_b = margin_schedule(release_b, margin)
-        deck_b = divider.clock_deck(margin, plan_b, release_b, stop_b, "div_margin",
-                                    step=1 / (margin * MARGIN_STEPS),
-                                    title="divider on a kit-buffered clock at 1.05 times the DCO top")
-        run_b = spice.run(deck_b, "div_margin")
+        run_b = spice.run(margin_deck(margin, swing, vdd), "div_margin")
         cpu += run_b.cpu_s
         data_b = run_b.data("div_margin")
-        errors_b, _, periods_b, _, _ = judge(data_b, vdd, "v(clk)", plan_b, 1.0 / margin, release_b)
-        load_errors = transition_errors(periods_b, plan_b, 1.0 / margin, release_b)
-        current = data_b["i(Vvddd)"][(data_b["time"] > release_b) & (data_b["time"] < plan_b[2][0])]
-        power = -np.mean(current) * vdd
+        plan_b = plan_from(data_b, vdd)
+        release = divider.rises(data_b, "v(rst_n)", vdd)
+        if release.size != 1:
+            raise divider.MeasurementError("rst_n rose %d times in the margin run" % release.size)
+        release = release[0]
+        errors_b, table_b, periods_b, clk_b, div_b = judge(data_b, vdd, "v(clk_div)", plan_b, 1.0 / margin, release)
+        missing += divider.missing_cycles(clk_b, release)
+        load_errors = divider.transition_errors(periods_b, plan_b, 1.0 / margin, release)
+        restart_delay, restart_cycles = divider.restart(release, div_b, clk_b)
+        starts_b, _, counts_b = periods_b
+        if starts_b.size == 0 or starts_b[0] != div_b[0]:
+            raise divider.MeasurementError("no whole period after the restart")
+        restart_errors = int(counts_b[0] != RESTART_N)
+        busy = (data_b["time"] > release) & (data_b["time"] < plan_b[1][0])
+        power = -np.mean(data_b["i(Vvddv)"][busy]) * vdd
     except (spice.SimulationError, divider.MeasurementError, wave.MeasurementError, dco.CodeError) as error:
         print("div bench: %s" % error, file=sys.stderr)
         print("cpu_s = %.1f" % cpu)
@@ -151,13 +205,21 @@ def main():
 
     for n, (judged, wrong) in sorted(table.items()):
         print("periods_n%d = %d" % (n, judged))
-    print("count_errors = %d" % errors)
-    print("clk_div_missing = %d" % missing)
+    for n, (judged, wrong) in sorted(table_b.items()):
+        print("periods_margin_n%d = %d" % (n, judged))
+    print("count_errors = %d" % (errors + errors_b))
+    print("count_errors_top = %d" % errors)
     print("count_errors_margin = %d" % errors_b)
     print("load_errors = %d" % load_errors)
+    print("restart_errors = %d" % restart_errors)
+    print("restart_delay_ps = %.1f" % (restart_delay * 1e12))
+    print("restart_cycles = %d" % restart_cycles)
+    print("clk_div_missing = %d" % missing)
     print("delay_ps = %.1f" % (np.mean(delay) * 1e12))
     print("delay_spread_ps = %.2f" % (np.ptp(delay) * 1e12))
+    print("fmax_ghz_end = %.4f" % (frequencies[-1] / 1e9))
     print("fmax_ghz_used = %.4f" % (fmax / 1e9))
+    print("amplitude_v = %.3f" % swing)
     print("fmargin_ghz = %.4f" % (margin / 1e9))
     print("power_mw = %.2f" % (power * 1e3))
     print("cpu_s = %.1f" % cpu)

@@ -88,9 +88,9 @@ def test_halved_or_doubled_division_is_caught():
 
 def test_missing_periods_add_to_the_errors():
     clk = edges(400)
-    errors, table = judge(clk, div_edges(clk, [31, 31]), [(0.0, 31)])
-    assert table[31] == [2, 0]
-    assert errors == divider.MIN_PERIODS - 2
+    errors, table = judge(clk, div_edges(clk, [31]), [(0.0, 31)])
+    assert table[31] == [1, 0]
+    assert errors == divider.MIN_PERIODS - 1
 
 
 def test_no_div_edge_is_not_a_pass():
@@ -187,3 +187,120 @@ def test_delay_without_cause_fails():
     with pytest.raises(divider.MeasurementError):
         divider.delays(edges(10, start=5e-9), edges(5, 2 * CLK, 5e-9), edges(5, 2 * CLK, 5e-9),
                        np.array([1e-9]))
+
+
+# RESTART
+def test_restart_known_answer():
+    clk = edges(200)
+    release = clk[10] + 0.1 * CLK
+    div = div_edges(clk, [31, 31], first=45, delay=0.45e-9)
+    delay, cycles = divider.restart(release, div, clk)
+    assert delay == pytest.approx(div[0] - release, abs=1e-15)
+    assert cycles == 36  # clk[11] to clk[46], the last inside the 0.45 ns delay
+
+
+def test_restart_takes_the_first_edge_after_the_release():
+    clk = edges(200)
+    div = div_edges(clk, [31, 31], first=5)
+    early, _ = divider.restart(div[0] - 1e-9, div, clk)
+    late, _ = divider.restart(div[0] + 0.2e-9, div, clk)
+    assert early == pytest.approx(1e-9)
+    assert late == pytest.approx(div[1] - div[0] - 0.2e-9)
+
+
+@pytest.mark.parametrize("release, div", [
+    (float("nan"), np.array([5e-9])),
+    (5e-9, np.array([1e-9, 2e-9])),
+    (5e-9, np.array([])),
+    (5e-9, np.array([5e-9 + 0.1 * CLK])),
+])
+def test_restart_without_an_edge_fails(release, div):
+    with pytest.raises(divider.MeasurementError):
+        divider.restart(release, div, edges(100))
+
+
+def test_reference_clock_period_and_first_edge():
+    text = divider.reference_clock(100e6, 4e-9, 1.8)
+    line = next(line for line in text.splitlines() if line.startswith("Vref_src"))
+    values = [float(x) for x in re.search(r"pulse\((.*)\)", line).group(1).split()]
+    assert values[:3] == [0.0, 1.8, 4e-9]
+    assert values[6] == pytest.approx(10e-9)
+    assert values[5] + values[3] == pytest.approx(5e-9)
+    assert "sky130_fd_sc_hd__clkbuf_4" in text
+
+
+# CHANGES AND CLOCK
+def test_transition_keeps_the_old_count():
+    clk = edges(1000)
+    div = div_edges(clk, [31] * 3 + [32] * 3)
+    change = div[1] + 15 * CLK
+    starts, loads, counts = divider.periods(clk, div, div + 2 * CLK)
+    plan = [(0.0, 31), (change, 32)]
+    assert divider.transition_errors((starts, loads, counts), plan, CLK, 0.0) == 0
+    early = div_edges(clk, [31, 32, 32, 32, 32, 32])
+    starts, loads, counts = divider.periods(clk, early, early + 2 * CLK)
+    assert divider.transition_errors((starts, loads, counts), [(0.0, 31), (early[1] + 15 * CLK, 32)], CLK, 0.0) == 1
+
+
+def test_transition_near_the_load_fails():
+    clk = edges(1000)
+    div = div_edges(clk, [31] * 4)
+    starts, loads, counts = divider.periods(clk, div, div + 2 * CLK)
+    with pytest.raises(divider.MeasurementError):
+        divider.transition_errors((starts, loads, counts), [(0.0, 31), (loads[1] - CLK, 32)], CLK, 0.0)
+
+
+def test_missing_cycles_known_answer():
+    clk = edges(100)
+    assert divider.missing_cycles(clk, 0.0) == 0
+    dropped = np.delete(clk, [40, 70])
+    assert divider.missing_cycles(dropped, 0.0) == 2
+    assert divider.missing_cycles(dropped, clk[50]) == 1
+
+
+def test_missing_cycles_without_edges_fails():
+    with pytest.raises(divider.MeasurementError):
+        divider.missing_cycles(edges(10), 1.0)
+
+
+# SETTLING TANK
+def test_settled_recovers_a_geometric_approach():
+    final = 3.43e9
+    rising = [final - 40e6 * 0.8 ** k for k in range(3)]
+    falling = [0.62 + 0.05 * 0.7 ** k for k in range(3)]
+    assert divider.settled(rising) == pytest.approx(final, rel=1e-9)
+    assert divider.settled(falling) == pytest.approx(0.62, rel=1e-9)
+
+
+def test_settled_takes_a_flat_reading_as_it_is():
+    assert divider.settled([3.4e9, 3.4e9 + 1e3, 3.4e9 + 2e3]) == 3.4e9 + 2e3
+
+
+@pytest.mark.parametrize("values", [
+    [3.40e9, 3.42e9, 3.40e9],  # ringing
+    [3.40e9, 3.41e9, 3.42e9],  # still moving in a straight line
+    [3.40e9, 3.41e9],
+    [3.40e9, float("nan"), 3.41e9],
+])
+def test_settled_rejects_what_does_not_settle(values):
+    with pytest.raises(divider.MeasurementError):
+        divider.settled(values)
+
+
+def test_tank_windows_known_answer():
+    t = np.linspace(0, 30e-9, 30001)
+    phase = 2 * np.pi * 3.3e9 * t
+    amplitude = 0.6 + 0.1 * np.exp(-t / 10e-9)
+    vp = 1.8 + amplitude * np.sin(phase)
+    vn = 1.8 - amplitude * np.sin(phase)
+    frequencies, amplitudes = divider.tank_windows(t, vp, vn, 30e-9, 5e-9)
+    assert frequencies == pytest.approx([3.3e9] * 3, rel=1e-4)
+    assert amplitudes[0] > amplitudes[1] > amplitudes[2]
+    assert amplitudes[2] == pytest.approx(0.6 + 0.1 * np.exp(-2.5), abs=0.01)
+
+
+def test_tank_windows_beyond_the_run_fail():
+    t = np.linspace(0, 10e-9, 10001)
+    vp = 1.8 + 0.6 * np.sin(2 * np.pi * 3.3e9 * t)
+    with pytest.raises(divider.MeasurementError):
+        divider.tank_windows(t, vp, 3.6 - vp, 10e-9, 5e-9)

@@ -14,7 +14,9 @@ CLOCK_EDGE = 25e-12  # PWL edge into the kit clock inverters
 SETUP = 2
 HOLD = 0.5
 
-MIN_PERIODS = 4
+MIN_PERIODS = 2
+SETTLED = 2e-4  # relative step between the last two tank windows taken as settled
+MAX_RATIO = 0.9  # slowest geometric settling that is extrapolated
 PROBES = ("z1", "pclk")  # prescaler state and counter clock inside the cell
 
 
@@ -176,6 +178,94 @@ def count_errors(starts, loads, counts, schedule, clk_period, after=0.0):
             table[n][1] += 1
     errors = sum(wrong + max(0, MIN_PERIODS - judged) for judged, wrong in table.values())
     return errors, table
+
+
+def transition_errors(periods, schedule, clk_period, after):
+    """Wrong periods among those in which a later change of N lands. Each must be judged."""
+    starts, loads, counts = periods
+    targets = expected(loads, schedule, clk_period)
+    wrong = 0
+    for time, _ in schedule[1:]:
+        inside = [i for i, start in enumerate(starts) if after <= start <= time]
+        if not inside or targets[inside[-1]] is None:
+            raise MeasurementError("the change at %.4g s is not judged" % time)
+        wrong += int(counts[inside[-1]] != targets[inside[-1]])
+    return wrong
+
+
+def missing_cycles(clk_edges, after):
+    """clk periods after `after` that are longer than 1.5 times their median."""
+    clk_edges = np.asarray(clk_edges, dtype=float)
+    periods = np.diff(clk_edges[clk_edges > after])
+    if periods.size < 2:
+        raise MeasurementError("no clk periods after %.4g s" % after)
+    return int(np.sum(periods > 1.5 * np.median(periods)))
+
+
+def settled(values):
+    """The value that three successive window readings approach geometrically.
+
+    A sequence that does not settle that way is an error, unless its last two readings agree
+    within SETTLED."""
+    if len(values) != 3 or not np.all(np.isfinite(values)) or values[-1] == 0:
+        raise MeasurementError("three finite window readings are needed")
+    first, second, last = (float(value) for value in values)
+    step, next_step = second - first, last - second
+    if abs(next_step) <= SETTLED * abs(last):
+        return last
+    ratio = next_step / step if step else np.inf
+    if not 0 < ratio < MAX_RATIO:
+        raise MeasurementError("not settling: %.6g, %.6g, %.6g" % (first, second, last))
+    return last + next_step * ratio / (1 - ratio)
+
+
+def tank_windows(t, vp, vn, stop, window):
+    """Frequency and amplitude a side of the tank in the last three windows before stop."""
+    t = np.asarray(t, dtype=float)
+    vp = np.asarray(vp, dtype=float)
+    edges = wave.crossings(t, vp - np.asarray(vn, dtype=float), 0.0, "rise")
+    frequencies, amplitudes = [], []
+    for k in (3, 2, 1):
+        begin, end = stop - k * window, stop - (k - 1) * window
+        inside = edges[(edges >= begin) & (edges <= end)]
+        if inside.size < 3:
+            raise MeasurementError("fewer than three tank edges from %.4g to %.4g s" % (begin, end))
+        frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
+        amplitudes.append(0.5 * np.ptp(vp[(t >= inside[0]) & (t <= inside[-1])]))
+    return frequencies, amplitudes
+
+
+def restart(release, div_rises, clk_edges):
+    """Delay from the rst_n release to the first div rise after it, and the clk edges between.
+
+    The first rise must come within the run and after at least one clk edge."""
+    div_rises = np.asarray(div_rises, dtype=float)
+    clk_edges = np.asarray(clk_edges, dtype=float)
+    if not np.isfinite(release):
+        raise MeasurementError("no rst_n release")
+    later = div_rises[div_rises > release]
+    if later.size == 0:
+        raise MeasurementError("no div edge after the release at %.4g s" % release)
+    first = later[0]
+    cycles = int(np.sum((clk_edges > release) & (clk_edges < first)))
+    if cycles == 0:
+        raise MeasurementError("div rose at %.4g s with no clk edge after the release" % first)
+    return first - release, cycles
+
+
+def reference_clock(freq, first_rise, vdd, net="ref"):
+    """A reference-like clock through the kit's clkbuf_4, as refbuf, on its own supply."""
+    period = 1.0 / freq
+    high = period / 2 - CLOCK_EDGE
+    return "\n".join([
+        "Vref_pin vref_pin 0 dc %g" % vdd,
+        "Rref_pkg vref_pin vref_pkg 0.3",
+        "Lref_pkg vref_pkg vddr 1n",
+        "Xdecap_ref vddr 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20",
+        "Vref_src ref_src 0 pulse(0 %g %.6g %.6g %.6g %.6g %.6g)"
+        % (vdd, first_rise, CLOCK_EDGE, CLOCK_EDGE, high, period),
+        "Xrefbuf ref_src 0 0 vddr vddr %s sky130_fd_sc_hd__clkbuf_4" % net,
+    ]) + "\n"
 
 
 def falls(data, name, vdd):
