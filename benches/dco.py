@@ -18,6 +18,8 @@ RAMP = 1e-6
 RAMP_STEP = 200e-12
 RAMP_HOLD = 90e-9
 LOWEST = (31, 64)  # band 31 with every fine line on
+# Mirrors that make up ib_dco at the fixture's trim code
+BIAS_OUTPUTS = ["@m.xbias.xp_%s.msky130_fd_pr__pfet_01v8[id]" % name for name in ("dco", "trim0", "trim1")]
 
 
 def band_codes():
@@ -54,8 +56,8 @@ def band_table(c):
     spans = dco.windows(len(codes), dwells, settle=settles)
     peak_windows = [spans[codes.index((0, 0))], spans[codes.index(LOWEST)]]
     script, pairs = dco.peak_script(codes, peak_windows)
-    text, _ = dco.deck(codes, dwells, STEP, c["vdd"], ["v(outp)", "v(outn)"], "band_table",
-                       extra=script, title="DCO band table")
+    text, _ = dco.deck(codes, dwells, STEP, c["vdd"], ["v(outp)", "v(outn)"] + BIAS_OUTPUTS, "band_table",
+                       extra=script, title="DCO band table", save=BIAS_OUTPUTS)
     run = spice.run(text, "band_table")
     freqs = dco.frequencies(run.data("band_table"), spans)
     table = {}
@@ -70,10 +72,13 @@ def band_table(c):
     swing = max(0.5 * np.ptp(data["v(outp)"][inside]), 0.5 * np.ptp(data["v(outn)"][inside]))
 
     peaks = []
-    for number, a, b, users in pairs:
+    for number, a, b, users, classes in pairs:
         values = [run.measure("pk%d_%d" % (number, window)) for window in range(len(peak_windows))]
-        peaks.append((max(values), values, a, b, users))
-    return table, lowest, swing, peaks, run.cpu_s
+        peaks.append((max(values), values, a, b, users, classes))
+
+    current = np.abs(sum(data[name] for name in BIAS_OUTPUTS))
+    bias_start = dco.bias_start(data["time"], current)
+    return table, lowest, swing, peaks, bias_start, run.cpu_s
 
 
 def small_signal(c):
@@ -142,13 +147,16 @@ def startup(c):
 
 def main():
     c = spice.corner()
-    table, lowest, swing, peaks, cpu_table = band_table(c)
+    table, lowest, swing, peaks, bias_start, cpu_table = band_table(c)
     bands.write_csv(c["dir"] / "band_table.csv", table)
     with open(c["dir"] / "device_peaks.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["net_a", "net_b", "band0_v", "band31_v", "device_terminals"])
-        for peak, values, a, b, users in sorted(peaks, reverse=True):
-            writer.writerow([a, b] + ["%.3f" % v for v in values] + [" ".join(users)])
+        writer.writerow(["net_a", "net_b", "band0_v", "band31_v", "classes", "device_terminals"])
+        for peak, values, a, b, users, classes in sorted(peaks, key=lambda item: item[0], reverse=True):
+            writer.writerow([a, b] + ["%.3f" % v for v in values] + [" ".join(sorted(classes)), " ".join(users)])
+    judged = [(peak, users, classes) for peak, _, _, _, users, classes in peaks]
+    device_v, _ = dco.class_peaks(judged, "device")
+    junction_v, _ = dco.class_peaks(judged, "junction")
     start_ns, cpu_start = startup(c)
     loop_gain, rid_hz, cpu_small = small_signal(c)
 
@@ -157,8 +165,10 @@ def main():
     print("overlap_pct = %.2f" % bands.overlap_pct(table))
     print("fine_lsb_khz = %.1f" % (bands.fine_lsb_hz(table) / 1e3))
     print("amplitude_v = %.3f" % swing)
-    print("peak_device_v = %.3f" % max(p[0] for p in peaks))
+    print("device_v_max = %.3f" % device_v)
+    print("junction_v_max = %.3f" % junction_v)
     print("startup_ns = %.2f" % (start_ns * 1e9))
+    print("bias_start_op_ns = %.2f" % (bias_start * 1e9))
     print("loop_gain = %.2f" % loop_gain)
     print("rid_ghz = %.3f" % (rid_hz / 1e9))
     print("cpu_s = %.1f" % (cpu_table + cpu_start + cpu_small))

@@ -23,8 +23,8 @@ Xr_degen nr vss vss sky130_fd_pr__res_high_po w=0.69 l=29.8  $ 14.6 kOhm, sets 5
 
 * START-UP
 Xst_pullup st_gate vss vdda vdda sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68  $ weak pull-up, 0.5 uA. At w=0.42 l=20 the ss model fails its parameter check
-Xst_sense st_gate nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ releases the start-up as nb nears its operating point
-Xst_inject vdda st_gate nb vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ lifts nb only, so the core's own loop pulls pb down
+Xst_sense st_gate nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ releases the start-up once the core carries a tenth of its current, as n_diode does per unit width
+Xst_pull pb st_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pulls pb and every PMOS gate low, about 100 uA, so the core starts from any state
 Xst_off st_gate enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds start-up off while disabled
 
 * DISABLE CLAMPS

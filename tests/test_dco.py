@@ -160,7 +160,8 @@ def test_garbled_cells_fail(name):
 def test_peak_script_names_every_terminal_pair():
     codes = [(0, 0), (1, 64)]
     script, pairs = dco.peak_script(codes, [(1e-9, 2e-9), (3e-9, 4e-9)], CASES / "dco_core_small.spice")
-    found = {(a, b): users for number, a, b, users in pairs}
+    found = {(a, b): users for number, a, b, users, _ in pairs}
+    classes = {(a, b): groups for number, a, b, _, groups in pairs}
     assert "Xpair_p d-b" in found[("0", "v(outp)")]
     assert "Xpair_p g-d" in found[("v(outn)", "v(outp)")]
     assert "Xpair_p s-b" in found[("0", "v(xdco.xcore.tail)")]
@@ -171,3 +172,76 @@ def test_peak_script_names_every_terminal_pair():
     assert sum(len(users) for users in found.values()) == 3 * 6 + 1 + 3
     assert script.count("\nprint pk") + script.startswith("print pk") == 2 * len(pairs)
     assert "let win1 = (time ge 3e-09) and (time le 4e-09)" in script
+    assert classes[("v(outn)", "v(outp)")] == {"device"}
+    assert classes[("0", "v(outp)")] == {"junction"}
+    assert "passive" in classes[("v(xdco.xcore.vmid)", "v(xdco.xcore.xp0)")]
+
+
+def test_channel_and_junction_peaks_kept_apart():
+    peaks = [(2.4, ["Xpair_p d-b"], {"junction"}), (1.2, ["Xpair_p g-d"], {"device"}),
+             (1.9, ["Xsw0 d-s", "Xsw1 d-b"], {"device", "junction"}), (2.9, ["Xc0 c0-c1"], {"passive"})]
+    assert dco.class_peaks(peaks, "device") == (1.9, ["Xsw0 d-s", "Xsw1 d-b"])
+    assert dco.class_peaks(peaks, "junction") == (2.4, ["Xpair_p d-b"])
+    assert dco.class_peaks(peaks[::-1], "device") == (1.9, ["Xsw0 d-s", "Xsw1 d-b"])
+    assert dco.class_peaks(peaks[::-1], "junction") == (2.4, ["Xpair_p d-b"])
+
+
+def test_peaks_without_the_class_or_with_nan_fail():
+    with pytest.raises(dco.spice.SimulationError):
+        dco.class_peaks([(2.4, ["Xpair_p d-b"], {"junction"})], "device")
+    with pytest.raises(dco.spice.SimulationError):
+        dco.class_peaks([(float("nan"), ["Xpair_p g-d"], {"device"}), (1.0, ["Xsw0 d-s"], {"device"})], "device")
+
+
+# BIAS START
+
+def bias_current(start=0.0, final=100e-6, tau=5e-9, stop=200e-9, step=0.1e-9, begin=0.2):
+    """A current that rises from begin times its final value with time constant tau from start."""
+    t = np.arange(0, stop, step)
+    rise = 1 - (1 - begin) * np.exp(-np.clip(t - start, 0, None) / tau)
+    return t, np.where(t < start, begin * final, final * rise)
+
+
+def test_bias_start_known_answer():
+    # 1% of the final value is reached after tau ln(80) from a fifth of it
+    t, current = bias_current(start=30e-9)
+    assert dco.bias_start(t, current) == pytest.approx(30e-9 + 5e-9 * np.log(80), abs=0.2e-9)
+
+
+def test_bias_start_holds_for_a_falling_current():
+    t, current = bias_current(begin=2.0)
+    assert dco.bias_start(t, current) == pytest.approx(5e-9 * np.log(100), abs=0.2e-9)
+
+
+def test_bias_at_its_operating_point_starts_at_once():
+    t, current = bias_current(begin=1.0)
+    ripple = 1 + 0.004 * np.sin(2 * np.pi * 5e8 * t)
+    assert dco.bias_start(t, current * ripple) == 0.0
+
+
+@pytest.mark.parametrize("change", ["late", "dead", "nan", "short", "order"])
+def test_bias_start_garbled_or_unsettled_fails(change):
+    t, current = bias_current()
+    if change == "late":
+        t, current = bias_current(start=150e-9)
+    elif change == "dead":
+        current = current * 1e-3
+    elif change == "nan":
+        current[50] = np.nan
+    elif change == "short":
+        t, current = t[:5], current[:5]
+    else:
+        t = t[::-1]
+    with pytest.raises(wave.MeasurementError):
+        dco.bias_start(t, current)
+
+
+# KICK
+
+def test_kick_is_a_current_pulse_into_the_tank():
+    line = dco.kick_source()
+    words = line.split()
+    assert words[:3] == ["Ikick", "outn", "outp"] and ".ic" not in line
+    values = [float(word) for word in line[line.index("(") + 1:-1].split()]
+    charge = values[1] * (values[3] + values[5])  # one edge and the top
+    assert charge == pytest.approx(0.1e-12, rel=0.05)

@@ -14,6 +14,9 @@ LINES = ["c%d" % k for k in range(COARSE_BITS)] + ["f%d" % i for i in range(FINE
 CODE_EDGE = 50e-12  # PWL edge into the code buffers
 LEAD = 8e-9  # start-up time before the first code's window
 SETTLE = 4e-9  # default settling after a code step
+KICK_CURRENT = 1e-3
+KICK_EDGE = 20e-12
+KICK_WIDTH = 80e-12
 
 
 class CodeError(ValueError):
@@ -158,19 +161,30 @@ def windows(count, dwell, lead=LEAD, settle=SETTLE):
     return spans
 
 
+def kick_source():
+    """A differential charge of 0.1 pC into the tank just after the operating point.
+
+    An .ic across the tank would force 30 mA through the coil during the operating point and
+    leave the bias cell at a point that is no solution of the circuit."""
+    return "Ikick outn outp pulse(0 %g 0 %g %g %g)" % (KICK_CURRENT, KICK_EDGE, KICK_EDGE, KICK_WIDTH)
+
+
 def deck(codes, dwell, step, vdd, vectors, name, lead=LEAD, ramp=None, clk_div_load=None,
-         extra="", title="DCO fixture", options="", kick=True):
-    """A whole deck around the corner's includes, running one transient."""
+         extra="", title="DCO fixture", options="", kick=True, save=()):
+    """A whole deck around the corner's includes, running one transient.
+
+    save names device quantities to keep beside every node voltage."""
     body, stop = fixture(codes, dwell, vdd, lead, ramp, clk_div_load)
     analysis = "tran %g %g 0 %g" % (step, stop, step)
+    if save:
+        analysis = "save all %s\n%s" % (" ".join(save), analysis)
     return "\n".join([
         "* %s" % title,
         spice.includes(levels=["dco"]).rstrip(),
         spice.kit_cells().rstrip(),
         (".options method=trap " + options).rstrip(),
         body,
-        # Start from a small imbalance so the tank need not grow from the wire mismatch alone
-        ".ic v(outp)=%g v(outn)=%g" % (vdd + 0.05, vdd - 0.05) if kick else "",
+        kick_source() if kick else "",
         spice.control(analysis, vectors, name, extra),
         ".end",
     ]) + "\n", stop
@@ -241,6 +255,13 @@ PAIRS = {
     "cap": [("c0", "c1")],
     "res": [("r0", "r1"), ("r0", "b"), ("r1", "b")],
 }
+# Oxide and channel stress against the rating, junction bias reported apart
+CLASSES = {
+    ("mos", "g-d"): "device", ("mos", "g-s"): "device", ("mos", "d-s"): "device",
+    ("mos", "d-b"): "junction", ("mos", "s-b"): "junction", ("mos", "g-b"): "junction",
+    ("cap", "c0-c1"): "passive",
+    ("res", "r0-r1"): "passive", ("res", "r0-b"): "passive", ("res", "r1-b"): "passive",
+}
 TERMINALS = {"mos": ["d", "g", "s", "b"], "cap": ["c0", "c1"], "res": ["r0", "r1", "b"]}
 KINDS = {
     "sky130_fd_pr__nfet_01v8": "mos",
@@ -299,8 +320,8 @@ def vector(net, ports, port_nets):
 def peak_script(codes, windows, cell=None):
     """ngspice lines that print the peak voltage of every device terminal pair in each window.
 
-    Returns the lines and, for each printed pair number, its two vectors and the terminals
-    that share them."""
+    Returns the lines and, for each printed pair number, its two vectors, the terminals
+    that share them and the classes of those terminal pairs."""
     ports, devices = cell_devices(cell or spice.root() / "cells" / "dco_core.spice")
     line_net = {line: net for net, lines, _ in line_groups(codes) for line in lines}
     # Order of dco_core's ports as the dco level passes them
@@ -315,7 +336,8 @@ def peak_script(codes, windows, cell=None):
             if a == b:
                 continue
             key = tuple(sorted((a, b)))
-            expressions.setdefault(key, []).append("%s %s-%s" % (name, first, second))
+            pair = "%s-%s" % (first, second)
+            expressions.setdefault(key, []).append((name + " " + pair, CLASSES[(kind, pair)]))
     lines = []
     names = []
     for number, (start, stop) in enumerate(windows):
@@ -326,5 +348,40 @@ def peak_script(codes, windows, cell=None):
             label = "pk%d_%d" % (number, window)
             lines.append("let %s = vecmax(abs((%s - %s) * win%d))" % (label, a, b, window))
             lines.append("print %s" % label)
-        names.append((number, a, b, users))
+        names.append((number, a, b, [user for user, _ in users], {group for _, group in users}))
     return "\n".join(lines), names
+
+
+def class_peaks(peaks, group):
+    """Largest peak among the net pairs that carry a terminal pair of the class group.
+
+    peaks holds (peak, users, classes) for each net pair. Returns the peak and its users."""
+    chosen = [(peak, users) for peak, users, classes in peaks if group in classes]
+    if not chosen:
+        raise spice.SimulationError("no terminal pair of class %s" % group)
+    if any(not np.isfinite(peak) for peak, _ in chosen):
+        raise spice.SimulationError("a %s peak is not a number" % group)
+    return max(chosen, key=lambda item: item[0])
+
+
+def bias_start(t, current, tolerance=0.01, least=1e-6):
+    """Time from the first sample after which current stays within tolerance of its final value.
+
+    The final value is the median over the second half of the run, which must itself lie
+    within tolerance, so a current still moving at the end fails."""
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if t.size < 10 or t.shape != current.shape or not np.all(np.isfinite(current)):
+        raise wave.MeasurementError("no usable bias current")
+    if np.any(np.diff(t) <= 0):
+        raise wave.MeasurementError("bias current times do not rise")
+    late = t >= t[0] + 0.5 * (t[-1] - t[0])
+    final = np.median(current[late])
+    if abs(final) < least:
+        raise wave.MeasurementError("the bias current is %.3g A, below %.3g A" % (final, least))
+    outside = np.abs(current - final) > tolerance * abs(final)
+    if np.any(outside[late]):
+        raise wave.MeasurementError("the bias current is still moving in the second half of the run")
+    if not outside.any():
+        return 0.0
+    return t[np.flatnonzero(outside)[-1] + 1] - t[0]
