@@ -30,7 +30,9 @@ module pll_normalise (
   logic        [7:0]  count;
   logic               polarity;
   logic        [6:0]  code_last;
-  logic        [6:0]  code_applied;   // code on the lines during the cycle that e_last to e spans
+  logic        [6:0]  code_before;
+  logic        [6:0]  code_applied;   // code on the lines during the cycle that e_last to e_now spans
+  logic signed [9:0]  e_now;
   logic signed [9:0]  e_last;
   logic signed [7:0]  u;
   logic signed [10:0] slope;
@@ -46,6 +48,7 @@ module pll_normalise (
   logic        [15:0] quotient;
   logic        [4:0]  bit_count;
   logic               invalid;
+  logic        [52:0] trial;
   logic        [27:0] variance_magnitude;
 
   // SQUARE WAVE
@@ -55,20 +58,27 @@ module pll_normalise (
 
   // SAMPLES
   // The code set on edge m is on the lines while the compare of edge m + 1
-  // forms, and that slope is seen two edges later, so u is the code two edges back.
+  // forms, its slope reaches e two edges later and e_now one edge after that,
+  // so u is the code three edges back.
   assign u     = $signed({1'b0, code_applied}) - $signed({1'b0, base});
-  assign slope = 11'(e) - 11'(e_last);
+  assign slope = 11'(e_now) - 11'(e_last);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       code_last    <= '0;
+      code_before  <= '0;
       code_applied <= '0;
+      e_now        <= '0;
       e_last       <= '0;
     end else begin
       code_last    <= code;
-      code_applied <= code_last;
-      e_last       <= e;
+      code_before  <= code_last;
+      code_applied <= code_before;
+      e_now        <= e;
+      e_last       <= e_now;
     end
+
+  assign trial = {1'b0, remainder} - {1'b0, divisor};
 
   assign variance_magnitude = (variance < 0 || variance >= 36'sd268435456) ? 28'd0 : 28'(variance);
 
@@ -114,13 +124,13 @@ module pll_normalise (
         MEASURE: begin
           count <= count + 8'd1;
           if (count[2:0] == 3'd7) polarity <= random_bit;
-          if (count >= 8'd2) begin
+          if (count >= 8'd3) begin
             sum_u  <= sum_u + 16'(u);
             sum_uu <= sum_uu + 24'(u * u);
             sum_d  <= sum_d + 18'(slope);
             sum_ud <= sum_ud + 26'(u * slope);
           end
-          if (count == 8'(SAMPLES + 1)) phase <= PRODUCTS;
+          if (count == 8'(SAMPLES + 2)) phase <= PRODUCTS;
         end
 
         PRODUCTS: begin
@@ -144,8 +154,8 @@ module pll_normalise (
         // Restoring division, one quotient bit a cycle. A remainder of a whole
         // denominator after the last bit means G is 16 or more.
         DIVIDE: begin
-          if (remainder >= divisor) begin
-            remainder <= remainder - divisor;
+          if (!trial[52]) begin
+            remainder <= trial[51:0];
             quotient  <= {quotient[14:0], 1'b1};
           end else begin
             quotient  <= {quotient[14:0], 1'b0};

@@ -15,7 +15,8 @@ module pll_pi_filter (
     input  logic        [15:0] ki_acq,      // 0.16
     input  logic        [15:0] gain,        // 4.12
     input  logic signed [3:0]  offset,      // fine LSB added to y
-    input  logic signed [9:0]  e,           // half steps, 3 fractional bits
+    input  logic signed [4:0]  m,           // e = 16 m - r in eighths of a half step
+    input  logic        [3:0]  r,
     output logic        [6:0]  code_next,   // settles before the edge that loads the lines
     output logic        [6:0]  code,
     output logic        [22:0] y,           // 7.16
@@ -32,64 +33,98 @@ module pll_pi_filter (
 
   logic        [23:0]     gain_p;       // G KP, 4.20
   logic        [23:0]     gain_i;       // G KI, 4.20
+  logic        [24:0]     gain_s;       // G (KP + KI), 5.20
+  logic        [15:0]     kp_used;
+  logic        [15:0]     ki_used;
   logic        [31:0]     product_p;
   logic        [31:0]     product_i;
-  logic signed [WIDE-1:0] step_p;       // G KP e
-  logic signed [WIDE-1:0] step_i;       // G KI e
+  logic        [32:0]     product_s;
+  logic signed [WIDE-1:0] acc_wide;
+  logic signed [WIDE-1:0] residue_wide;
+  logic signed [WIDE-1:0] top_wide;
   logic signed [WIDE-1:0] shift;
+  logic signed [WIDE-1:0] p_in;         // G KP, or G (KP + KI) when integrating
+  logic signed [WIDE-1:0] i_in;
   logic signed [WIDE-1:0] acc_sum;
   logic signed [WIDE-1:0] y_free;
   logic signed [WIDE-1:0] y_top;
   logic signed [WIDE-1:0] y_bottom;
+  logic signed [WIDE-1:0] z_free;
+  logic signed [WIDE-1:0] z_top;
+  logic signed [WIDE-1:0] z_bottom;
   logic signed [WIDE-1:0] y_sum;
+  logic signed [WIDE-1:0] z_sum;
   logic        [29:0]     acc;          // 7.23
   logic        [29:0]     acc_next;
   logic        [29:0]     y_next;
   logic        [22:0]     residue;      // 0.23
-  logic        [30:0]     z;
   logic        [22:0]     load_clamped;
   logic                   acc_over;
   logic                   acc_under;
+  logic                   y_over;
+  logic                   y_under;
+  logic        [6:0]      code_run;
+  logic signed [8:0]      m16;
 
   // GAIN PRODUCTS
   // Registered, so a new gain or gain set reaches the lines two edges after its write.
-  assign product_p = gain * (acquire ? kp_acq : kp);
-  assign product_i = gain * (acquire ? ki_acq : ki);
+  assign kp_used   = acquire ? kp_acq : kp;
+  assign ki_used   = acquire ? ki_acq : ki;
+  assign product_p = gain * kp_used;
+  assign product_i = gain * ki_used;
+  assign product_s = gain * kp_used + gain * ki_used;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       gain_p <= 24'(32'd4096 * 32'd11141 >> 8);
       gain_i <= 24'(32'd4096 * 32'd131 >> 8);
+      gain_s <= 25'(33'd4096 * 33'd11272 >> 8);
     end else begin
       gain_p <= product_p[31:8];
       gain_i <= product_i[31:8];
+      gain_s <= product_s[32:8];
     end
 
-  // INCREMENTS
-  assign step_p = WIDE'($signed({1'b0, gain_p}) * e);
-  assign step_i = integrate ? WIDE'($signed({1'b0, gain_i}) * e) : '0;
-  assign shift  = WIDE'(offset) <<< FRAC;
+  // CANDIDATE SUMS
+  // e = 16 m - r keeps the error's own adder off this path, and every sum
+  // below is one tree of partial products from the register outputs. y and
+  // the sigma-delta sum are formed beside the accumulator for its three
+  // cases (inside the rails, clamped at 64, clamped at 0) and picked after.
+  assign acc_wide     = $signed(WIDE'(acc));
+  assign residue_wide = $signed(WIDE'(residue));
+  assign top_wide     = $signed(WIDE'(TOP));
+  assign shift        = WIDE'(offset) <<< FRAC;
+  assign m16          = 9'(m) <<< 4;
+  assign p_in         = $signed(WIDE'(integrate ? {1'b0, gain_s} : {2'b0, gain_p}));
+  assign i_in         = $signed(WIDE'(integrate ? gain_i : 24'd0));
+
+  assign acc_sum  = acc_wide + i_in * m16 - i_in * $signed({1'b0, r});
+  assign y_free   = acc_wide + p_in * m16 - p_in * $signed({1'b0, r}) + shift;
+  assign z_free   = acc_wide + residue_wide + p_in * m16 - p_in * $signed({1'b0, r}) + shift;
+  assign y_top    = top_wide + $signed(WIDE'(gain_p)) * m16 - $signed(WIDE'(gain_p)) * $signed({1'b0, r}) + shift;
+  assign z_top    = top_wide + residue_wide + $signed(WIDE'(gain_p)) * m16 -
+                    $signed(WIDE'(gain_p)) * $signed({1'b0, r}) + shift;
+  assign y_bottom = $signed(WIDE'(gain_p)) * m16 - $signed(WIDE'(gain_p)) * $signed({1'b0, r}) + shift;
+  assign z_bottom = residue_wide + $signed(WIDE'(gain_p)) * m16 - $signed(WIDE'(gain_p)) * $signed({1'b0, r}) +
+                    shift;
 
   // ACCUMULATOR
-  assign acc_sum   = $signed(WIDE'(acc)) + step_i;
-  assign acc_over  = acc_sum > $signed(WIDE'(TOP));
+  assign acc_over  = acc_sum > top_wide;
   assign acc_under = acc_sum < 0;
   assign acc_next  = acc_over ? TOP : acc_under ? 30'd0 : 30'(acc_sum);
 
-  // OUTPUT
-  // y = acc_next + G KP e, formed beside the accumulator rather than after its clamp.
-  assign y_free   = $signed(WIDE'(acc)) + step_i + step_p + shift;
-  assign y_top    = $signed(WIDE'(TOP)) + step_p + shift;
-  assign y_bottom = step_p + shift;
-  assign y_sum    = acc_over ? y_top : acc_under ? y_bottom : y_free;
-  assign y_next   = (y_sum > $signed(WIDE'(TOP))) ? TOP : (y_sum < 0) ? 30'd0 : 30'(y_sum);
+  // OUTPUT AND SIGMA-DELTA
+  // At a rail of y the code sits on the rail and the residue holds. Inside,
+  // y + residue stays below 65, so the code never passes 64.
+  assign y_sum   = acc_over ? y_top : acc_under ? y_bottom : y_free;
+  assign z_sum   = acc_over ? z_top : acc_under ? z_bottom : z_free;
+  assign y_over  = y_sum > top_wide;
+  assign y_under = y_sum < 0;
+  assign y_next  = y_over ? TOP : y_under ? 30'd0 : 30'(y_sum);
 
-  // SIGMA-DELTA
-  // y + residue stays below 65, so the code never passes 64 and needs no clamp.
-  assign z            = {1'b0, y_next} + {8'd0, residue};
+  assign code_run     = y_over ? 7'd64 : y_under ? 7'd0 : z_sum[29:23];
   assign load_clamped = (load_value > (23'd64 << 16)) ? (23'd64 << 16) : load_value;
-
-  assign code_next = load ? load_clamped[22:16] : run ? z[29:23] : code;
+  assign code_next    = load ? load_clamped[22:16] : run ? code_run : code;
 
   // STATE
   always_ff @(posedge clk or negedge rst_n)
@@ -106,7 +141,7 @@ module pll_pi_filter (
     end else if (run) begin
       acc     <= acc_next;
       y       <= y_next[29:7];
-      residue <= z[22:0];
+      residue <= (y_over || y_under) ? residue : z_sum[22:0];
       code    <= code_next;
     end
 

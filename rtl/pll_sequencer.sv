@@ -105,13 +105,17 @@ module pll_sequencer (
   logic [15:0]        count_chosen;
   logic [4:0]         band_chosen;
   logic [15:0]        distance_chosen;
-  logic [15:0]        distance_neighbour;
+  logic [15:0]        distance_now;
+  logic [15:0]        distance_end;
+  logic [15:0]        measured_end;
+  logic [7:0]         window_end;
   logic [4:0]         band_trial;
   logic               beyond_range;
   logic [15:0]        target_long;
   logic signed [33:0] preset_offset;
   logic signed [39:0] preset_sum;
   logic [22:0]        preset;
+  logic [22:0]        preset_held;
 
   // Pull-in
   logic               restarting;
@@ -119,6 +123,7 @@ module pll_sequencer (
   logic               norm_retried;
   logic [15:0]        cycles;
   logic [15:0]        slip_base;
+  logic [15:0]        difference;
   logic signed [15:0] slips;
   logic [1:0]         clamp_side;       // 01 top, 10 bottom
   logic [1:0]         clamp_now;
@@ -128,7 +133,9 @@ module pll_sequencer (
   logic signed [10:0] drift;
   logic               rail_active;
   logic               continuing;
-  logic               step_up;
+  logic               step_up_now;
+  logic               step_down_now;
+  logic               step_up;         // registered evidence
   logic               step_down;
   logic               check_up;
   logic               check_down;
@@ -144,12 +151,13 @@ module pll_sequencer (
   // SLIPS
   // Divider edges less reference cycles, taken against a base that follows
   // it while the TDC reads inside its range, so a slip is counted only once
-  // the phase has left the range.
+  // the phase has left the range. Both steps are registered to keep the
+  // subtractions off the error path, and a slip takes a thousand cycles or
+  // more, so the two cycles of delay cost nothing.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) cycles <= '0;
     else        cycles <= cycles + 16'd1;
 
-  assign slips     = $signed(edge_count - cycles - slip_base);
   assign slip_sign = (slips > 0) ? 2'b01 : (slips < 0) ? 2'b10 : 2'b00;
 
   // RAIL RULE
@@ -162,9 +170,9 @@ module pll_sequencer (
   assign drift       = 11'(e) - 11'(e_start);
   assign rail_active = !track_mode && ((state == PULL_IN && !restarting) || state == LOCKED);
 
-  assign step_up   = rail_active && continuing && acc_top &&
+  assign step_up_now   = rail_active && continuing && acc_top &&
                      ((rail_run >= RAIL_CYCLES && !end_code && drift >= OUTWARD) || slips > slips_at_clamp);
-  assign step_down = rail_active && continuing && acc_bottom &&
+  assign step_down_now = rail_active && continuing && acc_bottom &&
                      ((rail_run >= RAIL_CYCLES && !end_code && drift <= -OUTWARD) || slips < slips_at_clamp);
 
   // BAND CHECK BEFORE NORMALISATION
@@ -191,16 +199,16 @@ module pll_sequencer (
   assign preset        = (preset_sum < 0) ? 23'd0 : (preset_sum > (40'sd64 <<< 16)) ? (23'd64 << 16) : 23'(preset_sum);
 
   // BAND SEARCH ARITHMETIC
-  assign distance_chosen    = (count_chosen >= target) ? count_chosen - target : target - count_chosen;
-  assign distance_neighbour = (measured >= target) ? measured - target : target - measured;
+  assign distance_now = (measured >= target) ? measured - target : target - measured;
+  assign window_end   = (stage == SUCCESSIVE) ? SHORT_WINDOW : LONG_WINDOW;
 
   // Band 0 still slow or band 31 still fast: the count puts the code beyond
   // the fine range, so the end band cannot reach the target either.
-  assign beyond_range = 32'(distance_neighbour) * 32'(count_lsb) > (32'd32 << 8);
+  assign beyond_range = 32'(distance_end) * 32'(count_lsb) > (32'd32 << 8);
 
   always_comb begin
     band_trial = band;
-    if (measured < target) band_trial[search_bit] = 1'b0;
+    if (measured_end < target) band_trial[search_bit] = 1'b0;
     if (search_bit != 3'd0) band_trial[search_bit - 3'd1] = 1'b1;
   end
 
@@ -229,7 +237,7 @@ module pll_sequencer (
       end
       PULL_IN: begin
         load       = restarting;
-        load_value = preset;
+        load_value = preset_held;
         run        = !restarting;
         integrate  = !restarting;
         acquire    = 1'b1;
@@ -249,7 +257,7 @@ module pll_sequencer (
       end
       default: ;
     endcase
-    if (step_up || step_down || check_up || check_down) begin
+    if (((step_up || step_down) && rail_active) || check_up || check_down) begin
       load       = 1'b1;
       load_value = {shifted_code, 16'd0};
     end
@@ -289,7 +297,8 @@ module pll_sequencer (
     fresh      <= 1'b1;
     clamp_side <= 2'b00;
     rail_run   <= '0;
-    slip_base  <= edge_count - cycles;
+    slip_base  <= difference;
+    slips      <= '0;
     if (restart) begin
       timer     <= '0;
       div_rst_n <= 1'b0;
@@ -318,6 +327,14 @@ module pll_sequencer (
       cause          <= '0;
       div_rst_n      <= 1'b0;
       slip_base      <= '0;
+      difference     <= '0;
+      slips          <= '0;
+      step_up        <= 1'b0;
+      step_down      <= 1'b0;
+      preset_held    <= '0;
+      measured_end   <= '0;
+      distance_end   <= '0;
+      distance_chosen <= '0;
       clamp_side     <= 2'b00;
       rail_run       <= '0;
       e_start        <= '0;
@@ -328,8 +345,19 @@ module pll_sequencer (
       count     <= (count == 8'hFF) ? count : count + 8'd1;
       if (counting_time) timer <= timer + 11'd1;
 
-      // SLIP BASE
-      if (!end_code) slip_base <= edge_count - cycles;
+      // SLIP COUNT
+      difference <= edge_count - cycles;
+      if (!end_code) begin
+        slip_base <= difference;
+        slips     <= '0;
+      end else begin
+        slips <= $signed(difference - slip_base);
+      end
+
+      // RAIL EVIDENCE, ONE CYCLE LATER
+      step_up     <= step_up_now && !step_up && !step_down;
+      step_down   <= step_down_now && !step_up && !step_down;
+      preset_held <= preset;
 
       // CLAMP TRACKING
       if (clamp_now == 2'b00) begin
@@ -377,35 +405,44 @@ module pll_sequencer (
                 count        <= '0;
                 window_start <= edge_count;
               end
-            end else if (stage == SUCCESSIVE && count == SHORT_WINDOW - 8'd1) begin
-              band     <= band_trial;
-              settling <= 1'b1;
-              count    <= '0;
-              if (search_bit == 3'd0) stage <= CHOSEN;
-              else                    search_bit <= search_bit - 3'd1;
-            end else if (stage == CHOSEN && count == LONG_WINDOW - 8'd1) begin
-              count_chosen <= measured;
-              band_chosen  <= band;
-              settling     <= 1'b1;
-              count        <= '0;
-              stage        <= NEIGHBOUR;
-              if (measured >= target && band != 5'd31) begin
-                band <= band + 5'd1;
-              end else if (measured < target && band != 5'd0) begin
-                band <= band - 5'd1;
-              end else if (beyond_range) begin
-                fail(measured >= target ? BAND_FAST : BAND_SLOW);
-              end else begin
-                search_count <= measured;
+            end else begin
+              // The count is taken on the last edge of the window and judged on the next.
+              if (count == window_end - 8'd1) begin
+                measured_end <= measured;
+                distance_end <= distance_now;
+              end
+
+              if (count == window_end && stage == SUCCESSIVE) begin
+                band     <= band_trial;
+                settling <= 1'b1;
+                count    <= '0;
+                if (search_bit == 3'd0) stage <= CHOSEN;
+                else                    search_bit <= search_bit - 3'd1;
+              end else if (count == window_end && stage == CHOSEN) begin
+                count_chosen    <= measured_end;
+                distance_chosen <= distance_end;
+                band_chosen     <= band;
+                settling        <= 1'b1;
+                count           <= '0;
+                stage           <= NEIGHBOUR;
+                if (measured_end >= target && band != 5'd31) begin
+                  band <= band + 5'd1;
+                end else if (measured_end < target && band != 5'd0) begin
+                  band <= band - 5'd1;
+                end else if (beyond_range) begin
+                  fail(measured_end >= target ? BAND_FAST : BAND_SLOW);
+                end else begin
+                  search_count <= measured_end;
+                  start_pull_in(1'b1);
+                end
+              end else if (count == window_end && stage == NEIGHBOUR) begin
+                if (distance_end < distance_chosen) search_count <= measured_end;
+                else begin
+                  search_count <= count_chosen;
+                  band         <= band_chosen;
+                end
                 start_pull_in(1'b1);
               end
-            end else if (stage == NEIGHBOUR && count == LONG_WINDOW - 8'd1) begin
-              if (distance_neighbour < distance_chosen) search_count <= measured;
-              else begin
-                search_count <= count_chosen;
-                band         <= band_chosen;
-              end
-              start_pull_in(1'b1);
             end
 
           // The divider is held in reset for two cycles and released on a
@@ -416,11 +453,12 @@ module pll_sequencer (
               if (count == RESTART_CYCLES - 8'd1) begin
                 restarting <= 1'b0;
                 fresh      <= 1'b1;
-                slip_base  <= edge_count - cycles;
+                slip_base  <= difference;
+                slips      <= '0;
               end
             end else if (timer >= PULL_IN_LIMIT) begin
               fail(TIME_OUT);
-            end else if (step_up || step_down) begin
+            end else if ((step_up || step_down) && rail_active) begin
               if (band_steps == 2'd2) fail(STEPS);
               else begin
                 band_steps <= band_steps + 2'd1;
@@ -466,7 +504,7 @@ module pll_sequencer (
             end
 
           LOCKED:
-            if (step_up || step_down) begin
+            if ((step_up || step_down) && rail_active) begin
               if (band_steps == 2'd2) fail(STEPS);
               else begin
                 band_steps <= band_steps + 2'd1;

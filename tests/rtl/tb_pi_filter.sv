@@ -18,7 +18,9 @@ module tb_pi_filter;
   logic        [15:0] ki_acq = 16'd0;
   logic        [15:0] gain = 16'd4096;
   logic signed [3:0]  offset = '0;
-  logic signed [9:0]  e = '0;
+  logic signed [4:0]  m = '0;
+  logic        [3:0]  r = 4'd8;
+  int                 e;
   logic        [6:0]  code_next;
   logic        [6:0]  code;
   logic        [22:0] y;
@@ -42,7 +44,8 @@ module tb_pi_filter;
       .ki_acq    (ki_acq),
       .gain      (gain),
       .offset    (offset),
-      .e         (e),
+      .m         (m),
+      .r         (r),
       .code_next (code_next),
       .code      (code),
       .y         (y),
@@ -54,9 +57,11 @@ module tb_pi_filter;
   always #5 clk = ~clk;
 
   // MODEL
-  // Products follow the inputs one edge late, as in the filter.
+  // Products follow the inputs one edge late, as in the filter. Inside the
+  // rails y takes G (KP + KI) as one product, truncated once.
   longint model_gain_p = (longint'(4096) * 11141) >> 8;
   longint model_gain_i = (longint'(4096) * 131) >> 8;
+  longint model_gain_s = (longint'(4096) * (11141 + 131)) >> 8;
   longint model_acc = longint'(32) << 23;
   longint model_y = longint'(32) << 23;
   longint model_residue = 0;
@@ -77,6 +82,7 @@ module tb_pi_filter;
     longint y_sum;
     longint z;
     longint value;
+    e      = 16 * int'(m) - int'(r);
     step_p = model_gain_p * e;
     step_i = integrate ? model_gain_i * e : 0;
     shift  = longint'(offset) <<< 23;
@@ -90,6 +96,7 @@ module tb_pi_filter;
       sum = model_acc + step_i;
       if (sum > TOP)    y_sum = TOP + step_p + shift;
       else if (sum < 0) y_sum = step_p + shift;
+      else if (integrate) y_sum = model_acc + model_gain_s * e + shift;
       else              y_sum = sum + step_p + shift;
       model_acc     = clamp(sum);
       model_y       = clamp(y_sum);
@@ -100,6 +107,7 @@ module tb_pi_filter;
     end
     model_gain_p = (longint'(gain) * (acquire ? kp_acq : kp)) >> 8;
     model_gain_i = (longint'(gain) * (acquire ? ki_acq : ki)) >> 8;
+    model_gain_s = (longint'(gain) * (acquire ? kp_acq + ki_acq : kp + ki)) >> 8;
   end
 
   always @(negedge clk)
@@ -115,8 +123,10 @@ module tb_pi_filter;
   task automatic random_errors(input int cycles, input int bias);
     for (int n = 0; n < cycles; n++) begin
       @(negedge clk);
-      e = 10'(bias + $urandom(seed) % 287 - 143);
-      seed = seed + 1;
+      m = 5'(int'($urandom(seed) % 18) - 8);
+      r = 4'(1 + $urandom(seed) % 15);
+      if (bias > 0 && m < 0) m = -m;
+      if (bias < 0 && m > 0) m = -m;
     end
   endtask
 
@@ -144,15 +154,15 @@ module tb_pi_filter;
     gain = 16'd6963;
     kp = 16'd40000;
     ki = 16'd9000;
-    random_errors(300, 100);
-    random_errors(600, -100);
+    random_errors(300, 1);
+    random_errors(600, -1);
     random_errors(300, 0);
 
     // ACQUISITION GAINS
     acquire = 1'b1;
     kp_acq = 16'd21000;
     ki_acq = 16'd3000;
-    random_errors(200, 20);
+    random_errors(200, 0);
     acquire = 1'b0;
 
     // FROZEN INTEGRATOR WITH A SQUARE WAVE
@@ -160,8 +170,8 @@ module tb_pi_filter;
     for (int n = 0; n < 64; n++) begin
       @(negedge clk);
       offset = ((n / 4) % 2) ? -4'sd4 : 4'sd4;
-      e = 10'($urandom(seed) % 41 - 20);
-      seed = seed + 1;
+      m = 5'(int'($urandom(seed) % 5) - 2);
+      r = 4'(1 + $urandom(seed) % 15);
     end
     offset = '0;
     integrate = 1'b1;
@@ -177,7 +187,7 @@ module tb_pi_filter;
     run = 1'b0;
     random_errors(20, 0);
     run = 1'b1;
-    random_errors(300, -30);
+    random_errors(300, -1);
 
     if (top_seen == 0 || bottom_seen == 0) begin
       $display("ERROR the accumulator did not reach both rails");
