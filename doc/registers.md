@@ -29,7 +29,7 @@ The registers, the sequencer and the loop datapath are clocked by the rising edg
 | dither | out | 3 | TDC dither d2 d1 d0, changes on the falling reference edge |
 | div_rst_n | out | 1 | Divider reset, active low, released on a rising reference edge |
 
-`dither` and `div_rst_n` are new in this round. `fine` keeps its 64 lines, but the fine code now runs from 0 to 64, and code c drives f0 to f(c-1) high, so every unit of the bank is used. `div_rst_n` is 0 in reset and rises on the first rising edge of `clk_ref` after `rst_n` is released. It is taken low again only by the sequencer, for two cycles on entry to PULL_IN. A bench whose TDC has its dither inputs tied low must set CTRL.dither_off.
+`dither` and `div_rst_n` are new in this round. `fine` keeps its 64 lines, but the fine code now runs from 0 to 64, and code c drives f0 to f(c-1) high, so every unit of the bank is used. `div_rst_n` is 0 in reset and rises on the first rising edge of `clk_ref` after `rst_n` is released. It is taken low again only by the sequencer, for two cycles on entry to PULL_IN from the band search. A bench whose TDC has its dither inputs tied low must set CTRL.dither_off, as the loop bench wrapper (`benches/loop/loop_ctrl.sv`) does.
 
 ## Register map
 
@@ -49,7 +49,7 @@ The registers, the sequencer and the loop datapath are clocked by the rising edg
 | 0x2C | KI_ACQ | RW | [15:0] | 524 (0.008) | Acquisition integral gain, unsigned 0.16 |
 | 0x30 | K_DESIGN | RW | [15:0] | 13107 (0.2) | Design value of G K, TDC steps a cycle per fine LSB, unsigned 0.16 |
 | 0x34 | COUNT_LSB | RW | [15:0] | 2560 (10.0) | Fine LSB per count of a 128-cycle window, unsigned 8.8 |
-| 0x38 | BAND_LSB | RW | [5:0] | 32 | Fine LSB that one coarse step stands for |
+| 0x38 | BAND_LSB | RW | [5:0] | 32 | Fine LSB that one coarse step stands for, used when the band steps |
 | 0x3C | NORM_AMPLITUDE | RW | [2:0] | 4 | Square wave amplitude A in fine LSB |
 | 0x40 | SEARCH_COUNT | RO | [15:0] | 0 | 128-cycle count of the band kept by the band search |
 
@@ -78,8 +78,45 @@ The registers, the sequencer and the loop datapath are clocked by the rising edg
 | 3 | PULL_IN | 3 | 1500 cycles without lock |
 | 4 | NORMALISE | 4 | a third band step was needed |
 | 5 | TRACK | 5 | K below 0.4 of its design value, or not positive |
-| 6 | LOCKED | 6 | K above 2.5 of its design value |
+| 6 | LOCKED | 6 | K above 2.5 of its design value, or the square wave drove the phase out of the TDC range twice |
 | 7 | CAL_FAIL | | |
+
+## Operation
+
+With enable low the sequencer sits in RESET. `coarse` follows PRESET_COARSE and the fine lines show the thermometer of the integer part of PRESET_FINE, one edge after a write, and the accumulator follows the preset.
+
+With enable and track set together (start in track), the filter runs from the edge after the one that wrote CTRL, with the accumulator starting from PRESET_FINE and the tracking gains KP and KI. The state reads TRACK, then LOCKED once the lock detector fires, and returns to TRACK on a loss of lock. There is no calibration, band step or time-out in this mode.
+
+With enable set and track clear, the sequencer runs the whole start-up:
+
+| State | What happens | Leaves for |
+|---|---|---|
+| BIAS_WAIT | bias enabled, codes at the presets, 100 cycles | BAND_SEARCH |
+| BAND_SEARCH | divider at N = 8 (P = 4, S = 0), fine code 32. Successive approximation from band 16 down to bit 0, each trial counted over 64 cycles after 8 discarded ones, target 8 N. Then 128-cycle counts (target 16 N) of the chosen band and of its neighbour on the target's side, and the nearer count wins | PULL_IN, or CAL_FAIL (cause 1 or 2) |
+| PULL_IN | preset 32 + (count - 16 N) COUNT_LSB / 256, divider restarted, acquisition gains, frequency aid, rail rule | NORMALISE after 32 cycles in a row with abs(e) <= 3, CAL_FAIL |
+| NORMALISE | band check, then 128 cycles of a +-A square wave with the integrator frozen, regression, G loaded into GAIN | TRACK, PULL_IN, CAL_FAIL (cause 5 or 6) |
+| TRACK | acquisition gains for 64 cycles, then KP and KI | LOCKED, CAL_FAIL (cause 3) |
+| LOCKED | locked high, rail rule still watched | PULL_IN on a loss of lock or a band step |
+| CAL_FAIL | codes held, cause in STATUS | RESET when enable is cleared |
+
+A change of n_sel in any state from BAND_SEARCH to LOCKED restarts the band search. The 1500-cycle time-out (cause 3) counts from the divider restart, or from the last loss of lock, until LOCKED.
+
+Band 0 still slow, or band 31 still fast, means a 128-cycle count that puts the preset below 0 or above 64. A target that band 0 reaches below fine code 32 is therefore kept.
+
+On every running edge the filter computes, with e in half steps,
+
+- acc = clamp(acc + G KI e)
+- y = clamp(acc + G KP e)
+
+in fine LSB, and a first-order sigma-delta turns y into the code, which dithers between the integer part of y and the code above it. Both clamps are at 0 and 64, and at a rail of y the code sits on the rail while the residue holds. Because G multiplies both increments, loading a new GAIN rescales nothing held in the accumulator. A higher code lowers the frequency.
+
+The error is e = 2q - 17 - (2d - 7)/8, where q is the number of ones in the TDC word and d the dither word that the TDC added to that compare. Without dither the last term is left out. e > 0 means the divider edge came first. Dither runs in NORMALISE, TRACK and LOCKED unless CTRL.dither_off is set, and the word comes from a 15-bit LFSR (x^15 + x^14 + 1, fixed seed) stepped three times a cycle.
+
+During PULL_IN an end code reads as e = +17 or -17 with the sign of the divider slips counted since the TDC last read inside its range, and as the end code itself while no slip is counted. The band steps (saturated at 0 and 31, with the fine code shifted by BAND_LSB toward the middle) only when the integrator is clamped at a rail and either the phase moved outward by 4 half steps over at least 16 clamped cycles inside the TDC range, or a slip outward was counted while clamped. A third step sets cause 4.
+
+NORMALISE first steps to the overlapping band once if the code lies within 12 LSB of a rail, and pulls in again. It then adds the square wave to y, regresses the TDC slope on the code actually on the lines, and sets G = K_DESIGN var(code) / (-cov(code, slope)) with the slope in sixteenths of a step. G below 0.4 or above 2.5 fails. An end code during the square wave returns to PULL_IN, and a second one fails with cause 6.
+
+The lock detector sets lock after 64 cycles in a row with abs(e) <= 1.5, and loss after 8 of the last 16 cycles with abs(e) >= 9.
 
 ## Timing
 
@@ -93,4 +130,9 @@ The registers, the sequencer and the loop datapath are clocked by the rising edg
 | p and s after a change of N | the next falling edge |
 | STATUS edge_count after a divider edge | within four rising edges |
 
-The loop latency is therefore two reference cycles from the compare to the fine lines, and the loop model must use two.
+The loop latency is two reference cycles from the compare to the fine lines, and the loop model must use two. The RTL testbench `tb_pll_ctrl` measures it (latency_cycles = 2) together with a KP write (gain_write_cycles = 2, counted from the write edge to the change of y).
+
+## Simulation
+
+The reset is asynchronous, so a bench must give `rst_n` a falling edge (or hold it low across a rising edge of `clk_ref` and of `div`) for the flops to take their reset values. A declaration initializer such as `logic rst_n = 1'b0` raises no event. The RTL compiles with `iverilog -g2012` and has plain scalar and vector ports, so it can run inside ngspice through d_cosim.
+

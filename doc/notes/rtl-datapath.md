@@ -5,3 +5,7 @@
 **Zero gains on the first edge after reset.** The serial gain multiplier reset its partial products to zero and its bit counter to the end of a round, so the first edge loaded zero products into G KI and G (KP + KI). The loop then ran without gain until the next round, 17 edges later. This was found by running the loop bench wrapper with the RTL in Icarus. The partial products now reset to the products of the register reset values.
 
 **Adders mapped as chains.** See the note on the loop filter path.
+
+Both faults above belong to the four-stage filter, which is replaced by the two-cycle datapath described in the note on the loop filter path. Its Booth digits and serial multiplier are gone.
+
+**Sum of gains truncated once.** Inside the rails y is formed with G (KP + KI) as one registered product, truncated to 20 fractional bits once, while the accumulator uses G KI truncated on its own. The two differ by at most one unit of 2^-20 in the gain, which the filter bench's first model, built from G KP e + G KI e, reported as a mismatch of a few units of 2^-23 LSB in y. The model now forms y the same way as the filter, so the bench stays bit-exact.

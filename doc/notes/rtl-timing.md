@@ -1,15 +1,22 @@
-# Loop filter path too long for one reference period
+# Loop filter path and the two-cycle latency
 
-The first cut computed the fine code on the same rising edge that read q: ones count, two multiplications by e, the accumulator with its clamp, the output with its clamp, the sigma-delta adder and the thermometer decoder, all in one cycle. We synthesised it with yosys 0.69 on the sky130_fd_sc_hd ss_100C_1v60 Liberty and sized it with OpenROAD repair_design and repair_timing, with a 5% derate and no placement. The path from q to the fine lines took 31 ns against a period of 10 ns, and q only has half a period because the TDC launches it on the falling edge.
+The architecture allows two reference cycles from the TDC compare to the fine lines. The compare happens on rising edge k, the TDC retimes it on the falling edge after, and the lines must change on edge k + 2. We place the ones count in front of the sample flop, where half a period is left after the TDC's retiming, and give the whole filter the period from k + 1 to k + 2.
 
-The fix is a pipeline in which no stage holds more than one carry chain:
+## Failures met
 
-- q is sampled with no logic in front of it.
-- The ones count is registered as three radix-4 Booth digits of e.
-- G KI e and G (KP + KI) e are registered as carry-save pairs.
-- The accumulator, y and the sigma-delta sum each finish in one adder. y is formed as acc + G (KP + KI) e beside the accumulator, because y lies on the same rail as the accumulator whenever the accumulator clamps.
-- G KP and G KI are made by a serial multiplier with a 17-bit adder, so the 16 by 16 products leave the timed paths.
+- The first cut of the four-stage filter (one carry chain a stage, serial gain products) met timing but put four cycles of latency in the loop. The one-cycle version before it took 31 ns at ss.
+- The first two-cycle version chained the error adder, two multiplications, the accumulator with its clamp, y with its clamp and the sigma-delta adder. Synthesised with yosys 0.69 on the sky130_fd_sc_hd ss_100C_1v60 Liberty, the worst path took 64.7 ns. It started in the sequencer: the edge count fed a 16-bit slip subtraction, the frequency aid, the error and then the filter, and the rail rule and the band-search preset (a 17 by 16 product) drove the filter's load.
+- Default yosys mapping builds every adder as a ripple chain of maj3 cells, about 0.86 ns a bit at ss, so a 36-bit sum alone costs 31 ns.
 
-The same estimate, run with the ORFS speed ABC script, then gave a worst setup slack of +1.1 ns on the reference clock and +0.3 ns on `div` at 2.2 ns. These figures come from a netlist without placement or wires and are not the flow's result. With the default yosys ABC script the adders were mapped as near-ripple chains and the same RTL missed by up to 3 ns, so the flow should keep a speed-oriented ABC script or fast adders.
+## Fixes
 
-The cost is latency. The fine lines now change four reference periods after the edge that the TDC compares, instead of one, and the loop gains must be designed for that.
+- The error reaches the filter as e = 16 m - r in eighths of a half step, with m = q - 8 and r = 2d + 1 (or 8 without dither). m and r need no carry chain, and every filter sum is a single tree of partial products from register outputs: acc + G KI e, acc + G (KP + KI) e + residue, and the same for the two clamped cases. The rail choice comes after the trees.
+- G KP, G KI and G (KP + KI) are registered products, so a gain write acts two edges after the write edge.
+- The slip count, the rail-rule decision and the band-search preset are registered. A band step therefore lands one cycle after its evidence, and the preset one cycle after the count, inside the ten-cycle divider restart.
+- The normaliser registers e before its regression, and its restoring division uses one subtraction a cycle.
+
+## Estimate
+
+With the adder map of the stock flow (Kogge-Stone for plain adders) and OpenROAD repair_design and repair_timing without placement or wires, at ss_100C_1v60 with a 5% late derate, the worst setup slack is -21 ns. The worst path runs from the registered slip count through the aid, a product tree and its final adder, which this estimate still maps as a 24-bit ripple chain (17 ns of the path), to the rail choice and the thermometer. The area is 0.153 mm2 before placement, most of it in the normaliser's products and the filter's candidate trees.
+
+These figures come from a synthesised netlist without placement and are not the flow's result. The flow must map the product trees' final adders as fast adders (the stock flow's Han-Carlson and Booth options for wrapped operators), and we expect the path to stay close to a period even then: about 1 ns of clock to q, 4 ns of partial products and tree, 3 ns of final adder, 1.5 ns of rail choice and 1 ns of thermometer. The logic_timing item in the pending list stays open until the flow's own figure exists.
