@@ -38,6 +38,10 @@ signoff: deps
 		[ $$status -eq 0 ] || exit $$status; \
 	done
 
+# LOGIC AROUND THE MODEL
+cocotb: deps
+	signoff sim signoff/yelka.toml logic --out build/logic
+
 # NOT BUILT YET
-budget cocotb layout datasheet:
+budget layout datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1

@@ -111,8 +111,8 @@ def held(values):
 
 # LOCK SEQUENCE
 
-def lock_sequence(record, period=8):
-    """The last whole `period` cycles of fine codes of a run that ended in lock."""
+def last_period(record, period=8):
+    """The fine codes of the last `period` cycles of a run."""
     fine = record.fine if isinstance(record, Record) else np.asarray(record, dtype=int)
     if fine.size < period:
         raise measure.MeasurementError("the run holds %d cycles, fewer than %d" % (fine.size, period))

@@ -41,6 +41,22 @@ def nearest_band(table, ratio):
     return int(np.argmin(np.abs(table.centres * table.scale - target)))
 
 
+def lock_sequence(table, tdc, delay, ratio, folder, noise=None, period=8, cycles=400, seed=1):
+    """Fine codes of `period` cycles of the loop in lock, from a cold start of the RTL in cocotb.
+
+    table, tdc and noise are plant.BandTable, plant.Tdc and plant.Noise (None runs
+    noiseless), delay is the divider's in seconds. Returns the codes and the CPU
+    seconds that the run took."""
+    job = {"kind": "track", "table": table.to_dict(), "tdc": tdc.to_dict(), "delay": delay,
+           "noise": noise.to_dict() if noise else None, "seed": seed, "writes": cosim.cold_writes(ratio),
+           "cold": True, "limit": 3000, "hold": 64, "cycles": cycles, "settle_first": 0,
+           "cycles_max": 3000 + cycles + 64}
+    results, cpu = cosim.simulate("model.cosim_top", [job], folder)
+    if not results[0]["locked"][-period:].all():
+        raise cosim.CosimError("the loop left lock before its last %d cycles" % period)
+    return edge.last_period(results[0]["fine"], period), cpu
+
+
 async def read_registers(loop, logic, codes, addresses):
     """Register values read over the bus while the loop keeps running."""
     for address in addresses:

@@ -127,7 +127,7 @@ class Tdc:
         self.thresholds = np.asarray(self.thresholds, dtype=float)
         if self.thresholds.shape != (THRESHOLDS,) or not np.all(np.isfinite(self.thresholds)):
             raise PlantError("the TDC needs 17 finite thresholds")
-        if not np.all(np.diff(self.thresholds) > 0):
+        if not np.all(np.diff(self.thresholds) >= 0) or not self.thresholds[-1] > self.thresholds[0]:
             raise PlantError("TDC thresholds must rise from q0 to q16")
         if not self.dither_step >= 0:
             raise PlantError("the dither step must not be negative")

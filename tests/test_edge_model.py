@@ -80,6 +80,8 @@ def test_tdc_rejects_garbled_thresholds():
     with pytest.raises(plant.PlantError):
         plant.Tdc(-np.arange(17) * STEP, STEP / 8)
     with pytest.raises(plant.PlantError):
+        plant.Tdc(np.zeros(17), STEP / 8)
+    with pytest.raises(plant.PlantError):
         plant.Tdc(np.arange(17) * STEP, -1e-12)
 
 
@@ -306,9 +308,9 @@ def test_standin_loop_settles_on_the_preset_code():
     record = edge.Record()
     asyncio.run(edge.run(loop, logic, logic.codes(), 1500, record))
     assert record.fine[-500:].mean() == pytest.approx(preset, abs=0.1)
-    assert len(edge.lock_sequence(record)) == 8
+    assert len(edge.last_period(record)) == 8
     with pytest.raises(measure.MeasurementError):
-        edge.lock_sequence(record.fine[:5])
+        edge.last_period(record.fine[:5])
 
 
 def test_dithered_standin_loop_has_its_designed_bandwidth():
