@@ -16,23 +16,26 @@ FINE = 32
 FREQUENCY_TOLERANCE = 60e6  # a little over two coarse steps
 STEP = 1 / (50 * F_TARGET)
 OFFSET = 1e6
+SPECTRUM_OFFSETS = np.logspace(4, 8, 17)
 DEFAULT_TRIM = 2
 
 # KICKS
-LEAD = 5e-9
+LEAD = 4e-9
+FREQUENCY_RUN = 3.5e-9
 QUIET = 1.5e-9  # bias points are taken in the last cycle before the first kick
 CHARGE = 20e-15
 KICK_WIDTH = 2e-12
 SPACING = 5  # cycles between kicks; the fit carries the overlap of their decays
-PHASES = 8  # kicks of each kind a run
+PHASES = 7  # kicks of each kind a run
 PHASES_MODEL = 7
-TAIL_CYCLES = 8
+TAIL_CYCLES = 5
 HARMONICS = 3
 GRID = 64
 KINDS = ("tank", "pair", "tail")
 
 # DEVICE NOISE
 BIAS_POINTS = 12
+TAIL_POINTS = 8  # every point reruns the operating point of the whole core
 LOW_BAND = (1e4, 1e5, 1e6)
 HIGH_FREQUENCY = 1e10
 NOISE_SWEEP = "dec 1 1e4 1e10"
@@ -126,13 +129,14 @@ def edges(data):
 
 # FREQUENCY
 
-def carrier(c, band, runs):
-    """Frequency of the default core at the chosen band, before any kick."""
-    stop = LEAD
-    run = spice.run(transient(c, band, stop, DEFAULT_TRIM, False, [], "pn_frequency"), "pn_frequency")
+def carrier(c, band, trim, shorted, runs):
+    """Frequency of the core at the chosen band before any kick, so that the kicks land where planned."""
+    stop = FREQUENCY_RUN
+    name = "pn_frequency_%s_trim%d" % ("short" if shorted else "rid", trim)
+    run = spice.run(transient(c, band, stop, trim, shorted, [], name), name)
     runs.append(run)
-    data = run.data("pn_frequency")
-    f0 = wave.differential_frequency(data["time"], data["v(outp)"], data["v(outn)"], start=stop - 2e-9)
+    data = run.data(name)
+    f0 = wave.differential_frequency(data["time"], data["v(outp)"], data["v(outn)"], start=stop - 1.5e-9)
     if abs(f0 - F_TARGET) > FREQUENCY_TOLERANCE:
         raise BenchError("band %d runs at %.4f GHz, not near %.1f GHz" % (band, f0 / 1e9, F_TARGET / 1e9))
     return f0
@@ -189,6 +193,10 @@ def kicked(c, band, period, trim, shorted, phases, runs):
     curves = {}
     for kind in KINDS:
         chosen = kinds == kind
+        spread = np.sort(phases_all[chosen] % (2 * math.pi))
+        gaps = np.diff(np.append(spread, spread[0] + 2 * math.pi))
+        if gaps.max() > 2.5 * 2 * math.pi / phases:
+            raise BenchError("%s kicks leave %.2f of the cycle unsampled" % (kind, gaps.max() / (2 * math.pi)))
         coefficients = noise.fourier_fit(phases_all[chosen], response[chosen], HARMONICS)
         curves[kind] = noise.evaluate(coefficients, noise.grid(GRID))
     return curves, results["plus"], ratios, residual
@@ -211,7 +219,8 @@ def bias_points(data, first_kick, shorted):
     inside = (data["time"] >= first_kick - QUIET) & (data["time"] < first_kick)
     amplitude = 0.5 * max(np.ptp(data["v(outp)"][inside]), np.ptp(data["v(outn)"][inside]))
     current = float(np.mean(data["@%s[id]" % TAIL][(data["time"] >= start) & (data["time"] < end)]))
-    return points, amplitude, current
+    frequency = (before.size - 1) / (before[-1] - before[0]) if before.size < 9 else 8 / (before[-1] - before[-9])
+    return points, amplitude, current, frequency
 
 
 # DEVICE NOISE AT BIAS POINTS
@@ -234,31 +243,69 @@ def pair_device():
     raise BenchError("no Xpair_p in dco_core of the netlist")
 
 
-def noise_deck(c, band, trim, shorted, points):
-    levels = dco.code_levels(band, FINE)
-    codes = " ".join("bias_high" if levels[line] else "bias_low" for line in dco.LINES)
-    src = "src_hold"
-    alters = []
+def held_points(points, count):
+    """Bias points resampled to count evenly spaced phases of the cycle."""
+    grid = noise.grid(BIAS_POINTS)
+    return {key: noise.periodic_interp(grid, values, count) for key, values in points.items()}
+
+
+def noise_control(output, source, name, count):
+    lines = []
+    for k in range(count):
+        lines += [
+            "alter_point_%d" % k,
+            "noise v(%s) %s %s" % (output, source, NOISE_SWEEP),
+            # Each noise analysis adds a spectrum plot and a totals plot
+            "setplot noise%d" % (2 * k + 1),
+            "wrdata %s_%d.txt onoise_spectrum" % (name, k),
+        ]
+    return lines
+
+
+def pair_deck(points, name):
+    lines = noise_control("pair_out", "vcopy_g", name, BIAS_POINTS)
     for k in range(BIAS_POINTS):
-        alters += [
-            "alter vhold_p dc = %.6f" % points["outp"][k],
-            "alter vhold_n dc = %.6f" % points["outn"][k],
-            "alter vhold_t dc = %.6f" % points["tail"][k],
-            "alter vhold_s dc = %.6f" % points["src"][k],
+        lines[lines.index("alter_point_%d" % k)] = "\n".join([
             "alter vcopy_d dc = %.6f" % points["outp"][k],
             "alter vcopy_g dc = %.6f" % points["outn"][k],
             "alter vcopy_s dc = %.6f" % points["tail"][k],
-            # Each noise analysis adds a spectrum plot and a totals plot
-            "noise v(pair_out) vcopy_g %s" % NOISE_SWEEP,
-            "setplot noise%d" % (4 * k + 1),
-            "wrdata pair_%d.txt onoise_spectrum" % k,
-            "noise v(tail_out) vcopy_g %s" % NOISE_SWEEP,
-            "setplot noise%d" % (4 * k + 3),
-            "wrdata tail_%d.txt onoise_spectrum" % k,
-        ]
+        ])
+    return "\n".join([
+        "* DCO pair noise at the cycle's bias points",
+        spice.includes().rstrip(),
+        # A copy of the pair device with every terminal held, so its drain current is the short-circuit noise
+        "Xcopy copy_d copy_g copy_s 0 %s" % pair_device(),
+        "Vcopy_d copy_pin 0 dc %.6f" % points["outp"][0],
+        "Vsense_d copy_pin copy_d 0",
+        "Vcopy_g copy_g 0 dc %.6f ac 1" % points["outn"][0],
+        "Vcopy_s copy_s 0 dc %.6f" % points["tail"][0],
+        "Hpair pair_out 0 Vsense_d 1",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "\n".join(lines),
+        "quit",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def tail_deck(c, band, trim, points, name):
+    levels = dco.code_levels(band, FINE)
+    codes = " ".join("bias_high" if levels[line] else "bias_low" for line in dco.LINES)
+    held = held_points(points, TAIL_POINTS)
+    lines = noise_control("tail_out", "vhold_s", name, TAIL_POINTS)
+    for k in range(TAIL_POINTS):
+        lines[lines.index("alter_point_%d" % k)] = "\n".join([
+            "alter vhold_p dc = %.6f" % held["outp"][k],
+            "alter vhold_n dc = %.6f" % held["outn"][k],
+            "alter vhold_t dc = %.6f" % held["tail"][k],
+            "alter vhold_s dc = %.6f" % held["src"][k],
+        ])
     means = {key: float(np.mean(values)) for key, values in points.items()}
     return "\n".join([
-        "* DCO device noise at the cycle's bias points",
+        "* DCO tail noise at the cycle's bias points",
         spice.includes().rstrip(),
         spice.kit_cells().rstrip(),
         dco.supply("vdda", c["vdd"]).rstrip(),
@@ -267,64 +314,64 @@ def noise_deck(c, band, trim, shorted, points):
         "Xbuf_low 0 0 0 vddd vddd bias_low sky130_fd_sc_hd__buf_2",
         "Xbias vdda 0 bias_high %s %s vbias ib_buf bias" % tuple(trim_nets(trim)),
         "Xclkbuf outp outn ib_buf clk_out clk_div vdda vddd 0 clkbuf",
-        "Xcore outp outn %s vbias %s vdda 0 dco_core" % (src, codes),
-        # Every node of the pair and tail is held, so each current below is a short-circuit noise current
+        "Xcore outp outn src_hold vbias %s vdda 0 dco_core" % codes,
+        # The tank, tail and source nodes are held, so the source current is the tail's short-circuit
+        # noise, its gate network and the bias cell included
         "Vhold_p outp 0 dc %.6f" % means["outp"],
         "Vhold_n outn 0 dc %.6f" % means["outn"],
         "Vhold_t xcore.tail 0 dc %.6f" % means["tail"],
-        "Vhold_s src_pin 0 dc %.6f" % means["src"],
-        "Vsense_s %s src_pin 0" % src,
+        "Vhold_s src_pin 0 dc %.6f ac 1" % means["src"],
+        "Vsense_s src_hold src_pin 0",
         "Htail tail_out 0 Vsense_s 1",
-        "Xcopy copy_d copy_g copy_s 0 %s" % pair_device(),
-        "Vcopy_d copy_pin 0 dc %.6f" % means["outp"],
-        "Vsense_d copy_pin copy_d 0",
-        "Vcopy_g copy_g 0 dc %.6f ac 1" % means["outn"],
-        "Vcopy_s copy_s 0 dc %.6f" % means["tail"],
-        "Hpair pair_out 0 Vsense_d 1",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         "op",
         "print @%s[gm] @%s[cgg] @%s[id]" % (TAIL, TAIL, TAIL),
-        "\n".join(alters),
+        "\n".join(lines),
         "quit",
         ".endc",
         ".end",
     ]) + "\n"
 
 
+def densities(run, name, count):
+    """White near the carrier, low-band white and flicker coefficient at each bias point, on the grid."""
+    high, low, flicker = [], [], []
+    for k in range(count):
+        frequency, density = noise.read_spectrum(run.folder / ("%s_%d.txt" % (name, k)))
+        values = noise.pick(frequency, density, LOW_BAND + (HIGH_FREQUENCY,))
+        white, slope = noise.flicker_fit(LOW_BAND, values[:-1])
+        high.append(values[-1])
+        low.append(white)
+        flicker.append(slope)
+    phases = noise.grid(count)
+    return [noise.periodic_interp(phases, np.array(values), GRID) for values in (high, low, flicker)]
+
+
 def device_noise(c, band, trim, shorted, points, runs):
     """Short-circuit noise of the pair and the tail at each bias point, and the tail's fT."""
-    name = "pn_noise_%s_trim%d" % ("short" if shorted else "rid", trim)
-    run = spice.run(noise_deck(c, band, trim, shorted, points), name)
-    runs.append(run)
-    ft = run.measure("@%s[gm]" % TAIL) / (2 * math.pi * run.measure("@%s[cgg]" % TAIL))
-    result = {}
-    for device in ("pair", "tail"):
-        high, low, flicker = [], [], []
-        for k in range(BIAS_POINTS):
-            frequency, density = noise.read_spectrum(run.folder / ("%s_%d.txt" % (device, k)))
-            values = noise.pick(frequency, density, LOW_BAND + (HIGH_FREQUENCY,))
-            white, slope = noise.flicker_fit(LOW_BAND, values[:-1])
-            high.append(max(values[-1] - slope / HIGH_FREQUENCY, 0.0))
-            low.append(white)
-            flicker.append(slope)
-        phases = noise.grid(BIAS_POINTS)
-        result[device] = [noise.periodic_interp(phases, np.array(values), GRID) for values in (high, low, flicker)]
-    return result, ft
+    tag = "%s_trim%d" % ("short" if shorted else "rid", trim)
+    pair = spice.run(pair_deck(points, "pn_pair_" + tag), "pn_pair_" + tag)
+    tail = spice.run(tail_deck(c, band, trim, points, "pn_tail_" + tag), "pn_tail_" + tag)
+    runs += [pair, tail]
+    ft = tail.measure("@%s[gm]" % TAIL) / (2 * math.pi * tail.measure("@%s[cgg]" % TAIL))
+    return {"pair": densities(pair, "pn_pair_" + tag, BIAS_POINTS),
+            "tail": densities(tail, "pn_tail_" + tag, TAIL_POINTS)}, ft
 
 
 # ESTIMATE
 
-def estimate(c, band, period, loss, trim, shorted, phases, runs):
+def estimate(c, band, loss, trim, shorted, phases, runs):
+    period = 1 / carrier(c, band, trim, shorted, runs)
     curves, data, ratios, residual = kicked(c, band, period, trim, shorted, phases, runs)
     first_kick = kick_plan(period, phases)[0][0]
-    points, amplitude, current = bias_points(data, first_kick, shorted)
-    densities, ft = device_noise(c, band, trim, shorted, points, runs)
+    points, amplitude, current, frequency = bias_points(data, first_kick, shorted)
+    spectra, ft = device_noise(c, band, trim, shorted, points, runs)
 
-    pair_high, pair_low, pair_flicker = densities["pair"]
-    tail_high, tail_low, tail_flicker = densities["tail"]
+    pair_high, pair_low, pair_flicker = spectra["pair"]
+    tail_high, tail_low, tail_flicker = spectra["tail"]
     shares = {
         "tank": [noise.Share(curves["tank"], noise.thermal_density(loss, c["temp"]))],
         "pair": [noise.Share(curves["pair"], pair_high, pair_low, pair_flicker),
@@ -335,16 +382,24 @@ def estimate(c, band, period, loss, trim, shorted, phases, runs):
     every = [share for group in shares.values() for share in group]
     result = {
         "pn": noise.sideband(every, OFFSET),
-        "pn_white": noise.sideband(every, OFFSET, flicker=False),
+        "pn_white": noise.sideband(every, OFFSET, parts=("low", "folded")),
+        "tail_folded": noise.sideband(shares["tail"], OFFSET, parts=("folded",)),
+        "tail_low": noise.sideband(shares["tail"], OFFSET, parts=("low", "flicker")),
         "corner": noise.flicker_corner(every),
         "amplitude": amplitude,
         "current": current,
+        "frequency": frequency,
+        "tail_mean": float(np.mean(curves["tail"])),
+        "tail_density_low": float(np.mean(tail_low + tail_flicker / OFFSET)),
+        "tail_density_high": float(np.mean(tail_high)),
         "ft": ft,
         "ratios": ratios,
         "residual": residual,
     }
     for kind, group in shares.items():
         result[kind] = noise.sideband(group, OFFSET)
+    result["shares"] = shares
+    result["curves"] = curves
     return result
 
 
@@ -352,19 +407,18 @@ def setup(corner, runs):
     if corner["process"] not in BANDS:
         raise BenchError("no locking band for process %s" % corner["process"])
     band = BANDS[corner["process"]]
-    f0 = carrier(corner, band, runs)
-    return band, f0, tank_loss(corner, band, runs)
+    return band, tank_loss(corner, band, runs)
 
 
 def dco_noise(corner, runs):
     """White-FM phase noise at 1 MHz and the 1/f3 corner of the default core, for the loop model."""
-    band, f0, loss = setup(corner, runs)
-    default = estimate(corner, band, 1 / f0, loss, DEFAULT_TRIM, False, PHASES_MODEL, runs)
+    band, loss = setup(corner, runs)
+    default = estimate(corner, band, loss, DEFAULT_TRIM, False, PHASES_MODEL, runs)
     return {
         "pn_1mhz_dbc": noise.dbc(default["pn_white"]),
         "pn_1mhz_total_dbc": noise.dbc(default["pn"]),
         "flicker_corner_hz": default["corner"],
-        "f0_hz": f0,
+        "f0_hz": default["frequency"],
         "offset_hz": OFFSET,
     }
 
@@ -388,25 +442,26 @@ def default_trims():
 def main():
     c = spice.corner()
     runs = []
-    band, f0, loss = setup(c, runs)
-    period = 1 / f0
+    band, loss = setup(c, runs)
 
     trims = {}
     for trim in (DEFAULT_TRIM,) + tuple(t for t in range(4) if t != DEFAULT_TRIM):
-        trims[trim] = estimate(c, band, period, loss, trim, False, PHASES, runs)
-    shorted = estimate(c, band, period, loss, DEFAULT_TRIM, True, PHASES, runs)
+        trims[trim] = estimate(c, band, loss, trim, False, PHASES, runs)
+    shorted = estimate(c, band, loss, DEFAULT_TRIM, True, PHASES, runs)
     default = trims[DEFAULT_TRIM]
 
     codes = sorted(trims)
     knee = codes[noise.knee([trims[k]["current"] for k in codes], [trims[k]["amplitude"] for k in codes],
                             [noise.dbc(trims[k]["pn"]) for k in codes])]
     rtl_trim, loop_trim = default_trims()
+    noise.write_spectrum(c["dir"] / "phase_noise.csv", default["shares"], SPECTRUM_OFFSETS)
+    noise.write_response(c["dir"] / "kick_response.csv", default["curves"])
     rid_share = default["tail"] / default["pn"]
     short_share = shorted["tail"] / shorted["pn"]
 
     print("# every pn_ and rid_ figure is an estimate from kicked transients and .noise at the"
           " cycle's bias points, since ngspice devices are silent in transient")
-    print("f0_ghz = %.4f" % (f0 / 1e9))
+    print("f0_ghz = %.4f" % (default["frequency"] / 1e9))
     print("band = %d" % band)
     print("pn_1mhz_dbc = %.2f" % noise.dbc(default["pn"]))
     print("pn_tank_dbc = %.2f" % noise.dbc(default["tank"]))
@@ -420,13 +475,22 @@ def main():
     print("tail_share_pct = %.1f" % (100 * rid_share))
     print("tail_share_short_pct = %.1f" % (100 * short_share))
     print("tail_reduction_db = %.2f" % (noise.dbc(shorted["tail"]) - noise.dbc(default["tail"])))
+    print("pn_tail_low_dbc = %.2f" % noise.dbc(default["tail_low"]))
+    print("pn_tail_folded_dbc = %.2f" % noise.dbc(default["tail_folded"]))
+    print("pn_short_tail_folded_dbc = %.2f" % noise.dbc(shorted["tail_folded"]))
+    print("tail_folded_reduction_db = %.2f" % (noise.dbc(shorted["tail_folded"]) - noise.dbc(default["tail_folded"])))
+    print("tail_noise_1mhz_pa = %.1f" % (math.sqrt(default["tail_density_low"]) * 1e12))
+    print("tail_noise_carrier_pa = %.1f" % (math.sqrt(default["tail_density_high"]) * 1e12))
     print("tail_ft_ghz = %.2f" % (default["ft"] / 1e9))
-    print("rid_theory_db = %.2f" % (-20 * math.log10(2 * f0 / default["ft"])))
+    print("rid_theory_db = %.2f" % (-20 * math.log10(2 * default["frequency"] / default["ft"])))
     for trim in codes:
         print("amp_trim%d_v = %.3f" % (trim, trims[trim]["amplitude"]))
         print("pn_trim%d_dbc = %.2f" % (trim, noise.dbc(trims[trim]["pn"])))
         print("tail_trim%d_ma = %.3f" % (trim, trims[trim]["current"] * 1e3))
     print("trim_knee = %d" % knee)
+    pushing = np.polyfit([trims[k]["current"] for k in codes], [trims[k]["frequency"] for k in codes], 1)[0]
+    print("pushing_mhz_per_ma = %.2f" % (pushing / 1e9))
+    print("tail_mean_response_mhz_per_ma = %.2f" % (default["tail_mean"] / (2 * math.pi) / 1e9))
     print("trim_reset_rtl = %d" % rtl_trim)
     print("trim_loop_bench = %d" % loop_trim)
     for kind in KINDS:

@@ -171,6 +171,18 @@ def test_low_band_noise_reaches_only_the_mean():
     assert noise.sideband([loud], 1e6) == pytest.approx(noise.sideband([quiet], 1e6), rel=1e-9)
 
 
+def test_parts_of_the_sideband():
+    grid = noise.grid(64)
+    odd = noise.Share(1e12 * np.cos(grid), 1e-22, 1e-20, 1e-15)
+    even = noise.Share(np.full(64, 1e12), 1e-22, 1e-20)
+    assert noise.sideband([odd], 1e6, parts=("low", "flicker")) == pytest.approx(0, abs=1e-20)
+    assert noise.sideband([even], 1e6, parts=("folded",)) == pytest.approx(0, abs=1e-20)
+    low = noise.sideband([even], 1e6, parts=("low",))
+    assert low == pytest.approx(1e24 * 1e-20 / (8 * math.pi ** 2 * 1e12))
+    with pytest.raises(noise.NoiseError):
+        noise.sideband([even], 1e6, parts=("white",))
+
+
 def test_thermal_density():
     assert noise.thermal_density(1e-3, 25) == pytest.approx(4 * 1.380649e-23 * 298.15 * 1e-3)
     with pytest.raises(noise.NoiseError):

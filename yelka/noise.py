@@ -1,7 +1,9 @@
 """Phase noise from kicked oscillator runs and device noise at the cycle's bias points."""
 
+import csv
 import math
 import pathlib
+import sys
 
 import numpy as np
 from scipy import optimize
@@ -83,7 +85,7 @@ def kick_response(plus, minus, kick_times, charge, width=0.0, groups=None):
 
     phases = kick_phases(centre, kick_times)
     first = np.searchsorted(centre, kick_times + width)
-    if np.any(np.diff(first) < 3):
+    if first[0] < 1 or np.any(np.diff(first) < 3):
         raise NoiseError("kicks must lie three or more crossings apart")
     if first[-1] > count - 4:
         raise NoiseError("fewer than four crossings after the last kick")
@@ -93,6 +95,8 @@ def kick_response(plus, minus, kick_times, charge, width=0.0, groups=None):
     rows = np.ones(count, dtype=bool)
     rows[:first[0]] = False
     rows[first] = False
+    # A crossing inside a kick takes part of its charge, which the model does not describe either
+    rows[first - 1] &= centre[first - 1] < kick_times
     target = shift[rows]
 
     def solve(group_ratios):
@@ -235,30 +239,39 @@ class Share:
                 raise NoiseError("%s is negative" % name)
 
     def terms(self):
-        """Phase diffusion terms: (white, flicker), in rad2 Hz per (A2/Hz) scaled as for L."""
+        """Phase diffusion terms scaled as for L: the low-band white part that the mean response
+        converts, the white part folded from the carrier and its harmonics, and the flicker
+        coefficient."""
         h = self.response
-        mean_high = np.mean(h * np.sqrt(self.white_high))
-        folded = np.mean(h ** 2 * self.white_high) - mean_high ** 2
-        white = np.mean(h * np.sqrt(self.white_low)) ** 2 + folded
+        scaled = h * np.sqrt(self.white_high)
+        folded = np.mean((scaled - np.mean(scaled)) ** 2)
+        low = np.mean(h * np.sqrt(self.white_low)) ** 2
         flicker = np.mean(h * np.sqrt(self.flicker)) ** 2
-        return white, flicker
+        return low, folded, flicker
 
 
-def sideband(shares, offset, flicker=True):
+PARTS = ("low", "folded", "flicker")
+
+
+def sideband(shares, offset, parts=PARTS):
     """Single-sideband phase noise L (1/Hz) at an offset from the carrier."""
     if offset <= 0:
         raise NoiseError("offset must be positive")
+    unknown = set(parts) - set(PARTS)
+    if unknown:
+        raise NoiseError("unknown parts %s" % ", ".join(sorted(unknown)))
     total = 0.0
     for share in shares:
-        white, slow = share.terms()
-        total += white + (slow / offset if flicker else 0.0)
+        low, folded, flicker = share.terms()
+        total += ("low" in parts) * low + ("folded" in parts) * folded
+        total += ("flicker" in parts) * flicker / offset
     return total / (8 * math.pi ** 2 * offset ** 2)
 
 
 def flicker_corner(shares):
     """Offset where the 1/f3 part of L equals its 1/f2 part."""
-    white = sum(share.terms()[0] for share in shares)
-    slow = sum(share.terms()[1] for share in shares)
+    white = sum(sum(share.terms()[:2]) for share in shares)
+    slow = sum(share.terms()[2] for share in shares)
     if white <= 0:
         raise NoiseError("no white phase noise")
     return slow / white
@@ -291,3 +304,90 @@ def knee(currents, amplitudes, noise_dbc):
         if amplitude_gain < 0.5 * (ratio - 1) or noise_gain < 0.5 * 20 * math.log10(ratio):
             return int(low)
     return int(order[-1])
+
+
+# RUN FILES AND PLOT
+
+def write_spectrum(path, shares, offsets):
+    """L in dBc/Hz of every group of shares and of their sum at each offset."""
+    names = list(shares)
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["offset_hz", "total_dbc"] + ["%s_dbc" % name for name in names])
+        for offset in offsets:
+            every = [share for name in names for share in shares[name]]
+            row = [dbc(sideband(every, offset))] + [dbc(sideband(shares[name], offset)) for name in names]
+            writer.writerow(["%.6g" % offset] + ["%.3f" % value for value in row])
+
+
+def write_response(path, curves):
+    names = list(curves)
+    points = len(curves[names[0]])
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["phase_rad"] + ["%s_rad_per_c" % name for name in names])
+        for k, phase in enumerate(grid(points)):
+            writer.writerow(["%.6f" % phase] + ["%.6e" % curves[name][k] for name in names])
+
+
+def read_table(path, first):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise NoiseError("no table %s" % path)
+    with open(path, newline="") as handle:
+        rows = list(csv.reader(handle))
+    if len(rows) < 3 or not rows[0] or rows[0][0] != first:
+        raise NoiseError("%s is not a table starting with %s" % (path.name, first))
+    try:
+        values = np.array([[float(cell) for cell in row] for row in rows[1:]])
+    except ValueError as error:
+        raise NoiseError("garbled table %s: %s" % (path.name, error))
+    if values.ndim != 2 or values.shape[1] != len(rows[0]) or not np.all(np.isfinite(values)):
+        raise NoiseError("ragged or non-finite table %s" % path.name)
+    return rows[0], values
+
+
+def plot(out, folders):
+    """Phase noise by source at the first corner, the total at every corner, and the kick responses."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (left, right) = plt.subplots(1, 2, figsize=(8.0, 3.4), dpi=100)
+    for index, (label, folder) in enumerate(folders):
+        names, values = read_table(pathlib.Path(folder) / "phase_noise.csv", "offset_hz")
+        offsets = values[:, 0]
+        left.semilogx(offsets, values[:, 1], color="C%d" % index, linewidth=2, label="total, %s" % label)
+        if index == 0:
+            for column, style in zip(range(2, len(names)), (":", "--", "-.")):
+                left.semilogx(offsets, values[:, column], "k" + style, linewidth=1,
+                              label="%s, %s" % (names[column].replace("_dbc", ""), label))
+    left.axhline(-106, color="0.5", linewidth=1)
+    left.set_xlabel("offset (Hz)")
+    left.set_ylabel("L (dBc/Hz), estimate")
+    left.grid(alpha=0.3)
+    left.legend(fontsize=7)
+
+    names, values = read_table(pathlib.Path(folders[0][1]) / "kick_response.csv", "phase_rad")
+    for column in range(1, len(names)):
+        right.plot(values[:, 0] / (2 * math.pi), values[:, column] / 1e12,
+                   label=names[column].replace("_rad_per_c", ""))
+    right.set_xlabel("kick phase (cycles after the rising crossing)")
+    right.set_ylabel("phase per charge (rad/pC)")
+    right.grid(alpha=0.3)
+    right.legend(fontsize=7)
+    right.set_title("kick response, %s" % folders[0][0], fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+if __name__ == "__main__":
+    arguments = sys.argv[1:]
+    if len(arguments) < 3 or arguments[0] != "plot" or len(arguments) % 2 != 0:
+        print("usage: python3 -m yelka.noise plot OUT.png LABEL FOLDER [LABEL FOLDER ...]", file=sys.stderr)
+        sys.exit(2)
+    try:
+        plot(arguments[1], list(zip(arguments[2::2], arguments[3::2])))
+    except NoiseError as error:
+        print("plot failed: %s" % error, file=sys.stderr)
+        sys.exit(1)
