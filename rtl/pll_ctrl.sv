@@ -282,7 +282,6 @@ module pll_ctrl (
       .amplitude (amplitude),
       .random_bit(random_bit),
       .offset    (offset),
-      .busy      (),
       .done      (norm_done),
       .gain      (norm_gain),
       .k_low     (k_low),

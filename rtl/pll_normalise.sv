@@ -13,7 +13,6 @@ module pll_normalise (
     input  logic        [2:0]  amplitude,   // fine LSB
     input  logic               random_bit,
     output logic signed [3:0]  offset,      // square wave, to the filter output
-    output logic               busy,
     output logic               done,
     output logic        [15:0] gain,        // G, 4.12
     output logic               k_low,       // K below 0.4 of design, or not positive
@@ -175,7 +174,5 @@ module pll_normalise (
         default: phase <= IDLE;
       endcase
     end
-
-  assign busy = (phase != IDLE);
 
 endmodule

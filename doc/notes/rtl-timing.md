@@ -17,6 +17,11 @@ The architecture allows two reference cycles from the TDC compare to the fine li
 
 ## Estimate
 
-With the adder map of the stock flow (Kogge-Stone for plain adders) and OpenROAD repair_design and repair_timing without placement or wires, at ss_100C_1v60 with a 5% late derate, the worst setup slack is -21 ns. The worst path runs from the registered slip count through the aid, a product tree and its final adder, which this estimate still maps as a 24-bit ripple chain (17 ns of the path), to the rail choice and the thermometer. The area is 0.153 mm2 before placement, most of it in the normaliser's products and the filter's candidate trees.
+We ran the stock flow's synthesis step on the RTL (`make synth` of the installed flow for sky130hd with the slang front end, which maps adders as Kogge-Stone and products with Booth) and then OpenROAD repair_design and repair_timing without placement or wires, timed at ss_100C_1v60 with a 5% late derate, the reference at 10 ns and q arriving 5.5 ns after the rising edge. The worst setup slack is -17.3 ns (total -5538 ns) and the cell area 0.177 mm2. The worst path runs from the registered slip count through the frequency aid into a product tree, which the synthesis builds as about eleven full adders in series (13 ns), then a fast final adder, the rail choice and the thermometer, 27 ns in all. Every other long path follows the same trees.
 
-These figures come from a synthesised netlist without placement and are not the flow's result. The flow must map the product trees' final adders as fast adders (the stock flow's Han-Carlson and Booth options for wrapped operators), and we expect the path to stay close to a period even then: about 1 ns of clock to q, 4 ns of partial products and tree, 3 ns of final adder, 1.5 ns of rail choice and 1 ns of thermometer. The logic_timing item in the pending list stays open until the flow's own figure exists.
+These figures come from a synthesised netlist without placement and are not the flow's result, but they show that one period at ss cannot hold the filter as written. A well-balanced tree of these eleven rows would need five full-adder levels, which would bring the path near 11 ns, still above the period with the derate. Meeting the ss corner needs one of:
+
+- a register after the product trees, which makes the latency three cycles and needs gains designed for three, or
+- trees built by hand, which the plain-arithmetic rule for the filter excludes.
+
+We keep the two-cycle RTL, which the testbenches verify, and leave the choice open in the pending list (logic_timing) until the flow reports its own slack.
