@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from yelka import spice, tdc  # noqa: E402
+from yelka import divider, spice, tdc  # noqa: E402
 
 PERIOD = 10e-9
 SOURCE_EDGE = 80e-12  # 0 to 100 % at the ideal source, ahead of two kit buffers
@@ -15,40 +15,61 @@ FIRST_EDGE = 1e-9
 SETTLE = 1  # conversions before the first counted one
 MAX_STEP = 200e-12
 
-# At the default tolerances the arbiter decisions move by 2 to 5 ps from cycle to
-# cycle and the thresholds show false bubbles, so both are held tighter.
-OPTIONS = "method=trap reltol=1e-4 trtol=1"
+# At the loop's default tolerances the port edges move by up to 3 ps from cycle
+# to cycle and the codes reverse, which would read as missing codes. trtol=1 is
+# the loosest setting that keeps the sweep monotonic, and bypass skips the idle
+# devices, which are most of them at any instant.
+OPTIONS = "method=trap trtol=1 bypass=1"
 
 # FINE SWEEP
-# Expected step at each corner. The sweep covers 9.5 of them either side of zero
-# error at a quarter step, and an unknown corner takes the slow value. div falls
-# together with ref in these cycles, which saves the time steps of a separate edge.
+# Expected step at each corner, and an unknown corner takes the slow value. The
+# sweep reads every code wider than half a step at least once. div falls with
+# ref in these cycles, which saves the time steps of a separate edge.
 EXPECTED_STEP = {"ff": 8e-12, "tt": 10e-12, "ss": 15e-12}
 SPAN_STEPS = 9.5
-POINTS_PER_STEP = 4
+POINTS_PER_STEP = 2
 
-# Mismatch samples sweep at half a step, which still puts two readings in every
-# code wider than half a step. Their span is wider because mismatch in the kit
-# buffers moves the port error by up to 10 ps from the source offset.
-SPAN_STEPS_SAMPLE = 12
-POINTS_PER_STEP_SAMPLE = 2
+# Mismatch in the kit buffers moves the port error by up to 10 ps from the
+# source offset, and the middle threshold by up to two steps, so the samples
+# sweep wider.
+SPAN_STEPS_SAMPLE = 11
+
+# DITHER
+# The codes follow the sweep at zero error. d changes at the falling reference
+# edge, as the logic drives it.
+DITHER_CODES = list(range(tdc.DITHER_LEVELS)) + [0]
+REF_DITHER = ("xdut.ref_p", "xdut.rs")  # across the dither stage
+DIV_DITHER = ("xdut.div_p", "xdut.ds")
+PROBES = REF_DITHER + DIV_DITHER
 
 # SATURATION
-# Error t_ref - t_div and div high time. None is a reference cycle with no div edge,
-# and the long pulse before the last one holds div high through it.
-COARSE = [(-4.5e-9, 0.4e-9), (-2.5e-9, 6e-9), (-0.3e-9, 0.4e-9), (0.3e-9, 6e-9),
-          (2.5e-9, 0.4e-9), (4.5e-9, 1.5e-9), (None, 0), (2.5e-9, 14e-9), (None, 0)]
+# The divider counts N = 8 on a 3.2 GHz clock that runs in bursts of whole counts,
+# so that each reference cycle sees at most one div edge, with the divider's own
+# pulse, and the divider costs time steps only around its edges. The first burst
+# also takes the reset synchronizer. Errors are t_ref - t_div, and None is a
+# cycle with no burst.
+CLOCK = 3.2e9
+SATURATION_N = 8
+RELEASE = 2e-9
+FIRST_COUNT = 9  # clk cycles from the first burst to the first div edge, with reset released before it
+LAST_EDGES = 4  # clk cycles after a div edge that end its burst, past the load
+DIVIDER_DELAY = 0.45e-9
+SATURATION_CASES = [3e-9, None, -3e-9]
 SATURATION_LIMIT = 0.25e-9
+PLACEMENT = 1.0e-9  # largest distance of a div edge from its planned place
 
 
 def plan(corner_name, sample=False):
-    """Error and div high time of every reference cycle, in order."""
+    """Error, div high time and dither code of each sweep cycle, in order."""
     step = EXPECTED_STEP.get(corner_name, EXPECTED_STEP["ss"])
-    span, points = (SPAN_STEPS_SAMPLE, POINTS_PER_STEP_SAMPLE) if sample else (SPAN_STEPS, POINTS_PER_STEP)
-    count = 2 * int(round(span * points)) + 1
+    span = SPAN_STEPS_SAMPLE if sample else SPAN_STEPS
+    count = 2 * int(round(span * POINTS_PER_STEP)) + 1
     fine = np.linspace(-span * step, span * step, count)
-    cycles = [(None, 0)] * SETTLE + [(error, PERIOD / 2 + error - SOURCE_EDGE) for error in fine]
-    return cycles if sample else cycles + COARSE
+    return [(None, 0, 0)] * SETTLE + [(error, PERIOD / 2 + error - SOURCE_EDGE, 0) for error in fine]
+
+
+def dither_plan():
+    return [(0.0, PERIOD / 2 - SOURCE_EDGE, code) for code in DITHER_CODES]
 
 
 def is_mismatch_sample(header):
@@ -57,9 +78,13 @@ def is_mismatch_sample(header):
     return bool(re.search(r"(?im)^\s*\.param\s+mc_mm_switch\s*=\s*1\b|^\s*\.lib\s.*_mm\s*$", text))
 
 
+def pwl(points):
+    return "pwl(" + " ".join("%.6e %.4f" % point for point in points) + ")"
+
+
 def div_source(cycles, vdd):
     points = [(0.0, 0.0)]
-    for i, (error, high) in enumerate(cycles):
+    for i, (error, high, _) in enumerate(cycles):
         if error is None:
             continue
         rise = FIRST_EDGE + i * PERIOD - error
@@ -67,90 +92,209 @@ def div_source(cycles, vdd):
         if rise <= points[-1][0] + 10e-12:
             raise SystemExit("div edges of cycles %d and %d overlap" % (i - 1, i))
         points += [(rise, 0.0), (rise + SOURCE_EDGE, vdd), (fall, vdd), (fall + SOURCE_EDGE, 0.0)]
-    return " ".join("%.6e %.4f" % point for point in points)
+    return pwl(points)
 
 
-def deck(cycles, corner):
-    vdd = corner["vdd"]
-    bits = " ".join("q%d" % k for k in range(tdc.BITS))
-    loads = "\n".join("xload%d q%d 0 0 vddd vddd qb%d sky130_fd_sc_hd__inv_1" % (k, k, k)
-                      for k in range(tdc.BITS))
-    stop = FIRST_EDGE + len(cycles) * PERIOD
-    return """* vernier TDC bench
-%s%s
-.option %s
+def dither_sources(cycles, vdd):
+    """d0 to d2 from PWL sources through kit buffers, changed at the falling ref edge."""
+    lines = []
+    for bit in range(tdc.DITHER_BITS):
+        level = 0
+        points = [(0.0, 0.0)]
+        for i, (_, _, code) in enumerate(cycles):
+            new = (code >> bit) & 1
+            if new != level:
+                change = FIRST_EDGE + (i - 0.5) * PERIOD
+                points += [(change, level * vdd), (change + SOURCE_EDGE, new * vdd)]
+                level = new
+        lines.append("vd%d_src d%d_src 0 %s" % (bit, bit, pwl(points)))
+        lines.append("xd%d_buf d%d_src 0 0 vddd vddd d%d sky130_fd_sc_hd__buf_2" % (bit, bit, bit))
+    return "\n".join(lines)
 
-* SUPPLY
-vsupply supply 0 %g
+
+def supply(vdd):
+    return """vsupply supply 0 %g
 rsupply supply supply_l 0.3
 lsupply supply_l vddd 1n
 xdecap1 vddd 0 sky130_fd_pr__cap_mim_m3_1 w=80 l=80
 xdecap2 vddd 0 sky130_fd_pr__cap_mim_m3_1 w=80 l=80
 xdecap3 vddd 0 sky130_fd_pr__cap_mim_m3_1 w=80 l=80
-xdecap4 vddd 0 sky130_fd_pr__cap_mim_m3_1 w=80 l=80
+xdecap4 vddd 0 sky130_fd_pr__cap_mim_m3_1 w=80 l=80""" % vdd
+
+
+def reference(vdd):
+    return """vref_src ref_src 0 pulse(0 %g %g %g %g %g %g)
+xref_buf ref_src 0 0 vddd vddd ref_a sky130_fd_sc_hd__buf_2
+xref_phy ref_a 0 0 vddd vddd ref sky130_fd_sc_hd__clkbuf_4""" % (
+        vdd, FIRST_EDGE, SOURCE_EDGE, SOURCE_EDGE, PERIOD / 2 - SOURCE_EDGE, PERIOD)
+
+
+def converter():
+    bits = " ".join("q%d" % k for k in range(tdc.BITS))
+    loads = "\n".join("xload%d q%d 0 0 vddd vddd qb%d sky130_fd_sc_hd__inv_1" % (k, k, k)
+                      for k in range(tdc.BITS))
+    return "xdut ref div d0 d1 d2 %s vddd 0 tdc\n%s" % (bits, loads)
+
+
+def deck(cycles, corner, probes=()):
+    vdd = corner["vdd"]
+    bits = " ".join("q%d" % k for k in range(tdc.BITS))
+    stop = FIRST_EDGE + len(cycles) * PERIOD
+    vectors = ["v(ref)", "v(div)"] + ["v(q%d)" % k for k in range(tdc.BITS)] + ["v(%s)" % p for p in probes]
+    return """* vernier TDC bench
+%s%s
+.option %s
+
+* SUPPLY
+%s
 
 * SOURCES
-vref_src ref_src 0 pulse(0 %g %g %g %g %g %g)
-vdiv_src div_src 0 pwl(%s)
-xref_buf ref_src 0 0 vddd vddd ref_a sky130_fd_sc_hd__buf_2
-xref_phy ref_a 0 0 vddd vddd ref sky130_fd_sc_hd__clkbuf_4
+%s
+vdiv_src div_src 0 %s
 xdiv_buf div_src 0 0 vddd vddd div_a sky130_fd_sc_hd__buf_2
 xdiv_out div_a 0 0 vddd vddd div sky130_fd_sc_hd__clkbuf_4
+%s
 
 * TDC AND LOGIC INPUTS
-xdut ref div %s vddd 0 tdc
 %s
 
 %s.end
-""" % (spice.includes(), spice.kit_cells(), OPTIONS, vdd,
-       vdd, FIRST_EDGE, SOURCE_EDGE, SOURCE_EDGE, PERIOD / 2 - SOURCE_EDGE, PERIOD,
-       div_source(cycles, vdd), bits, loads,
-       spice.control("save ref div %s\ntran 1p %g 0 %g" % (bits, stop, MAX_STEP),
-                     ["v(ref)", "v(div)"] + ["v(q%d)" % k for k in range(tdc.BITS)]))
+""" % (spice.includes(), spice.kit_cells(), OPTIONS, supply(vdd), reference(vdd),
+       div_source(cycles, vdd), dither_sources(cycles, vdd), converter(),
+       spice.control("save ref div %s %s\ntran 1p %g 0 %g" % (bits, " ".join(probes), stop, MAX_STEP), vectors))
 
 
+# SATURATION DECK
+def saturation_plan():
+    """Planned error of each reference cycle, and the clock bursts as (start, cycles)."""
+    clock_period = 1.0 / CLOCK
+    errors = [None] * SETTLE + SATURATION_CASES
+    bursts = []
+    for i, error in enumerate(errors):
+        if error is None:
+            continue
+        before = FIRST_COUNT if not bursts else SATURATION_N - LAST_EDGES
+        rise = FIRST_EDGE + i * PERIOD - error
+        bursts.append((rise - DIVIDER_DELAY - before * clock_period, before + LAST_EDGES))
+    return errors, bursts
+
+
+def clock_source(bursts, vdd):
+    clock_period = 1.0 / CLOCK
+    edge = divider.CLOCK_EDGE
+    points = [(0.0, 0.0)]
+    for start, cycles in bursts:
+        if start <= points[-1][0] + clock_period:
+            raise SystemExit("clock bursts overlap")
+        for k in range(cycles):
+            rise = start + k * clock_period
+            points += [(rise, 0.0), (rise + edge, vdd), (rise + clock_period / 2, vdd),
+                       (rise + clock_period / 2 + edge, 0.0)]
+    return """vclk_pin vclk_pin 0 %g
+rclk_pkg vclk_pin vclk_pkg 0.3
+lclk_pkg vclk_pkg vddc 1n
+xdecap_clk vddc 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+vclk_src clk_src 0 %s
+xclk_a clk_src 0 0 vddc vddc clk_a sky130_fd_sc_hd__clkinv_4
+xclk_b clk_a 0 0 vddc vddc clk sky130_fd_sc_hd__clkinv_16""" % (vdd, pwl(points))
+
+
+def saturation_deck(corner):
+    vdd = corner["vdd"]
+    errors, bursts = saturation_plan()
+    stop = FIRST_EDGE + len(errors) * PERIOD
+    bits = " ".join("q%d" % k for k in range(tdc.BITS))
+    vectors = ["v(ref)", "v(div)"] + ["v(q%d)" % k for k in range(tdc.BITS)]
+    return """* vernier TDC on the divider's own pulse
+%s%s
+.option %s
+
+* SUPPLY
+%s
+
+* REFERENCE AND DITHER
+%s
+vd0 d0 0 0
+vd1 d1 0 0
+vd2 d2 0 0
+
+* DIVIDER
+%s
+%s%s%s
+* TDC AND LOGIC INPUTS
+%s
+
+%s.end
+""" % (spice.includes(), spice.kit_cells(), OPTIONS, supply(vdd), reference(vdd),
+       clock_source(bursts, vdd), divider.code_lines([(0.0, SATURATION_N)], vdd),
+       divider.reset_line(RELEASE, vdd), divider.instance("clk"), converter(),
+       spice.control("save ref div clk %s\ntran 1p %g 0 %g" % (bits, stop, MAX_STEP), vectors + ["v(clk)"]))
+
+
+# RUN
 def main():
     corner = spice.corner()
 
-    # Mismatch samples judge the thresholds only, so they skip the saturation cycles.
+    # Mismatch samples judge the thresholds and the dither only.
     sample = is_mismatch_sample(corner["header"])
-    cycles = plan(corner["name"], sample)
+    sweep = plan(corner["name"], sample)
+    cycles = sweep + dither_plan()
+    runs = []
     try:
-        run = spice.run(deck(cycles, corner), "tdc")
-    except spice.SimulationError as error:
-        print("tdc bench: %s" % error, file=sys.stderr)
-        return 1
-
-    try:
-        return report(run, cycles, corner, not sample)
+        runs.append(spice.run(deck(cycles, corner, PROBES), "tdc"))
+        fine = report_sweep(runs[0], cycles, len(sweep), corner)
+        if not sample:
+            runs.append(spice.run(saturation_deck(corner), "saturation"))
+            report_saturation(runs[1], corner)
     except (tdc.MeasurementError, spice.SimulationError) as error:
         print("tdc bench: %s" % error, file=sys.stderr)
-        print("cpu_s = %.1f" % run.cpu_s)
+        print("cpu_s = %.1f" % sum(run.cpu_s for run in runs))
         return 1
+    print("cpu_s = %.1f" % sum(run.cpu_s for run in runs))
+    return 0 if fine else 1
 
 
-def report(run, cycles, corner, saturation):
-    errors, bits = tdc.conversions(run.data(), corner["vdd"], PERIOD)
+def report_sweep(run, cycles, sweep_length, corner):
+    data = run.data()
+    errors, bits = tdc.conversions(data, corner["vdd"], PERIOD)
     if errors.size != len(cycles):
         raise tdc.MeasurementError("%d conversions for %d cycles" % (errors.size, len(cycles)))
-    planned_missing = np.array([error is None for error, _ in cycles])
+    planned_missing = np.array([error is None for error, _, _ in cycles])
     if np.any(np.isnan(errors) != planned_missing):
         raise tdc.MeasurementError("div edges at the ports do not follow the plan")
 
-    fine = slice(SETTLE, len(cycles) - len(COARSE) * saturation)
-    coarse = slice(len(cycles) - len(COARSE), len(cycles))
+    fine = slice(SETTLE, sweep_length)
     levels = tdc.thresholds(errors[fine], bits[fine])
     tdc.write_thresholds(corner["dir"] / "thresholds.csv", levels)
     mean_step, largest = tdc.step(levels)
+
+    skews = tdc.path_skews(data, corner["vdd"], PERIOD, REF_DITHER, DIV_DITHER)
+    codes = np.array([code for _, _, code in cycles])
+    dither = slice(sweep_length, len(cycles))
+    dither_step, _ = tdc.dither_step(codes[dither], skews[dither])
 
     print("step_ps = %.3f" % (mean_step * 1e12))
     print("step_max_ps = %.3f" % (largest * 1e12))
     print("offset_ps = %.3f" % (tdc.offset(levels) * 1e12))
     print("missing_codes = %d" % tdc.missing_codes(errors[fine], bits[fine]))
-    if saturation:
-        print("saturation_errors = %d" % tdc.saturation_errors(errors[coarse], bits[coarse], SATURATION_LIMIT))
-    print("cpu_s = %.1f" % run.cpu_s)
-    return 0
+    print("dither_step_ps = %.4f" % (dither_step * 1e12))
+    print("dither_ratio = %.4f" % tdc.dither_ratio(dither_step, mean_step))
+    return True
+
+
+def report_saturation(run, corner):
+    errors, bits = tdc.conversions(run.data(), corner["vdd"], PERIOD)
+    planned, _ = saturation_plan()
+    if errors.size != len(planned):
+        raise tdc.MeasurementError("%d conversions for %d cycles" % (errors.size, len(planned)))
+    for i, (found, error) in enumerate(zip(errors[SETTLE:], planned[SETTLE:])):
+        if (error is None) != bool(np.isnan(found)):
+            raise tdc.MeasurementError("saturation cycle %d: div edge does not follow the plan" % i)
+        if error is not None and abs(found - error) > PLACEMENT:
+            raise tdc.MeasurementError("saturation cycle %d: div edge %.2f ns from its place"
+                                       % (i, (found - error) * 1e9))
+    counted = slice(SETTLE, len(planned))
+    print("saturation_errors = %d" % tdc.saturation_errors(errors[counted], bits[counted], SATURATION_LIMIT))
 
 
 if __name__ == "__main__":

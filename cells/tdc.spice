@@ -95,14 +95,12 @@ xout qb q vddd vss tdc_inv_port
 * control lines. Off, both devices see a reversed or zero gate drive and only
 * overlap and depletion charge remain, so the delay step tracks the vernier step.
 .subckt tdc_load_switched a on_p on_n vddd vss
-xpl out a on_p vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ half the slow-stage load
-xnl out a on_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ half the slow-stage load
+xpl out a on_p vddd sky130_fd_pr__pfet_01v8 w=0.74 l=0.15 ad=0.21 as=0.21 pd=2.06 ps=2.06 $ an eighth of the step on one line inverter
+xnl out a on_n vss sky130_fd_pr__nfet_01v8 w=0.74 l=0.15 ad=0.21 as=0.21 pd=2.06 ps=2.06 $ an eighth of the step on one line inverter
 .ends tdc_load_switched
 
 .subckt tdc_dither a y on_p0 on_n0 on_p1 on_n1 on_p2 on_n2 vddd vss
 xi1 a mid vddd vss tdc_inv_line
-xi2 a mid vddd vss tdc_inv_line
-xi3 a mid vddd vss tdc_inv_line
 xl0 mid on_p0 on_n0 vddd vss tdc_load_switched
 xl1a mid on_p1 on_n1 vddd vss tdc_load_switched
 xl1b mid on_p1 on_n1 vddd vss tdc_load_switched

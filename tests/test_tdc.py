@@ -1,9 +1,10 @@
+import importlib.util
 import pathlib
 
 import numpy as np
 import pytest
 
-from yelka import tdc
+from yelka import tdc, wave
 
 CASES = pathlib.Path(__file__).parent / "cases"
 VDD = 1.8
@@ -249,3 +250,221 @@ def test_thresholds_from_a_run_without_file(tmp_path):
     run = spice.Run("tdc", "", 0.0, tmp_path)
     with pytest.raises(spice.SimulationError):
         tdc.thresholds_from_run(run, VDD, PERIOD)
+
+
+# EDGE TIMES
+def smooth_edge(time, centre, width=40e-12):
+    return VDD / 2 * (1 + np.tanh((time - centre) / width))
+
+
+def test_rises_on_sparse_points_known_answer():
+    time = np.concatenate([np.arange(0, 1e-9, 23e-12), [1.5e-9]])
+    found = tdc.rises(time, smooth_edge(time, 0.4567e-9), VDD / 2)
+    assert found.size == 1
+    assert found[0] == pytest.approx(0.4567e-9, abs=0.1e-12)
+
+
+def test_rises_closer_than_a_straight_line():
+    time = np.arange(0, 1e-9, 30e-12)
+    values = smooth_edge(time, 0.4567e-9, 20e-12)
+    straight = wave.crossings(time, values, VDD / 2, "rise")[0]
+    cubic = tdc.rises(time, values, VDD / 2)[0]
+    assert abs(cubic - 0.4567e-9) < abs(straight - 0.4567e-9)
+
+
+def test_rises_ignore_falling_edges():
+    time = np.arange(0, 2e-9, 5e-12)
+    values = smooth_edge(time, 0.5e-9) - smooth_edge(time, 1.2e-9)
+    assert tdc.rises(time, values, VDD / 2) == pytest.approx([0.5e-9], abs=0.1e-12)
+
+
+def test_rises_reject_time_going_back():
+    time = np.array([0, 1e-12, 3e-12, 2e-12, 4e-12])
+    with pytest.raises(tdc.MeasurementError):
+        tdc.rises(time, np.linspace(0, VDD, 5), VDD / 2)
+
+
+def test_rises_reject_nan():
+    time = np.arange(0, 1e-9, 10e-12)
+    values = smooth_edge(time, 0.5e-9)
+    values[20] = np.nan
+    with pytest.raises(tdc.MeasurementError):
+        tdc.rises(time, values, VDD / 2)
+
+
+# DITHER
+def skew_waveform(errors, skews, delay=300e-12, edge=30e-12):
+    """Port edges, and start-node edges that follow them by delay, the ref side later by each skew."""
+    start = 1e-9
+    time = np.arange(0, start + len(errors) * PERIOD, 2e-12)
+    columns = {name: np.zeros_like(time) for name in ("ref", "div", "rp", "rs", "dp", "ds")}
+
+    def pulse(at, width=2e-9):
+        return np.clip((time - at) / edge + 0.5, 0, 1) - np.clip((time - at - width) / edge + 0.5, 0, 1)
+
+    for i, (error, skew) in enumerate(zip(errors, skews)):
+        t_ref = start + i * PERIOD
+        columns["ref"] += pulse(t_ref)
+        columns["rp"] += pulse(t_ref + 100e-12)
+        columns["rs"] += pulse(t_ref + 100e-12 + delay + skew)
+        if not np.isnan(error):
+            t_div = t_ref - error
+            columns["div"] += pulse(t_div)
+            columns["dp"] += pulse(t_div + 130e-12)
+            columns["ds"] += pulse(t_div + 130e-12 + delay)
+    data = {"time": time}
+    data.update({"v(%s)" % name: VDD * column for name, column in columns.items()})
+    return data
+
+
+PATHS = (("rp", "rs"), ("dp", "ds"))
+
+
+def test_path_skews_known_answer():
+    skews = np.array([0.0, 1.3e-12, 2.6e-12, -0.7e-12])
+    errors = np.array([0.0, 20e-12, -35e-12, 5e-12])
+    found = tdc.path_skews(skew_waveform(errors, skews), VDD, PERIOD, *PATHS)
+    assert found == pytest.approx(skews, abs=0.05e-12)
+
+
+def test_path_skews_from_the_ports():
+    skews = np.array([1.3e-12, -0.7e-12])
+    found = tdc.path_skews(skew_waveform(np.zeros(2), skews), VDD, PERIOD, ("ref", "rs"), ("div", "ds"))
+    assert found == pytest.approx(skews - 30e-12, abs=0.05e-12)
+
+
+def test_path_skews_keep_their_sign():
+    found = tdc.path_skews(skew_waveform(np.zeros(2), np.array([4e-12, -4e-12])), VDD, PERIOD, *PATHS)
+    assert found[0] > 0 > found[1]
+
+
+def test_path_skews_nan_without_div_edge():
+    found = tdc.path_skews(skew_waveform(np.array([0.0, np.nan]), np.zeros(2)), VDD, PERIOD, *PATHS)
+    assert np.isnan(found[1]) and found[0] == pytest.approx(0, abs=0.05e-12)
+
+
+def test_path_skews_need_their_nodes():
+    data = skew_waveform(np.zeros(2), np.zeros(2))
+    del data["v(ds)"]
+    with pytest.raises(tdc.MeasurementError):
+        tdc.path_skews(data, VDD, PERIOD, *PATHS)
+
+
+def test_path_skews_need_an_edge_each_cycle():
+    data = skew_waveform(np.zeros(2), np.zeros(2))
+    data["v(rs)"][data["time"] > 5e-9] = 0
+    with pytest.raises(tdc.MeasurementError):
+        tdc.path_skews(data, VDD, PERIOD, *PATHS)
+
+
+def dither_case(step=1.2e-12, offset=-3e-12):
+    codes = np.array([0, 1, 2, 3, 4, 5, 6, 7, 0])
+    return codes, offset + step * codes
+
+
+def test_dither_step_known_answer():
+    codes, skews = dither_case()
+    found, shifts = tdc.dither_step(codes, skews)
+    assert found == pytest.approx(1.2e-12)
+    assert shifts == pytest.approx(1.2e-12 * np.arange(8))
+
+
+def test_dither_step_sign_follows_the_added_delay():
+    codes, skews = dither_case(step=-1.2e-12)
+    assert tdc.dither_step(codes, skews)[0] == pytest.approx(-1.2e-12)
+
+
+def test_dither_step_in_any_order():
+    codes, skews = dither_case()
+    order = np.array([8, 3, 0, 6, 1, 7, 2, 5, 4])
+    assert tdc.dither_step(codes[order], skews[order])[0] == pytest.approx(1.2e-12)
+
+
+def test_dither_step_weights_bits_binary():
+    codes, skews = dither_case()
+    skews = skews + 0.6e-12 * ((codes >> 2) & 1)
+    found, shifts = tdc.dither_step(codes, skews)
+    assert shifts[4] == pytest.approx(5.4e-12)
+    assert found > 1.2e-12
+
+
+@pytest.mark.parametrize("drop", [0, 7])
+def test_dither_step_needs_every_code(drop):
+    codes, skews = dither_case()
+    keep = codes != drop
+    with pytest.raises(tdc.MeasurementError):
+        tdc.dither_step(codes[keep], skews[keep])
+
+
+def test_dither_step_rejects_missing_div_edge():
+    codes, skews = dither_case()
+    skews[3] = np.nan
+    with pytest.raises(tdc.MeasurementError):
+        tdc.dither_step(codes, skews)
+
+
+def test_dither_ratio_known_answer():
+    assert tdc.dither_ratio(1.2e-12, 9.6e-12) == pytest.approx(1.0)
+    assert tdc.dither_ratio(0.6e-12, 9.6e-12) == pytest.approx(0.5)
+    assert tdc.dither_ratio(2.4e-12, 9.6e-12) == pytest.approx(2.0)
+
+
+def test_dither_ratio_needs_a_positive_step():
+    with pytest.raises(tdc.MeasurementError):
+        tdc.dither_ratio(1.2e-12, 0.0)
+
+
+# BENCH PLANS
+def load_bench():
+    path = pathlib.Path(__file__).resolve().parent.parent / "benches" / "tdc.py"
+    spec = importlib.util.spec_from_file_location("tdc_bench", path)
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+def pwl_points(line):
+    values = [float(x) for x in line[line.index("pwl(") + 4:line.rindex(")")].split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def test_sweep_plan_is_centred_at_no_dither():
+    bench = load_bench()
+    cycles = bench.plan("tt")
+    errors = np.array([error for error, _, _ in cycles[bench.SETTLE:]])
+    assert errors[0] == pytest.approx(-errors[-1]) and errors[-1] > 8 * 10e-12
+    assert all(code == 0 for _, _, code in cycles)
+
+
+def test_dither_sources_hold_each_code_over_its_conversion():
+    bench = load_bench()
+    cycles = [(0.0, 1e-9, code) for code in (0, 5, 2, 7, 1, 0)]
+    lines = bench.dither_sources(cycles, VDD).splitlines()
+    for bit in range(tdc.DITHER_BITS):
+        time, level = pwl_points(next(line for line in lines if line.startswith("vd%d_src" % bit)))
+        for i, (_, _, code) in enumerate(cycles):
+            rising = bench.FIRST_EDGE + i * bench.PERIOD
+            window = np.linspace(rising - 0.4 * bench.PERIOD, rising + 0.4 * bench.PERIOD, 9)
+            assert np.interp(window, time, level) == pytest.approx(VDD * ((code >> bit) & 1))
+
+
+def test_saturation_plan_covers_early_late_and_missing():
+    bench = load_bench()
+    errors, bursts = bench.saturation_plan()
+    counted = [error for error in errors[bench.SETTLE:]]
+    assert None in counted
+    assert max(e for e in counted if e is not None) >= 3e-9
+    assert min(e for e in counted if e is not None) <= -3e-9
+    assert len(bursts) == sum(error is not None for error in errors)
+    ends = [start + cycles / bench.CLOCK for start, cycles in bursts]
+    assert all(end < start for end, (start, _) in zip(ends, bursts[1:]))
+
+
+def test_clock_bursts_count_their_cycles():
+    bench = load_bench()
+    _, bursts = bench.saturation_plan()
+    line = next(line for line in bench.clock_source(bursts, VDD).splitlines() if line.startswith("vclk_src"))
+    time, level = pwl_points(line)
+    rises = np.flatnonzero((level[1:] > VDD / 2) & (level[:-1] < VDD / 2))
+    assert rises.size == sum(cycles for _, cycles in bursts)
+

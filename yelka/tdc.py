@@ -2,14 +2,47 @@
 
 import numpy as np
 
-from yelka import wave
-
 BITS = 17
 MIDDLE = 8
+DITHER_BITS = 3
+DITHER_LEVELS = 8
 
 
 class MeasurementError(ValueError):
     pass
+
+
+def rises(time, values, level):
+    """Rising crossings of level, from a cubic through the four points around each.
+
+    Linear interpolation between the sparse points of a loose time step moves an
+    edge by up to a picosecond, which is a tenth of the vernier step.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
+        raise MeasurementError("need a time column and a waveform of the same length")
+    if not np.all(np.isfinite(values)) or np.any(np.diff(time) < 0):
+        raise MeasurementError("waveform holds a gap or a step back in time")
+    keep = np.concatenate(([True], np.diff(time) > 0))
+    time, values = time[keep], values[keep]
+    above = values > level
+    found = []
+    for i in np.flatnonzero(~above[:-1] & above[1:]):
+        lo, hi = max(i - 1, 0), min(i + 3, time.size)
+        span = slice(lo, hi)
+        t0, dt = time[i], time[i + 1] - time[i]
+        x = (time[span] - t0) / dt
+        crossing = None
+        if hi - lo >= 4:
+            roots = np.roots(np.polyfit(x, values[span] - level, 3))
+            roots = roots[(np.abs(roots.imag) < 1e-9) & (roots.real >= 0) & (roots.real <= 1)].real
+            if roots.size:
+                crossing = roots.min()
+        if crossing is None:
+            crossing = (level - values[i]) / (values[i + 1] - values[i])
+        found.append(t0 + crossing * dt)
+    return np.array(found)
 
 
 def _bit_names(data):
@@ -44,11 +77,8 @@ def conversions(data, vdd, period, sample_phase=0.9):
     names = _bit_names(data)
     if not 0.5 < sample_phase < 1.0:
         raise MeasurementError("sample phase must lie between half and one period")
-    try:
-        ref_edges = wave.crossings(time, ref, vdd / 2, "rise")
-        div_edges = wave.crossings(time, div, vdd / 2, "rise")
-    except wave.MeasurementError as error:
-        raise MeasurementError(str(error))
+    ref_edges = rises(time, ref, vdd / 2)
+    div_edges = rises(time, div, vdd / 2)
 
     ref_edges = ref_edges[ref_edges + sample_phase * period <= time[-1]]
     if ref_edges.size == 0:
@@ -166,6 +196,71 @@ def saturation_errors(errors, bits, limit):
         raise MeasurementError("saturation needs early, late and missing div edges")
     wrong = np.sum(early & (codes != BITS)) + np.sum((late | missing) & (codes != 0))
     return int(wrong)
+
+
+def path_skews(data, vdd, period, ref_path, div_path):
+    """Per ref edge, the delay along ref_path less that along div_path, where div has an edge.
+
+    A path is a pair of node names, and each delay runs from the first rising
+    edge of the first node after the port edge to the first rising edge of the
+    second after that. A delay added on the ref side ahead of the line starts
+    moves every threshold by the same amount, so a change of the skew is a shift
+    of the thresholds. The result is nan where no div edge lies within half a
+    period.
+    """
+    if "time" not in data:
+        raise MeasurementError("no time column")
+    if len(ref_path) != 2 or len(div_path) != 2:
+        raise MeasurementError("a path is a pair of nodes")
+    time = np.asarray(data["time"], dtype=float)
+    names = ("ref", "div") + tuple(ref_path) + tuple(div_path)
+    ref, div, ref_from, ref_to, div_from, div_to = [rises(time, _column(data, name), vdd / 2) for name in names]
+
+    def following(edges, edge, name):
+        after = edges[(edges >= edge) & (edges < edge + period / 2)]
+        if after.size == 0:
+            raise MeasurementError("no %s edge within half a period of its port edge" % name)
+        return after[0]
+
+    def delay(port_edge, start, end, path):
+        first = following(start, port_edge, path[0])
+        return following(end, first, path[1]) - first
+
+    skews = np.full(ref.size, np.nan)
+    for i, edge in enumerate(ref):
+        near = div[np.abs(div - edge) < period / 2]
+        if near.size > 1:
+            raise MeasurementError("two div edges within half a period of ref edge %d" % i)
+        if near.size == 1:
+            skews[i] = delay(edge, ref_from, ref_to, ref_path) - delay(near[0], div_from, div_to, div_path)
+    return skews
+
+
+def dither_step(codes, skews):
+    """Delay added per dither LSB, and the mean shift at each code from code 0.
+
+    The step is the least-squares slope of the skew on the code. Every code 0
+    to 7 must appear with a finite skew.
+    """
+    codes = np.asarray(codes)
+    skews = np.asarray(skews, dtype=float)
+    if codes.shape != skews.shape or codes.ndim != 1:
+        raise MeasurementError("need one skew per dither code")
+    if np.any(np.isnan(skews)):
+        raise MeasurementError("a dither cycle has no div edge")
+    if set(codes.tolist()) != set(range(DITHER_LEVELS)):
+        raise MeasurementError("dither codes must cover 0 to %d" % (DITHER_LEVELS - 1))
+    means = np.array([skews[codes == code].mean() for code in range(DITHER_LEVELS)])
+    levels = np.arange(DITHER_LEVELS)
+    slope = np.polyfit(levels, means, 1)[0]
+    return slope, means - means[0]
+
+
+def dither_ratio(step_added, vernier_step):
+    """The dither step against an eighth of the mean vernier step."""
+    if not vernier_step > 0:
+        raise MeasurementError("vernier step must be positive")
+    return step_added / (vernier_step / DITHER_LEVELS)
 
 
 def thresholds_from_run(run, vdd, period, name="wave"):
