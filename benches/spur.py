@@ -19,7 +19,7 @@ FIRST_REF = 2e-9  # first reference edge at the source
 CODE_DELAY = 0.5e-9  # logic flop and line buffer after the reference edge at the source
 DIV_HIGH = 0.6e-9  # the divider's terminal-count pulse
 SEQUENCE = 8  # the code sequence repeats every 8 reference cycles
-SETTLE_CYCLES = 3
+SETTLE = 25e-9  # first reference edge to the window; a window 10 ns later gained 1.5 dB at tt
 LINE_COUNT = 16  # lines fitted either side of the carrier, 12.5 MHz apart
 
 Q_LINES = ["q%d" % k for k in range(17)]
@@ -74,11 +74,11 @@ def clock_lines(name, vdd, high):
     ]) + "\n"
 
 
-def spur_deck(corner, band, sequence, cycles):
+def spur_deck(corner, band, sequence, stop):
     vdd = corner["vdd"]
+    cycles = int(np.ceil((stop - FIRST_REF) * F_REF))
     plan = [(band, code) for code in (sequence * (cycles // len(sequence) + 1))[:cycles]]
     body, _ = dco.fixture(plan, 1 / F_REF, vdd, lead=FIRST_REF + CODE_DELAY)
-    stop = FIRST_REF + cycles / F_REF
     loads = "\n".join("cw_%s %s 0 5f $ 25 um of metal 2 to the logic\n"
                       "x%s_load %s 0 0 vddd vddd %s_n sky130_fd_sc_hd__inv_1" % (q, q, q, q, q)
                       for q in Q_LINES)
@@ -103,7 +103,7 @@ def spur_deck(corner, band, sequence, cycles):
         ".ic v(outp)=%g v(outn)=%g" % (vdd + 0.05, vdd - 0.05),
         spice.control("tran %g %g 0 %g" % (STEP, stop, STEP), vectors, "spur"),
         ".end",
-    ]) + "\n", stop
+    ]) + "\n"
 
 
 def tdc_errors(data, vdd, first, cycles):
@@ -130,9 +130,8 @@ def main():
         except loop.BenchError as error:
             raise BenchError(str(error))
         sequence = codes.lock_sequence(fit["preset"], SEQUENCE)
-        cycles = SETTLE_CYCLES + SEQUENCE
-        text, stop = spur_deck(corner, fit["band"], sequence, cycles)
-        run = spice.run(text, "spur")
+        stop = FIRST_REF + SETTLE + SEQUENCE / F_REF
+        run = spice.run(spur_deck(corner, fit["band"], sequence, stop), "spur")
         runs.append(run)
 
         data = run.data("spur")
@@ -141,7 +140,7 @@ def main():
                                F_REF / SEQUENCE, LINE_COUNT)
         lower, upper = spectrum.sideband_dbc(found, F_REF)
         fractional = max(found.dbc(k) for k in range(-SEQUENCE + 1, SEQUENCE) if k != 0)
-        errors = tdc_errors(data, vdd, FIRST_REF, cycles)
+        errors = tdc_errors(data, vdd, FIRST_REF, int((stop - FIRST_REF) * F_REF))
         figures += [
             ("band", fit["band"]), ("preset_fine", "%.3f" % fit["preset"]),
             ("fine_code", min(sequence)), ("fine_fraction", "%.3f" % (np.mean(sequence) - min(sequence))),

@@ -1,0 +1,2 @@
+.subckt level a y vdd vss
+xfirst a y vdd vss inverter
