@@ -55,8 +55,6 @@ module pll_ctrl (
   logic [1:0]        slip_sign;
   logic signed [5:0] e;
   logic signed [9:0] e_fine;
-  logic signed [4:0] error_m;
-  logic        [3:0] error_r;
   logic              end_code;
 
   // Filter
@@ -171,8 +169,6 @@ module pll_ctrl (
       .slip_sign(slip_sign),
       .e        (e),
       .e_fine   (e_fine),
-      .m        (error_m),
-      .r        (error_r),
       .end_code (end_code)
   );
 
@@ -191,8 +187,7 @@ module pll_ctrl (
       .ki_acq    (ki_acq),
       .gain      (gain),
       .offset    (offset),
-      .m         (error_m),
-      .r         (error_r),
+      .e         (e_fine),
       .code_next (code_next),
       .code      (code),
       .y         (y),

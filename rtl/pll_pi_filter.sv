@@ -15,8 +15,7 @@ module pll_pi_filter (
     input  logic        [15:0] ki_acq,      // 0.16
     input  logic        [15:0] gain,        // 4.12
     input  logic signed [3:0]  offset,      // fine LSB added to y
-    input  logic signed [4:0]  m,           // e = 16 m - r in eighths of a half step
-    input  logic        [3:0]  r,
+    input  logic signed [9:0]  e,           // half steps, 3 fractional bits
     output logic        [6:0]  code_next,   // settles before the edge that loads the lines
     output logic        [6:0]  code,
     output logic        [22:0] y,           // 7.16
@@ -45,6 +44,7 @@ module pll_pi_filter (
   logic signed [WIDE-1:0] shift;
   logic signed [WIDE-1:0] p_in;         // G KP, or G (KP + KI) when integrating
   logic signed [WIDE-1:0] i_in;
+  logic signed [WIDE-1:0] gain_wide;    // G KP alone, for the clamped cases
   logic signed [WIDE-1:0] acc_sum;
   logic signed [WIDE-1:0] y_free;
   logic signed [WIDE-1:0] y_top;
@@ -64,7 +64,6 @@ module pll_pi_filter (
   logic                   y_over;
   logic                   y_under;
   logic        [6:0]      code_run;
-  logic signed [8:0]      m16;
 
   // GAIN PRODUCTS
   // Registered, so a new gain or gain set reaches the lines two edges after its write.
@@ -86,27 +85,24 @@ module pll_pi_filter (
     end
 
   // CANDIDATE SUMS
-  // e = 16 m - r keeps the error's own adder off this path, and every sum
-  // below is one tree of partial products from the register outputs. y and
-  // the sigma-delta sum are formed beside the accumulator for its three
+  // Every sum below is one tree of partial products from register outputs.
+  // y and the sigma-delta sum are formed beside the accumulator for its three
   // cases (inside the rails, clamped at 64, clamped at 0) and picked after.
   assign acc_wide     = $signed(WIDE'(acc));
   assign residue_wide = $signed(WIDE'(residue));
   assign top_wide     = $signed(WIDE'(TOP));
   assign shift        = WIDE'(offset) <<< FRAC;
-  assign m16          = 9'(m) <<< 4;
   assign p_in         = $signed(WIDE'(integrate ? {1'b0, gain_s} : {2'b0, gain_p}));
   assign i_in         = $signed(WIDE'(integrate ? gain_i : 24'd0));
+  assign gain_wide    = $signed(WIDE'(gain_p));
 
-  assign acc_sum  = acc_wide + i_in * m16 - i_in * $signed({1'b0, r});
-  assign y_free   = acc_wide + p_in * m16 - p_in * $signed({1'b0, r}) + shift;
-  assign z_free   = acc_wide + residue_wide + p_in * m16 - p_in * $signed({1'b0, r}) + shift;
-  assign y_top    = top_wide + $signed(WIDE'(gain_p)) * m16 - $signed(WIDE'(gain_p)) * $signed({1'b0, r}) + shift;
-  assign z_top    = top_wide + residue_wide + $signed(WIDE'(gain_p)) * m16 -
-                    $signed(WIDE'(gain_p)) * $signed({1'b0, r}) + shift;
-  assign y_bottom = $signed(WIDE'(gain_p)) * m16 - $signed(WIDE'(gain_p)) * $signed({1'b0, r}) + shift;
-  assign z_bottom = residue_wide + $signed(WIDE'(gain_p)) * m16 - $signed(WIDE'(gain_p)) * $signed({1'b0, r}) +
-                    shift;
+  assign acc_sum  = acc_wide + i_in * e;
+  assign y_free   = acc_wide + p_in * e + shift;
+  assign z_free   = acc_wide + residue_wide + p_in * e + shift;
+  assign y_top    = top_wide + gain_wide * e + shift;
+  assign z_top    = top_wide + residue_wide + gain_wide * e + shift;
+  assign y_bottom = gain_wide * e + shift;
+  assign z_bottom = residue_wide + gain_wide * e + shift;
 
   // ACCUMULATOR
   assign acc_over  = acc_sum > top_wide;

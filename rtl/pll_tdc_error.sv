@@ -9,33 +9,35 @@ module pll_tdc_error (
     input  logic        [1:0] slip_sign,  // 01 slips ahead, 10 slips behind
     output logic signed [5:0] e,          // 2 q - 17, odd, never zero
     output logic signed [9:0] e_fine,     // e less the dither, 3 fractional bits
-    output logic signed [4:0] m,          // e_fine = 16 m - r
-    output logic        [3:0] r,
     output logic              end_code
 );
+
+  logic signed [4:0] high;
+  logic        [3:0] low;
 
   assign e        = $signed({1'b0, ones}) * 6'sd2 - 6'sd17;
   assign end_code = (ones == 5'd0) || (ones == 5'd17);
 
   // The dither delays the reference, which raises q by d/8 of a step on
   // average, so (2d - 7)/8 half steps are subtracted. In eighths of a half
-  // step that is e_fine = 16 (q - 8) - r with r = 2d + 1, or r = 8 undithered.
-  // The filter takes m and r, which need no carry chain from q.
+  // step, e_fine = 16 (q - 9) + (15 - 2d), or 16 (q - 9) + 8 undithered. The
+  // low four bits never carry into the high ones, so the filter gets e_fine
+  // without an adder from q.
   always_comb begin
-    m = 5'($signed({1'b0, ones}) - 6'sd8);
-    r = subtract ? {d, 1'b1} : 4'd8;
+    high = 5'($signed({1'b0, ones}) - 6'sd9);
+    low  = subtract ? {~d, 1'b1} : 4'd8;
 
     // FREQUENCY AID
     // At an end code the slips since the phase left the range give the sign.
     if (aid && end_code && slip_sign == 2'b01) begin
-      m = 5'sd9;
-      r = 4'd8;
+      high = 5'sd8;
+      low  = 4'd8;
     end else if (aid && end_code && slip_sign == 2'b10) begin
-      m = -5'sd8;
-      r = 4'd8;
+      high = -5'sd9;
+      low  = 4'd8;
     end
   end
 
-  assign e_fine = 10'(m) * 10'sd16 - $signed({6'd0, r});
+  assign e_fine = {high[4], high, low};
 
 endmodule

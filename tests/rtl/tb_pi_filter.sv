@@ -20,7 +20,7 @@ module tb_pi_filter;
   logic signed [3:0]  offset = '0;
   logic signed [4:0]  m = '0;
   logic        [3:0]  r = 4'd8;
-  int                 e;
+  logic signed [9:0]  e;
   logic        [6:0]  code_next;
   logic        [6:0]  code;
   logic        [22:0] y;
@@ -44,8 +44,7 @@ module tb_pi_filter;
       .ki_acq    (ki_acq),
       .gain      (gain),
       .offset    (offset),
-      .m         (m),
-      .r         (r),
+      .e         (e),
       .code_next (code_next),
       .code      (code),
       .y         (y),
@@ -82,7 +81,6 @@ module tb_pi_filter;
     longint y_sum;
     longint z;
     longint value;
-    e      = 16 * int'(m) - int'(r);
     step_p = model_gain_p * e;
     step_i = integrate ? model_gain_i * e : 0;
     shift  = longint'(offset) <<< 23;
@@ -120,6 +118,9 @@ module tb_pi_filter;
       end
 
   // STIMULUS
+  // Every e that the error can take: 16 m - r with m from -8 to 9 and r from 1 to 15.
+  assign e = 10'(16 * int'(m) - int'(r));
+
   task automatic random_errors(input int cycles, input int bias);
     for (int n = 0; n < cycles; n++) begin
       @(negedge clk);

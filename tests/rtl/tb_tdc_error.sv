@@ -10,8 +10,6 @@ module tb_tdc_error;
   logic        [1:0] slip_sign;
   logic signed [5:0] e;
   logic signed [9:0] e_fine;
-  logic signed [4:0] m;
-  logic        [3:0] r;
   logic              end_code;
   int                errors = 0;
 
@@ -23,14 +21,12 @@ module tb_tdc_error;
       .slip_sign(slip_sign),
       .e        (e),
       .e_fine   (e_fine),
-      .m        (m),
-      .r        (r),
       .end_code (end_code)
   );
 
   task automatic check(input int expected_fine, input string what);
     #1;
-    if (e_fine !== 10'(expected_fine) || 16 * int'(m) - int'(r) != expected_fine) begin
+    if (e_fine !== 10'(expected_fine)) begin
       if (errors < 20) $display("ERROR %s: ones %0d d %0d gives %0d eighths, expected %0d", what, ones, d, e_fine,
                                 expected_fine);
       errors++;

@@ -10,16 +10,17 @@ The architecture allows two reference cycles from the TDC compare to the fine li
 
 ## Fixes
 
-- The error reaches the filter as e = 16 m - r in eighths of a half step, with m = q - 8 and r = 2d + 1 (or 8 without dither). m and r need no carry chain, and every filter sum is a single tree of partial products from register outputs: acc + G KI e, acc + G (KP + KI) e + residue, and the same for the two clamped cases. The rail choice comes after the trees.
+- The error reaches the filter as a register output with no carry chain: e_fine = 16 (q - 9) + low, where low is 15 - 2d with dither and 8 without, so the four low bits never carry. The frequency aid only forces both parts.
+- Every filter sum is a single tree of partial products from register outputs: acc + G KI e, acc + G (KP + KI) e + residue, and the same for the two clamped cases. The rail choice comes after the trees.
 - G KP, G KI and G (KP + KI) are registered products, so a gain write acts two edges after the write edge.
 - The slip count, the rail-rule decision and the band-search preset are registered. A band step therefore lands one cycle after its evidence, and the preset one cycle after the count, inside the ten-cycle divider restart.
 - The normaliser registers e before its regression, and its restoring division uses one subtraction a cycle.
 
 ## Estimate
 
-We ran the stock flow's synthesis step on the RTL (`make synth` of the installed flow for sky130hd with the slang front end, which maps adders as Kogge-Stone and products with Booth) and then OpenROAD repair_design and repair_timing without placement or wires, timed at ss_100C_1v60 with a 5% late derate, the reference at 10 ns and q arriving 5.5 ns after the rising edge. The worst setup slack is -17.3 ns (total -5538 ns) and the cell area 0.177 mm2. The worst path runs from the registered slip count through the frequency aid into a product tree, which the synthesis builds as about eleven full adders in series (13 ns), then a fast final adder, the rail choice and the thermometer, 27 ns in all. Every other long path follows the same trees.
+We ran the stock flow's synthesis step on the RTL (`make synth` of the installed flow for sky130hd with the slang front end, which maps adders as Kogge-Stone and products with Booth) and then OpenROAD repair_design and repair_timing without placement or wires, timed at ss_100C_1v60 with a 5% late derate, the reference at 10 ns and q arriving 5.5 ns after the rising edge. The worst setup slack is -16.7 ns (total -5528 ns) and the cell area 0.170 mm2. The worst path runs from the registered ones count through the Booth encoding and about twelve full adders in series (11 ns), a fast final adder, the rail choice and the thermometer, 26.4 ns in all. Every other long path follows the same trees.
 
-These figures come from a synthesised netlist without placement and are not the flow's result, but they show that one period at ss cannot hold the filter as written. A well-balanced tree of these eleven rows would need five full-adder levels, which would bring the path near 11 ns, still above the period with the derate. Meeting the ss corner needs one of:
+These figures come from a synthesised netlist without placement and are not the flow's result, but they show that one period at ss cannot hold the filter as written. The synthesis sums the eight rows of each tree as a chain rather than a balanced tree, and even a balanced tree (four full-adder levels) would leave the path near 10 ns before the derate. Meeting the ss corner needs one of:
 
 - a register after the product trees, which makes the latency three cycles and needs gains designed for three, or
 - trees built by hand, which the plain-arithmetic rule for the filter excludes.
