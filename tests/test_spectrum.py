@@ -80,6 +80,18 @@ def test_harmonics_do_not_leak_into_the_sidebands():
     assert spur(t, v)[1] == pytest.approx(-60.0, abs=0.2)
 
 
+def test_drifting_carrier_keeps_its_sidebands():
+    t = time_axis()
+    drift = 1.5e13  # 1.2 MHz over the window, as after start-up
+    sweep = np.pi * drift * (t - 50e-9) ** 2
+    v = 0.6 * np.cos(2 * np.pi * CARRIER * t + sweep + 0.001 * np.sin(2 * np.pi * F_REF * t))
+    found = spectrum.lines(t, v, START, STOP, SPACING, 16)
+    assert found.drift == pytest.approx(drift, rel=0.01)
+    assert found.carrier_hz == pytest.approx(CARRIER, abs=5e3)
+    assert spectrum.sideband_dbc(found, F_REF)[0] == pytest.approx(-66.0, abs=0.3)
+    assert found.dbc(1) < -90
+
+
 # LARGER SIDEBAND, BOTH ORDERS
 
 def test_upper_sideband_larger():

@@ -17,6 +17,7 @@ class SpectrumError(ValueError):
 class Lines:
     carrier_hz: float
     carrier: float            # amplitude, V
+    drift: float              # Hz/s, linear drift of the carrier over the window
     spacing: float            # Hz between lines
     offsets: np.ndarray       # line numbers k, the line lies at carrier_hz + k spacing
     amplitudes: np.ndarray    # V
@@ -57,22 +58,24 @@ def _crossing_estimate(t, v):
     return (times.size - 1) / (times[-1] - times[0])
 
 
-def _basis(t, carrier, spacing, offsets):
-    columns = [np.ones_like(t)]
+def _basis(x, carrier, drift, spacing, offsets):
+    """Lines that share the carrier's linear frequency drift (Hz/s), x from the window centre."""
+    sweep = 0.5 * drift * x * x
+    columns = [np.ones_like(x)]
     for k in offsets:
-        phase = 2 * np.pi * (carrier + k * spacing) * t
+        phase = 2 * np.pi * ((carrier + k * spacing) * x + sweep)
         columns += [np.cos(phase), np.sin(phase)]
     for h in range(2, HARMONICS + 1):
-        phase = 2 * np.pi * h * carrier * t
+        phase = 2 * np.pi * h * (carrier * x + sweep)
         columns += [np.cos(phase), np.sin(phase)]
     return np.column_stack(columns)
 
 
-def _fit(t, v, carrier, spacing, offsets):
+def _fit(x, v, carrier, drift, spacing, offsets):
     # Normal equations by einsum, which stays off the threaded BLAS. The basis is
     # nearly orthogonal, so they are well conditioned. lstsq took a hundred times
     # longer on a loaded machine.
-    basis = _basis(t, carrier, spacing, offsets)
+    basis = _basis(x, carrier, drift, spacing, offsets)
     gram = np.einsum("ij,ik->jk", basis, basis)
     weights = np.linalg.solve(gram, np.einsum("ij,i->j", basis, v))
     residual = v - basis @ weights
@@ -85,7 +88,8 @@ def lines(t, v, start, stop, spacing, count):
 
     The window must hold a whole number of line periods (1 / spacing), so that every line
     of a modulation that repeats with that period is orthogonal to the others. The
-    carrier is first estimated from zero crossings, then moved to the least residual.
+    carrier is first estimated from zero crossings, then moved with its drift to the
+    least residual. carrier_hz is the frequency at the window centre.
     """
     if spacing <= 0 or int(count) != count or count < 1:
         raise SpectrumError("spacing must be positive and count a positive integer")
@@ -99,21 +103,29 @@ def lines(t, v, start, stop, spacing, count):
 
     grid = np.linspace(start, stop, int(np.ceil((stop - start) * guess * POINTS_PER_CYCLE)) + 1)
     samples = np.interp(grid, t, v)
+    x = grid - 0.5 * (start + stop)
     offsets = np.arange(-count, count + 1)
 
-    def residual(carrier):
-        return _fit(grid, samples, carrier, spacing, offsets)[1]
+    # A carrier that still drifts after start-up smears into every line, so the
+    # carrier frequency and a linear drift are fitted together.
+    frequency_unit = spacing / 100
+    drift_unit = spacing / (stop - start) / 10
 
-    reach = 0.25 * spacing
-    best = optimize.minimize_scalar(residual, bounds=(guess - reach, guess + reach), method="bounded",
-                                    options={"xatol": 1e-6 * spacing})
-    if not best.success:
+    def residual(point):
+        return _fit(x, samples, guess + point[0] * frequency_unit, point[1] * drift_unit, spacing, offsets)[1]
+
+    best = optimize.minimize(residual, [0.0, 0.0], method="Nelder-Mead",
+                             options={"xatol": 1e-4, "fatol": 1e-15 * float(samples @ samples), "maxiter": 2000,
+                                      "initial_simplex": [[0.0, 0.0], [1.0, 0.0], [0.0, 1.0]]})
+    carrier_hz = guess + best.x[0] * frequency_unit
+    drift = best.x[1] * drift_unit
+    if not best.success or abs(carrier_hz - guess) > 0.25 * spacing:
         raise SpectrumError("carrier fit did not converge")
-    amplitudes, _ = _fit(grid, samples, best.x, spacing, offsets)
+    amplitudes, _ = _fit(x, samples, carrier_hz, drift, spacing, offsets)
     carrier = amplitudes[count]
     if not carrier > 0.5 * np.max(amplitudes):
         raise SpectrumError("no dominant carrier in the window")
-    return Lines(float(best.x), float(carrier), spacing, offsets, amplitudes)
+    return Lines(float(carrier_hz), float(carrier), float(drift), spacing, offsets, amplitudes)
 
 
 def sideband_dbc(found, offset_hz):
