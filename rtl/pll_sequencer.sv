@@ -145,8 +145,8 @@ module pll_sequencer (
   assign track_mode    = track;
   assign calibrating   = state >= BAND_SEARCH && state <= LOCKED;
   assign counting_time = !track_mode && state >= PULL_IN && state <= TRACK;
-  assign target     = (n_sel ? 16'd32 : 16'd31) << ((stage == SUCCESSIVE) ? 3 : 4);
-  assign measured   = edge_count - window_start;
+  assign target        = (n_sel ? 16'd32 : 16'd31) << ((stage == SUCCESSIVE) ? 3 : 4);
+  assign measured      = edge_count - window_start;
 
   // SLIPS
   // Divider edges less reference cycles, taken against a base that follows
@@ -171,9 +171,9 @@ module pll_sequencer (
   assign rail_active = !track_mode && ((state == PULL_IN && !restarting) || state == LOCKED);
 
   assign step_up_now   = rail_active && continuing && acc_top &&
-                     ((rail_run >= RAIL_CYCLES && !end_code && drift >= OUTWARD) || slips > slips_at_clamp);
+                         ((rail_run >= RAIL_CYCLES && !end_code && drift >= OUTWARD) || slips > slips_at_clamp);
   assign step_down_now = rail_active && continuing && acc_bottom &&
-                     ((rail_run >= RAIL_CYCLES && !end_code && drift <= -OUTWARD) || slips < slips_at_clamp);
+                         ((rail_run >= RAIL_CYCLES && !end_code && drift <= -OUTWARD) || slips < slips_at_clamp);
 
   // BAND CHECK BEFORE NORMALISATION
   assign check_up   = state == NORMALISE && count == 8'd0 && !band_checked &&
