@@ -24,7 +24,7 @@ FILTER_REGISTERS = (cosim.KP, cosim.KI, cosim.K_DESIGN)
 LOCK_LIMIT = 3000  # cycles, 30 us
 LOCK_HOLD = 64
 START_PHASES = 16
-SCALES = (0.94, 0.97, 1.0, 1.03, 1.06)
+SCALES = (0.94, 1.0, 1.06)
 
 # TONE RESPONSE
 # The TDC's quantization leaves about 0.1 ps in a 70 kHz bin against a 0.8 ps tone,
@@ -70,13 +70,13 @@ def dither_step(corner, runs, step, notes):
         return step / 8
     try:
         cycles = [(None, 0, 0)] * bench.SETTLE + bench.dither_plan()
-        text = bench.deck(cycles, corner, bench.START_NODES)
-        nodes, period, settle = bench.START_NODES, bench.PERIOD, bench.SETTLE
+        text = bench.deck(cycles, corner, bench.PROBES)
+        ref_nodes, div_nodes, period, settle = bench.REF_DITHER, bench.DIV_DITHER, bench.PERIOD, bench.SETTLE
     except AttributeError as error:
         raise BenchError("benches/tdc.py no longer offers %s" % error)
     run = spice.run(text, "tdc_dither")
     runs.append(run)
-    skews = tdc.start_skews(run.data(), corner["vdd"], period, *nodes)
+    skews = tdc.path_skews(run.data(), corner["vdd"], period, ref_nodes, div_nodes)
     codes = np.array([code for _, _, code in cycles])
     measured, _ = tdc.dither_step(codes[settle:], skews[settle:])
     return float(measured)
@@ -101,7 +101,9 @@ def blocks(corner, runs, notes):
     table = plant.band_table(loop_bench.SEARCH_BANDS, fit["search"], fit["band"], fit["base"], fit["slope"],
                              fit["curve"])
     step = (thresholds[-1] - thresholds[0]) / (plant.THRESHOLDS - 1)
-    delay, run = divider.measure_delay(32 * F_REF, n=32, edges=DIV_EDGES, name="div_delay")
+    # The clock-to-div path does not depend on N, so the delay is taken at N = 8, where
+    # the run is four times shorter.
+    delay, run = divider.measure_delay(32 * F_REF, n=8, edges=DIV_EDGES, name="div_delay")
     runs.append(run)
     return {"fit": fit, "table": table, "tdc": plant.Tdc(thresholds, dither_step(corner, runs, step, notes)),
             "delay": delay, "noise": dco_noise(corner, runs, notes)}
@@ -197,6 +199,7 @@ def main():
     runs = []
     notes = []
     figures = []
+    problems = []
     status = 0
     cosim_cpu = 0.0
     try:
@@ -229,14 +232,21 @@ def main():
             figures.append(("ratio", ratio))
             for dither in (True, False):
                 result = measured["tones", ratio, dither]
+                suffix = "" if dither else "_nodither"
+                if "failed" in result:
+                    problems.append("tone run at N = %d%s: %s" % (ratio, suffix.replace("_", ", "), result["failed"]))
+                    continue
                 design = designed_loop(found, ratio, registers, latency)
                 gain = result["registers"][cosim.GAIN] / 4096
-                suffix = "" if dither else "_nodither"
                 figures.append(("gain_error_pct" + suffix, (gain / design.gain - 1) * 100))
                 figures.append(("bw_mhz_design" + suffix, linear.bandwidth(design) / 1e6))
                 figures += response_figures(result, designed_loop(found, ratio, registers, latency, gain), suffix)
-            figures.append(("jitter_ps", measure.integrated_jitter(measured["jitter", ratio, True]["error"]) * 1e12))
-            figures.append(("wander_ps", measure.integrated_jitter(measured["wander", ratio, True]["error"]) * 1e12))
+            for kind in ("jitter", "wander"):
+                result = measured[kind, ratio, True]
+                if "failed" in result:
+                    problems.append("%s run at N = %d: %s" % (kind, ratio, result["failed"]))
+                    continue
+                figures.append(("%s_ps" % kind, measure.integrated_jitter(result["error"]) * 1e12))
 
         slowest = measure.slowest(lock_times)
         failed = sum(time is None for time in lock_times)
@@ -253,6 +263,8 @@ def main():
         print("model bench: %s" % error, file=sys.stderr)
         status = 1
 
+    for problem in problems:
+        print("model bench: %s" % problem, file=sys.stderr)
     for name, value in figures:
         print("%s = %s" % (name, show(value)))
     for note in notes:

@@ -82,7 +82,12 @@ async def execute(job, logic):
     codes = await logic.reset([tuple(write) for write in job["writes"]])
     result = {}
     if job.get("cold") and kind != "cold":
-        codes, result["lock_cycle"] = await lock(loop, logic, codes, job)
+        try:
+            codes, result["lock_cycle"] = await lock(loop, logic, codes, job)
+        except cosim.CosimError as error:
+            codes, status = await read_registers(loop, logic, codes, [cosim.STATUS])
+            status = status[cosim.STATUS]
+            return {"failed": "%s, state %d, cause %d" % (error, (status >> 4) & 0xF, (status >> 8) & 0x7)}
         codes, result["registers"] = await read_registers(loop, logic, codes, job.get("reads", []))
 
     if kind == "tones":

@@ -187,6 +187,7 @@ async def normalise_at_rails(case):
     # specification's least, where the band search can end with the code near a rail.
     k_design = None
     entries = []
+    misses = []
     tdc = plant.Tdc.from_dict(case.setup["tdc"])
     for code in (32, 0, 4, 8, 12, 52, 56, 59, 63):
         table = case.table(32 * F_REF, code=code, lsb_scale=0.85)
@@ -202,7 +203,9 @@ async def normalise_at_rails(case):
         lsb = jobs.local_lsb(table, codes.band, codes.fine)
         product = status["gain"] * lsb / (32 * F_REF * F_REF * tdc.step)
         if abs(product / k_design - 1) > 0.1:
-            return "target at code %d: G K is %.3f against %.3f" % (code, product, k_design)
+            misses.append("G K %.3f at code %d" % (product, code))
+    if misses:
+        return "%s against %.3f (entries at codes %s)" % (", ".join(misses), k_design, sorted(set(entries)))
     if min(entries) >= RAIL_MARGIN or max(entries) <= 64 - RAIL_MARGIN:
         return "NORMALISE was entered only at codes %s" % sorted(set(entries))
     return None
