@@ -19,7 +19,7 @@ FIRST_REF = 2e-9  # first reference edge at the source
 CODE_DELAY = 0.5e-9  # logic flop and line buffer after the reference edge at the source
 DIV_HIGH = 0.6e-9  # the divider's terminal-count pulse
 SEQUENCE = 8  # the code sequence repeats every 8 reference cycles
-SETTLE = 25e-9  # first reference edge to the window; a window 10 ns later gained 1.5 dB at tt
+SETTLE = 25e-9  # first reference edge to the window, the carrier still drifts a little there
 LINE_COUNT = 16  # lines fitted either side of the carrier, 12.5 MHz apart
 
 Q_LINES = ["q%d" % k for k in range(17)]
@@ -146,6 +146,7 @@ def main():
             ("fine_code", min(sequence)), ("fine_fraction", "%.3f" % (np.mean(sequence) - min(sequence))),
             ("carrier_ghz", "%.5f" % (found.carrier_hz / 1e9)),
             ("carrier_v", "%.3f" % found.carrier),
+            ("carrier_drift_mhz_per_us", "%.2f" % (found.drift / 1e12)),
             ("spur_lower_dbc", "%.2f" % lower), ("spur_upper_dbc", "%.2f" % upper),
             ("fractional_spur_dbc", "%.2f" % fractional),
             ("tdc_error_min", int(errors.min())), ("tdc_error_max", int(errors.max())),

@@ -175,7 +175,8 @@ def mean_power(time, data, terms, supply_voltage, start, stop):
     time = np.asarray(time, dtype=float)
     if time.ndim != 1 or time.size < 2 or np.any(np.diff(time) <= 0):
         raise SupplyError("time must increase")
-    if time[0] > start or time[-1] < stop or not stop > start:
+    slack = 0.5 * np.median(np.diff(time))  # the ends may fall a rounding short of the window
+    if time[0] > start + slack or time[-1] < stop - slack or not stop > start:
         raise SupplyError("data covers %.4g..%.4g s, the window needs %.4g..%.4g s"
                           % (time[0], time[-1], start, stop))
     inside = (time >= start) & (time <= stop)
