@@ -1,0 +1,13 @@
+# Loop bandwidth with a short dither step
+
+## What was seen
+
+In the model at tt the loop ran at 3.0 MHz for N = 31 and 3.8 MHz for N = 32 with dither on, against 1.65 and 1.83 MHz with the same thresholds and registers when the dither step was an eighth of the mean TDC step. With dither off it ran at 10.3 and 10.6 MHz. The fitted gain scale was 1.8 to 1.9 against 1.1.
+
+## Cause
+
+The dither step that the tdc bench's deck gave at tt was 0.78 ps, 0.55 of an eighth of the 11.42 ps mean step. The eight dither codes then cover only about 0.48 of a step, so at about 1 ps rms of time error the TDC is still half a bang-bang detector, and its gain in lock is close to twice the linear one. This is the case of R12 and R23, and the architecture holds the dither step to 0.9 to 1.1 of an eighth of the step for it.
+
+## Fix
+
+The dither stage of the TDC must be sized to the ratio of 0.9 to 1.1. The model bench takes the step from the tdc bench's own deck at every run, so its bandwidth follows the TDC without a change in the model.

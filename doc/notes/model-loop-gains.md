@@ -1,0 +1,26 @@
+# Tracking gains for two cycles of latency
+
+## What was seen
+
+With the logic's reset gains (KP 0.17, KI 0.002, K_DESIGN 0.2) the model at tt put the loop at 1.65 MHz for N = 31 and 1.83 MHz for N = 32, with an ideal dither step. The linear loop with the same registers and the measured latency of two cycles gives 1.55 MHz, so the gains miss the specification's 1.5 MHz before any error of the TDC or of normalisation.
+
+## Cause
+
+KP and KI were carried over from a design for four cycles of latency and a different normalised gain. The architecture designs tracking for 1.1 MHz and zeta 1.1 at the measured latency, with G K held at K_DESIGN by normalisation.
+
+## Fix
+
+The linear design at G K = 0.2 and two cycles gives the values below, and the acquisition gains keep their ratios of 2 and 4. With them the model at tt gave 1.13 and 1.21 MHz with 1.15 and 1.09 dB of peaking (ideal dither step, design DCO noise). The fitted gain scale of 1.09 to 1.16 is the TDC's nonuniform thresholds and the normalisation error, and both leave the figures inside 0.8 to 1.5 MHz.
+
+| Register | Reset now | Linear design for two cycles |
+|---|---|---|
+| KP | 11141 (0.170) | 8175 (0.1247) |
+| KI | 131 (0.0020) | 84 (0.00128) |
+| KP_ACQ | 22282 | 16350 |
+| KI_ACQ | 524 | 336 |
+
+These are reset values of the register block, which the model bench does not override.
+
+## Count and band registers
+
+The band table that fits the dco bench's tt figures (3.443 GHz at band 0 fine 0, 2.813 GHz at band 31 with every line on, 35.9% least overlap) has a fine LSB of 514 kHz and a coarse step of 20.7 MHz at 3.2 GHz. A coarse step is then 40 fine LSB and a 128-cycle count is 12.2 LSB, where BAND_LSB resets to 32 and COUNT_LSB to 10.0. The presets from the count therefore fall about 20% short, which pull-in absorbs in the logic bench, but the values should follow the DCO.
