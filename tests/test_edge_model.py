@@ -321,3 +321,24 @@ def test_dithered_standin_loop_has_its_designed_bandwidth():
     fitted, misfit = measure.fit_loop(frequencies, gains, design)
     assert linear.bandwidth(fitted) == pytest.approx(linear.bandwidth(design), rel=0.15)
     assert misfit < 0.25
+
+
+# CHECKS OF THE LOGIC BENCH
+
+def test_band_holds_target_at_both_ends():
+    table = lc_table()
+    band = jobs.nearest_band(table, 32)
+    assert edge.holds_target(table, band, 32)
+    assert not edge.holds_target(table, 0, 32)
+    assert not edge.holds_target(table, 31, 32)
+    top = table.frequency(band, 0) / F_REF
+    assert edge.holds_target(table, band, top * 0.9999)
+    assert not edge.holds_target(table, band, top * 1.0001)
+
+
+def test_held_values():
+    assert edge.held([5, 5, 5])
+    assert not edge.held([5, 5, 6])
+    assert not edge.held([6, 5, 5])
+    with pytest.raises(measure.MeasurementError):
+        edge.held([])
