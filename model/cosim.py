@@ -179,9 +179,7 @@ class RtlLogic:
             cal_fail=(packed >> 18) & 1)
 
     async def reset(self, writes):
-        """Reset, then the register writes, and the model starts on the next edge.
-
-        A write to address None waits that many cycles."""
+        """Reset, then the register writes, and the model starts on the next edge."""
         from cocotb.triggers import Timer
 
         dut = self.dut
@@ -190,14 +188,7 @@ class RtlLogic:
         dut.rst_n.value = 1
         await Timer(PERIOD_PS - PERIOD_PS // 4 + WAKE_PS, "ps")
         for address, value in writes:
-            if address is None:
-                while self.bus.busy:
-                    self.bus.advance()
-                    await self.period
-                for _ in range(value):
-                    await self.period
-            else:
-                self.bus.write(address, value)
+            self.bus.write(address, value)
         while self.bus.busy:
             self.bus.advance()
             await self.period
@@ -206,7 +197,6 @@ class RtlLogic:
 
     async def step(self, word, edges):
         """Hand over the TDC word and the divider edges of this period, and wait one period."""
-        dut = self.dut
         self.q_handle.value = word
         now = self.cycle * PERIOD_PS * 1e-12 + WAKE_PS * 1e-12
         for edge in edges:
@@ -238,14 +228,12 @@ def control(ratio, track=False, dither=True):
 
 
 def track_writes(band, preset, ratio, gain=1.0, kp=None, ki=None, dither=True):
-    """Registers of a start-in-track run from preset codes, with the reset gains unless given.
-
-    The loop starts 24 edges after the last write, which covers a serial gain product."""
+    """Registers of a start-in-track run from preset codes, with the reset gains unless given."""
     writes = [(PRESET_COARSE, band), (PRESET_FINE, int(round(preset * 65536))),
               (GAIN, int(round(gain * 4096)))]
     if kp is not None:
         writes += [(KP, int(round(kp * 65536))), (KI, int(round(ki * 65536)))]
-    return writes + [(None, 24), (CTRL, control(ratio, track=True, dither=dither))]
+    return writes + [(CTRL, control(ratio, track=True, dither=dither))]
 
 
 def cold_writes(ratio, dither=True):
