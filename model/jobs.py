@@ -14,8 +14,7 @@ def make_plant(job, cycles):
 
     # The first divider edge reaches the TDC start_offset after reference edge 0.
     frequency = table.frequency(job.get("band", table.band), job.get("preset", plant.MID_CODE))
-    loop.phase = job.get("dco_phase", 0.0)
-    loop.next_launch = loop.phase + (job.get("start_offset", 0.0) - delay) * frequency
+    loop.next_launch = (job.get("start_offset", 0.0) - delay) * frequency
     return loop
 
 

@@ -198,12 +198,12 @@ class Plant:
 
         rng = np.random.default_rng(seed)
         if noise is None:
-            self.drift = None
+            self.increments = None
             self.reference = None
             self.conversion = None
         else:
             f0 = float(np.mean(self.grid[BANDS // 2]))
-            self.drift = dco_increments(noise, f0, cycles, rng).tolist()
+            self.increments = dco_increments(noise, f0, cycles, rng).tolist()
             self.reference = (rng.standard_normal(cycles) * reference_sigma(noise)).tolist()
             self.conversion = (rng.standard_normal(cycles) * noise.conversion).tolist()
 
@@ -215,10 +215,10 @@ class Plant:
         frequency = self.grid[codes.band][codes.fine] + self.offset
         self.offset += self.drift_rate
         advance = frequency * PERIOD
-        if self.drift is not None:
-            if k >= len(self.drift):
-                raise PlantError("noise was drawn for %d cycles" % len(self.drift))
-            advance -= frequency * self.drift[k]
+        if self.increments is not None:
+            if k >= len(self.increments):
+                raise PlantError("noise was drawn for %d cycles" % len(self.increments))
+            advance -= frequency * self.increments[k]
         rate = advance / PERIOD
         end = self.phase + advance
 
