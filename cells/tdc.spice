@@ -95,8 +95,8 @@ xout qb q vddd vss tdc_inv_port
 * control lines. Off, both devices see a reversed or zero gate drive and only
 * overlap and depletion charge remain, so the delay step tracks the vernier step.
 .subckt tdc_load_switched a on_p on_n vddd vss
-xpl out a on_p vddd sky130_fd_pr__pfet_01v8 w=0.74 l=0.15 ad=0.21 as=0.21 pd=2.06 ps=2.06 $ an eighth of the step on one line inverter
-xnl out a on_n vss sky130_fd_pr__nfet_01v8 w=0.74 l=0.15 ad=0.21 as=0.21 pd=2.06 ps=2.06 $ an eighth of the step on one line inverter
+xpl out a on_p vddd sky130_fd_pr__pfet_01v8 w=0.76 l=0.15 ad=0.22 as=0.22 pd=2.1 ps=2.1 $ an eighth of the step on one line inverter, centred between ss and ff
+xnl out a on_n vss sky130_fd_pr__nfet_01v8 w=0.76 l=0.15 ad=0.22 as=0.22 pd=2.1 ps=2.1 $ an eighth of the step on one line inverter, centred between ss and ff
 .ends tdc_load_switched
 
 .subckt tdc_dither a y on_p0 on_n0 on_p1 on_n1 on_p2 on_n2 vddd vss

@@ -1,16 +1,26 @@
 # Vernier TDC
 
-The TDC compares the rising edges of ref and div and gives a thermometer code q0 to q16 on vddd. q_k is high when t_ref - t_div > (k - 8) step, so div early reads high codes. The cell contains 665 transistors.
+The TDC compares the rising edges of ref and div and gives a thermometer code q0 to q16 on vddd. q_k is high when t_ref - t_div > (k - 8) step, so div early reads high codes. The dither code d on d0 to d2 delays the reference path by d/8 of a step. The cell holds 717 MOSFETs. Its gates are local subcircuits inside tdc, so the file holds a single top-level subcircuit.
 
 ## Design
 
-Both inputs pass through equal port inverters and then through an edge-capture latch each. The latch is set by a pulse of three inverter delays on the rising edge and cleared by a short pulse after the falling reference edge. The converter therefore sees exactly one rising edge a side in each reference cycle, whatever the duty cycle of div. A div edge that comes up to half a period before ref has already set its latch when ref arrives, so every arbiter sees div first and the code is 17. A late or missing div edge leaves the ref side first everywhere, and the code is 0.
+Both inputs pass through equal port inverters and then through an edge-capture latch each. The latch is set by a pulse of three inverter delays on the rising edge and cleared by a pulse of five inverter delays after the falling reference edge. The converter therefore sees exactly one rising edge a side in each reference cycle, whatever the width of the div pulse. A div edge that comes up to half a period before ref has already set its latch when ref arrives, so every arbiter sees div first and the code is 17. A late or missing div edge leaves the ref side first everywhere, and the code is 0.
 
-The two captured edges drive two half-lines of eight stages each. In the upper half ref runs through fast stages and div through slow ones, and in the lower half the roles are swapped. Arbiter 8 compares the two start nodes directly, so the middle threshold sits at zero error by symmetry and no trimmed offset is needed (mid-riser). Arbiter 8 + m compares tap m of the upper half and arbiter 8 - m tap m of the lower half, which gives thresholds at +m and -m steps. Splitting the range this way keeps the longest path to eight stages, which halves the accumulated mismatch of a single 16-stage line.
+The two captured edges pass through the dither stages and then drive two half-lines of eight stages each. In the upper half ref runs through fast stages and div through slow ones, and in the lower half the roles are swapped. Arbiter 8 compares the two start nodes (rs and ds) directly, so the middle threshold sits at zero error by symmetry and no trimmed offset is needed (mid-riser). Arbiter 8 + m compares tap m of the upper half and arbiter 8 - m tap m of the lower half, which gives thresholds at +m and -m steps. Splitting the range this way keeps the longest path to eight stages, which halves the accumulated mismatch of a single 16-stage line.
 
-- A stage is two inverters of four times the unit (nfet 1.68 um, pfet 3.36 um). A slow stage also carries the gates of an nfet and a pfet of 1.68 um on its middle node, and the delay of that load is the step (9.6 ps at tt, a little under the 11 ps target). Minimum devices have about 56 mV of threshold mismatch in this kit, which moved single thresholds by up to 18 ps (see tdc-failures.md).
+- A stage is two inverters of four times the unit (nfet 1.68 um, pfet 3.36 um). A slow stage also carries the gates of an nfet and a pfet of 1.68 um on its middle node, and the delay of that load is the step (9.9 ps at tt, under the 11 ps target). Minimum devices have about 56 mV of threshold mismatch in this kit, which moved single thresholds by up to 18 ps (see tdc-failures.md).
 - Every tap drives an inverter of the same size, and the two inverters of an arbiter feed a cross-coupled NOR latch. The line load does not depend on the latch state. The ref side of each latch carries a dummy inverter that matches the flop on the div side.
 - The retiming flops are true single-phase flops clocked by ck, which rises at the falling reference edge, each followed by a static output inverter. The clear pulse starts two gates after ck, so every flop has captured before the lines and latches reset. q changes about 0.3 ns after the falling edge and is stable at the next rising edge.
+
+### Dither
+
+The dither stage on the ref side is one line inverter driving a node that carries seven switched loads (one for d0, two for d1, four for d2), followed by a drive inverter to rs. A switched load is the slow stage's load inverter at 0.76 um, with the source of its pfet on the control line on_p and that of its nfet on on_n. With the bit set, on_p is at vddd and on_n at ground, and the load acts as the slow-stage load does. With the bit clear the two lines are swapped, both devices see a reversed or zero gate drive, and only their overlap and depletion charge remain. The div side carries the same stage with every load tied off, so d = 0 adds no offset.
+
+The step and the dither both come from the gate charge of the same kind of load on a line inverter, so they follow each other over the corners. The unit width was set from the ratio at ss and ff, which moved apart by 8 % in scratch runs, to centre the two between 0.9 and 1.1.
+
+The bits are not exactly binary. In a scratch run at tt, d = 1 shifted the thresholds by 1.5 ps, d = 2 by 2.6 ps and d = 4 by 4.6 ps, against 1.24, 2.48 and 4.95 ps for the mean slope. Each reading carries about 0.25 ps of numerical noise, so only the trend (the first unit counts for more than the later ones) is clear.
+
+d must hold still while the rising edge passes the dither stage, about 0.3 ns after ref at the port. The bench changes d at the falling reference edge, and a change near the rising edge has not been simulated.
 
 ## Ports
 
@@ -18,35 +28,38 @@ The two captured edges drive two half-lines of eight stages each. In the upper h
 |---|---|---|
 | ref | input | reference clock from the kit's sky130_fd_sc_hd__clkbuf_4 |
 | div | input | divider output, rising edge only |
+| d0 to d2 | input | dither code, d0 the LSB, static CMOS from the logic |
 | q0 to q16 | output | thermometer code, retimed on the falling ref edge |
 | vddd | supply | 1.8 V digital supply |
 | vss | supply | ground |
 
 ## Bench
 
-benches/tdc.py drives ref from an 80 ps source through a kit buf_2 and clkbuf_4, and div through the same pair, all on vddd. vddd is fed through 1 nH and 0.3 ohm and decoupled by 50 pF of MIM. Each q drives a kit inv_1. The error is measured at the ports at vdd/2, so the delays of the buffers and their mismatch do not enter the result.
+benches/tdc.py drives ref from an 80 ps source through a kit buf_2 and clkbuf_4, div through the same pair and d0 to d2 through kit buf_2 cells, all on vddd. vddd is fed through 1 nH and 0.3 ohm and decoupled by 50 pF of MIM. Each q drives a kit inv_1. The error is measured at the ports at vdd/2 from a cubic through the four points around each crossing, so the delays of the buffers and their mismatch do not enter the result. The bench makes two runs.
 
-One run holds a settling cycle, a fine sweep and the saturation cycles. The fine sweep covers 9.5 expected steps either side of zero error at a quarter of the expected step (2.5 ps at tt). In these cycles div falls together with ref. Each threshold is placed at the midpoint of the split between the readings of its bit that fits best. The saturation cycles put div 0.3, 2.5 and 4.5 ns early and late with high times of 0.4 to 6 ns, then add a cycle with no div edge and one in which div stays high from the cycle before. An input beyond 0.25 ns must read 17 when early and 0 when late or missing.
+The sweep run holds a settling cycle, the fine sweep and nine dither cycles. The fine sweep covers 9.5 expected steps either side of zero error at half the expected step (5 ps at tt), so every code wider than half a step is read at least once. In these cycles div falls together with ref. Each threshold is placed at the midpoint of the split between the readings of its bit that fits best. Mismatch samples sweep 11 steps either side, because mismatch in the kit buffers moves the port error by up to 10 ps from the source offset and the middle threshold moves by up to two steps.
 
-Mismatch samples skip the saturation cycles, because only their thresholds are judged, and sweep 12 steps either side at half a step. The wider span is needed because mismatch in the kit buffers moves the port error by up to 10 ps from the source offset.
+The dither cycles step d through 0 to 7 and back to 0 at zero error, with d changed at the falling edge. The skew of a cycle is the delay across the ref dither stage (ref_p to rs) less that across the div one (div_p to ds). A change of this skew moves every threshold by the same amount, because the stage sits ahead of the line starts. dither_step_ps is the least-squares slope of the skew on d, and dither_ratio is that slope against step_ps / 8.
 
-The run uses trap with reltol=1e-4, trtol=1 and a 200 ps maximum step. The default tolerances moved the thresholds by several ps (see tdc-failures.md).
+The saturation run adds the transistor divider to the deck. It counts N = 8 on a 3.2 GHz clock from two kit clock inverters, and the clock runs in bursts of whole counts, so each reference cycle sees at most one div edge. The divider then costs time steps only around its own edges. div keeps the divider's own pulse, 0.71 ns at tt. The cases put div 3 ns early, leave one cycle without an edge and put div 3 ns late. The bench checks that each div edge lies within 1 ns of its planned place, and saturation_errors counts the cases that do not read 17 when early or 0 when late or missing. The divider's first edge comes 9 clk cycles into the first burst, because rst_n rises while the clock is stopped.
+
+Both runs use trap with trtol=1, bypass and a 200 ps maximum step (see tdc-failures.md for the looser settings). Mismatch samples skip the saturation run.
 
 ## Results
 
-Schematic, signoff sim of bench tdc, on a shared machine:
+Schematic, `signoff sim signoff/yelka.toml tdc --corner C --samples 0 -j 1` at each corner on a shared machine:
 
-| Figure | tt | ss | ff | ff, mismatch sample 1 |
-|---|---|---|---|---|
-| step_ps | 9.60 | 12.70 | 7.74 | 7.49 |
-| step_max_ps | 12.53 | 15.21 | 8.20 | 12.20 |
-| offset_ps | 1.25 | 1.90 | 1.04 | 5.37 |
-| missing_codes | 0 | 0 | 0 | 0 |
-| saturation_errors | 0 | 0 | 0 | not run |
-| cpu_s | 1417 | 1413 | 1479 | 675 |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| step_ps | 9.907 | | |
+| step_max_ps | 15.95 | | |
+| offset_ps | 2.071 | | |
+| missing_codes | 0 | | |
+| dither_step_ps | 1.2389 | | |
+| dither_ratio | 1.000 | | |
+| saturation_errors | 0 | | |
+| cpu_s | 289 | | |
 
-The sample ran at a pitch of 4 ps, so its step_max_ps carries up to 4 ps of quantization. Its offset of 5.4 ps is above half a step. It comes from mismatch in the port inverters and edge-capture latches, which are still of unit size. The second sample at ff had its lowest threshold beyond the sweep of that time (9 steps), which is why the sample span is now 12 steps. It has not been rerun.
+step_max_ps carries up to a half step of quantization at each end of a spacing, so it overstates the widest code at this pitch.
 
-The power has not been measured.
-
-The bench takes far more than its budget of 3 CPU minutes a corner. A conversion costs about 650 time points at the tolerances above, and the nominal sweep needs 87 conversions. Coarser tolerances are cheaper by half but give false bubbles.
+The bench does not meet its CPU budget of 3 minutes a corner and 1 a sample. A conversion costs about 4.5 CPU seconds at trtol 1 with bypass, and a corner needs 49 of them in the sweep run and about 40 s for the saturation run.

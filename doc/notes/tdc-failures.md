@@ -19,3 +19,28 @@ At the default trtol of 7, or at trtol=1 with the default reltol, the arbiter de
 ## Missing codes under mismatch
 
 The first complete design used minimum inverters in the lines and arbiters (nfet 0.42 um, pfet 0.84 um). It met the step, missing-code and saturation figures at tt, ss and ff without mismatch, but the first mismatch sample at ff read 5 missing codes. Thresholds moved by up to 18 ps, and t1 fell below t0. The kit scales the threshold mismatch of nfet_01v8 by a geometry factor that is 4.1 at w=0.42 l=0.15, which gives about 56 mV (1 sigma) for a minimum device against 13 mV at w=1.68. The line inverters, the tap inverters and the NOR latches are now four times the unit (nfet 1.68 um, pfet 3.36 um), and the slow-stage load is scaled with them, so the step is unchanged.
+
+## Dither ports shorted to the arbiter outputs
+
+The first cut named the div-first outputs of the arbiters d0 to d16. When the dither ports d0 to d2 were added, three arbiter outputs were tied to the bench's dither drivers, and the first sweep read no edge at the line starts after the first conversion. The arbiter outputs are now rf0 to rf16 and df0 to df16.
+
+## Clear pulse too short at the first conversion
+
+At the default tolerances the clear pulse, three inverter delays wide, pulled clr_n down only to 1.03 V after the first falling reference edge. Both capture latches stayed set, so the next conversion saw no rising edge at rs and ds. Later cycles cleared to 0.07 V, which is why the sweep of the first cut, whose first counted conversion followed a settling cycle, did not show it. The clear now spans five inverter delays (cd2 against cd7), which is still far shorter than the 4.5 ns before the earliest div edge that must be captured.
+
+## Edge timing at the loop's tolerances
+
+A local sweep of 13 conversions at 1 ps steps around threshold 9 at tt compared four settings:
+
+| Setting | CPU s a conversion | Port error against plan | Codes |
+|---|---|---|---|
+| reltol 1e-4, trtol 1 | 11 to 13 | within 0.1 ps | monotonic |
+| trtol 1, bypass | 4.3 | within 1.0 ps | monotonic, threshold 1 ps lower |
+| trtol 2, bypass | 3.4 | within 2.4 ps | one reversal |
+| default, 50 ps maximum step (the loop's) | 2.4 | within 3.6 ps | two reversals |
+
+The bench runs at trtol 1 with bypass. The loop's own setting would read reversals as missing codes. At reltol 1e-4 about 40 % of the time points of a conversion fall in the phase after the falling edge, where the lines and latches reset, and only about 20 % in the quiet parts of the cycle, so a shorter reference period would not save much.
+
+## Dither step measured from the ports
+
+The first dither measurement took the delay from the ref port to rs less that from the div port to ds. At trtol 1 the two d = 0 cycles of one run differed by 1.0 ps, which is most of a dither step. Across the dither stage alone (ref_p to rs against div_p to ds) they differed by 0.24 ps, so the bench measures there. The stage is the only part of either path that d reaches, so both give the same mean shift.
