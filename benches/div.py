@@ -13,17 +13,18 @@ STEP = 1.0 / (3.8e9 * 50)  # 50 steps a cycle at the fastest planned DCO
 MARGIN = 1.05
 MARGIN_STEPS = 25  # a cycle of the margin run, no tank in it
 TANK_WINDOW = 5e-9
+SWING_SETTLED = 0.01  # the peak of a sampled sine reads up to 0.2% low at 50 steps a cycle
 OPTIONS = "bypass=1"
 
-# The DCO run requests are placed by cycles at F_MID, which keeps each inside its 31-cycle window
-# from 3.15 to 3.6 GHz. The stop time is taken at F_SLOW, so the slowest corner still shows two
-# periods of 8 before it.
+# The DCO run steps N from 8 to 31 to 32. Its requests are placed by cycles at F_MID, which keeps
+# each inside its window of loads from 3.15 to 3.6 GHz, the first with about 1.7 cycles to spare.
+# The stop is taken at F_SLOW, so the slowest corner still shows two periods of 32.
 F_MID = 3.4e9
 F_SLOW = 3.15e9
 RELEASE = 3e-9  # clk_div is clean from the first nanosecond
-REQUEST_32 = 53  # cycles after the release, between the first two loads of 31
-REQUEST_8 = 115  # between the first two loads of 32
-DCO_STOP = 186
+REQUEST_31 = 20.5  # cycles after the release, between the first two loads of 8
+REQUEST_32 = 47.5  # between the first two loads of 31
+DCO_STOP = 162
 
 # Margin run, in cycles of its own exact clock
 LEAD_CYCLES = 12  # the clkbuf's coupling and bias settle before the first reference edge
@@ -32,14 +33,73 @@ ARM_8 = 124  # taken by the falling edge at 139.5
 MARGIN_STOP = 196
 RESTART_N = 31
 
-# With the divider on clk_div the operating point falls into the bias cell's zero-current state,
-# from which it takes 50 ns or more to start. Holding the beta multiplier's two gates near their
-# running values during the operating point avoids it, and they are free from the first step on.
-BIAS_START = ".ic v(xbias.nb)=0.72 v(xbias.pb)=0.67\n"
+
+def bias_front(vdd):
+    """Supplies, bias cell at its default trim and clkbuf on the tank nets outp and outn."""
+    return "\n".join([
+        dco.supply("vdda", vdd).rstrip(),
+        dco.supply("vddd", vdd).rstrip(),
+        "Xbuf_high vddd 0 0 vddd vddd bias_high sky130_fd_sc_hd__buf_2",
+        "Xbuf_low 0 0 0 vddd vddd bias_low sky130_fd_sc_hd__buf_2",
+        "Xbias vdda 0 bias_high bias_low bias_high vbias ib_buf bias",
+        "Xtail_diode vbias vbias 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ the DCO tail's mirror diode",
+        "Xclkbuf outp outn ib_buf clk_out clk_div vdda vddd 0 clkbuf",
+        "cw_spine clk_out 0 0.5p $ 2.5 mm of clock spine",
+        "Xspine clk_out 0 0 vddd vddd spine_in sky130_fd_sc_hd__clkbuf_16",
+    ]) + "\n"
 
 
-def code_gates(q32, q8, clk, supply="vddd"):
-    """The divider on clk, with p and s for N = 31, then 32 once q32 is set, then 8 once q8 is too."""
+def bias_start(vdd):
+    """An .ic that holds the bias cell's beta multiplier at its own operating point.
+
+    With the divider on clk_div, the operating point of the whole deck falls into a low-current
+    state of the bias cell, from which it creeps up over tens of ns (12 ns to start clk_div at ss
+    and -40 C). The bias cell and clkbuf alone find their running point, so the div decks start
+    from its nb and pb, which are free from the first step on."""
+    text = "\n".join([
+        "* bias operating point for the div decks",
+        spice.includes().rstrip(),
+        spice.kit_cells().rstrip(),
+        bias_front(vdd).rstrip(),
+        "Rtank_p vdda outp 100",
+        "Rtank_n vdda outn 100",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "print v(xbias.nb) v(xbias.pb)",
+        "quit",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    run = spice.run(text, "div_bias")
+    return ".ic v(xbias.nb)=%.4f v(xbias.pb)=%.4f\n" % (run.measure("v(xbias.nb)"), run.measure("v(xbias.pb)")), run
+
+
+
+def divider_lines(ports, clk, supply):
+    power = "0 0 %s %s" % (supply, supply)
+    return "\n".join([
+        "Xtie %s tie_high tie_low sky130_fd_sc_hd__conb_1" % power,
+        "Xdivider %s %s rst_n div %s 0 divider" % (clk, ports, supply),
+        "cw_div div 0 4f $ 40 um of metal 2 to the TDC and the Gray counter",
+        "Xdiv_load div %s div_n sky130_fd_sc_hd__inv_1" % power,
+    ]) + "\n"
+
+
+def codes_from_8(q31, q32, clk, supply="vddd"):
+    """The divider on clk at N = 8, then 31 once q31 is set, then 32 once q32 is set as well."""
+    # 8 is P = 00100, 31 is P = 01111 with S = 1, 32 is P = 10000
+    power = "0 0 %s %s" % (supply, supply)
+    lines = [
+        "Xcode_w %s %s %s code_w sky130_fd_sc_hd__and2b_1" % (q32, q31, power),
+        "Xcode_p2 %s %s code_p2 sky130_fd_sc_hd__inv_1" % (q32, power),
+    ]
+    ports = "code_w code_w code_p2 code_w %s code_w tie_low tie_low" % q32
+    return "\n".join(lines) + "\n" + divider_lines(ports, clk, supply)
+
+
+def codes_from_31(q32, q8, clk, supply="vddd"):
+    """The divider on clk at N = 31, then 32 once q32 is set, then 8 once q8 is set as well."""
     # 31 is P = 01111 with S = 1, 32 is P = 10000, 8 is P = 00100
     power = "0 0 %s %s" % (supply, supply)
     lines = [
@@ -47,13 +107,9 @@ def code_gates(q32, q8, clk, supply="vddd"):
         "Xcode_p2 %s %s %s code_p2 sky130_fd_sc_hd__nand2b_1" % (q8, q32, power),
         "Xcode_p4 %s %s %s code_p4 sky130_fd_sc_hd__and2b_1" % (q8, q32, power),
         "Xcode_s0 %s %s code_s0 sky130_fd_sc_hd__inv_1" % (q32, power),
-        "Xtie %s tie_high tie_low sky130_fd_sc_hd__conb_1" % power,
-        "Xdivider %s code_w code_w code_p2 code_w code_p4 code_s0 tie_low tie_low rst_n div %s 0 divider"
-        % (clk, supply),
-        "cw_div div 0 4f $ 40 um of metal 2 to the TDC and the Gray counter",
-        "Xdiv_load div %s div_n sky130_fd_sc_hd__inv_1" % power,
     ]
-    return "\n".join(lines) + "\n"
+    ports = "code_w code_w code_p2 code_w code_p4 code_s0 tie_low tie_low"
+    return "\n".join(lines) + "\n" + divider_lines(ports, clk, supply)
 
 
 def request(name, time, vdd):
@@ -66,20 +122,20 @@ def dco_load(vdd):
     div falls at the load edge, so each change lands just after a load and holds for a whole
     period, as the logic's changes on the falling reference edge do in lock."""
     lines = [
+        request("go31", RELEASE + REQUEST_31 / F_MID, vdd),
         request("go32", RELEASE + REQUEST_32 / F_MID, vdd),
-        request("go8", RELEASE + REQUEST_8 / F_MID, vdd),
+        "Xflop31 div_n go31 rst_n 0 0 vddd vddd q31 sky130_fd_sc_hd__dfrtp_1",
         "Xflop32 div_n go32 rst_n 0 0 vddd vddd q32 sky130_fd_sc_hd__dfrtp_1",
-        "Xflop8 div_n go8 rst_n 0 0 vddd vddd q8 sky130_fd_sc_hd__dfrtp_1",
     ]
-    return "\n".join(lines) + "\n" + code_gates("q32", "q8", "clk_div") + divider.reset_line(RELEASE, vdd)
+    return "\n".join(lines) + "\n" + codes_from_8("q31", "q32", "clk_div") + divider.reset_line(RELEASE, vdd)
 
 
-def plan_from(data, vdd):
+def plan_from(data, vdd, flops, values):
     """The schedule of N from the flop outputs, each of which must switch once."""
-    changes = [divider.rises(data, name, vdd) for name in ("v(q32)", "v(q8)")]
+    changes = [divider.rises(data, "v(%s)" % name, vdd) for name in flops]
     if any(edges.size != 1 for edges in changes):
         raise divider.MeasurementError("the code flops did not switch once each")
-    return [(0.0, 31), (changes[0][0], 32), (changes[1][0], 8)]
+    return [(0.0, values[0])] + [(edges[0], n) for edges, n in zip(changes, values[1:])]
 
 
 def judge(data, vdd, clk, plan, period, after):
@@ -91,19 +147,19 @@ def judge(data, vdd, clk, plan, period, after):
     return errors, table, (starts, loads, counts), clk_edges, rises
 
 
-def dco_run(c):
+def dco_run(c, start):
     """The DCO at band 0, fine 0, through clkbuf's clk_div into the divider."""
     vdd = c["vdd"]
     stop = RELEASE + DCO_STOP / F_SLOW
-    vectors = ["v(outp)", "v(outn)", "v(clk_div)", "v(div)", "v(q32)", "v(q8)"] + divider.probes()
+    vectors = ["v(outp)", "v(outn)", "v(clk_div)", "v(div)", "v(q31)", "v(q32)"] + divider.probes()
     text, _ = dco.deck([TOP], stop, STEP, vdd, vectors, "div_dco", lead=0.0,
-                       clk_div_load=BIAS_START + dco_load(vdd), options=OPTIONS,
+                       clk_div_load=start + dco_load(vdd), options=OPTIONS,
                        title="divider on the DCO at band 0, fine 0")
     run = spice.run(text, "div_dco")
     return run, run.data("div_dco")
 
 
-def margin_deck(freq, amplitude, vdd):
+def margin_deck(freq, amplitude, vdd, start):
     """clkbuf on a tank-like source at freq, clk_div into the divider, with a reference-like clock.
 
     rst_n is released by a kit flop on a rising reference edge, and N steps from 31 to 32 to 8
@@ -117,8 +173,6 @@ def margin_deck(freq, amplitude, vdd):
         spice.includes().rstrip(),
         spice.kit_cells().rstrip(),
         ".options method=trap " + OPTIONS,
-        dco.supply("vdda", vdd),
-        dco.supply("vddd", vdd),
         "Vvddv vddv_pin 0 dc %g" % vdd,
         "Rvddv_pkg vddv_pin vddv_pkg 0.3",
         "Lvddv_pkg vddv_pkg vddv 1n",
@@ -129,14 +183,8 @@ def margin_deck(freq, amplitude, vdd):
         "Vtank_n tank_n 0 sin(%g %g %.6g 0 0 180)" % (vdd, amplitude, freq),
         "Rtank_p tank_p outp 100",
         "Rtank_n tank_n outn 100",
-        "Xbuf_high vddd 0 0 vddd vddd bias_high sky130_fd_sc_hd__buf_2",
-        "Xbuf_low 0 0 0 vddd vddd bias_low sky130_fd_sc_hd__buf_2",
-        "Xbias vdda 0 bias_high bias_low bias_high vbias ib_buf bias",
-        "Xtail_diode vbias vbias 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ the DCO tail's mirror diode",
-        "Xclkbuf outp outn ib_buf clk_out clk_div vdda vddd 0 clkbuf",
-        "cw_spine clk_out 0 0.5p $ 2.5 mm of clock spine",
-        "Xspine clk_out 0 0 vddd vddd spine_in sky130_fd_sc_hd__clkbuf_16",
-        BIAS_START.rstrip(),
+        bias_front(vdd).rstrip(),
+        start.rstrip(),
 
         # REFERENCE, RESTART AND CODES
         divider.reference_clock(ref_freq, first_ref, vdd).rstrip(),
@@ -148,7 +196,7 @@ def margin_deck(freq, amplitude, vdd):
         "Xflop_rst ref arm por 0 0 vddr vddr rst_n sky130_fd_sc_hd__dfrtp_1",
         "Xflop32 ref_n go32 rst_n 0 0 vddr vddr q32 sky130_fd_sc_hd__dfrtp_1",
         "Xflop8 ref_n go8 rst_n 0 0 vddr vddr q8 sky130_fd_sc_hd__dfrtp_1",
-        code_gates("q32", "q8", "clk_div", "vddv").rstrip(),
+        codes_from_31("q32", "q8", "clk_div", "vddv").rstrip(),
 
         spice.control("tran %.4g %.6g 0 %.4g" % (period / MARGIN_STEPS, stop, period / MARGIN_STEPS),
                       ["v(clk_div)", "v(div)", "v(rst_n)", "v(q32)", "v(q8)", "i(Vvddv)"], "div_margin"),
@@ -162,15 +210,17 @@ def main():
     vdd = c["vdd"]
     cpu = 0.0
     try:
-        run, data = dco_run(c)
+        start, run_bias = bias_start(vdd)
+        cpu += run_bias.cpu_s
+        run, data = dco_run(c, start)
         cpu += run.cpu_s
         t = data["time"]
-        plan = plan_from(data, vdd)
+        plan = plan_from(data, vdd, ("q31", "q32"), (8, 31, 32))
 
         # The tank is still settling at the stop, so its top frequency and swing are extrapolated
         frequencies, amplitudes = divider.tank_windows(t, data["v(outp)"], data["v(outn)"], t[-1], TANK_WINDOW)
         fmax = divider.settled(frequencies)
-        swing = divider.settled(amplitudes)
+        swing = divider.settled(amplitudes, SWING_SETTLED)
         if fmax * STEP * 50 > 1.0:
             raise divider.MeasurementError("DCO at %.3f GHz is above the planned top" % (fmax / 1e9))
         settled = plan[1][0]
@@ -180,10 +230,10 @@ def main():
         delay = divider.delays(clk_edges, z1, pclk, div_edges[div_edges > settled])
 
         margin = fmax * MARGIN
-        run_b = spice.run(margin_deck(margin, swing, vdd), "div_margin")
+        run_b = spice.run(margin_deck(margin, swing, vdd, start), "div_margin")
         cpu += run_b.cpu_s
         data_b = run_b.data("div_margin")
-        plan_b = plan_from(data_b, vdd)
+        plan_b = plan_from(data_b, vdd, ("q32", "q8"), (31, 32, 8))
         release = divider.rises(data_b, "v(rst_n)", vdd)
         if release.size != 1:
             raise divider.MeasurementError("rst_n rose %d times in the margin run" % release.size)

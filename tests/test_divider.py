@@ -304,3 +304,10 @@ def test_tank_windows_beyond_the_run_fail():
     vp = 1.8 + 0.6 * np.sin(2 * np.pi * 3.3e9 * t)
     with pytest.raises(divider.MeasurementError):
         divider.tank_windows(t, vp, 3.6 - vp, 10e-9, 5e-9)
+
+
+def test_settled_tolerance_covers_sampling_ripple():
+    ripple = [0.5304, 0.5294, 0.5318]
+    with pytest.raises(divider.MeasurementError):
+        divider.settled(ripple)
+    assert divider.settled(ripple, 0.01) == 0.5318

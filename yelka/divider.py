@@ -15,7 +15,7 @@ SETUP = 2
 HOLD = 0.5
 
 MIN_PERIODS = 2
-SETTLED = 2e-4  # relative step between the last two tank windows taken as settled
+SETTLED = 2e-4  # relative step between the last two tank frequencies taken as settled
 MAX_RATIO = 0.9  # slowest geometric settling that is extrapolated
 PROBES = ("z1", "pclk")  # prescaler state and counter clock inside the cell
 
@@ -202,16 +202,16 @@ def missing_cycles(clk_edges, after):
     return int(np.sum(periods > 1.5 * np.median(periods)))
 
 
-def settled(values):
+def settled(values, tolerance=SETTLED):
     """The value that three successive window readings approach geometrically.
 
     A sequence that does not settle that way is an error, unless its last two readings agree
-    within SETTLED."""
+    within the relative tolerance."""
     if len(values) != 3 or not np.all(np.isfinite(values)) or values[-1] == 0:
         raise MeasurementError("three finite window readings are needed")
     first, second, last = (float(value) for value in values)
     step, next_step = second - first, last - second
-    if abs(next_step) <= SETTLED * abs(last):
+    if abs(next_step) <= tolerance * abs(last):
         return last
     ratio = next_step / step if step else np.inf
     if not 0 < ratio < MAX_RATIO:
