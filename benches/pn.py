@@ -129,21 +129,40 @@ def edges(data):
 
 # FREQUENCY
 
-def carrier(c, band, trim, shorted, runs):
-    """Frequency of the core at the chosen band before any kick, so that the kicks land where planned."""
+def carrier(c, band, trim, shorted, runs, check=True):
+    """Frequency and mean tail current of the core at the chosen band before any kick.
+
+    The kicks are planned from this period, so that they land where intended."""
     stop = FREQUENCY_RUN
     name = "pn_frequency_%s_trim%d" % ("short" if shorted else "rid", trim)
     run = spice.run(transient(c, band, stop, trim, shorted, [], name), name)
     runs.append(run)
     data = run.data(name)
-    f0 = wave.differential_frequency(data["time"], data["v(outp)"], data["v(outn)"], start=stop - 1.5e-9)
-    if abs(f0 - F_TARGET) > FREQUENCY_TOLERANCE:
+    crossings = edges(data)
+    crossings = crossings[crossings >= stop - 1.5e-9]
+    if crossings.size < 3:
+        raise BenchError("%s: fewer than three cycles" % name)
+    f0 = (crossings.size - 1) / (crossings[-1] - crossings[0])
+    if check and abs(f0 - F_TARGET) > FREQUENCY_TOLERANCE:
         raise BenchError("band %d runs at %.4f GHz, not near %.1f GHz" % (band, f0 / 1e9, F_TARGET / 1e9))
-    return f0
+    inside = (data["time"] >= crossings[0]) & (data["time"] <= crossings[-1])
+    current = np.trapezoid(data["@%s[id]" % TAIL][inside], data["time"][inside]) / (crossings[-1] - crossings[0])
+    return f0, current
+
+
+def pushing(points):
+    """Frequency against tail current (Hz/A) at each trim code, from (trim, f0, current) of every code."""
+    points = sorted(points)
+    currents = np.array([current for _, _, current in points])
+    frequencies = np.array([f0 for _, f0, _ in points])
+    if currents.size < 2 or np.any(np.diff(currents) <= 0):
+        raise BenchError("tail current does not rise with the trim code")
+    return dict(zip([trim for trim, _, _ in points], np.gradient(frequencies, currents)))
 
 
 def tank_loss(c, band, runs):
-    """Differential loss conductance of the tank and its loads, the pair taken out."""
+    """Differential loss conductance of the tank and its loads with the pair taken out, and the share
+    of a slow tail noise current that reaches the pair past coil_rid."""
     body = fixture(band, 10e-9, c["vdd"], DEFAULT_TRIM, False)
     text = "\n".join([
         "* DCO tank loss",
@@ -152,6 +171,7 @@ def tank_loss(c, band, runs):
         body,
         "Itank_p 0 outp dc 0 ac 0.5",
         "Itank_n outn 0 dc 0 ac 0.5",
+        "Itail xcore.tail src dc 0 ac 0",
         ".control",
         "set num_threads=1",
         "op",
@@ -161,6 +181,13 @@ def tank_loss(c, band, runs):
         "let btank = imag(ytank)",
         "let gtank = real(ytank)",
         "meas ac gres find gtank when btank=0 cross=1",
+        # A current from tail drain to source, as its noise flows, shares itself with the coil
+        "alter itank_p acmag=0",
+        "alter itank_n acmag=0",
+        "alter itail acmag=1",
+        "print @%s[gm]" % TAIL,
+        "ac lin 1 %g %g" % (OFFSET, OFFSET),
+        "print real(v(src))",
         "quit",
         ".endc",
         ".end",
@@ -170,7 +197,10 @@ def tank_loss(c, band, runs):
     loss = run.measure("gres") + (run.measure("@%s[gm]" % PAIR) - run.measure("@%s[gds]" % PAIR)) / 2
     if loss <= 0:
         raise BenchError("tank loss %g S is not positive" % loss)
-    return loss
+    share = 1 - run.measure("@%s[gm]" % TAIL) * run.measure("real(v(src))")
+    if not 0 < share <= 1:
+        raise BenchError("a tail noise current reaches the pair with a share of %g" % share)
+    return loss, share
 
 
 # KICKED RUNS
@@ -363,8 +393,14 @@ def device_noise(c, band, trim, shorted, points, runs):
 
 # ESTIMATE
 
-def estimate(c, band, loss, trim, shorted, phases, runs):
-    period = 1 / carrier(c, band, trim, shorted, runs)
+def estimate(c, band, tank, trim, shorted, phases, runs, f0, slope):
+    """Phase noise of one configuration from its kicked runs and device noise.
+
+    The tail's ISF is nearly constant, and its slow part (the 10 ns tail gate filter) is longer
+    than the kick spacing, so its mean is taken from the measured frequency pushing instead of
+    the kicks. The kicks still give the part folded from the carrier and its harmonics."""
+    loss, degeneration = tank
+    period = 1 / f0
     curves, data, ratios, residual = kicked(c, band, period, trim, shorted, phases, runs)
     first_kick = kick_plan(period, phases)[0][0]
     points, amplitude, current, frequency = bias_points(data, first_kick, shorted)
@@ -377,7 +413,9 @@ def estimate(c, band, loss, trim, shorted, phases, runs):
         "pair": [noise.Share(curves["pair"], pair_high, pair_low, pair_flicker),
                  noise.Share(noise.shift_half(curves["pair"]), noise.shift_half(pair_high),
                              noise.shift_half(pair_low), noise.shift_half(pair_flicker))],
-        "tail": [noise.Share(curves["tail"], tail_high, tail_low, tail_flicker)],
+        "tail": [noise.Share(curves["tail"], tail_high, 0.0, 0.0),
+                 noise.Share(np.full(GRID, 2 * math.pi * slope * (1.0 if shorted else degeneration)), 0.0,
+                             tail_low, tail_flicker)],
     }
     every = [share for group in shares.values() for share in group]
     result = {
@@ -410,15 +448,22 @@ def setup(corner, runs):
     return band, tank_loss(corner, band, runs)
 
 
+def carriers(corner, band, trims, runs):
+    found = {trim: carrier(corner, band, trim, False, runs) for trim in trims}
+    return found, pushing([(trim, f0, current) for trim, (f0, current) in found.items()])
+
+
 def dco_noise(corner, runs):
     """White-FM phase noise at 1 MHz and the 1/f3 corner of the default core, for the loop model."""
-    band, loss = setup(corner, runs)
-    default = estimate(corner, band, loss, DEFAULT_TRIM, False, PHASES_MODEL, runs)
+    band, tank = setup(corner, runs)
+    found, slopes = carriers(corner, band, (DEFAULT_TRIM - 1, DEFAULT_TRIM, DEFAULT_TRIM + 1), runs)
+    default = estimate(corner, band, tank, DEFAULT_TRIM, False, PHASES_MODEL, runs, found[DEFAULT_TRIM][0],
+                       slopes[DEFAULT_TRIM])
     return {
         "pn_1mhz_dbc": noise.dbc(default["pn_white"]),
         "pn_1mhz_total_dbc": noise.dbc(default["pn"]),
-        "flicker_corner_hz": default["corner"],
-        "f0_hz": default["frequency"],
+        "flicker_corner_hz": float(default["corner"]),
+        "f0_hz": float(default["frequency"]),
         "offset_hz": OFFSET,
     }
 
@@ -442,12 +487,13 @@ def default_trims():
 def main():
     c = spice.corner()
     runs = []
-    band, loss = setup(c, runs)
-
-    trims = {}
-    for trim in (DEFAULT_TRIM,) + tuple(t for t in range(4) if t != DEFAULT_TRIM):
-        trims[trim] = estimate(c, band, loss, trim, False, PHASES, runs)
-    shorted = estimate(c, band, loss, DEFAULT_TRIM, True, PHASES, runs)
+    band, tank = setup(c, runs)
+    found, slopes = carriers(c, band, range(4), runs)
+    trims = {trim: estimate(c, band, tank, trim, False, PHASES, runs, f0, slopes[trim])
+             for trim, (f0, _) in found.items()}
+    # Without the coil's 10 ohm the tail draws more, and pushing moves the carrier by up to 60 MHz
+    short_f0, _ = carrier(c, band, DEFAULT_TRIM, True, runs, check=False)
+    shorted = estimate(c, band, tank, DEFAULT_TRIM, True, PHASES, runs, short_f0, slopes[DEFAULT_TRIM])
     default = trims[DEFAULT_TRIM]
 
     codes = sorted(trims)
@@ -488,8 +534,8 @@ def main():
         print("pn_trim%d_dbc = %.2f" % (trim, noise.dbc(trims[trim]["pn"])))
         print("tail_trim%d_ma = %.3f" % (trim, trims[trim]["current"] * 1e3))
     print("trim_knee = %d" % knee)
-    pushing = np.polyfit([trims[k]["current"] for k in codes], [trims[k]["frequency"] for k in codes], 1)[0]
-    print("pushing_mhz_per_ma = %.2f" % (pushing / 1e9))
+    print("pushing_mhz_per_ma = %.2f" % (slopes[DEFAULT_TRIM] / 1e9))
+    print("tail_to_pair_share = %.3f" % tank[1])
     print("tail_mean_response_mhz_per_ma = %.2f" % (default["tail_mean"] / (2 * math.pi) / 1e9))
     print("trim_reset_rtl = %d" % rtl_trim)
     print("trim_loop_bench = %d" % loop_trim)

@@ -57,6 +57,19 @@ def test_each_group_keeps_its_own_decay():
     assert ratios["tail"] == pytest.approx(0.85, abs=1e-3)
 
 
+def test_crossing_inside_a_kick_is_left_out():
+    steps = [0.4e-12, -1.2e-12, 0.25e-12]
+    plus, minus, times = kicked_runs(steps, [0.2, 0.5, 0.8])
+    width = 2e-12
+    times[1] = 0.5 * (plus[15] + minus[15]) - 1e-12  # the crossing falls halfway through the kick
+    plus[15] += 0.5 * steps[1]
+    minus[15] -= 0.5 * steps[1]
+    plus[16:] += steps[1] * (1 - 0.7 ** np.arange(plus.size - 16))
+    minus[16:] -= steps[1] * (1 - 0.7 ** np.arange(minus.size - 16))
+    _, response, _, _ = noise.kick_response(plus, minus, times, CHARGE, width)
+    assert response[0] == pytest.approx(-2 * math.pi * steps[0] / PERIOD / CHARGE, rel=1e-3)
+
+
 def test_late_crossing_is_phase_lag():
     plus, minus, times = kicked_runs([0.5e-12, 0.5e-12], [0.2, 0.7])
     _, response, _, _ = noise.kick_response(plus, minus, times, CHARGE)
