@@ -83,6 +83,7 @@ module pll_ctrl (
   logic              settled;
   logic              detector_clear;
   logic              norm_start;
+  logic              norm_narrow;
   logic              norm_abort;
   logic              norm_done;
   logic              k_low;
@@ -244,6 +245,7 @@ module pll_ctrl (
       .slip_sign     (slip_sign),
       .dither_active (dither_active),
       .norm_start    (norm_start),
+      .norm_narrow   (norm_narrow),
       .norm_abort    (norm_abort),
       .detector_clear(detector_clear),
       .gain_load     (gain_load),
@@ -274,7 +276,7 @@ module pll_ctrl (
       .code      (code),
       .base      (acc_code),
       .k_design  (k_design),
-      .amplitude (amplitude),
+      .amplitude (norm_narrow ? amplitude >> 1 : amplitude),
       .random_bit(random_bit),
       .offset    (offset),
       .done      (norm_done),

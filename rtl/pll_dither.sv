@@ -33,7 +33,7 @@ module pll_dither (
     if (!rst_n) lfsr <= SEED;
     else        lfsr <= lfsr_next;
 
-  assign random_bit = lfsr[7];
+  assign random_bit = lfsr[14];
 
   // OUTPUT
   // The word settles half a period before the rising edge that the TDC compares.

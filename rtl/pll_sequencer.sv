@@ -43,6 +43,7 @@ module pll_sequencer (
     output logic        [1:0]  slip_sign,
     output logic               dither_active,
     output logic               norm_start,
+    output logic               norm_narrow,    // square wave at half amplitude
     output logic               norm_abort,
     output logic               detector_clear,
     output logic               gain_load,
@@ -265,6 +266,7 @@ module pll_sequencer (
   end
 
   assign norm_abort     = state != NORMALISE;
+  assign norm_narrow    = norm_retried;
   assign detector_clear = fresh;
   assign search_ratio   = state == BAND_SEARCH;
   assign locked         = state == LOCKED;
@@ -272,6 +274,8 @@ module pll_sequencer (
   assign gain_load      = state == NORMALISE && norm_done && !k_low && !k_high;
 
   // SEQUENCE
+  // fresh clears the lock detector on the edge after a transition, so its
+  // flags are ignored for that one cycle.
   task automatic fail(input logic [2:0] reason);
     state <= CAL_FAIL;
     cause <= reason;
@@ -466,7 +470,7 @@ module pll_sequencer (
                 if (step_down && band != 5'd0) band <= band - 5'd1;
                 start_pull_in(1'b0);
               end
-            end else if (settled) begin
+            end else if (settled && !fresh) begin
               state <= NORMALISE;
               count <= '0;
             end
@@ -479,8 +483,9 @@ module pll_sequencer (
             end else if (timer >= PULL_IN_LIMIT) begin
               fail(TIME_OUT);
             end else if (end_code) begin
-              // A square wave that drives the phase out of the TDC range twice
-              // means a DCO gain well above its design value.
+              // A square wave that drives the phase out of the TDC range means
+              // a DCO gain well above its design value. The retry runs at half
+              // the amplitude, and a second end code fails.
               if (norm_retried) fail(GAIN_HIGH);
               else begin
                 norm_retried <= 1'b1;
@@ -498,7 +503,7 @@ module pll_sequencer (
 
           TRACK:
             if (!track_mode && timer >= PULL_IN_LIMIT) fail(TIME_OUT);
-            else if (lock) begin
+            else if (lock && !fresh) begin
               state <= LOCKED;
               timer <= '0;
             end
@@ -512,7 +517,7 @@ module pll_sequencer (
                 if (step_down && band != 5'd0) band <= band - 5'd1;
                 start_pull_in(1'b0);
               end
-            end else if (loss) begin
+            end else if (loss && !fresh) begin
               if (track_mode) begin
                 state <= TRACK;
                 count <= '0;

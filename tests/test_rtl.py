@@ -134,7 +134,7 @@ def fault_bench(patch):
 
 
 def test_faults_present():
-    assert len(FAULTS) >= 13
+    assert len(FAULTS) >= 14
     assert {fault_bench(patch) for patch in FAULTS} <= set(BENCHES)
 
 
@@ -147,7 +147,7 @@ def test_bench_catches_fault(patch, tmp_path):
 
 
 # The logic fault of the specification is aimed at the cocotb bench, and the
-# sequencer testbench catches it too.
+# dither testbench catches it too.
 LOGIC_FAULTS = sorted((ROOT / "tests" / "faults").glob("logic_*.patch"))
 
 
@@ -157,11 +157,11 @@ def test_logic_fault_present():
 
 
 @pytest.mark.parametrize("patch", LOGIC_FAULTS, ids=[patch.stem for patch in LOGIC_FAULTS])
-def test_sequencer_bench_catches_logic_fault(patch, tmp_path):
+def test_dither_bench_catches_logic_fault(patch, tmp_path):
     rtl = copy_rtl(tmp_path, patch)
-    result = run_bench("tb_sequencer", sorted(rtl.glob("*.sv")), tmp_path)
-    assert not passed(result, "tb_sequencer")
-    assert "band steps on a plain cold start" in result.stdout
+    result = run_bench("tb_dither", sorted(rtl.glob("*.sv")), tmp_path)
+    assert not passed(result, "tb_dither")
+    assert "spreads over" in result.stdout
 
 
 # SYNTHESIS

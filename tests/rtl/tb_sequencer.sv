@@ -291,13 +291,16 @@ module tb_sequencer;
     run_for(20.0);
     check_lock("ss N = 31", 3.1, 20.0);
 
-    // K AT 0.6 AND 1.7 OF DESIGN
+    // K AT 0.6, 1.7 AND 2.4 OF DESIGN
     start(3.443, 0.0100, 0.000369, 0.0096, 1'b1);
     run_for(20.0);
     check_lock("K 0.6", 3.2, 20.0);
     start(3.443, 0.019, 0.001044, 0.0096, 1'b1);
     run_for(20.0);
     check_lock("K 1.7", 3.2, 20.0);
+    start(3.443, 0.025, 0.001474, 0.0096, 1'b1);
+    run_for(20.0);
+    check_lock("K 2.4", 3.2, 20.0);
 
     // LOCK AT CODE 3 OF BAND 0
     // Pull-in starts late by the divider delay, so the code runs to the lower
