@@ -94,7 +94,7 @@ With enable set and track clear, the sequencer runs the whole start-up:
 | BIAS_WAIT | bias enabled, codes at the presets, 100 cycles | BAND_SEARCH |
 | BAND_SEARCH | divider at N = 8 (P = 4, S = 0), fine code 32. Successive approximation from band 16 down to bit 0, each trial counted over 64 cycles after 8 discarded ones, target 8 N. Then 128-cycle counts (target 16 N) of the chosen band and of its neighbour on the target's side, and the nearer count wins | PULL_IN, or CAL_FAIL (cause 1 or 2) |
 | PULL_IN | preset 32 + (count - 16 N) COUNT_LSB / 256, divider restarted, acquisition gains, frequency aid, rail rule | NORMALISE after 32 cycles in a row with abs(e) <= 3, CAL_FAIL |
-| NORMALISE | band check, then 128 cycles of a +-A square wave with the integrator frozen, regression, G loaded into GAIN | TRACK, PULL_IN, CAL_FAIL (cause 5 or 6) |
+| NORMALISE | band check, then 128 cycles of a +-A square wave with the integrator frozen and the acquisition KP, regression, G loaded into GAIN | TRACK, PULL_IN, CAL_FAIL (cause 5 or 6) |
 | TRACK | acquisition gains for 64 cycles, then KP and KI | LOCKED, CAL_FAIL (cause 3) |
 | LOCKED | locked high, rail rule still watched | PULL_IN on a loss of lock or a band step |
 | CAL_FAIL | codes held, cause in STATUS | RESET when enable is cleared |
@@ -114,7 +114,7 @@ The error is e = 2q - 17 - (2d - 7)/8, where q is the number of ones in the TDC 
 
 During PULL_IN an end code reads as e = +17 or -17 with the sign of the divider slips counted since the TDC last read inside its range, and as the end code itself while no slip is counted. The band steps (saturated at 0 and 31, with the fine code shifted by BAND_LSB toward the middle) only when the integrator is clamped at a rail and either the phase moved outward by 4 half steps over at least 16 clamped cycles inside the TDC range, or a slip outward was counted while clamped. A third step sets cause 4.
 
-NORMALISE first steps to the overlapping band once if the code lies within 12 LSB of a rail, and pulls in again. It then adds the square wave to y, regresses the TDC slope on the code actually on the lines, and sets G = K_DESIGN var(code) / (-cov(code, slope)) with the slope in sixteenths of a step. G below 0.4 or above 2.5 fails. An end code during the square wave returns to PULL_IN, and a second one fails with cause 6.
+NORMALISE first steps to the overlapping band once if the code lies within 12 LSB of a rail, and pulls in again. It then adds the square wave to y, regresses the TDC slope on the code actually on the lines, and sets G = K_DESIGN var(code) / (-cov(code, slope)) with the slope in sixteenths of a step. G below 0.4 or above 2.5 fails. An end code during the square wave returns to PULL_IN and the next square wave runs at half the amplitude. A second end code fails with cause 6. The sign of each square-wave period comes from the oldest bit of the dither LFSR.
 
 The lock detector sets lock after 64 cycles in a row with abs(e) <= 1.5, and loss after 8 of the last 16 cycles with abs(e) >= 9.
 
