@@ -138,6 +138,8 @@ def main():
         start = stop - SEQUENCE / F_REF
         found = spectrum.lines(data["time"], data["v(outp)"] - data["v(outn)"], start, stop,
                                F_REF / SEQUENCE, LINE_COUNT)
+        if abs(found.carrier_hz / (N * F_REF) - 1) > 0.01:
+            raise BenchError("DCO at %.4f GHz is not at its lock frequency" % (found.carrier_hz / 1e9))
         lower, upper = spectrum.sideband_dbc(found, F_REF)
         fractional = max(found.dbc(k) for k in range(-SEQUENCE + 1, SEQUENCE) if k != 0)
         errors = tdc_errors(data, vdd, FIRST_REF, int((stop - FIRST_REF) * F_REF))
