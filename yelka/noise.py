@@ -362,7 +362,7 @@ def plot(out, folders):
             for column, style in zip(range(2, len(names)), (":", "--", "-.")):
                 left.semilogx(offsets, values[:, column], "k" + style, linewidth=1,
                               label="%s, %s" % (names[column].replace("_dbc", ""), label))
-    left.axhline(-106, color="0.5", linewidth=1)
+    left.plot([1e6], [-106], "kv", label="limit at 1 MHz")
     left.set_xlabel("offset (Hz)")
     left.set_ylabel("L (dBc/Hz), estimate")
     left.grid(alpha=0.3)
