@@ -22,7 +22,7 @@ DEFAULT_TRIM = 2
 # KICKS
 LEAD = 4e-9
 FREQUENCY_RUN = 3.5e-9
-QUIET = 1.5e-9  # bias points are taken in the last cycle before the first kick
+QUIET = 1.5e-9  # amplitude window before the first kick
 CHARGE = 20e-15
 KICK_WIDTH = 2e-12
 SPACING = 5  # cycles between kicks; the fit carries the overlap of their decays
@@ -150,16 +150,6 @@ def carrier(c, band, trim, shorted, runs, check=True):
     return f0, current
 
 
-def pushing(points):
-    """Frequency against tail current (Hz/A) at each trim code, from (trim, f0, current) of every code."""
-    points = sorted(points)
-    currents = np.array([current for _, _, current in points])
-    frequencies = np.array([f0 for _, f0, _ in points])
-    if currents.size < 2 or np.any(np.diff(currents) <= 0):
-        raise BenchError("tail current does not rise with the trim code")
-    return dict(zip([trim for trim, _, _ in points], np.gradient(frequencies, currents)))
-
-
 def tank_loss(c, band, runs):
     """Differential loss conductance of the tank and its loads with the pair taken out, and the share
     of a slow tail noise current that reaches the pair past coil_rid."""
@@ -257,20 +247,7 @@ def bias_points(data, first_kick, shorted):
 
 def pair_device():
     """Model and sizes of the pair device, read from the netlist under test."""
-    text = pathlib.Path(spice.corner()["netlist"]).read_text().replace("\n+", " ")
-    inside = False
-    for line in text.splitlines():
-        words = line.split("$")[0].split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == "dco_core"
-        elif inside and words[0].lower() == "xpair_p":
-            models = [word for word in words if word.startswith("sky130_fd_pr__")]
-            if not models:
-                break
-            return " ".join(words[words.index(models[0]):])
-    raise BenchError("no Xpair_p in dco_core of the netlist")
+    return noise.device_line(spice.corner()["netlist"], "dco_core", "Xpair_p")
 
 
 def held_points(points, count):
@@ -450,7 +427,8 @@ def setup(corner, runs):
 
 def carriers(corner, band, trims, runs):
     found = {trim: carrier(corner, band, trim, False, runs) for trim in trims}
-    return found, pushing([(trim, f0, current) for trim, (f0, current) in found.items()])
+    codes = list(found)
+    return found, noise.pushing(codes, [found[k][0] for k in codes], [found[k][1] for k in codes])
 
 
 def dco_noise(corner, runs):

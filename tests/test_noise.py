@@ -243,6 +243,46 @@ def test_sweep_without_the_frequency_fails():
         noise.pick(frequency, density, (3.2e9,))
 
 
+# PUSHING
+
+def test_pushing_in_both_orders():
+    currents = [3.3e-3, 3.7e-3, 4.1e-3, 4.5e-3]
+    frequencies = [3.22e9 - 30e9 * (i - 3.3e-3) for i in currents]
+    forward = noise.pushing([0, 1, 2, 3], frequencies, currents)
+    backward = noise.pushing([3, 2, 1, 0], frequencies[::-1], currents[::-1])
+    assert forward == backward
+    assert forward[2] == pytest.approx(-30e9, rel=1e-9)
+
+
+def test_pushing_uses_neighbours():
+    slopes = noise.pushing([0, 1, 2], [3.20e9, 3.19e9, 3.17e9], [1e-3, 2e-3, 3e-3])
+    assert slopes[0] == pytest.approx(-1e10)
+    assert slopes[1] == pytest.approx(-1.5e10)
+    assert slopes[2] == pytest.approx(-2e10)
+
+
+@pytest.mark.parametrize("codes,currents", [([0, 1], [4e-3, 3e-3]), ([1, 1], [3e-3, 4e-3]), ([0], [3e-3])])
+def test_pushing_garbled_fails(codes, currents):
+    with pytest.raises(noise.NoiseError):
+        noise.pushing(codes, [3.2e9] * len(codes), currents)
+
+
+def test_device_line_from_a_cell():
+    line = noise.device_line(CASES / "dco_core_small.spice", "dco_core", "Xpair_p")
+    assert line == "sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58"
+
+
+@pytest.mark.parametrize("cell,device,name", [
+    ("dco_core", "Xpair_n", "dco_core_small.spice"),
+    ("bias", "Xpair_p", "dco_core_small.spice"),
+    ("dco_core", "Xpair_p", "dco_core_nothing.spice"),
+    ("dco_core", "Xpair_p", "pn_core_no_model.spice"),
+])
+def test_device_line_missing_fails(cell, device, name):
+    with pytest.raises(noise.NoiseError):
+        noise.device_line(CASES / name, cell, device)
+
+
 # TRIM KNEE
 
 CURRENTS = [3.2e-3, 3.6e-3, 4.0e-3, 4.4e-3]

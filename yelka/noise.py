@@ -283,7 +283,45 @@ def dbc(value):
     return 10 * math.log10(value)
 
 
-# TRIM KNEE
+# PUSHING AND TRIM KNEE
+
+def pushing(codes, frequencies, currents):
+    """Slope of frequency against current (Hz/A) at each code, by central differences in current.
+
+    The codes may come in any order, and the current must rise with the code."""
+    codes = list(codes)
+    frequencies = _vector(frequencies, "frequencies", len(codes))
+    currents = _vector(currents, "currents", len(codes))
+    if len(codes) < 2 or len(set(codes)) != len(codes):
+        raise NoiseError("need two or more distinct codes")
+    order = np.argsort(codes)
+    if np.any(np.diff(currents[order]) <= 0):
+        raise NoiseError("current does not rise with the code")
+    slopes = np.gradient(frequencies[order], currents[order])
+    return {codes[i]: float(slope) for i, slope in zip(order, slopes)}
+
+
+def device_line(path, cell, device):
+    """Model and parameters of one device line in a subcircuit of a netlist."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise NoiseError("no netlist %s" % path)
+    inside = False
+    for line in path.read_text().replace("\n+", " ").splitlines():
+        words = line.split("$")[0].split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0].lower() == device.lower():
+            models = [word for word in words if word.startswith("sky130_fd_pr__")]
+            if not models or words.index(models[0]) == len(words) - 1:
+                raise NoiseError("%s in %s has no kit model and sizes" % (device, cell))
+            return " ".join(words[words.index(models[0]):])
+    raise NoiseError("no %s in %s of %s" % (device, cell, path.name))
+
 
 def knee(currents, amplitudes, noise_dbc):
     """Index of the lowest current beyond which more current buys little.
