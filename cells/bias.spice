@@ -14,7 +14,7 @@ Xnand1_nb nand1_mid en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 
 * BETA MULTIPLIER
 Xsw_ref ref_src enb vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ source switch, width scaled to its 5 uA so every branch drops the same
-Xp_ref pb pb ref_src vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit mirror device, 5 uA at about 1.1 V. Wide for low vsg, short so pb charges fast at start-up
+Xp_ref pb pb ref_src vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit mirror device, 5 uA at about 1.1 V. Wide for low vsg, short to keep pb light, since pb sets how fast the core settles
 Xsw_mir mir_src enb vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ source switch, as sw_ref
 Xp_mir nb pb mir_src vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit mirror device
 Xn_diode nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit NMOS, about 0.2 V overdrive at 5 uA, long for matching
@@ -23,8 +23,8 @@ Xr_degen nr vss vss sky130_fd_pr__res_high_po w=0.69 l=29.8  $ 14.6 kOhm, sets 5
 
 * START-UP
 Xst_pullup st_gate vss vdda vdda sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68  $ weak pull-up, 0.5 uA. At w=0.42 l=20 the ss model fails its parameter check
-Xst_sense st_gate nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ releases the start-up once the core carries a tenth of its current, as n_diode does per unit width
-Xst_pull pb st_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pulls pb and every PMOS gate low, about 100 uA, so the core starts from any state
+Xst_sense st_gate nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same W/L as n_diode, so it outruns the pull-up and releases st_pull at a tenth of the core current
+Xst_pull pb st_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pulls pb below its running point against p_ref, so every branch conducts whatever state the core is in
 Xst_off st_gate enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds start-up off while disabled
 
 * DISABLE CLAMPS

@@ -244,4 +244,4 @@ def test_kick_is_a_current_pulse_into_the_tank():
     assert words[:3] == ["Ikick", "outn", "outp"] and ".ic" not in line
     values = [float(word) for word in line[line.index("(") + 1:-1].split()]
     charge = values[1] * (values[3] + values[5])  # one edge and the top
-    assert charge == pytest.approx(0.1e-12, rel=0.05)
+    assert charge == pytest.approx(0.5e-12, rel=0.05)

@@ -14,7 +14,7 @@ LINES = ["c%d" % k for k in range(COARSE_BITS)] + ["f%d" % i for i in range(FINE
 CODE_EDGE = 50e-12  # PWL edge into the code buffers
 LEAD = 8e-9  # start-up time before the first code's window
 SETTLE = 4e-9  # default settling after a code step
-KICK_CURRENT = 1e-3
+KICK_CURRENT = 5e-3
 KICK_EDGE = 20e-12
 KICK_WIDTH = 80e-12
 
@@ -162,10 +162,10 @@ def windows(count, dwell, lead=LEAD, settle=SETTLE):
 
 
 def kick_source():
-    """A differential charge of 0.1 pC into the tank just after the operating point.
+    """A differential charge of 0.5 pC into the tank just after the operating point.
 
-    An .ic across the tank would force 30 mA through the coil during the operating point and
-    leave the bias cell at a point that is no solution of the circuit."""
+    An .ic across the tank forces about 30 mA through the coil during the operating point, which
+    then left the bias cell far from its running point."""
     return "Ikick outn outp pulse(0 %g 0 %g %g %g)" % (KICK_CURRENT, KICK_EDGE, KICK_EDGE, KICK_WIDTH)
 
 

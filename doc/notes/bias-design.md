@@ -4,9 +4,9 @@ The bias cell is a beta multiplier on res_high_po. An NMOS pair with a 4:1 width
 
 Every PMOS branch, the reference branch included, has a switch in its source sized to its current, so the switch drops are equal and the mirror ratio holds. en drives the switches of the core and the fixed outputs, and a NAND of en with each trim bit drives the trim switches. When en is low the switches open, pb is parked at vdda, nb at vss, and the start-up is held off. The logic runs on vdda and takes its inputs at vddd levels, which is safe while both supplies are within 1.8 V +- 5%.
 
-The start-up injects current from vdda into nb through an NMOS whose gate is held high by a weak pull-up. Once nb nears its operating point a sense device pulls that gate low. It lifts nb only and leaves pb to the core's own loop, because an injector between pb and nb locked up at ss and -40 C (see bias-startup-slow-cold.md).
+The start-up pulls pb towards vss through an NMOS (st_pull) whose gate is held high by a weak pull-up of about 0.5 uA. With pb low every PMOS branch conducts, p_mir lifts nb, and a sense device with the same W/L as n_diode takes the pull-up's current once the core carries about a tenth of its 5 uA. That pulls st_gate low and releases pb, which then returns to its running point through p_ref. No state of the core with less than a tenth of its current leaves st_pull off, so the cell has no zero-current state. Two earlier start-ups failed at slow-cold, as told in the note on the slow-cold start-up.
 
-The mirror units are short (l=0.5) so that pb, which carries about 0.6 pF of output gates, charges quickly at start-up. The price is an output current that falls by about 6% for each volt on ib_dco.
+The mirror units are short (l=0.5) because pb carries about 0.6 pF of output gates, and that capacitance sets how fast the core settles once the start-up has let go. The price is an output current that falls by about 6% for each volt on ib_dco.
 
 ## Ports
 
@@ -21,7 +21,7 @@ The mirror units are short (l=0.5) so that pb, which carries about 0.6 pF of out
 
 ## Results
 
-All figures are from the schematic, simulated with transient decks that we kept outside the project. The deck feeds vdda and vddd through 1 nH and 0.3 ohm with 100 pF and 50 pF of MIM decoupling. It drives en and the trim bits through kit sky130_fd_sc_hd__buf_2 cells and ramps both supplies from 0 V in 1 us. ib_dco feeds a copy of the dco_core reference (nfet w=3 l=0.3 over 334 ohm of res_high_po) and ib_buf feeds a copy of the clkbuf reference. The trim code steps every microsecond within the same run.
+All figures are from the schematic, simulated with transient decks that we kept outside the project. The deck feeds vdda and vddd through 1 nH and 0.3 ohm with 100 pF and 50 pF of MIM decoupling. It drives en and the trim bits through kit sky130_fd_sc_hd__buf_2 cells and ramps both supplies from 0 V in 1 us. ib_dco feeds a copy of the dco_core reference (nfet w=3 l=0.3 over 334 ohm of res_high_po) and ib_buf feeds a copy of the clkbuf reference. The trim code steps every microsecond within the same run. These runs were made with the earlier start-up, whose devices are off once the core runs, so the currents below still hold. The restart after en low was not rerun with st_pull.
 
 ib_dco in uA by trim code (trim1 trim0), and ib_buf at the default code:
 
@@ -35,15 +35,17 @@ ib_dco in uA by trim code (trim1 trim0), and ib_buf at the default code:
 
 Over tt, ss and ff the default ib_dco stays within 100.7 uA +2.2%, so the tail holds near 4 mA and the tank amplitude follows only the tank (review finding R8). It holds because the current of a beta multiplier goes as 1/(mu R^2). At ss the hot, slow devices raise it and the high resistor lowers it, and at ff the cold, fast devices and the low resistor cancel in the same way. Temperature alone is not compensated. At tt the default current is 87.5 uA at -40 C and 116.3 uA at 105 C. So the two crossings move by -21% and +32%, and the DCO sees the corresponding tail currents there (about 3.2 and 5.3 mA).
 
-Start-up, with a ramp from 0 to 1.71 V in 1 us at every corner, given as the time after the end of the ramp until ib_dco stays within 1% of its final value:
+Start-up with a ramp of both supplies from 0 V in 1 us, given as the time after the end of the ramp until ib_dco stays within 1% of its final value. These come from a second deck kept outside the project, in which ib_dco feeds the dco level itself and ib_buf feeds clkbuf, run with a 1 ns step. From the DC operating point with the supplies up the same deck starts with ib_dco at its final value at all five corners.
 
-| Corner | Start-up |
+| Corner | After the ramp |
 |---|---|
-| tt | 89 ns |
-| ss | 54 ns |
-| ff, -40 C | 105 ns |
-| ss, -40 C | 161 ns |
-| ff, 105 C | settled before the end of the ramp |
+| tt, 1.8 V | 9 ns |
+| ss, 1.71 V, 105 C | 11 ns |
+| ff, 1.89 V, -40 C | 6 ns |
+| ss, 1.71 V, -40 C | 21 ns, the core starts at 1.39 V on the ramp |
+| ff, 1.71 V, 105 C | settled before the end of the ramp |
+
+The dco bench measures the same start-up through the oscillator (startup_ns) and the start from the operating point (bias_start_op_ns). Its figures are in the DCO note.
 
 Other figures at tt:
 
