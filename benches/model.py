@@ -151,7 +151,7 @@ def plan(found):
                 start = (phase / START_PHASES - 0.5) / F_REF
                 job = dict(base_job(found, ratio, seed=100 + phase, scale=scale, start=start), kind="cold",
                            cold=False, cycles_max=LOCK_LIMIT + 8)
-                plans.append(("lock", ratio, scale, job))
+                plans.append(("lock", ratio, (scale, phase), job))
     return plans
 
 
@@ -225,6 +225,10 @@ def main():
             if kind == "lock":
                 cycle = result["lock_cycle"]
                 lock_times.append(None if cycle is None else cycle / F_REF)
+                if cycle is None:
+                    problems.append("cold start at N = %d, table x %.2f, start phase %d/16: no lock, band %d, "
+                                    "fine %d, cal_fail %d" % (ratio, detail[0], detail[1], result["bands"][-1],
+                                                              result["fine"][-1], result["cal_fail"][-1]))
             else:
                 measured[kind, ratio, detail] = result
 

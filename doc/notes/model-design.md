@@ -35,25 +35,28 @@ The fine lines must form a thermometer and no output may be unknown, or the run 
 
 | Run | CPU s at tt |
 |---|---|
-| DCO search and fit | 45 |
-| TDC thresholds | 51 |
+| DCO search and fit | 46 |
+| TDC thresholds | 56 |
 | Divider delay | 14 |
-| TDC dither step | 41 |
-| DCO noise (pn bench) | 40 |
-| Model in cocotb | 56 to 72 |
-| Total | 245 to 262 |
+| TDC dither step | 36 |
+| DCO noise (pn bench) | 46 |
+| Model in cocotb, 105 jobs | 55 to 70 |
+| Total (`signoff sim`, tt) | 269 |
 
 ## Results
 
-The figures below are from the model at tt. The block runs are those of the model bench, with the TDC thresholds taken from the tdc bench's sweep deck at one point a step, since the loop bench's threshold function does not read the tdc bench's present plan. The DCO noise is the design estimate (-112 dBc/Hz, 1 MHz corner), because the pn bench's figure of -79.7 dBc/Hz at tt lets no cold start lock.
+All figures are from the model. In `signoff sim signoff/yelka.toml model --corner tt` the pn bench gave the DCO -81.2 dBc/Hz of white frequency noise at 1 MHz with a 369 kHz flicker corner. With that noise no dithered cold start locked (the lock detector timed out into CAL_FAIL), so the run printed no bandwidth or jitter, and lock_us stood at its 30 us limit. Its block figures were a 11.42 ps TDC step, a 1.26 ps dither step (0.88 of an eighth step), a 443 ps divider delay and a 508 kHz fine LSB in band 10, and the measured latency was two cycles.
 
-| Figure | Reset gains, measured dither | Reset gains, ideal dither | KP 8175, KI 84, ideal dither |
-|---|---|---|---|
-| Bandwidth, N = 31 and 32 (MHz) | 3.01, 3.78 | 1.65, 1.83 | 1.13, 1.21 |
-| Peaking, N = 31 and 32 (dB) | 0.71, 0.64 | 1.00, 0.94 | 1.15, 1.09 |
-| Bandwidth with dither off (MHz) | 10.3, 10.6 | | 8.6, 9.1 |
-| Jitter, N = 31 and 32 (ps, estimate) | 0.75, 0.78 | 0.89, 0.90 | 0.86, 0.88 |
-| Wander of a noiseless run (ps) | 0.74, 0.73 | 0.85, 0.86 | 0.75, 0.78 |
-| Slowest cold start (us) | 13.3 of 96 | | 13.0 of 96 |
+The same bench was then run at tt outside signoff with the DCO noise set to the design estimate (-112 dBc/Hz, 1 MHz corner) and every other block figure measured as above, once with the reset gains and once with the gains of the linear design for two cycles.
 
-The measured dither step was 0.78 ps against 1.43 ps for an eighth of the 11.42 ps mean step, and the ideal-dither columns replace it by the latter. The runs at ss and ff were not made.
+| Figure, N = 31 and 32 | Reset gains (KP 0.170, KI 0.0020) | KP 0.1247, KI 0.00128 |
+|---|---|---|
+| Bandwidth (MHz) | 1.94, 2.66 | 1.47, 1.46 |
+| Peaking (dB) | 0.90, 0.76 | 0.95, 0.95 |
+| G against K_DESIGN / K (%) | +4, +35 | +19, +20 |
+| Jitter (ps, estimate) | 0.94, 0.95 | 0.85, 0.90 |
+| Wander of a noiseless run (ps) | 0.91, 0.88 | 0.86, 0.79 |
+| Cold starts without lock in 30 us, of 96 | 11 | 1 (CAL_FAIL) |
+| Slowest cold start that locked (us) | not kept | 13.7 |
+
+The bandwidth is high because normalisation sets G 19 to 35% above its design value, which the note on TDC thresholds explains. The runs at ss and ff are listed in the model bench's pending rows.
