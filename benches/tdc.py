@@ -20,6 +20,7 @@ MAX_STEP = 200e-12
 # the loosest setting that keeps the sweep monotonic, and bypass skips the idle
 # devices, which are most of them at any instant.
 OPTIONS = "method=trap trtol=1 bypass=1"
+SATURATION_OPTIONS = "method=trap bypass=1"  # nanoseconds from any threshold
 
 # FINE SWEEP
 # Expected step at each corner, and an unknown corner takes the slow value. The
@@ -51,6 +52,7 @@ PROBES = REF_DITHER + DIV_DITHER
 CLOCK = 3.2e9
 SATURATION_N = 8
 RELEASE = 2e-9
+SUPPLY_RAMP = 1e-9  # from zero, because at ff the operating point of the divider's dynamic nodes needs gmin stepping and starts with a supply spike
 FIRST_COUNT = 9  # clk cycles from the first burst to the first div edge, with reset released before it
 LAST_EDGES = 4  # clk cycles after a div edge that end its burst, past the load
 DIVIDER_DELAY = 0.45e-9
@@ -112,14 +114,14 @@ def dither_sources(cycles, vdd):
     return "\n".join(lines)
 
 
-def supply(vdd):
-    return """vsupply supply 0 %g
+def supply(vdd, source=None):
+    return """vsupply supply 0 %s
 rsupply supply supply_l 0.3
 lsupply supply_l vddd 1n
 xdecap1 vddd 0 sky130_fd_pr__cap_mim_m3_1 w=80 l=80
 xdecap2 vddd 0 sky130_fd_pr__cap_mim_m3_1 w=80 l=80
 xdecap3 vddd 0 sky130_fd_pr__cap_mim_m3_1 w=80 l=80
-xdecap4 vddd 0 sky130_fd_pr__cap_mim_m3_1 w=80 l=80""" % vdd
+xdecap4 vddd 0 sky130_fd_pr__cap_mim_m3_1 w=80 l=80""" % (source or "%g" % vdd)
 
 
 def reference(vdd):
@@ -201,6 +203,7 @@ xclk_b clk_a 0 0 vddc vddc clk sky130_fd_sc_hd__clkinv_16""" % (vdd, pwl(points)
 
 def saturation_deck(corner):
     vdd = corner["vdd"]
+    ramp = "pwl(0 0 %g %g)" % (SUPPLY_RAMP, vdd)
     errors, bursts = saturation_plan()
     stop = FIRST_EDGE + len(errors) * PERIOD
     bits = " ".join("q%d" % k for k in range(tdc.BITS))
@@ -225,7 +228,7 @@ vd2 d2 0 0
 %s
 
 %s.end
-""" % (spice.includes(), spice.kit_cells(), OPTIONS, supply(vdd), reference(vdd),
+""" % (spice.includes(), spice.kit_cells(), SATURATION_OPTIONS, supply(vdd, ramp), reference(vdd),
        clock_source(bursts, vdd), divider.code_lines([(0.0, SATURATION_N)], vdd),
        divider.reset_line(RELEASE, vdd), divider.instance("clk"), converter(),
        spice.control("save ref div clk %s\ntran 1p %g 0 %g" % (bits, stop, MAX_STEP), vectors + ["v(clk)"]))

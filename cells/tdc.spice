@@ -95,8 +95,8 @@ xout qb q vddd vss tdc_inv_port
 * control lines. Off, both devices see a reversed or zero gate drive and only
 * overlap and depletion charge remain, so the delay step tracks the vernier step.
 .subckt tdc_load_switched a on_p on_n vddd vss
-xpl out a on_p vddd sky130_fd_pr__pfet_01v8 w=0.76 l=0.15 ad=0.22 as=0.22 pd=2.1 ps=2.1 $ an eighth of the step on one line inverter, centred between ss and ff
-xnl out a on_n vss sky130_fd_pr__nfet_01v8 w=0.76 l=0.15 ad=0.22 as=0.22 pd=2.1 ps=2.1 $ an eighth of the step on one line inverter, centred between ss and ff
+xpl out a on_p vddd sky130_fd_pr__pfet_01v8 w=0.58 l=0.15 ad=0.17 as=0.17 pd=1.74 ps=1.74 $ an eighth of the step on one line inverter, centred between ss and ff
+xnl out a on_n vss sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 ad=0.17 as=0.17 pd=1.74 ps=1.74 $ an eighth of the step on one line inverter, centred between ss and ff
 .ends tdc_load_switched
 
 .subckt tdc_dither a y on_p0 on_n0 on_p1 on_n1 on_p2 on_n2 vddd vss
@@ -144,12 +144,12 @@ xdiv_s2 div_yb div_p vddd vss tdc_inv_drive
 * DITHER
 * The div side carries the same stage with every load held off, so d = 0 adds
 * no offset.
-xdn0 d0 on_n0 vddd vss tdc_inv
-xdp0 on_n0 on_p0 vddd vss tdc_inv
-xdn1 d1 on_n1 vddd vss tdc_inv
-xdp1 on_n1 on_p1 vddd vss tdc_inv
-xdn2 d2 on_n2 vddd vss tdc_inv
-xdp2 on_n2 on_p2 vddd vss tdc_inv
+xdn0 d0 on_n0 vddd vss tdc_inv_drive
+xdp0 on_n0 on_p0 vddd vss tdc_inv_drive
+xdn1 d1 on_n1 vddd vss tdc_inv_drive
+xdp1 on_n1 on_p1 vddd vss tdc_inv_drive
+xdn2 d2 on_n2 vddd vss tdc_inv_drive
+xdp2 on_n2 on_p2 vddd vss tdc_inv_drive
 xref_dither ref_p rs on_p0 on_n0 on_p1 on_n1 on_p2 on_n2 vddd vss tdc_dither
 xdiv_dither div_p ds vss vddd vss vddd vss vddd vddd vss tdc_dither
 

@@ -14,11 +14,11 @@ The two captured edges pass through the dither stages and then drive two half-li
 
 ### Dither
 
-The dither stage on the ref side is one line inverter driving a node that carries seven switched loads (one for d0, two for d1, four for d2), followed by a drive inverter to rs. A switched load is the slow stage's load inverter at 0.76 um, with the source of its pfet on the control line on_p and that of its nfet on on_n. With the bit set, on_p is at vddd and on_n at ground, and the load acts as the slow-stage load does. With the bit clear the two lines are swapped, both devices see a reversed or zero gate drive, and only their overlap and depletion charge remain. The div side carries the same stage with every load tied off, so d = 0 adds no offset.
+The dither stage on the ref side is one line inverter driving a node that carries seven switched loads (one for d0, two for d1, four for d2), followed by a drive inverter to rs. A switched load is the slow stage's load inverter at 0.58 um, with the source of its pfet on the control line on_p and that of its nfet on on_n. With the bit set, on_p is at vddd and on_n at ground, and the load acts as the slow-stage load does. With the bit clear the two lines are swapped, both devices see a reversed or zero gate drive, and only their overlap and depletion charge remain. The div side carries the same stage with every load tied off, so d = 0 adds no offset.
 
-The step and the dither both come from the gate charge of the same kind of load on a line inverter, so they follow each other over the corners. The unit width was set from the ratio at ss and ff, which moved apart by 8 % in scratch runs, to centre the two between 0.9 and 1.1.
+The control lines are driven by inverters of four times the unit, because each load draws its charge through them (see tdc-failures.md). The step and the dither then both come from the gate charge of the same kind of load on a line inverter, so they follow each other over the corners. The ratio still falls by about 7 % from ss to ff, and the unit width centres the corners between 0.9 and 1.1.
 
-The bits are not exactly binary. In a scratch run at tt, d = 1 shifted the thresholds by 1.5 ps, d = 2 by 2.6 ps and d = 4 by 4.6 ps, against 1.24, 2.48 and 4.95 ps for the mean slope. Each reading carries about 0.25 ps of numerical noise, so only the trend (the first unit counts for more than the later ones) is clear.
+In a scratch run at tt the shifts for d = 1, 2 and 4 were 1.75, 3.37 and 6.40 ps against a mean slope of 1.63 ps a code, with about 0.25 ps of numerical noise on each reading, so the bits are binary within that noise.
 
 d must hold still while the rising edge passes the dither stage, about 0.3 ns after ref at the port. The bench changes d at the falling reference edge, and a change near the rising edge has not been simulated.
 
@@ -43,7 +43,7 @@ The dither cycles step d through 0 to 7 and back to 0 at zero error, with d chan
 
 The saturation run adds the transistor divider to the deck. It counts N = 8 on a 3.2 GHz clock from two kit clock inverters, and the clock runs in bursts of whole counts, so each reference cycle sees at most one div edge. The divider then costs time steps only around its own edges. div keeps the divider's own pulse, 0.71 ns at tt. The cases put div 3 ns early, leave one cycle without an edge and put div 3 ns late. The bench checks that each div edge lies within 1 ns of its planned place, and saturation_errors counts the cases that do not read 17 when early or 0 when late or missing. The divider's first edge comes 9 clk cycles into the first burst, because rst_n rises while the clock is stopped.
 
-Both runs use trap with trtol=1, bypass and a 200 ps maximum step (see tdc-failures.md for the looser settings). Mismatch samples skip the saturation run.
+The sweep run uses trap with trtol=1, bypass and a 200 ps maximum step (see tdc-failures.md for the looser settings). The saturation run uses the default tolerances, because its cases lie nanoseconds from any threshold, and ramps vddd from zero over 1 ns (see tdc-failures.md). Mismatch samples skip the saturation run.
 
 ## Results
 

@@ -44,3 +44,12 @@ The bench runs at trtol 1 with bypass. The loop's own setting would read reversa
 ## Dither step measured from the ports
 
 The first dither measurement took the delay from the ref port to rs less that from the div port to ds. At trtol 1 the two d = 0 cycles of one run differed by 1.0 ps, which is most of a dither step. Across the dither stage alone (ref_p to rs against div_p to ds) they differed by 0.24 ps, so the bench measures there. The stage is the only part of either path that d reaches, so both give the same mean shift.
+
+## Dither bits limited by their control drivers
+
+With unit inverters on the control lines, a scratch run at tt gave shifts of 1.5, 2.6 and 4.6 ps for d = 1, 2 and 4, so the bits stood at about 1 : 1.7 : 3.1. Widening the loads by 3 % moved the mean slope by less than 1 % at tt, and the ratio fell from 1.00 at tt to 0.93 at ff. Each load draws its gate and channel charge from its source through the control line, and a unit inverter there is a resistance of a few kilohms in series with the load. The control lines are now driven by inverters of four times the unit. The bits then read 1.75, 3.37 and 6.40 ps at tt, binary within the noise, and the load width acts in proportion again.
+
+## Supply spike from the operating point at ff
+
+In the first saturation run at ff, ngspice found the operating point of the deck with the divider only by gmin stepping, and the transient started with ref and div swinging to 3.5 V while the 1 nH supply rang out. The settling cycle then showed two div edges and the run stopped. The saturation run now ramps vddd from zero over 1 ns, so every node starts from ground and the divider is held in reset while the supply comes up. The sweep run, without the divider, keeps its DC supply.
+
