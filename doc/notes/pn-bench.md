@@ -14,7 +14,7 @@ Each configuration first runs 3.5 ns alone to find its own period and tail curre
 - 7 across pair_p (outp to the common source),
 - 7 across the tail (common source to src, or to ground with the coil shorted).
 
-The kicks lie 5 cycles apart and step through the cycle, each kind at its own phases. Half the difference of the two runs' rising crossings cancels the drift of the carrier and the even-order response. Each kick's response is fitted as a step plus a decay that falls by a fixed ratio a cycle, one ratio for each kind, over all crossings at once, so a decay that runs into the next kick is carried. The first crossing after a kick is left out, because the kick moves it at once. The settled steps, in rad/C, are the ISF over q_max, and a Fourier fit to the third harmonic puts each kind on a 64-point grid of the cycle. The decay ratios come out at 0.68 to 0.72 a cycle and the fit residual under 0.5 fs where the fit is sound (see the results).
+The kicks lie 5 cycles apart and step through the cycle, each kind at its own phases. Half the difference of the two runs' rising crossings cancels the drift of the carrier and the even-order response. Each kick's response is fitted as a step plus a decay that falls by a fixed ratio a cycle, one ratio for each kind, over all crossings at once, so a decay that runs into the next kick is carried. The first crossing after a kick is left out, because the kick moves it at once. The settled steps, in rad/C, are the ISF over q_max, and a Fourier fit to the third harmonic puts each kind on a 64-point grid of the cycle. The decay ratios come out at 0.68 to 0.78 a cycle, except for the tail kicks at ss (0.93), and the rms fit residual at 0.3 to 7 fs (see the results).
 
 ## Device noise
 
@@ -32,7 +32,7 @@ Each spectrum runs from 10 kHz to 10 GHz. S = W + K/f is fitted to 10 kHz, 100 k
 
 For each source with ISF h(theta) and densities on the same grid, L(df) = [ (mean h sqrt(W))^2 + (mean h sqrt(K))^2 / df + var(h sqrt(S_10GHz)) ] / (8 pi^2 df^2). The first two terms are slow noise converted by the mean of h, and the last is noise folded from the carrier and its harmonics. pair_n is pair_p moved by half a cycle. The 1/f^3 corner is where the flicker term equals the other two.
 
-The tail's ISF is nearly constant, and part of its response runs through the tail gate filter (10 ns), longer than the kick spacing. At ss the kick fit could not follow it (tail decay ratio 0.93, residual 7 fs, and a mean twice the pushing). So the tail's mean is taken from the measured frequency pushing instead: the slope of frequency against tail current over the four trim codes' short runs (central differences), times the share of a slow tail noise current that reaches the pair past coil_rid (0.805 at tt, from an AC run at 1 MHz). The kick mean is printed beside it as `tail_mean_response_mhz_per_ma`. The kicks still give the folded tail term.
+The tail's ISF is nearly constant, and part of its response runs through the tail gate filter (10 ns), longer than the kick spacing. At ss the kick fit could not follow it (tail decay ratio 0.93, residual 7 fs, and a mean near twice the pushing). So the tail's mean is taken from the measured frequency pushing instead: the slope of frequency against tail current over the four trim codes' short runs (central differences), times the share of a slow tail noise current that reaches the pair past coil_rid (0.805 at tt, from an AC run at 1 MHz). The kick mean is printed beside it as `tail_mean_response_mhz_per_ma`. The kicks still give the folded tail term.
 
 `dco_noise(corner, runs)` gives the model bench the default core's white-FM level at 1 MHz (`pn_1mhz_dbc`, flicker left out), the total, and the 1/f^3 corner, from the same code with 7 kicks of each kind and short runs at trim codes 1 to 3 only. It took 53 CPU s at tt.
 
