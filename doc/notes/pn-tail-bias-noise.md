@@ -19,7 +19,7 @@ All figures are schematic estimates from `signoff sim signoff/yelka.toml pn --co
 
 The tail's current noise at 1 MHz is 45 dB above its channel noise. A scratch `.noise` run of the bias cell alone, with ib_dco into a held 0.98 V, gave 97 pA/rtHz at 1 MHz on 100 uA, and the tail mirror multiplies that by 40 to 3.9 nA/rtHz. The rest comes from the mirror reference and r_gate. The tail gate filter (5.5 kOhm and 1.8 pF, a pole at 16 MHz) passes all of it at 1 MHz.
 
-The frequency falls as the tail current rises (3.221 GHz at 3.34 mA to 3.181 GHz at 4.53 mA at tt), because the swing grows with current and the pair's capacitance grows with the swing. The same slope follows from the tail kicks (-29 MHz/mA from their mean) and from four tail kicks 40 cycles apart in a scratch run. A slow tail current therefore frequency-modulates the carrier directly, and L = (K i_n)^2 / (2 df^2) with K = -36 MHz/mA, 0.8 of the noise current reaching the pair and i_n = 4.97 nA/rtHz gives -80 dBc/Hz, as the bench reports.
+The frequency falls as the tail current rises (3.220 GHz at 3.33 mA to 3.181 GHz at 4.50 mA at tt, in the bench's short runs), because the swing grows with current and the pair's capacitance grows with the swing. The same slope follows from the tail kicks (-29 MHz/mA from their mean) and from four tail kicks 40 cycles apart in a scratch run. A slow tail current therefore frequency-modulates the carrier directly, and L = (K i_n)^2 / (2 df^2) with K = -36 MHz/mA, 0.8 of the noise current reaching the pair and i_n = 4.97 nA/rtHz gives -80 dBc/Hz, as the bench reports.
 
 ## Cause
 
