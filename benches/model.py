@@ -36,6 +36,7 @@ TONE_SETTLE = 150
 TONE_PERIODS = 6
 TONE_LEAST = 4000
 TONE_LEAST_NODITHER = 1000
+MISFIT_LIMIT = 0.5  # beyond it the response is no linear loop, and no bandwidth is read
 LOCKED_SETTLE = 400  # cycles after the lock flag before a measurement
 
 # JITTER
@@ -174,6 +175,9 @@ def response_figures(result, loop, suffix):
     frequencies = np.array(result["frequencies"])
     gains = np.array(result["gains"])
     fitted, misfit = measure.fit_loop(frequencies, gains, loop)
+    if misfit > MISFIT_LIMIT:
+        raise measure.MeasurementError("the tones%s miss the fitted loop by %.0f%%"
+                                       % (suffix.replace("_", " without "), misfit * 100))
     figures = [
         ("bw_mhz" + suffix, linear.bandwidth(fitted) / 1e6),
         ("peaking_db" + suffix, linear.peaking_db(fitted)),
@@ -240,15 +244,26 @@ def main():
                 if "failed" in result:
                     problems.append("tone run at N = %d%s: %s" % (ratio, suffix.replace("_", ", "), result["failed"]))
                     continue
+                if not np.all(result["locked"]):
+                    problems.append("tone run at N = %d%s: the loop left lock during the tones in %d cycles"
+                                    % (ratio, suffix.replace("_", ", "), np.count_nonzero(result["locked"] == 0)))
+                    continue
                 design = designed_loop(found, ratio, registers, latency)
                 gain = result["registers"][cosim.GAIN] / 4096
                 figures.append(("gain_error_pct" + suffix, (gain / design.gain - 1) * 100))
                 figures.append(("bw_mhz_design" + suffix, linear.bandwidth(design) / 1e6))
-                figures += response_figures(result, designed_loop(found, ratio, registers, latency, gain), suffix)
+                try:
+                    figures += response_figures(result, designed_loop(found, ratio, registers, latency, gain), suffix)
+                except measure.MeasurementError as error:
+                    problems.append("tone run at N = %d: %s" % (ratio, error))
             for kind in ("jitter", "wander"):
                 result = measured[kind, ratio, True]
                 if "failed" in result:
                     problems.append("%s run at N = %d: %s" % (kind, ratio, result["failed"]))
+                    continue
+                if not np.all(result["locked"]):
+                    problems.append("%s run at N = %d: the loop left lock in %d cycles"
+                                    % (kind, ratio, np.count_nonzero(result["locked"] == 0)))
                     continue
                 figures.append(("%s_ps" % kind, measure.integrated_jitter(result["error"]) * 1e12))
 

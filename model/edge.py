@@ -54,19 +54,20 @@ async def tone_response(loop, logic, codes, frequencies, amplitude, settle, peri
     """Complex gain from reference modulation to DCO time error at each tone.
 
     Each tone runs `settle` cycles and is then measured over a whole number of its
-    periods, at least `least` cycles."""
+    periods, at least `least` cycles. The record holds the codes of every cycle."""
     gains = []
+    record = Record()
     for frequency in frequencies:
         cycle = F_REF / frequency
         count = int(np.ceil(max(periods * cycle, least) / cycle) * cycle)
         start = loop.k
         loop.modulation = _sine(frequency, amplitude)
-        codes = await run(loop, logic, codes, settle + count)
+        codes = await run(loop, logic, codes, settle + count, record)
         first = start + settle
         error = loop.time_error(ratio_of(codes), first)
         gains.append(measure.tone_gain(error, measure.tone(frequency, amplitude, first, count), frequency))
     loop.modulation = _sine(1.0, 0.0)
-    return codes, gains
+    return codes, gains, record
 
 
 def _sine(frequency, amplitude):

@@ -91,10 +91,10 @@ async def execute(job, logic):
 
     if kind == "tones":
         codes = await edge.run(loop, logic, codes, job.get("settle_first", TRACK_SETTLE))
-        codes, gains = await edge.tone_response(loop, logic, codes, job["frequencies"], job["amplitude"],
-                                                job["settle"], job["periods"], job["least"])
+        codes, gains, record = await edge.tone_response(loop, logic, codes, job["frequencies"], job["amplitude"],
+                                                        job["settle"], job["periods"], job["least"])
         result.update(gains=gains, frequencies=job["frequencies"], ratio=edge.ratio_of(codes),
-                      locked=codes.locked)
+                      locked=record.locked)
         return result
 
     if kind == "track":
