@@ -21,14 +21,14 @@ OPTIONS = "bypass=1"
 # The stop is taken at F_SLOW, so the slowest corner still shows two periods of 32.
 F_MID = 3.4e9
 F_SLOW = 3.15e9
-RELEASE = 3e-9  # clk_div is clean from the first nanosecond
+RELEASE = 6e-9  # the clkbuf and its bias take up to 4.5 ns to settle at ss and -40 C
 REQUEST_31 = 20.5  # cycles after the release, between the first two loads of 8
 REQUEST_32 = 47.5  # between the first two loads of 31
 DCO_STOP = 162
 
 # Margin run, in cycles of its own exact clock
-LEAD_CYCLES = 12  # the clkbuf's coupling and bias settle before the first reference edge
-ARM_32 = 62  # cycles after the release; the falling reference edge at 77.5 takes it
+LEAD_CYCLES = 24  # as RELEASE, before the first reference edge
+ARM_32 = 62  # cycles after the first reference edge; the falling edge at 77.5 takes it
 ARM_8 = 124  # taken by the falling edge at 139.5
 MARGIN_STOP = 196
 RESTART_N = 31

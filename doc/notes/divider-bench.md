@@ -8,4 +8,21 @@ The first scratch decks drove clk from a square wave through sky130_fd_sc_hd__cl
 
 With the divider on clk_div, the DCO deck's operating point came out with the bias cell in its zero-current state (nb at 0.48 V instead of 0.72 V at tt). Newton failed at the operating point, and gmin stepping led to that solution. The bias then crept up for 50 ns or more, the tank current was low, and clk_div rose only every fifth tank cycle until it had started, so N = 8 and 31 read wrong periods. With a kit inverter on clk_div instead of the divider, Newton converged to the normal operating point.
 
-A `.nodeset` on ib_buf and vbias was enough at tt but not at ff, and neither a nodeset on clk_div nor rshunt changed the outcome. The bench now gives `.ic v(xbias.nb)=0.72 v(xbias.pb)=0.67`, which holds the beta multiplier's gates near their running values during the operating point only. The bias then runs from the first step, clk_div is clean from the first nanosecond, and rst_n can rise at 4 ns. The bench names two nodes inside the bias cell for this. ngspice ignores an .ic on a node that does not exist, so the bench also prints clk_div_missing, the number of clk_div periods longer than 1.5 times their median after reset. That the bias can rest at zero current at DC is for its own start-up check to cover.
+A `.nodeset` on ib_buf and vbias was enough at tt but not at ff, and neither a nodeset on clk_div nor rshunt changed the outcome. The bench then gave `.ic v(xbias.nb)=0.72 v(xbias.pb)=0.67`, which holds the beta multiplier's gates near their running values during the operating point only.
+
+The bias cell's start-up was later changed to pull pb low until the core conducts. With the `.ic` removed, the div decks still started in a low state at tt: ref_gate in clkbuf sat at 0.71 V against 0.95 V running and crept to 0.85 V over 14 ns, clk_div started only after 8.6 ns in run A and 10.3 ns in run B, and the tank in run A was still moving at its stop (3.468 GHz and 0.52 V against 3.436 GHz and 0.63 V with the `.ic`). The fixed tt values were also wrong at ss and -40 C, where the running point is nb 0.75 V and pb 0.46 to 0.48 V, and clk_div started after 12 ns.
+
+The bench now runs an operating point of the bias cell and clkbuf alone at the corner, which finds the running point, and gives its nb and pb as the `.ic` of both runs. With it, clk_div still needs up to 4.5 ns to run clean at ss and -40 C, while the bias and the clkbuf's coupling networks settle, so rst_n rises at 6 ns in run A and the first reference edge comes after 24 cycles in run B. The bench names two nodes inside the bias cell for this. ngspice ignores an .ic on a node that does not exist, so the bench also prints clk_div_missing. That the bias cell can settle in a low state from an operating point of the whole deck is for its own start-up check to cover.
+
+## Bench too slow
+
+The bench took 335 to 480 CPU seconds a corner against the architecture's 3 minutes. Run A laid its three values of N out in time at 3.2 GHz and asked for four judged periods of each, so it ran about 370 DCO cycles at 50 steps a cycle, with the 393 MOSFETs of the divider in every step.
+
+- Run A now starts at N = 8, where the first period after reset is shortest, and steps to 31 and 32. It asks for two judged periods of each N, which is what the counter needs to show. The counter starts every period of a given N from the same state, so a wrong count repeats in every period that follows it, and a clock that drops cycles is caught by clk_div_missing over the whole run. rst_n rises at 6 ns, and the run stops 162 cycles at 3.15 GHz later, at about 57 ns.
+- The margin run (run B) now sees the clock buffer as well, at 25 steps a cycle of its exact clock, for 220 cycles.
+
+## Tank frequency still settling
+
+With the shorter run A, the tank was still settling at its stop. At tt its frequency rose from 3.26 GHz at the start to 3.41 GHz at 62 ns, while the swing fell from 0.88 to 0.65 V a side, and the mean over the N = 32 part read 3.378 GHz. The margin run would then have run 3.7% above the top frequency instead of 5%.
+
+The bench now reads the tank's frequency and swing in three 5 ns windows before the stop and extrapolates the geometric approach of the three readings (yelka.divider.settled). At tt that gives 3.433 GHz for windows of 4 to 8 ns alike, against 3.409 GHz in the last window. A sequence that rings or still moves in a straight line stops the bench. The swing readings carry up to 0.2% of sampling ripple, so they are taken as settled when the last two agree within 1%.

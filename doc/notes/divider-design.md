@@ -30,14 +30,27 @@ The cell holds 393 MOSFETs, every one nfet_01v8 or pfet_01v8 at l = 0.15 um, and
 
 ## Verification
 
-benches/div.py makes two runs at the corner.
+benches/div.py makes two runs at the corner, after an operating point of the bias cell and clkbuf alone that gives the .ic for both (see divider-bench.md).
 
-- Run A is the DCO fixture of yelka/dco.py at band 0 and fine 0, with clkbuf's clk_div on the divider, at 50 steps a DCO cycle. N steps from 8 to 31 to 32. The codes come from two kit flops (sky130_fd_sc_hd__dfrtp_1, cleared by rst_n) clocked by the falling div edge, so each change lands just after a load and holds for a whole period, as the logic's changes on the falling reference edge do in lock.
-- Run B is the divider alone on a kit-buffered clock (a square wave through sky130_fd_sc_hd__clkinv_4 and clkinv_16) at 1.05 times the frequency that run A measured, at 25 steps a cycle. Its codes come from PWL sources through kit buffers, and N steps from 31 to 32 to 8 with each change in the middle of a period. load_errors counts the periods in which a change lands and which do not keep the old N (P loaded at terminal count, review finding R10).
+- Run A is the DCO fixture of yelka/dco.py at band 0 and fine 0, with clkbuf's clk_div on the divider, at 50 steps a DCO cycle. rst_n rises at 3 ns, and N steps from 8 to 31 to 32. The codes come from two kit flops (sky130_fd_sc_hd__dfrtp_1, cleared by rst_n) clocked by the falling div edge, so each change lands just after a load and holds for a whole period.
+- Run B (the margin run) drives clkbuf, with its bias cell and spine load, from a differential sine through 100 ohm a side at 1.05 times the tank frequency of run A and at its swing, at 25 steps a cycle. A reference-like clock at that frequency over 31 comes through the kit's clkbuf_4. rst_n is released by a kit flop on a rising reference edge, and N steps from 31 to 32 to 8 through kit flops on falling reference edges, as the logic does it. Each change lands in the middle of a period.
 
-yelka/divider.py counts the clk rising edges between successive div rising edges. A period shows the N that was loaded at its load edge, where div falls. It is judged only if no code change lies between 2 clk cycles before that edge and half a cycle after it. Each N must show at least four judged periods after reset, and a shortfall counts as errors. clk_div_missing counts the clk_div periods after reset that are longer than 1.5 times their median, which shows a tank or clkbuf that drops cycles.
+yelka/divider.py counts the clk rising edges between successive div rising edges. A period shows the N that was loaded at its load edge, where div falls. It is judged only if no code change lies between 2 clk cycles before that edge and half a cycle after it. Each N must show at least two judged periods after reset in each run, and a shortfall counts as errors.
 
-fmax_ghz_used is the tank frequency over the N = 32 part of run A, because the tank amplitude is still settling before that, and delay_ps is taken over the same part. delay_ps traces each div edge back through the counter clock and the prescaler to the clk edge that caused it, because the path (about 440 ps at tt) is longer than a clk cycle. yelka.divider.measure_delay gives the same figure on a kit-buffered clock for the loop bench.
+| Figure | Meaning |
+|---|---|
+| count_errors | wrong or missing judged periods in both runs, the restart and transition periods included |
+| count_errors_top, count_errors_margin | the same for run A and run B alone |
+| load_errors | run B periods in which a change of N lands and which do not keep the old N (P loaded at terminal count) |
+| restart_errors | 1 if the first whole period after the release in run B is not 31 |
+| restart_delay_ps, restart_cycles | time and clk edges from the rst_n release to the first div rising edge in run B |
+| clk_div_missing | clk_div periods after reset longer than 1.5 times their median, in both runs |
+| fmax_ghz_used, amplitude_v | tank frequency and swing a side that run A settles towards, from its last three 5 ns windows |
+| fmax_ghz_end | tank frequency in the last 5 ns of run A |
+| delay_ps | clk to div, over the div edges of run A from the change to 31 on |
+| power_mw | vddd power of the divider, its codes and its div load in run B, at N = 31 |
+
+delay_ps traces each div edge back through the counter clock and the prescaler to the clk edge that caused it, because the path (about 440 ps at tt) is longer than a clk cycle. yelka.divider.measure_delay gives the same figure on a kit-buffered clock for the loop bench.
 
 ## Results
 
