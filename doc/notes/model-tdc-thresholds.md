@@ -14,6 +14,8 @@ The model takes the 17 thresholds from the loop bench's `tdc_thresholds`, which 
 
 Three or four thresholds share a sweep point, and the two codes next to zero error are 24 and 20 ps wide against a mean step of 11.4 ps. Around lock the model's TDC then has about half the mean gain, and normalisation, which works within a few steps of zero, reads K low and raises G to match.
 
+The same function at two points a step (97 s of CPU) still put four thresholds on one point and left gaps of 34 ps, so the bunching comes from the default tolerances with a 50 ps step limit, at which the arbiters decide late, and not from the sweep's pitch. The tdc bench's own run at tt, at reltol 1e-4 and trtol 1, gave a 9.86 ps mean step with 15.3 ps the largest, and thresholds spread over every code.
+
 ## Fix
 
-Not made. The thresholds near zero error need a sweep of at least two points a step, which would add about a CPU minute at each corner to a bench that already takes 269 s of its 300. The tdc bench's own sweep (2 points a step at its tighter tolerances) gives the thresholds that the model should see.
+Not made, because the threshold run belongs to the loop bench. The model needs the thresholds at the tdc bench's tolerances. One more sweep of that kind would cost about 100 s of CPU at each corner, so it fits only if the model bench drops a run of the same size.
