@@ -59,4 +59,16 @@ The same bench was then run at tt outside signoff with the DCO noise set to the 
 | Cold starts without lock in 30 us, of 96 | 11 | 1 (CAL_FAIL) |
 | Slowest cold start that locked (us) | not kept | 13.7 |
 
-The bandwidth is high because normalisation sets G 19 to 35% above its design value, which the note on TDC thresholds explains. The runs at ss and ff are listed in the model bench's pending rows.
+The bandwidth is high because normalisation sets G 19 to 35% above its design value, which the note on TDC thresholds explains. Two more runs took the thresholds and the 1.32 ps dither step from the tdc bench's own tt run in place of the loop bench's sweep, again with the design noise.
+
+| Figure, N = 31 and 32 | Reset gains | KP 0.1247, KI 0.00128 |
+|---|---|---|
+| Bandwidth (MHz) | 1.26, 1.67 | 1.06, 1.00 |
+| Peaking (dB) | 1.20, 0.99 | 1.20, 1.26 |
+| G against K_DESIGN / K (%) | -12, +0.4 | -0.9, -2.0 |
+| Jitter (ps, estimate) | 0.88, 0.90 | 0.85, 0.88 |
+| Wander of a noiseless run (ps) | 0.76, 0.84 | 0.70, 0.75 |
+| Cold starts without lock in 30 us, of 96 | 0 | 0 |
+| Slowest cold start (us) | 12.7 | 12.9 |
+
+In `signoff sim` at ss the pn bench gave -83.0 dBc/Hz, and 91 of 96 cold starts missed lock. No run was made at ff.

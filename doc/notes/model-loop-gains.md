@@ -2,7 +2,7 @@
 
 ## What was seen
 
-With the logic's reset gains (KP 0.17, KI 0.002, K_DESIGN 0.2) the model at tt put the loop at 1.65 MHz for N = 31 and 1.83 MHz for N = 32, with an ideal dither step. The linear loop with the same registers and the measured latency of two cycles gives 1.55 MHz, so the gains miss the specification's 1.5 MHz before any error of the TDC or of normalisation.
+With the logic's reset gains (KP 0.17, KI 0.002, K_DESIGN 0.2) the model at tt put the loop at 1.26 MHz for N = 31 and 1.67 MHz for N = 32, with the tdc bench's thresholds and dither step. The linear loop with the same registers and the measured latency of two cycles gives 1.55 MHz, so the gains miss the specification's 1.5 MHz before any error of the TDC or of normalisation.
 
 ## Cause
 
@@ -10,7 +10,7 @@ KP and KI were carried over from a design for four cycles of latency and a diffe
 
 ## Fix
 
-The linear design at G K = 0.2 and two cycles gives the values below, and the acquisition gains keep their ratios of 2 and 4. With them the model at tt gave 1.13 and 1.21 MHz with 1.15 and 1.09 dB of peaking (ideal dither step, design DCO noise). The fitted gain scale of 1.09 to 1.16 is the TDC's nonuniform thresholds and the normalisation error, and both leave the figures inside 0.8 to 1.5 MHz.
+The linear design at G K = 0.2 and two cycles gives the values below, and the acquisition gains keep their ratios of 2 and 4. With them, the thresholds and dither step of the tdc bench's tt run and the design DCO noise, the model at tt gave 1.06 and 1.00 MHz with 1.20 and 1.26 dB of peaking, and every one of 96 cold starts locked within 12.9 us. The reset gains gave 1.26 and 1.67 MHz in the same runs.
 
 | Register | Reset now | Linear design for two cycles |
 |---|---|---|
