@@ -39,7 +39,7 @@ We assumed a tank coil of two turns of 10 um top metal about 200 um across, and 
 
 ## Results
 
-All figures come from the schematic through the dco bench, run one corner at a time as `signoff sim signoff/yelka.toml dco --corner C --out build/bias/C`. The run at ss also runs the slow-cold point (ss devices, res and cap high, -40 C, 1.71 V) that the start-up rows ask for. The band table is in band_table.csv and the device voltages in device_peaks.csv of each run folder. The two crossings on the right were run earlier with the same bench outside signoff, on corner headers edited from the ss and ff ones, before the bias start-up and the tank kick changed, and were not rerun. Their device figure is the old one, which counted every terminal pair.
+All figures come from the schematic through the dco bench, run one corner at a time as `signoff sim signoff/yelka.toml dco --corner C --out build/bias/C` (the tt run in build/bias/tt2). The run at ss also runs the slow-cold point (ss devices, res and cap high, -40 C, 1.71 V) that the start-up rows ask for. The band table is in band_table.csv and the device voltages in device_peaks.csv of each run folder. The two crossings on the right were run earlier with the same bench outside signoff, on corner headers edited from the ss and ff ones, before the bias start-up and the tank kick changed, and were not rerun. Their device figure is the old one, which counted every terminal pair.
 
 | Figure | tt | ss | ff | ss, -40 C, 1.71 V | ss devices, res and cap low, -40 C, 1.89 V | ff devices, res and cap high, 105 C, 1.71 V | Limit or target |
 |---|---|---|---|---|---|---|---|
