@@ -17,6 +17,6 @@ The drift is cut to 0.5 kHz a cycle once the band has stepped, because at 2 kHz 
 
 ## Failures met
 
-- Normalisation at a rail. In the run of `signoff sim signoff/yelka.toml logic` on the logic of commit 6c1714d, the target at code 0 ended with G K = 0.226 against 0.200, 13% high, where R4 allows 10%. The other eight targets stayed within it. NORMALISE was entered at codes 8 to 60 over the set.
+- Normalisation at a rail. In the run of `signoff sim signoff/yelka.toml logic` on the logic of commit 6c1714d, the target at code 0 ended with G K = 0.226 against 0.200, 13% high, where R4 allows 10%. The other eight targets stayed within it. NORMALISE was entered at codes 8 to 60 over the set. The logic of commit cc686f0 retries normalisation at half amplitude, and with it every case of the bench passed (failures = 0, reset_unknowns = 0, 10.3 s of CPU).
 - A fast drift at the rail. With the nominal table and a drift of 8 kHz a cycle, the loop reached code 64 in LOCKED, but the accumulator had not reached its top when the lock detector dropped to PULL_IN, so the rail rule had seen no clamped cycles. In PULL_IN the phase left the TDC's range before 16 clamped cycles had passed, and each later slip was taken back into the slip base as the phase crossed the TDC's range again on its way round. The integrator also left the clamp whenever e turned negative on that crossing. No band step came, and PULL_IN timed out to CAL_FAIL (cause 3) after 1500 cycles. The bench case uses 2 kHz a cycle, which the rail rule handles. This failure is not a case of the bench.
 - Early tables with a coarse step of nearly a whole fine span put the target in a band that the NORMALISE band check then left for one that could not reach it. Such tables break the architecture's overlap of at least 30%, and the cases now move the nominal table instead.
