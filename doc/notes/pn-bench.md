@@ -38,7 +38,7 @@ The tail's ISF is nearly constant, and part of its response runs through the tai
 
 ## Results
 
-Every figure is a schematic estimate from `signoff sim signoff/yelka.toml pn --corner C --out build/pn_C` with the bench as committed. The default core runs at trim code 2.
+Every figure is a schematic estimate from `signoff sim signoff/yelka.toml pn --corner C --out build/pn_C` at commit 3b8305c, one corner at a time. Two earlier runs of the same method gave the same figures, with cpu_s from 220 to 235. The default core runs at trim code 2.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -55,7 +55,7 @@ Every figure is a schematic estimate from `signoff sim signoff/yelka.toml pn --c
 | Tail mean from the kicks (MHz/mA) | -29.5 | -51.0 | -38.0 | |
 | Kick decay ratio, tank / pair / tail | 0.71 / 0.71 / 0.72 | 0.68 / 0.71 / 0.93 | 0.75 / 0.75 / 0.78 | |
 | Kick fit residual (fs rms) | 0.29 | 6.99 | 1.62 | |
-| cpu_s | 222 | 220 | 235 | 240 (architecture) |
+| cpu_s | 204 | 214 | 232 | 240 (architecture) |
 
 The tail's slow noise sets the phase noise at every corner, 35 to 45 dB above the tank and pair. pn-tail-bias-noise.md gives the cause and the options. The kick fit is sound at tt, fair at ff and poor for the tail kicks at ss, so the folded tail figures at ss below carry little weight. The pair at ss, 5 dB above the other corners, comes from the same fit and may be off by as much.
 
