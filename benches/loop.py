@@ -4,6 +4,7 @@ import importlib.util
 import multiprocessing
 import os
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -20,8 +21,8 @@ from yelka import loop as measure  # noqa: E402
 HERE = ROOT / "benches" / "loop"
 F_REF = 100e6
 N = 32
-CTRL = 0b1111  # bias_en, n_sel = 32, track, enable
-LOGIC_LATENCY = 4  # edges from a TDC compare to the code it causes, in rtl/ as run in Icarus
+CTRL = 0b1111  # bias_en, n_sel = 32, track, enable; the wrapper adds dither_off
+LOGIC_LATENCY = 2  # edges from a TDC compare to the code it causes, in rtl/ as run in Icarus
 STEP = 1 / (50 * N * F_REF)  # 50 steps a DCO cycle
 FIRST_REF = 1e-9  # first reference edge at the source
 SOURCE_EDGE = 50e-12
@@ -33,7 +34,12 @@ DWELL = 8e-9
 SETTLE = 3e-9
 
 # SETTLING RUN
-START_STEPS = 4.0  # divider early, in TDC steps
+# The run starts far enough off that both filter paths act: the divider early by
+# more than 6 TDC steps and the preset 2 fine LSB below the lock code, so the DCO
+# starts fast and the integral path must carry the code up by 2 LSB.
+START_STEPS = 7.0  # divider early in the transistor run, in TDC steps, for a code step of about 1.5 LSB
+SETTLE_START_STEPS = 6.5
+SETTLE_PRESET_OFFSET = -2.0  # fine LSB from the fitted lock code
 PATH_SKEW = 75e-12  # reference path minus divider path at tt, from the buffers in the deck
 MIN_SETTLE_CYCLES = 110
 LOCK_HOLD = 64  # cycles with abs(e) <= 1 at the end of a settled run
@@ -47,6 +53,7 @@ TDC_POINTS_PER_STEP = 1
 FINE_LINES = ["f%d" % i for i in range(64)]
 COARSE_LINES = ["c%d" % k for k in range(5)]
 Q_LINES = ["q%d" % k for k in range(17)]
+DITHER_LINES = ["d0", "d1", "d2"]
 
 
 class BenchError(RuntimeError):
@@ -118,7 +125,8 @@ def tdc_thresholds(corner, runs):
         bench.POINTS_PER_STEP = TDC_POINTS_PER_STEP
         bench.OPTIONS = "method=trap"
         bench.MAX_STEP = SETTLE_MAX_STEP
-        cycles = bench.plan(corner["name"])[:-len(bench.COARSE)]
+        cycles = bench.plan(corner["name"])
+        cycles = cycles[:len(cycles) - len(getattr(bench, "COARSE", ()))]
         text = bench.deck(cycles, corner)
         settle, period = bench.SETTLE, bench.PERIOD
     except AttributeError as error:
@@ -159,7 +167,7 @@ def logic_lines(vdd, image, analog_codes, prefix="", initial=None):
     inputs = ["ref"] + list(reversed(Q_LINES)) + ["div"]
     outputs = (["c%d" % k for k in range(4, -1, -1)] + ["f%d" % i for i in range(63, -1, -1)]
                + ["p%d" % k for k in range(4, -1, -1)] + ["s%d" % k for k in range(2, -1, -1)]
-               + ["trim1", "trim0", "en"])
+               + ["trim1", "trim0", "en", "d2", "d1", "d0", "div_rst_n"])
     digital_in = " ".join("d_%s" % name for name in inputs)
     digital_out = " ".join("d_%s" % name for name in outputs)
     driven = [name for name in outputs if name in analog_codes]
@@ -185,8 +193,8 @@ def logic_lines(vdd, image, analog_codes, prefix="", initial=None):
     return "\n".join(lines) + "\n"
 
 
-def register_values(fit, loop):
-    preset_fine = int(round(fit["preset"] * 65536))
+def register_values(preset, loop):
+    preset_fine = int(round(preset * 65536))
     kp = int(round(loop.kp * 65536))
     ki = int(round(loop.ki * 65536))
     if not (0 < kp < 65536 and 0 < ki < 65536):
@@ -216,7 +224,7 @@ def reference_lines(vdd):
 def settle_deck(corner, fit, delay, tdc_step, image, stop):
     vdd = corner["vdd"]
     fine_ports = " ".join(FINE_LINES)
-    lead = START_STEPS * tdc_step - PATH_SKEW
+    lead = SETTLE_START_STEPS * tdc_step - PATH_SKEW
     phase = N * F_REF * (delay - FIRST_REF + lead)
     params = ("carrier=%.9g fbase=%.9g slope=%.9g curve=%.9g kcoarse=%.9g band=%d vdd=%g"
               % (N * F_REF, fit["base"], fit["slope"], fit["curve"], -fit["coarse_step"], fit["band"], vdd))
@@ -242,7 +250,8 @@ def settle_deck(corner, fit, delay, tdc_step, image, stop):
         "cw_div div 0 20f $ 100 um of metal 2 from the divider to the TDC and the logic",
         "",
         "* TDC",
-        "xtdc ref div %s vddd 0 tdc" % " ".join(Q_LINES),
+        "* dither is off in this run, so its inputs sit at code 0",
+        "xtdc ref div 0 0 0 %s vddd 0 tdc" % " ".join(Q_LINES),
         "\n".join("cw_%s %s 0 5f $ 25 um of metal 2 to the logic" % (q, q) for q in Q_LINES),
         "",
         "* LOGIC",
@@ -256,13 +265,14 @@ def settle_deck(corner, fit, delay, tdc_step, image, stop):
 def settling_plan(corner, fit, loop, thresholds, delay):
     """Deck of the behavioural DCO and divider around the transistor TDC and the logic."""
     folder = corner["dir"]
-    preset_fine, kp, ki = register_values(fit, loop)
+    preset_fine, kp, ki = register_values(fit["preset"] + SETTLE_PRESET_OFFSET, loop)
 
     # model prediction sets the run length
     def tuning(code):
         return fit["base"] + fit["slope"] * code + fit["curve"] * code * code
 
-    predicted = model_step.run(loop, tuning, preset_fine / 65536.0, START_STEPS * loop.tdc_step, 600, thresholds)
+    predicted = model_step.run(loop, tuning, preset_fine / 65536.0, SETTLE_START_STEPS * loop.tdc_step, 600,
+                               thresholds)
     first = measure.settled_cycle(predicted.error, hold=LOCK_HOLD)
     cycles = max(MIN_SETTLE_CYCLES, (first or 200) + LOCK_HOLD + 40)
     stop = FIRST_REF + (cycles + START_EDGES) / F_REF + 0.5 / F_REF + 1e-9  # the trace line of the last edge is written at its falling edge
@@ -289,18 +299,23 @@ def settling_result(corner, plan, run):
 
 # TRANSISTOR RUN
 #
-# The DCO starts from a small imbalance and the divider leaves reset once the
-# tank swings fully. A pilot run of the same deck with the reference held low finds the
-# first divider edge, and the real run places the reference a few TDC steps after
-# it. The two decks are the same until the first reference edge, so the DCO phase
-# of the pilot holds.
+# The DCO starts from a small imbalance. Its amplitude settles within about 10 ns,
+# and its frequency follows the slow bias nodes of the core for longer. A pilot run
+# of the same deck with the reference held low after one probe pulse finds when both
+# have settled, the DCO frequency at the preset lines after that, and the divider
+# edges. The real run starts from the preset corrected by that frequency and places
+# reference edge 0 a few TDC steps after the pilot's first divider edge past the
+# settling time, moved by the phase that the changed lines add up to by then.
 
-RELEASE = 4e-9  # the tank reaches full swing within 1 ns of its kick
 PROBE = 1e-9  # one early reference pulse measures the reference path
 PROBE_HIGH = 2e-9
-PILOT_SPAN = 12e-9
+PILOT_STOP = 36e-9
+AMPLITUDE_TOLERANCE = 0.003
+AMPLITUDE_TAIL = 32  # last DCO cycles of the pilot, whose mean stands for the settled amplitude
+FREQUENCY_CYCLES = 16  # DCO cycles in each window of the pilot's frequency
+FREQUENCY_TOLERANCE = 0.25e6  # about 0.4 fine LSB, or 0.8 ps a reference cycle
 TRANSISTOR_CYCLES = 10
-FULL_CYCLES = 100  # LOOP_FULL=1: whole transistor settling run, 1 us at about 70 CPU s a cycle
+FULL_CYCLES = 100  # LOOP_FULL=1: whole transistor settling run, 1 us at about 45 CPU s a cycle
 # The Icarus shim of d_cosim reports a time reversal when ngspice rejects an analog
 # step that the logic has already passed, and the logic then acts on that edge up to
 # the reversal late. The settling run shows one of 25 to 30 ps on each reference
@@ -308,10 +323,14 @@ FULL_CYCLES = 100  # LOOP_FULL=1: whole transistor settling run, 1 us at about 7
 # whole one, so reversals up to 100 ps are counted and printed, and larger ones fail.
 COSIM_SLACK = 100e-12
 RESPONSE_CYCLES = 3  # last cycles whose drift shows the DCO's answer to the code
-TRANSISTOR_HOLD = 2  # the probe edge and edge 0, which may read a divider glitch at reset release
+TRANSISTOR_HOLD = 2  # the probe edge and edge 0
 TRANSISTOR_START_EDGES = 3  # real edges before the filter runs
-LOGIC_OUTPUTS = (COARSE_LINES + FINE_LINES + ["p%d" % k for k in range(5)] + ["s%d" % k for k in range(3)]
-                 + ["trim0", "trim1"])
+P_LINES = ["p%d" % k for k in range(5)]
+S_LINES = ["s%d" % k for k in range(3)]
+LOGIC_OUTPUTS = COARSE_LINES + FINE_LINES + P_LINES + S_LINES + ["trim0", "trim1"] + DITHER_LINES + ["div_rst_n"]
+# pll_top's logic ports in order; the bias enable is tied high from the operating point on
+TOP_PORTS = (["l" + line for line in COARSE_LINES + FINE_LINES + P_LINES + S_LINES + ["trim0", "trim1"]]
+             + ["vddd"] + ["l" + line for line in DITHER_LINES + ["div_rst_n"]])
 
 
 def reference_pwl(vdd, first=None, cycles=0):
@@ -328,10 +347,11 @@ def reference_pwl(vdd, first=None, cycles=0):
     return "pwl(" + " ".join("%.6e %.4g" % point for point in points) + ")"
 
 
-def transistor_deck(corner, image, source, stop, name, codes):
+def transistor_deck(corner, image, source, stop, name, codes, nodeset="", vectors=()):
     vdd = corner["vdd"]
-    logic_ports = " ".join("l" + line for line in LOGIC_OUTPUTS) + " vddd"
-    vectors = ["v(ref_src)", "v(ref)", "v(div)", "v(xtop.xanalog.clk_div)"] + divider.probes("xtop.xanalog.xdivider")
+    vectors = ["v(ref_src)", "v(ref)", "v(div)", "v(xtop.xanalog.clk_div)"] + divider.probes("xtop.xanalog.xdivider") \
+        + list(vectors)
+    saved = " ".join(vector[2:-1] for vector in vectors)
     return "\n".join([
         "* whole transistor loop, started in lock",
         spice.includes(levels=["dco", "pll_analog", "pll_top"]).rstrip(),
@@ -341,45 +361,71 @@ def transistor_deck(corner, image, source, stop, name, codes):
         "* SUPPLIES",
         supply_lines("vdda", vdd, ""),
         supply_lines("vddd", vdd, ""),
-        "* REFERENCE AND RESET",
+        "* REFERENCE",
         "vref_src ref_src 0 %s" % source,
         "xref_drive ref_src 0 0 vddd vddd ref_in sky130_fd_sc_hd__buf_2",
-        "vrst_src rst_src 0 pwl(0 0 %g 0 %g %g)" % (RELEASE, RELEASE + SOURCE_EDGE, vdd),
-        "xrst_drive rst_src 0 0 vddd vddd rst_n sky130_fd_sc_hd__buf_2",
         "",
         "* LOOP",
         "* The bias stays enabled from the operating point on, as it would be in lock. From",
         "* the logic's reset value it needs far longer than this run to start.",
-        "xtop ref_in rst_n %s ref div %s clk_out vdda vddd 0 pll_top" % (logic_ports, " ".join(Q_LINES)),
+        "xtop ref_in %s ref div %s clk_out vdda vddd 0 pll_top" % (" ".join(TOP_PORTS), " ".join(Q_LINES)),
         "cw_spine clk_out 0 0.5p $ 2.5 mm of clock spine",
         "xspine clk_out 0 0 vddd vddd spine_in sky130_fd_sc_hd__clkbuf_16",
         "* The tank starts from a small imbalance, as no noise starts it in a transient",
         ".ic v(xtop.xanalog.outp)=%g v(xtop.xanalog.outn)=%g" % (vdd + 0.05, vdd - 0.05),
         "",
+        "* OPERATING POINT",
+        "* With the .ic lines in place, Newton and gmin stepping fail and source stepping takes",
+        "* minutes. Node voltages from a plain op run of the same deck start it near the answer.",
+        nodeset.rstrip(),
+        "",
         "* LOGIC",
         logic_lines(vdd, image, set(LOGIC_OUTPUTS), prefix="l", initial=codes),
-        spice.control("set xtrtol=7\ntran %g %g 0 %g" % (1e-12, stop, STEP), vectors, name),
+        spice.control("set xtrtol=7\nsave %s\ntran %g %g 0 %g" % (saved, 1e-12, stop, STEP), vectors, name),
         ".end",
     ]) + "\n"
 
 
-def start_codes(fit):
-    """Levels of the logic's lines while it holds the presets, N = 32 and the default trim."""
-    levels = dco.code_levels(fit["band"], int(round(fit["preset"] * 65536)) >> 16)
+def operating_point(deck, name, runs):
+    """Node voltages of a deck's DC operating point, as .nodeset lines.
+
+    op leaves .ic out, so the nodes that it sets are held by sources in this run alone.
+    """
+    netlist = deck[:deck.index(".control")]
+    held = re.findall(r"v\(([^)\s]+)\)=([-+0-9.eE]+)", "\n".join(line for line in netlist.splitlines()
+                                                           if line.lower().startswith(".ic ")))
+    if not held:
+        raise BenchError("%s: no .ic line to hold" % name)
+    sources = ["vic%d %s 0 %s" % (k, node, value) for k, (node, value) in enumerate(held)]
+    control = [".control", "set num_threads=1", "set filetype=ascii", "op", "write %s.raw" % name, "quit", ".endc"]
+    run = spice.run("\n".join([netlist.rstrip()] + sources + control + [".end"]) + "\n", name,
+                    cosim_slack=COSIM_SLACK)
+    runs.append(run)
+    return measure.nodeset_lines(measure.read_operating_point(run.folder / ("%s.raw" % name)))
+
+
+def start_codes(band, code):
+    """Levels of the logic's lines while it holds the presets, N = 32, the default trim and no dither."""
+    levels = dco.code_levels(band, code)
     p, s = divider.split(N)
     levels.update({"p%d" % k: bool((p >> k) & 1) for k in range(5)})
     levels.update({"s%d" % k: bool((s >> k) & 1) for k in range(3)})
-    levels.update({"trim0": False, "trim1": True})
+    levels.update({"trim0": False, "trim1": True, "div_rst_n": False})
+    levels.update({line: False for line in DITHER_LINES})
     return levels
 
 
 def pilot_run(corner, fit, loop, runs):
     """The transistor deck with the reference held low after its probe pulse."""
     vdd = corner["vdd"]
-    preset_fine, kp, ki = register_values(fit, loop)
-    image = compile_logic(corner["dir"], "transistor", fit["band"], preset_fine, kp, ki, hold=TRANSISTOR_HOLD)
-    codes = start_codes(fit)
-    run = spice.run(transistor_deck(corner, image, reference_pwl(vdd), RELEASE + PILOT_SPAN, "pilot", codes),
+    preset_fine, kp, ki = register_values(fit["preset"], loop)
+    code = preset_fine >> 16
+    image = compile_logic(corner["dir"], "pilot", fit["band"], preset_fine, kp, ki, hold=TRANSISTOR_HOLD)
+    codes = start_codes(fit["band"], code)
+    tank = ["v(xtop.xanalog.outp)", "v(xtop.xanalog.outn)"]
+    deck = transistor_deck(corner, image, reference_pwl(vdd), PILOT_STOP, "pilot", codes, vectors=tank)
+    nodeset = operating_point(deck, "pilot_op", runs)
+    run = spice.run(transistor_deck(corner, image, reference_pwl(vdd), PILOT_STOP, "pilot", codes, nodeset, tank),
                     "pilot", cosim_slack=COSIM_SLACK)
     runs.append(run)
 
@@ -387,26 +433,53 @@ def pilot_run(corner, fit, loop, runs):
     t = data["time"]
     source = wave.crossings(t, data["v(ref_src)"], vdd / 2, "rise")
     port = wave.crossings(t, data["v(ref)"], vdd / 2, "rise")
-    div = wave.crossings(t, data["v(div)"], vdd / 2, "rise")
-    div = div[div > RELEASE]
-    if source.size != 1 or port.size != 1 or div.size == 0:
-        raise BenchError("pilot: %d probe edges, %d divider edges" % (port.size, div.size))
+    if source.size != 1 or port.size != 1:
+        raise BenchError("pilot: %d probe edges at the source, %d at the TDC" % (source.size, port.size))
 
+    # AMPLITUDE AND FREQUENCY
+    starts, amplitudes = measure.cycle_amplitudes(t, data[tank[0]], data[tank[1]])
+    amplitude_at = measure.amplitude_settled(starts, amplitudes, AMPLITUDE_TOLERANCE, AMPLITUDE_TAIL)
     dco_edges = wave.crossings(t, data["v(xtop.xanalog.clk_div)"], vdd / 2, "rise")
+    frequency_at = measure.frequency_settled(dco_edges, FREQUENCY_CYCLES, FREQUENCY_TOLERANCE)
+    if amplitude_at is None or frequency_at is None:
+        raise BenchError("pilot: the tank has not settled by %.3g ns (amplitude within %.3g%%: %s, frequency "
+                         "within %.3g MHz: %s)" % (PILOT_STOP * 1e9, AMPLITUDE_TOLERANCE * 100, amplitude_at,
+                                                   FREQUENCY_TOLERANCE / 1e6, frequency_at))
+    settled = max(amplitude_at, frequency_at)
+    frequency = measure.mean_frequency(dco_edges, settled, PILOT_STOP, FREQUENCY_CYCLES)
+    preset = code + (frequency - N * F_REF) / fit["kdco"]
+    if not 0 <= preset < 64:
+        raise BenchError("pilot: %.4f GHz at fine code %d puts the lock code at %.2f" % (frequency / 1e9, code, preset))
+
+    div = wave.crossings(t, data["v(div)"], vdd / 2, "rise")
+    div = div[div > settled]
+    if div.size == 0:
+        raise BenchError("pilot: no divider edge after the amplitude settles at %.3g ns" % (settled * 1e9))
     z1, pclk = (divider.rises(data, name, vdd) for name in divider.probes("xtop.xanalog.xdivider"))
     delay = divider.delays(dco_edges, z1, pclk, div[:1])
-    return {"image": image, "codes": codes, "path": port[0] - source[0], "div": div[0],
-            "div_delay": float(delay[0]), "cpu_s": run.cpu_s}
+    return {"code": code, "preset": preset, "frequency": frequency, "settled": settled, "amplitude_at": amplitude_at,
+            "frequency_at": frequency_at,
+            "path": port[0] - source[0], "div": div[0], "div_delay": float(delay[0]), "cpu_s": run.cpu_s}
 
 
-def transistor_plan(corner, pilot, tdc_step, cycles):
-    """The real run: reference edge 0 sees the pilot's first divider edge, START_STEPS late."""
-    first = pilot["div"] + START_STEPS * tdc_step - pilot["path"] - SOURCE_EDGE / 2
+def transistor_plan(corner, fit, loop, pilot, cycles, runs):
+    """The real run from the pilot's preset, reference edge 0 START_STEPS after its divider edge."""
+    preset_fine, kp, ki = register_values(pilot["preset"], loop)
+    code = preset_fine >> 16
+
+    # A changed line code moves the divider edge by the phase it adds from the start.
+    shift = pilot["div"] * fit["kdco"] * (code - pilot["code"]) / (N * F_REF)
+    first = pilot["div"] + shift + START_STEPS * loop.tdc_step - pilot["path"] - SOURCE_EDGE / 2
     edges = TRANSISTOR_START_EDGES + cycles
     stop = first + (edges - 1) / F_REF + 0.5 / F_REF + 1e-9  # past the falling edge, where the trace line is written
     source = reference_pwl(corner["vdd"], first, edges)
-    return {"deck": transistor_deck(corner, pilot["image"], source, stop, "transistor", pilot["codes"]),
-            "first": first, "cycles": cycles}
+
+    image = compile_logic(corner["dir"], "transistor", fit["band"], preset_fine, kp, ki, hold=TRANSISTOR_HOLD)
+    codes = start_codes(fit["band"], code)
+    nodeset = operating_point(transistor_deck(corner, image, source, stop, "transistor", codes), "transistor_op",
+                              runs)
+    return {"deck": transistor_deck(corner, image, source, stop, "transistor", codes, nodeset),
+            "first": first, "cycles": cycles, "code": code}
 
 
 def transistor_result(corner, plan, run, tdc_step, fit):
@@ -423,14 +496,15 @@ def transistor_result(corner, plan, run, tdc_step, fit):
     # DCO RESPONSE
     # The code leaves its preset on the first running edge. The drift of the
     # time error before that edge is set against the drift over the last cycles,
-    # whose mean code is measured from the trace.
+    # whose mean code is measured from the trace. Edge 0 is left out: the first
+    # reference edges load vddd, and the reference path reached the TDC 2 to 3 ps
+    # later in that cycle than in the next ones.
     start = trace["time"][0] + 1e-9
-    before, after = measure.drift(ref, div, start, tail=RESPONSE_CYCLES)
+    before, after = measure.drift(ref[1:], div, start, tail=RESPONSE_CYCLES)
     window = (trace["time"] >= ref[-RESPONSE_CYCLES - 1] - 1e-9) & (trace["time"] < ref[-1] - 1e-9)
     if np.count_nonzero(window) != RESPONSE_CYCLES:
         raise BenchError("trace holds %d codes for the last %d cycles" % (np.count_nonzero(window), RESPONSE_CYCLES))
-    preset_code = int(round(fit["preset"] * 65536)) >> 16
-    code_step = float(trace["code"][window].mean() - preset_code)
+    code_step = float(trace["code"][window].mean() - plan["code"])
     e_start = float(trace["e"][0])
     return {
         "counts_ok": measure.counts_ok(dco_edges, div, ref, N, plan["cycles"]),
@@ -506,9 +580,14 @@ def main():
 
         # WHOLE TRANSISTOR LOOP
         pilot = pilot_run(corner, fit, loop, runs)
-        figures += [("div_delay_ps", pilot["div_delay"] * 1e12), ("cpu_s_pilot", pilot["cpu_s"])]
+        figures += [
+            ("amplitude_settled_ns_pilot", pilot["amplitude_at"] * 1e9),
+            ("frequency_settled_ns_pilot", pilot["frequency_at"] * 1e9),
+            ("frequency_ghz_pilot", pilot["frequency"] / 1e9), ("preset_fine_pilot", pilot["preset"]),
+            ("div_delay_ps", pilot["div_delay"] * 1e12), ("cpu_s_pilot", pilot["cpu_s"]),
+        ]
         if full:
-            plan = transistor_plan(corner, pilot, tdc_step, FULL_CYCLES)
+            plan = transistor_plan(corner, fit, loop, pilot, FULL_CYCLES, runs)
             run, = run_decks([(plan["deck"], "transistor")])
             runs.append(run)
             whole = transistor_result(corner, plan, run, tdc_step, fit)
@@ -522,7 +601,7 @@ def main():
             locked = whole["settled"] and whole["counts_ok"] and whole["correction_ok"]
         else:
             # ten transistor cycles and the behavioural settling run side by side
-            plan = transistor_plan(corner, pilot, tdc_step, TRANSISTOR_CYCLES)
+            plan = transistor_plan(corner, fit, loop, pilot, TRANSISTOR_CYCLES, runs)
             settling = settling_plan(corner, fit, loop, thresholds, pilot["div_delay"])
             ten_run, settle_run = run_decks([(plan["deck"], "transistor"), (settling["deck"], "settle")])
             runs += [ten_run, settle_run]

@@ -1,9 +1,9 @@
-.subckt pll_top ref_in rst_n lc0 lc1 lc2 lc3 lc4 lf0 lf1 lf2 lf3 lf4 lf5 lf6 lf7 lf8 lf9 lf10 lf11
-+ lf12 lf13 lf14 lf15 lf16 lf17 lf18 lf19 lf20 lf21 lf22 lf23 lf24 lf25 lf26 lf27 lf28 lf29 lf30
-+ lf31 lf32 lf33 lf34 lf35 lf36 lf37 lf38 lf39 lf40 lf41 lf42 lf43 lf44 lf45 lf46 lf47 lf48 lf49
-+ lf50 lf51 lf52 lf53 lf54 lf55 lf56 lf57 lf58 lf59 lf60 lf61 lf62 lf63 lp0 lp1 lp2 lp3 lp4 ls0 ls1
-+ ls2 ltrim0 ltrim1 len ref div q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 clk_out
-+ vdda vddd vss
+.subckt pll_top ref_in lc0 lc1 lc2 lc3 lc4 lf0 lf1 lf2 lf3 lf4 lf5 lf6 lf7 lf8 lf9 lf10 lf11 lf12
++ lf13 lf14 lf15 lf16 lf17 lf18 lf19 lf20 lf21 lf22 lf23 lf24 lf25 lf26 lf27 lf28 lf29 lf30 lf31
++ lf32 lf33 lf34 lf35 lf36 lf37 lf38 lf39 lf40 lf41 lf42 lf43 lf44 lf45 lf46 lf47 lf48 lf49 lf50
++ lf51 lf52 lf53 lf54 lf55 lf56 lf57 lf58 lf59 lf60 lf61 lf62 lf63 lp0 lp1 lp2 lp3 lp4 ls0 ls1 ls2
++ ltrim0 ltrim1 len ld0 ld1 ld2 ldiv_rst_n ref div q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14
++ q15 q16 clk_out vdda vddd vss
 
 * CODE DRIVERS
 xbuf_c0 lc0 vss vss vddd vddd c0 sky130_fd_sc_hd__buf_1
@@ -86,6 +86,10 @@ xbuf_s2 ls2 vss vss vddd vddd s2 sky130_fd_sc_hd__buf_1
 xbuf_trim0 ltrim0 vss vss vddd vddd trim0 sky130_fd_sc_hd__buf_1
 xbuf_trim1 ltrim1 vss vss vddd vddd trim1 sky130_fd_sc_hd__buf_1
 xbuf_en len vss vss vddd vddd en sky130_fd_sc_hd__buf_1
+xbuf_d0 ld0 vss vss vddd vddd d0 sky130_fd_sc_hd__buf_1
+xbuf_d1 ld1 vss vss vddd vddd d1 sky130_fd_sc_hd__buf_1
+xbuf_d2 ld2 vss vss vddd vddd d2 sky130_fd_sc_hd__buf_1
+xbuf_div_rst_n ldiv_rst_n vss vss vddd vddd div_rst_n sky130_fd_sc_hd__buf_1
 
 * LOGIC INPUTS
 cw_q0 q0 vss 5f $ 25 um of metal 2 to the logic
@@ -106,9 +110,9 @@ cw_q14 q14 vss 5f $ 25 um of metal 2 to the logic
 cw_q15 q15 vss 5f $ 25 um of metal 2 to the logic
 cw_q16 q16 vss 5f $ 25 um of metal 2 to the logic
 
-xanalog ref_in rst_n en trim0 trim1 c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14
-+ f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31 f32 f33 f34 f35 f36 f37 f38
-+ f39 f40 f41 f42 f43 f44 f45 f46 f47 f48 f49 f50 f51 f52 f53 f54 f55 f56 f57 f58 f59 f60 f61 f62
-+ f63 p0 p1 p2 p3 p4 s0 s1 s2 ref div q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16
-+ clk_out vdda vddd vss pll_analog
+xanalog ref_in div_rst_n en trim0 trim1 c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13
++ f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31 f32 f33 f34 f35 f36 f37
++ f38 f39 f40 f41 f42 f43 f44 f45 f46 f47 f48 f49 f50 f51 f52 f53 f54 f55 f56 f57 f58 f59 f60 f61
++ f62 f63 p0 p1 p2 p3 p4 s0 s1 s2 d0 d1 d2 ref div q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14
++ q15 q16 clk_out vdda vddd vss pll_analog
 .ends pll_top

@@ -212,3 +212,92 @@ def test_response_needs_cycles_and_valid_input():
         loop.response_ok(7, float("nan"), 0.0, -1e-12, KDCO, F0, T_REF)
     with pytest.raises(loop.LoopError):
         loop.time_errors([1e-9, 0.5e-9], div[:2])
+
+
+# START OF THE TRANSISTOR RUN
+
+def tank(envelope, f=3.2e9, stop=40e-9, points=50):
+    t = np.arange(0.0, stop, 1 / (points * f))
+    swing = envelope(t) * np.sin(2 * np.pi * f * t)
+    return t, 1.8 + swing / 2, 1.8 - swing / 2
+
+
+def test_cycle_amplitudes_known_answer():
+    t, outp, outn = tank(lambda t: 0.6 + 0 * t)
+    starts, amplitudes = loop.cycle_amplitudes(t, outp, outn)
+    assert amplitudes == pytest.approx(0.6, rel=2e-3)
+    assert np.diff(starts) == pytest.approx(1 / 3.2e9, rel=1e-3)
+    _, swapped = loop.cycle_amplitudes(t, outn, outp)
+    assert swapped == pytest.approx(0.6, rel=2e-3)
+
+
+def test_amplitude_settled_known_answer():
+    # 10% overshoot decaying with 4 ns: within 0.3% from 4 ln(33.3) = 14.0 ns on
+    t, outp, outn = tank(lambda t: 0.5 * (1 + 0.1 * np.exp(-t / 4e-9)))
+    starts, amplitudes = loop.cycle_amplitudes(t, outp, outn)
+    settled = loop.amplitude_settled(starts, amplitudes, 0.003)
+    assert settled == pytest.approx(14.0e-9, abs=0.5e-9)
+    assert loop.amplitude_settled(starts, amplitudes, 0.006) == pytest.approx(11.3e-9, abs=0.5e-9)
+
+
+def test_amplitude_not_settled_is_none():
+    t, outp, outn = tank(lambda t: 0.5 * (1 + 0.1 * np.exp(-t / 40e-9)))
+    assert loop.amplitude_settled(*loop.cycle_amplitudes(t, outp, outn), 0.003) is None
+
+
+def test_amplitude_garbled_input_fails():
+    t, outp, outn = tank(lambda t: 0.6 + 0 * t)
+    with pytest.raises(loop.LoopError):
+        loop.cycle_amplitudes(t, outp, outn[:-1])
+    with pytest.raises(loop.LoopError):
+        loop.cycle_amplitudes(t, np.full_like(t, 1.8), np.full_like(t, 1.8))
+    starts, amplitudes = loop.cycle_amplitudes(t, outp, outn)
+    with pytest.raises(loop.LoopError):
+        loop.amplitude_settled(starts[:40], amplitudes[:40], 0.003)
+    with pytest.raises(loop.LoopError):
+        loop.amplitude_settled(starts, np.r_[amplitudes[:-1], np.nan], 0.003)
+
+
+def test_mean_frequency_known_answer_and_window():
+    edges = np.r_[np.arange(64) / 3.0e9, 64 / 3.0e9 + np.arange(64) / 3.2e9]
+    assert loop.mean_frequency(edges, 0.0, 20e-9) == pytest.approx(3.0e9, rel=1e-9)
+    assert loop.mean_frequency(edges, 22e-9, 50e-9) == pytest.approx(3.2e9, rel=1e-9)
+    with pytest.raises(loop.LoopError):
+        loop.mean_frequency(edges, 0.0, 4e-9)
+    with pytest.raises(loop.LoopError):
+        loop.mean_frequency(edges[::-1], 0.0, 50e-9)
+
+
+# OPERATING POINT
+
+def test_operating_point_known_answer():
+    voltages = loop.read_operating_point(CASES / "op_small.txt")
+    assert voltages == {"vdd": 1.8, "xbias.vbias": 1.0251, "out": 0.75}
+    assert loop.nodeset_lines({"out": 0.75, "vdd": 1.8}) == ".nodeset v(out)=0.75\n.nodeset v(vdd)=1.8\n"
+
+
+def test_operating_point_garbled_fails():
+    for name in ("op_two_points.txt", "op_truncated.txt", "op_garbled.txt", "no_such.txt"):
+        with pytest.raises(loop.LoopError):
+            loop.read_operating_point(CASES / name)
+
+
+def test_frequency_settled_known_answer():
+    # frequency 2 MHz low, rising with 5 ns: within 0.2 MHz of the end from 5 ln(10) = 11.5 ns on
+    f0 = 3.2e9
+    times = [0.0]
+    while times[-1] < 40e-9:
+        times.append(times[-1] + 1 / (f0 - 2e6 * np.exp(-times[-1] / 5e-9)))
+    edges = np.array(times)
+    settled = loop.frequency_settled(edges, 16, 0.2e6)
+    assert 11.5e-9 - 5e-9 <= settled <= 11.5e-9 + 1e-12
+    assert loop.frequency_settled(edges, 16, 0.02e6) == pytest.approx(25.0e-9, abs=0.01e-9)
+    assert loop.frequency_settled(edges, 16, 0.002e6) is None
+
+
+def test_frequency_settled_garbled_fails():
+    edges = np.arange(40) / 3.2e9
+    with pytest.raises(loop.LoopError):
+        loop.frequency_settled(edges, 16, 0.2e6)
+    with pytest.raises(loop.LoopError):
+        loop.frequency_settled(np.r_[edges, edges[-1]], 4, 0.2e6)

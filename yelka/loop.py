@@ -150,6 +150,116 @@ def response_ok(e_start, code_step, before, after, kdco, f0, t_ref):
                 and np.sign(change) == np.sign(expected) and abs(change) >= 0.5 * abs(expected))
 
 
+# START OF THE TRANSISTOR RUN
+
+def cycle_amplitudes(t, outp, outn):
+    """Start time and half the peak-to-peak differential swing of every whole tank cycle."""
+    t, outp, outn = (np.asarray(values, dtype=float) for values in (t, outp, outn))
+    if t.ndim != 1 or not t.shape == outp.shape == outn.shape:
+        raise LoopError("tank waveforms must share the time axis")
+    swing = outp - outn
+    if not np.all(np.isfinite(swing)):
+        raise LoopError("tank waveforms must be finite")
+    try:
+        starts = wave.crossings(t, swing, 0.0, "rise")
+    except wave.MeasurementError as error:
+        raise LoopError(str(error))
+    if starts.size < 2:
+        raise LoopError("the tank does not oscillate")
+    index = np.searchsorted(t, starts)
+    amplitudes = np.array([np.ptp(swing[a:b]) / 2 for a, b in zip(index[:-1], index[1:])])
+    return starts[:-1], amplitudes
+
+
+def amplitude_settled(starts, amplitudes, tolerance, tail=32):
+    """Start of the cycle from which every amplitude stays within tolerance of the last tail cycles' mean.
+
+    Returns None when even the cycles just before the tail fall outside."""
+    starts = _edges(starts, "cycle")
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    if amplitudes.shape != starts.shape or not np.all(np.isfinite(amplitudes)):
+        raise LoopError("one finite amplitude per cycle expected")
+    if starts.size < 2 * tail or tolerance <= 0:
+        raise LoopError("%d cycles are too few to judge settling over a tail of %d" % (starts.size, tail))
+    final = amplitudes[-tail:].mean()
+    if final <= 0:
+        raise LoopError("no swing at the end of the run")
+    outside = np.nonzero(np.abs(amplitudes / final - 1) > tolerance)[0]
+    first = 0 if outside.size == 0 else int(outside[-1]) + 1
+    if first >= starts.size - tail:
+        return None
+    return float(starts[first])
+
+
+def frequency_settled(edges, window, tolerance, tail=2):
+    """Start of the window of `window` cycles from which every window's frequency stays
+    within tolerance (Hz) of the mean over the last `tail` windows.
+
+    Returns None when even the window before the tail falls outside."""
+    edges = _edges(edges, "oscillator")
+    count = (edges.size - 1) // window
+    if window < 1 or count < tail + 2 or tolerance <= 0:
+        raise LoopError("%d edges are too few for windows of %d cycles" % (edges.size, window))
+    marks = edges[::window][:count + 1]
+    frequencies = window / np.diff(marks)
+    final = frequencies[-tail:].mean()
+    outside = np.nonzero(np.abs(frequencies - final) > tolerance)[0]
+    first = 0 if outside.size == 0 else int(outside[-1]) + 1
+    if first >= count - tail:
+        return None
+    return float(marks[first])
+
+
+def mean_frequency(edges, start, stop, least=16):
+    """Frequency from the rising edges between start and stop, over whole cycles."""
+    edges = _edges(edges, "oscillator")
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < least + 1:
+        raise LoopError("%d edges between %.4g and %.4g s, %d needed" % (inside.size, start, stop, least + 1))
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+# OPERATING POINT
+
+def read_operating_point(path):
+    """Node voltages of a one-point ASCII rawfile, as written by ngspice after op."""
+    try:
+        lines = pathlib.Path(path).read_text().splitlines()
+    except OSError as error:
+        raise LoopError("no operating point: %s" % error)
+    try:
+        names_at = lines.index("Variables:")
+        values_at = lines.index("Values:")
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+    except (ValueError, StopIteration):
+        raise LoopError("%s is not an ASCII rawfile" % path)
+    if points != 1:
+        raise LoopError("%s holds %d points, one expected" % (path, points))
+    names = [line.split()[1] for line in lines[names_at + 1:values_at] if len(line.split()) >= 2]
+    rows = lines[values_at + 1:values_at + 1 + count]
+    if len(names) != count or len(rows) != count:
+        raise LoopError("%s: %d names and %d values for %d variables" % (path, len(names), len(rows), count))
+    voltages = {}
+    for name, row in zip(names, rows):
+        try:
+            value = float(row.split()[-1])
+        except (ValueError, IndexError):
+            raise LoopError("%s: unreadable value for %s" % (path, name))
+        if not np.isfinite(value):
+            raise LoopError("%s: %s is not finite" % (path, name))
+        # kit cells name inner nodes with '#', which a netlist line can't carry
+        if name.startswith("v(") and name.endswith(")") and "#" not in name:
+            voltages[name[2:-1]] = value
+    if not voltages:
+        raise LoopError("%s holds no node voltage" % path)
+    return voltages
+
+
+def nodeset_lines(voltages):
+    return "\n".join(".nodeset v(%s)=%.9g" % item for item in sorted(voltages.items())) + "\n"
+
+
 # LOGIC TRACE
 
 def read_trace(path, cycles=None):
@@ -173,8 +283,8 @@ def read_trace(path, cycles=None):
     ones, e = table[:, 1], table[:, 2]
     if np.any((ones < 0) | (ones > 17)) or np.any(e != 2 * ones - 17):
         raise LoopError("%s: e does not match the ones in q" % path)
-    if np.any((table[:, 4] < 0) | (table[:, 4] > 63)):
-        raise LoopError("%s: fine code outside 0..63" % path)
+    if np.any((table[:, 4] < 0) | (table[:, 4] > 64)):
+        raise LoopError("%s: fine code outside 0..64" % path)
     if cycles is not None and len(rows) < cycles:
         raise LoopError("%s holds %d cycles, %d expected" % (path, len(rows), cycles))
     return {

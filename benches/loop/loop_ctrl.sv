@@ -11,7 +11,9 @@ module loop_ctrl (
     output logic [4:0]  p,
     output logic [2:0]  s,
     output logic [1:0]  trim,
-    output logic        bias_en
+    output logic        bias_en,
+    output logic [2:0]  dither,     // d2..d0
+    output logic        div_rst_n
 );
 
   // SETTINGS
@@ -71,22 +73,27 @@ module loop_ctrl (
   // Until the registers are written the outputs carry the presets, so the
   // operating point already has the run's codes. From the logic's reset codes
   // the DCO started 29 MHz fast and took about 100 ns to settle.
-  localparam logic [5:0] PRESET_CODE = 6'((`PRESET_FINE) >> 16);
+  localparam logic [6:0] PRESET_CODE = 7'((`PRESET_FINE) >> 16);
 
-  // The wrapper does not pass pll_ctrl's dither word to the TDC, so the
-  // controller must not subtract one.
+  // Dither stays off in both loop runs, so the TDC sees d = 0 and its
+  // thresholds are those of the TDC bench's deck.
   localparam logic [31:0] DITHER_OFF = 32'h10;
 
   assign coarse = configured ? core_coarse : 5'(`PRESET_COARSE);
   assign p      = configured ? core_p : ((`CTRL & 4'b0100) != 0 ? 5'd16 : 5'd15);
   assign s      = configured ? core_s : ((`CTRL & 4'b0100) != 0 ? 3'd0 : 3'd1);
   assign trim   = configured ? core_trim : 2'(`TRIM);
+  assign dither = configured ? core_dither : 3'd0;
+
+  // The divider leaves reset with the logic, a few ps into the run, and counts
+  // from the first DCO edges on.
+  assign div_rst_n = core_div_rst_n;
 
   // Icarus through d_cosim passes only the low 32 bits of a wider port, so the
   // fine lines leave in two words.
   assign {fine_high, fine_low} = configured ? core_fine : (64'd1 << PRESET_CODE) - 64'd1;
 
-  // The registers are written with a 2 ps bus clock in the first 120 ps, before
+  // The registers are written with a 2 ps bus clock in the first 40 ps, before
   // the first reference edge, so the codes hold their presets from the start.
   // clk_ref then follows the reference alone, and CTRL is written through it
   // after HOLD edges, so the filter never sees the TDC's first conversions.
@@ -152,8 +159,7 @@ module loop_ctrl (
     write(8'h18, `TRIM);
     write(8'h00, DITHER_OFF | 32'(`CTRL & 4'b1100));
 
-    // The gain products are formed serially and follow a write after 18 edges.
-    repeat (20) begin
+    repeat (2) begin
       #1 bus_clk = 1'b1;
       #1 bus_clk = 1'b0;
     end
