@@ -34,4 +34,4 @@ Figures from `signoff sim signoff/yelka.toml spur --corner CORNER --out build/sp
 
 The reference spur meets the specification's -40 dBc and the architecture's -50 dBc target at every corner, by at least 19 dB. The CPU time stays within the architecture's 5 minutes a corner, the loop bench's DCO fit included.
 
-At ff the fitted code lies outside the span the fit measures (fine codes 20 to 44), so it is extrapolated, and the carrier comes out 2.1 MHz (0.07%) above 3.2 GHz. We have not repeated a run at a finer time step to bound the numerical part of the -70 to -80 dBc figures.
+At ff the fitted code lies outside the span the fit measures (fine codes 20 to 44), so it is extrapolated, and the carrier comes out 2.1 MHz (0.07%) above 3.2 GHz. To bound the numerical part of the figures, the tt deck was run once outside signoff with the time step halved (100 steps a DCO cycle, the same tt models and cells, the fit left at 50 steps). The carrier moved to 3.2035 GHz, as trap's frequency shift shrinks, the reference sidebands fell to -87.8 and -81.9 dBc, and the largest fractional line stayed at -50.6 dBc. The bench's figure at 50 steps is therefore the larger one, by about 4 dB at tt.
