@@ -21,7 +21,7 @@ The mirror units are short (l=0.5) because pb carries about 0.6 pF of output gat
 
 ## Results
 
-All figures are from the schematic, simulated with transient decks that we kept outside the project. The deck feeds vdda and vddd through 1 nH and 0.3 ohm with 100 pF and 50 pF of MIM decoupling. It drives en and the trim bits through kit sky130_fd_sc_hd__buf_2 cells and ramps both supplies from 0 V in 1 us. ib_dco feeds a copy of the dco_core reference (nfet w=3 l=0.3 over 334 ohm of res_high_po) and ib_buf feeds a copy of the clkbuf reference. The trim code steps every microsecond within the same run. These runs were made with the earlier start-up, whose devices are off once the core runs, so the currents below still hold. The restart after en low was not rerun with st_pull.
+All figures are from the schematic, simulated with transient decks that we kept outside the project. The deck feeds vdda and vddd through 1 nH and 0.3 ohm with 100 pF and 50 pF of MIM decoupling. It drives en and the trim bits through kit sky130_fd_sc_hd__buf_2 cells and ramps both supplies from 0 V in 1 us. ib_dco feeds a copy of the dco_core reference (nfet w=3 l=0.3 over 334 ohm of res_high_po) and ib_buf feeds a copy of the clkbuf reference. The trim code steps every microsecond within the same run. These runs were made with the earlier start-up, whose devices are off once the core runs, so the currents below still hold. The restart after en low was rerun with st_pull in the second deck described below.
 
 ib_dco in uA by trim code (trim1 trim0), and ib_buf at the default code:
 
@@ -44,6 +44,8 @@ Start-up with a ramp of both supplies from 0 V in 1 us, given as the time after 
 | ff, 1.89 V, -40 C | 6 ns |
 | ss, 1.71 V, -40 C | 21 ns, the core starts at 1.39 V on the ramp |
 | ff, 1.71 V, 105 C | settled before the end of the ramp |
+
+After 0.5 us with en low, ib_dco is back within 1% of its final value 105 ns after en rises at tt and 117 ns at ss, -40 C and 1.71 V. At slow-cold the pull-down takes pb to 0.22 V against 0.48 V running, ib_dco peaks near 300 uA for a few ns, and most of the time is the core's own loop returning pb through the 0.6 pF on it. A pull-down of a fifth of the strength and a sense device of twice the width each changed that time by less than 15 ns at slow-cold.
 
 The dco bench measures the same start-up through the oscillator (startup_ns) and the start from the operating point (bias_start_op_ns). Its figures are in the DCO note.
 
