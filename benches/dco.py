@@ -18,7 +18,7 @@ RAMP = 1e-6
 RAMP_STEP = 200e-12
 RAMP_HOLD = 90e-9
 LOWEST = (31, 64)  # band 31 with every fine line on
-# Mirrors that make up ib_dco at the fixture's trim code
+# The three mirrors that feed ib_dco
 BIAS_OUTPUTS = ["@m.xbias.xp_%s.msky130_fd_pr__pfet_01v8[id]" % name for name in ("dco", "trim0", "trim1")]
 
 
