@@ -8,7 +8,7 @@ The power bench runs the whole analog level (`pll_analog`: reference buffer, bia
 - The band and the fractional fine code for 3.2 GHz come from the loop bench's `fit_dco`, imported from its file. The fine code steps through the logic's first-order sigma-delta sequence (`model/codes.py`) 0.5 ns after each reference edge at the source. p and s hold N = 32 (P = 16, S = 0), the bias is enabled at its default trim, and the TDC's dither inputs are low.
 - The reference is a 100 MHz source with 50 ps edges through a kit buf_2 into the level's reference buffer. The divider's reset is released at 4 ns, once the tank swings.
 - The logic's drivers (kit buffers and tie cells), the 0.5 pF spine with its kit clkbuf_16 and the q loads sit on a third supply of the bench. vdda and vddd therefore carry the level alone.
-- The divider is not phase-locked to the reference. At tt its edge reaches the TDC 2.6 ns after the reference edge, so the TDC converts its end code on every cycle rather than the middle code of lock. We have not measured how far that moves the TDC's share.
+- The divider is not phase-locked to the reference. At tt its edge reaches the TDC 2.6 ns after the reference edge, so the TDC converts its end code on every cycle rather than the middle code of lock. One run outside signoff with the reference moved 2.629 ns later put the divider edge 5 ps ahead of the reference edge at the TDC, and gave 0.854 mW for the TDC against 0.858 mW and 22.888 mW in all against 22.890 mW, so the bench leaves the phase free.
 
 ## Measurement
 
