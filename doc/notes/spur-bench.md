@@ -14,7 +14,7 @@ The spur bench measures the reference spur of the DCO while its fine code steps 
 
 The window is the last 8 reference cycles (80 ns), after 25 ns of settling from the first reference edge. A code sequence that repeats every 80 ns puts every sideband on a 12.5 MHz grid around the carrier, so `yelka/spectrum.py` fits the differential tank voltage with the carrier, 16 lines either side on that grid, the second and third harmonics and a constant. The carrier frequency and a linear drift common to every line are found by the least residual. `ref_spur_dbc` is the larger of the lines at -100 and +100 MHz against the carrier.
 
-A zero-order hold at 100 MHz has no component at 100 MHz itself, so the code sequence alone puts almost nothing on those lines. What they show is the kick of each code edge, the reference and TDC edges coupled through the supplies, and the fine bank's nonlinearity. The lines 12.5 to 87.5 MHz from the carrier are the sigma-delta's own fractional lines in an open loop, printed as `fractional_spur_dbc` for information. In the closed loop the dither breaks up the sequence, so they stand for a worst case, and the specification has no row for them.
+A zero-order hold at 100 MHz has no component at 100 MHz itself, so the code sequence alone puts almost nothing on those lines. What they show is the kick of each code edge, the reference and TDC edges coupled through the supplies, and the fine bank's nonlinearity. The lines 12.5 to 87.5 MHz from the carrier are the sigma-delta's own fractional lines in an open loop, printed as `fractional_spur_dbc` for information. In the closed loop the dither and the loop's own error vary the sequence from cycle to cycle, which this bench does not simulate, and the specification has no row for these lines.
 
 ## Results
 
