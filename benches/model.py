@@ -9,7 +9,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import cosim, jobs, measure, plant  # noqa: E402
+from model import cosim, edge, jobs, measure, plant  # noqa: E402
 from model import loop as linear  # noqa: E402
 from yelka import dco, divider, spice, tdc, wave  # noqa: E402
 from yelka import loop as loop_measure  # noqa: E402
@@ -224,17 +224,27 @@ def main():
                     ("ki", registers[cosim.KI] / 65536), ("k_design", registers[cosim.K_DESIGN] / 65536)]
 
         lock_times = []
+        beyond = 0
         measured = {}
         for (kind, ratio, detail, _), result in zip(plans[1:], results[1:]):
-            if kind == "lock":
-                cycle = result["lock_cycle"]
-                lock_times.append(None if cycle is None else cycle / F_REF)
-                if cycle is None:
-                    problems.append("cold start at N = %d, table x %.2f, start phase %d/16: no lock, band %d, "
-                                    "fine %d, cal_fail %d" % (ratio, detail[0], detail[1], result["bands"][-1],
-                                                              result["fine"][-1], result["cal_fail"][-1]))
-            else:
+            if kind != "lock":
                 measured[kind, ratio, detail] = result
+                continue
+            # A scaled table that no band of which reaches the target must end in cal_fail.
+            scaled = found["table"].scaled(detail[0])
+            if not any(edge.holds_target(scaled, band, ratio) for band in range(plant.BANDS)):
+                beyond += 1
+                if not result["cal_fail"][-1]:
+                    lock_times.append(None)
+                    problems.append("cold start at N = %d, table x %.2f, start phase %d/16: the target is beyond "
+                                    "every band and cal_fail never rose" % (ratio, detail[0], detail[1]))
+                continue
+            cycle = result["lock_cycle"]
+            lock_times.append(None if cycle is None else cycle / F_REF)
+            if cycle is None:
+                problems.append("cold start at N = %d, table x %.2f, start phase %d/16: no lock, band %d, "
+                                "fine %d, cal_fail %d" % (ratio, detail[0], detail[1], result["bands"][-1],
+                                                          result["fine"][-1], result["cal_fail"][-1]))
 
         for ratio in RATIOS:
             figures.append(("ratio", ratio))
@@ -269,8 +279,11 @@ def main():
 
         slowest = measure.slowest(lock_times)
         failed = sum(time is None for time in lock_times)
-        figures += [("lock_starts", len(lock_times)), ("lock_missed", failed),
+        figures += [("lock_starts", len(lock_times)), ("lock_beyond_range", beyond), ("lock_missed", failed),
                     ("lock_us", min(slowest, LOCK_LIMIT / F_REF) * 1e6)]
+        if beyond:
+            notes.append("%d cold starts had a scaled band table that reaches the target in no band; they count "
+                         "only when they fail to end in cal_fail" % beyond)
         if failed:
             notes.append("%d of %d cold starts did not lock within %.0f us, and lock_us stands at that limit"
                          % (failed, len(lock_times), LOCK_LIMIT / F_REF * 1e6))
