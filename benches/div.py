@@ -53,9 +53,9 @@ def bias_start(vdd):
     """An .ic that holds the bias cell's beta multiplier at its own operating point.
 
     With the divider on clk_div, the operating point of the whole deck falls into a low-current
-    state of the bias cell, from which it creeps up over tens of ns (12 ns to start clk_div at ss
-    and -40 C). The bias cell and clkbuf alone find their running point, so the div decks start
-    from its nb and pb, which are free from the first step on."""
+    state of the bias cell, from which it creeps up over tens of ns. The bias cell and clkbuf
+    alone find their running point, so the div decks start from its nb and pb, which are free
+    from the first step on."""
     text = "\n".join([
         "* bias operating point for the div decks",
         spice.includes().rstrip(),
@@ -73,7 +73,6 @@ def bias_start(vdd):
     ]) + "\n"
     run = spice.run(text, "div_bias")
     return ".ic v(xbias.nb)=%.4f v(xbias.pb)=%.4f\n" % (run.measure("v(xbias.nb)"), run.measure("v(xbias.pb)")), run
-
 
 
 def divider_lines(ports, clk, supply):
@@ -223,11 +222,11 @@ def main():
         swing = divider.settled(amplitudes, SWING_SETTLED)
         if fmax * STEP * 50 > 1.0:
             raise divider.MeasurementError("DCO at %.3f GHz is above the planned top" % (fmax / 1e9))
-        settled = plan[1][0]
+        first_change = plan[1][0]
         errors, table, _, clk_edges, div_edges = judge(data, vdd, "v(clk_div)", plan, 1.0 / fmax, RELEASE)
         missing = divider.missing_cycles(clk_edges, RELEASE)
         z1, pclk = (divider.rises(data, name, vdd) for name in divider.probes())
-        delay = divider.delays(clk_edges, z1, pclk, div_edges[div_edges > settled])
+        delay = divider.delays(clk_edges, z1, pclk, div_edges[div_edges > first_change])
 
         margin = fmax * MARGIN
         run_b = spice.run(margin_deck(margin, swing, vdd, start), "div_margin")

@@ -41,10 +41,10 @@ Xinv1a_p x_a in_ap vddd vddd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 
 Xinv1a_n x_a in_an vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ gate biased one threshold above vss
 Xinv2a_p y_a x_a vddd vddd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=21.16  $ fanout 2.5
 Xinv2a_n y_a x_a vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=0.58 ps=9.16  $ fanout 2.5
-Xinv3a_p z_a y_a vddd vddd sky130_fd_pr__pfet_01v8 w=25 l=0.15 nf=5 ad=4.35 as=4.35 pd=11.74 ps=11.74  $ fanout 3, full swing at ss and 3.8 GHz
-Xinv3a_n z_a y_a vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=21.16  $ fanout 3
-Xinv4a_p clk_out z_a vddd vddd sky130_fd_pr__pfet_01v8 w=72 l=0.15 nf=18 ad=10.44 as=11.6 pd=5.22 ps=21.8  $ spine driver, 1.3 V of swing into 0.51 pF at ss and 3.8 GHz
-Xinv4a_n clk_out z_a vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=2.32 ps=18.9  $ spine driver, fanout 4
+Xinv3a_p z_a y_a vddd vddd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=21.74  $ fanout 2.8
+Xinv3a_n z_a y_a vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=17.16  $ fanout 2.8
+Xinv4a_p clk_out z_a vddd vddd sky130_fd_pr__pfet_01v8 w=56 l=0.15 nf=14 ad=8.12 as=9.28 pd=4.06 ps=20.64  $ spine driver, 1.3 V of swing into 0.51 pF at ss and 3.5 GHz. Smaller would cost swing, larger the 8 mW budget
+Xinv4a_n clk_out z_a vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=1.74 ps=18.32  $ spine driver
 
 * CMOS PATH B TO THE DIVIDER
 Xinv1b_p x_b in_bp vddd vddd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58  $ as inv1a

@@ -2,9 +2,9 @@
 
 The clock buffer takes the tank's outputs through 34 fF MIM coupling capacitors into an NMOS CML pair on vdda. The pair gates are biased from the ib pin through 21 kOhm. The 50 uA from the bias cell flows through 3.4 kOhm of res_high_po into a diode-connected NMOS. The ib pin therefore sits 0.17 V above the diode, at 1.1 V, and serves as the input common mode. The tail mirrors the diode 40 times (about 1.8 mA), and the 490 ohm loads give about 0.95 V of swing a side. That swing is larger than the CML stage needs, because the first inverter needs it to switch with ss devices at -40 C (see clkbuf-slow-cold.md).
 
-Each CML output is AC-coupled again (100 fF) into a self-biased inverter on vddd, which moves the signal to the vddd domain without a level shifter. Path A continues through three inverters with fanouts of 2.5 to 4 to the spine driver (nfet 32 um, pfet 72 um) on clk_out. Path B has the same first inverter, then two small inverters that drive clk_div. The divider sees only path B, so the spine load does not reach its clock.
+Each CML output is AC-coupled again into a first inverter on vddd, with a 100 fF capacitor to each of its two gates. The nfet gate is biased through 41 kOhm from vbn, which an nfet replica diode holds one threshold above vss, and the pfet gate from vbp, one threshold below vddd. Each replica carries 20 uA. Each device of the inverter is therefore just on at rest and is switched hard by the input swing, so the stage works where the two thresholds add up to more than the supply (see clkbuf-slow-cold.md). The stage moves the signal to the vddd domain without a level shifter. Path A continues through two inverters with fanouts of 2.5 and 2.8 to the spine driver (nfet 24 um, pfet 56 um) on clk_out. Path B has the same first inverter, then two small inverters that drive clk_div. The divider sees only path B, so the spine load does not reach its clock.
 
-A duty-cycle correction loop holds clk_out near 50%. clk_out is averaged over 6 ns and compared with a vddd/2 divider by a five-transistor OTA with lvt inputs, which integrates on 0.5 pF. A source follower buffers the integrator and moves the DC level of the path A input through 87 kOhm. The loop settles in about 100 ns. Path B has no correction, because the divider uses only rising edges. Without the loop the duty cycle ran from 49% to 65% over the corners (see clkbuf-duty-cycle.md).
+A duty-cycle correction loop holds clk_out near 50%. clk_out is averaged over 6 ns and compared with 0.48 vddd by a five-transistor OTA with lvt inputs, which integrates on 0.5 pF. The reference sits 2% below mid-rail because the loop nulls the mean of clk_out, and the mean sits about 2% above the duty cycle, since the spine driver rises slower than it falls. vc sets the current of a pfet replica of its own for path A (5 uA fixed and 0 to about 20 uA from an nfet on vc), and that replica biases the pfet gate of path A's first inverter. Path B has no correction, because the divider uses only rising edges. Without the loop the duty cycle ran from 49% to 65% over the corners in the first cut (see clkbuf-duty-cycle.md).
 
 ## Ports
 
@@ -20,36 +20,33 @@ A duty-cycle correction loop holds clk_out near 50%. clk_out is averaged over 6 
 
 ## Results
 
-All figures are from the schematic, simulated with transient decks that we kept outside the project. The deck contains the bias cell (en high, code 10) and the clock buffer. Each input is driven by a sine of 0.6 V amplitude about vdda through 100 ohm, in antiphase, with 0.9 V at ff as well. clk_out carries 0.5 pF and the input of a kit sky130_fd_sc_hd__clkbuf_16, and clk_div carries a kit sky130_fd_sc_hd__inv_1. Both kit loads run from a separate supply so that their current is not counted. Every supply goes through 1 nH and 0.3 ohm. The run lasts 150 ns at 200 steps a cycle, and the figures are taken over the last 20 cycles.
+All figures are from the schematic, simulated with a transient deck kept under build/ and not in the project. The deck contains the bias cell (en high, code 10) and the clock buffer. Each input is driven by a sine about vdda through 100 ohm, in antiphase, at about the tank swing that the div bench measures at that corner (0.6 V at tt, 0.55 V at ss, 0.5 V at ss and -40 C, 0.65 and 0.9 V at ff). clk_out carries 0.5 pF and the input of a kit sky130_fd_sc_hd__clkbuf_16, and clk_div carries 10 fF and a kit sky130_fd_sc_hd__inv_1. Both kit loads run from a separate supply so that their current is not counted. Every supply goes through 1 nH and 0.3 ohm. The run lasts 200 ns at 60 steps a cycle, and the figures are taken over the last 20 cycles.
 
 At 3.2 GHz:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| clk_out duty cycle | 50.8% | 51.1% | 50.9% |
-| clk_div duty cycle | 47.8% | 48.6% | 46.9% |
-| Delay, rising input zero crossing to rising clk_out | 215 ps | 248 ps | 171 ps |
-| clk_out rise, fall (20 to 80%) | 62, 48 ps | 72, 62 ps | 52, 36 ps |
-| clk_out low and high levels | 0.00, 1.78 V | 0.04, 1.62 V | 0.00, 1.91 V |
-| vdda current (CML stage) | 1.78 mA | 1.70 mA | 1.92 mA |
-| vddd current | 4.62 mA | 4.11 mA | 5.01 mA |
-| Input capacitance, a side | 17.7 fF | 18.6 fF | 16.6 fF |
-| Input parallel resistance, a side | 49 kOhm | 43 kOhm | 53 kOhm |
+| clk_out duty cycle | 50.1% | 49.8% | 50.1% |
+| clk_div duty cycle | 47.4% | 47.0% | 47.6% |
+| Delay, rising input zero crossing to rising clk_out | 195 ps | 223 ps | 161 ps |
+| clk_out rise, fall (20 to 80%) | 71, 57 ps | 71, 63 ps | 65, 47 ps |
+| clk_out low and high levels | 0.02, 1.70 V | 0.12, 1.52 V | -0.02, 1.86 V |
+| vdda current (CML stage) | 1.86 mA | 1.81 mA | 1.91 mA |
+| vddd current | 4.31 mA | 3.74 mA | 4.75 mA |
 
-The input capacitance is the quadrature part of the fundamental current drawn from the sine source. It contains 3 fF of estimated wire.
+At the top frequency of each case plus 5% (the div bench's fmargin_ghz, rounded up), and at the crossings:
 
-Duty cycle at clk_out over frequency:
+| Case | Frequency | clk_out duty cycle | clk_out low, high | clk_div duty cycle | vddd current |
+|---|---|---|---|---|---|
+| tt | 3.61 GHz | 50.0% | 0.06, 1.64 V | 47.5% | 4.59 mA |
+| ss | 3.45 GHz | 49.6% | 0.17, 1.47 V | 47.0% | 3.83 mA |
+| ff | 3.77 GHz | 50.3% | -0.01, 1.81 V | 48.1% | 5.38 mA |
+| ss devices, -40 C, 1.71 V | 3.2 GHz | 49.9% | 0.08, 1.51 V | 44.9% | 3.60 mA |
+| ss devices, -40 C, 1.71 V | 3.5 GHz | 50.9% | 0.17, 1.47 V | 44.9% | 3.67 mA |
+| ff devices, 105 C, 1.71 V | 3.7 GHz | 49.8% | 0.09, 1.55 V | 50.1% | 4.61 mA |
 
-| Corner | 2.8 GHz | 3.2 GHz | 3.8 GHz |
-|---|---|---|---|
-| tt, 0.6 V input | 50.8% | 50.8% | 50.9% |
-| ss, 0.6 V input | 51.1% | 51.1% | 50.6% |
-| ff, 0.9 V input | 50.8% | 50.8% | 50.7% |
+No case dropped a pulse on clk_out or clk_div. The input capacitance was not measured again. The input pair and its coupling are those of the first cut (17.7 fF a side at tt), but the CML outputs now carry four coupling capacitors in place of two.
 
-At ss and 3.8 GHz clk_out still swings from 0.14 to 1.51 V. At every point the single cycles agree within 0.05%.
+At tt and 3.2 GHz the CML stage takes 3.3 mW, within its 3.6 mW budget, and the CMOS part with the duty-cycle loop takes 7.8 mW, within its 8 mW budget. Most of it cannot be avoided, because 0.51 pF switched at 3.2 GHz and 1.8 V takes 5.3 mW. With the first cut's spine driver (32/72 um) and inv3a (10/25 um) the CMOS part took 8.7 mW. The driver is now 24/56 um and inv3a 8/20 um, which still gives 1.3 V of swing at ss and 3.45 GHz and at the slow and cold crossing at 3.5 GHz.
 
-At the crossings we ran two cases. With ff devices at 105 C and 1.71 V the duty cycle is 51.4% at 3.8 GHz. With ss devices at -40 C and 1.71 V it is 51.0% at 3.2 GHz, but at 3.5 GHz the first inverter drops pulses, so the cell does not reach 3.8 GHz there.
-
-At tt the CML stage takes 3.2 mW, within its 3.6 mW budget. The CMOS part takes 8.3 mW against a budget of 8 mW, so it is 4% over. Most of it cannot be avoided, because 0.51 pF switched at 3.2 GHz and 1.8 V takes 5.3 mW. A run of the previous version (360 ohm loads, 8.25 mW in all) with each inverter on its own supply gave 5.8 mW for the spine driver, 1.4 mW for inv3a, which drives it, and 1.0 mW for everything else. A smaller driver would save power, but it would lose swing at ss and 3.8 GHz.
-
-We also ran the project's dco bench at tt (signoff sim, schematic) with this cell and the bias cell in place. It ran to the end and reported fmin 2.813 GHz, fmax 3.451 GHz and an amplitude of 0.596 V, figures that also depend on the dco_core version of that run. The div bench at tt with this cell counted with no errors (count_errors = 0, clk_div_missing = 0).
+The div bench runs with this cell, at tt, ss and ff and at -40 C, are listed in the divider design note. We did not run the dco bench with this cell.
