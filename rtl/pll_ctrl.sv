@@ -148,9 +148,16 @@ module pll_ctrl (
     for (int k = 0; k < 17; k++) ones_now = ones_now + 5'(q[k]);
   end
 
+  // The end codes are read from q beside the count, so that the frequency
+  // aid's choice of e waits on no decode of the count.
   always_ff @(posedge clk_ref or negedge rst_n)
-    if (!rst_n) ones <= 5'd8;
-    else        ones <= ones_now;
+    if (!rst_n) begin
+      ones     <= 5'd8;
+      end_code <= 1'b0;
+    end else begin
+      ones     <= ones_now;
+      end_code <= (q == '0) || (q == '1);
+    end
 
   pll_dither dither_source (
       .clk       (clk_ref),
@@ -164,13 +171,13 @@ module pll_ctrl (
 
   pll_tdc_error tdc_error (
       .ones     (ones),
+      .end_code (end_code),
       .d        (d_sample),
       .subtract (on_sample),
       .aid      (aid),
       .slip_sign(slip_sign),
       .e        (e),
-      .e_fine   (e_fine),
-      .end_code (end_code)
+      .e_fine   (e_fine)
   );
 
   // LOOP FILTER

@@ -3,20 +3,19 @@
 
 module pll_tdc_error (
     input  logic        [4:0] ones,
+    input  logic              end_code,   // q read all zeros or all ones
     input  logic        [2:0] d,          // dither word of this conversion
     input  logic              subtract,   // dither was applied to this conversion
     input  logic              aid,        // frequency aid during pull-in
     input  logic        [1:0] slip_sign,  // 01 slips ahead, 10 slips behind
     output logic signed [5:0] e,          // 2 q - 17, odd, never zero
-    output logic signed [9:0] e_fine,     // e less the dither, 3 fractional bits
-    output logic              end_code
+    output logic signed [9:0] e_fine      // e less the dither, 3 fractional bits
 );
 
   logic signed [4:0] high;
   logic        [3:0] low;
 
-  assign e        = $signed({1'b0, ones}) * 6'sd2 - 6'sd17;
-  assign end_code = (ones == 5'd0) || (ones == 5'd17);
+  assign e = $signed({1'b0, ones}) * 6'sd2 - 6'sd17;
 
   // The dither delays the reference, which raises q by d/8 of a step on
   // average, so (2d - 7)/8 half steps are subtracted. In eighths of a half

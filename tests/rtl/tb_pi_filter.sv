@@ -3,7 +3,9 @@
 
 module tb_pi_filter;
 
-  localparam longint TOP = longint'(64) << 23;
+  localparam int     FRAC = 19;
+  localparam longint TOP  = longint'(64) << FRAC;
+  localparam longint GAIN_MAX = (longint'(1) << 17) - 1;
 
   logic               clk = 1'b0;
   logic               rst_n;
@@ -57,12 +59,13 @@ module tb_pi_filter;
 
   // MODEL
   // Products follow the inputs one edge late, as in the filter. Inside the
-  // rails y takes G (KP + KI) as one product, truncated once.
-  longint model_gain_p = (longint'(4096) * 11141) >> 8;
-  longint model_gain_i = (longint'(4096) * 131) >> 8;
-  longint model_gain_s = (longint'(4096) * (11141 + 131)) >> 8;
-  longint model_acc = longint'(32) << 23;
-  longint model_y = longint'(32) << 23;
+  // rails y takes G (KP + KI) as one product, truncated once. A sum of
+  // exactly 64 takes the case of the upper rail.
+  longint model_gain_p = 11141;
+  longint model_gain_i = 131;
+  longint model_gain_s = 11141 + 131;
+  longint model_acc = longint'(32) << FRAC;
+  longint model_y = longint'(32) << FRAC;
   longint model_residue = 0;
   longint model_code = 32;
   longint model_y_reg = longint'(32) << 16;
@@ -71,6 +74,10 @@ module tb_pi_filter;
     if (value < 0) return 0;
     if (value > TOP) return TOP;
     return value;
+  endfunction
+
+  function automatic longint gain_product(input longint value);
+    return ((value >> 12) > GAIN_MAX) ? GAIN_MAX : value >> 12;
   endfunction
 
   always @(posedge clk) begin
@@ -83,29 +90,29 @@ module tb_pi_filter;
     longint value;
     step_p = model_gain_p * e;
     step_i = integrate ? model_gain_i * e : 0;
-    shift  = longint'(offset) <<< 23;
+    shift  = longint'(offset) <<< FRAC;
     if (load) begin
       value         = (load_value > (23'd64 << 16)) ? (longint'(64) << 16) : longint'(load_value);
-      model_acc     = value << 7;
+      model_acc     = value << (FRAC - 16);
       model_y_reg   = value;
       model_residue = 0;
       model_code    = value >> 16;
     end else if (run) begin
       sum = model_acc + step_i;
-      if (sum > TOP)    y_sum = TOP + step_p + shift;
+      if (sum >= TOP)   y_sum = TOP + step_p + shift;
       else if (sum < 0) y_sum = step_p + shift;
       else if (integrate) y_sum = model_acc + model_gain_s * e + shift;
       else              y_sum = sum + step_p + shift;
       model_acc     = clamp(sum);
       model_y       = clamp(y_sum);
       z             = model_y + model_residue;
-      model_code    = z >> 23;
-      model_residue = z & ((longint'(1) << 23) - 1);
-      model_y_reg   = model_y >> 7;
+      model_code    = z >> FRAC;
+      model_residue = z & ((longint'(1) << FRAC) - 1);
+      model_y_reg   = model_y >> (FRAC - 16);
     end
-    model_gain_p = (longint'(gain) * (acquire ? kp_acq : kp)) >> 8;
-    model_gain_i = (longint'(gain) * (acquire ? ki_acq : ki)) >> 8;
-    model_gain_s = (longint'(gain) * (acquire ? kp_acq + ki_acq : kp + ki)) >> 8;
+    model_gain_p = gain_product(longint'(gain) * (acquire ? kp_acq : kp));
+    model_gain_i = gain_product(longint'(gain) * (acquire ? ki_acq : ki));
+    model_gain_s = gain_product(longint'(gain) * (acquire ? kp_acq + ki_acq : kp + ki));
   end
 
   always @(negedge clk)
@@ -165,6 +172,16 @@ module tb_pi_filter;
     ki_acq = 16'd3000;
     random_errors(200, 0);
     acquire = 1'b0;
+
+    // SATURATED PRODUCTS
+    // G KP and G (KP + KI) saturate, G KI does not.
+    gain = 16'hFFFF;
+    kp = 16'hFFFF;
+    ki = 16'd600;
+    random_errors(200, 0);
+    gain = 16'd6963;
+    kp = 16'd40000;
+    ki = 16'd9000;
 
     // FROZEN INTEGRATOR WITH A SQUARE WAVE
     integrate = 1'b0;

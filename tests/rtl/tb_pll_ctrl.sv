@@ -126,9 +126,10 @@ module tb_pll_ctrl;
 
   // REFERENCE OF THE RUNNING LOOP
   // Valid for G = 1.0 with dither off, where the filter arithmetic is exact.
-  // Values are in units of 2^-23 LSB. The q set after one falling edge is
+  // Values are in units of 2^-19 LSB. The q set after one falling edge is
   // counted on the next rising edge and reaches the filter on the one after.
-  localparam longint TOP = longint'(64) << 23;
+  localparam int     FRAC = 19;
+  localparam longint TOP  = longint'(64) << FRAC;
 
   bit          modelling = 1'b0;
   longint      model_acc;
@@ -160,8 +161,8 @@ module tb_pll_ctrl;
       else              model_y = clamp(sum + model_kp * error_of(q_last));
       model_acc     = clamp(sum);
       z             = model_y + model_residue;
-      model_code    = z >> 23;
-      model_residue = z & ((longint'(1) << 23) - 1);
+      model_code    = z >> FRAC;
+      model_residue = z & ((longint'(1) << FRAC) - 1);
     end
     q_last = q;
   end
@@ -172,7 +173,9 @@ module tb_pll_ctrl;
       fine_copy = fine;
       if (fine !== ((model_code == 64) ? '1 : (64'd1 << model_code) - 64'd1))
         fail($sformatf("fine lines %h, model code %0d", fine, model_code));
-      if (longint'(dut.y) != (model_y >> 7)) fail($sformatf("y %h, model %h", dut.y, model_y >> 7));
+      if (dut.end_code !== (q_last == '0 || q_last == '1)) fail($sformatf("end code %b for q %h", dut.end_code, q_last));
+      if (longint'(dut.y) != (model_y >> (FRAC - 16)))
+        fail($sformatf("y %h, model %h", dut.y, model_y >> (FRAC - 16)));
     end
 
   // DIVIDER RATIO ON THE FALLING EDGE
@@ -207,8 +210,8 @@ module tb_pll_ctrl;
     end
   endtask
 
-  logic [29:0] acc_before;
-  logic [29:0] acc_after;
+  logic [25:0] acc_before;
+  logic [25:0] acc_after;
   int          latency;
   int          gain_cycles;
   int          code;
@@ -330,10 +333,10 @@ module tb_pll_ctrl;
     write_register(GAIN, 32'd4096);
     write_register(PRESET_FINE, 32'h0014_0000);
     repeat (4) @(negedge clk_ref);
-    model_kp      = longint'(32768) * 16;
-    model_ki      = longint'(8192) * 16;
-    model_acc     = longint'(20) << 23;
-    model_y       = longint'(20) << 23;
+    model_kp      = 32768;
+    model_ki      = 8192;
+    model_acc     = longint'(20) << FRAC;
+    model_y       = longint'(20) << FRAC;
     model_residue = 0;
     model_code    = 20;
     apb(1'b1, CTRL, 32'h13);
@@ -416,7 +419,7 @@ module tb_pll_ctrl;
     acc_before = dut.filter.acc;
     write_register(GAIN, 32'd8192);
     acc_after = dut.filter.acc;
-    if (acc_after > acc_before + 30'd60000 || acc_before > acc_after + 30'd60000)
+    if (acc_after > acc_before + 26'd3750 || acc_before > acc_after + 26'd3750)
       fail($sformatf("accumulator moved from %h to %h on loading G", acc_before, acc_after));
     for (int n = 0; n < 40; n++) begin
       @(negedge clk_ref);

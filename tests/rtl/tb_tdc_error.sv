@@ -15,13 +15,13 @@ module tb_tdc_error;
 
   pll_tdc_error dut (
       .ones     (ones),
+      .end_code (end_code),
       .d        (d),
       .subtract (subtract),
       .aid      (aid),
       .slip_sign(slip_sign),
       .e        (e),
-      .e_fine   (e_fine),
-      .end_code (end_code)
+      .e_fine   (e_fine)
   );
 
   task automatic check(input int expected_fine, input string what);
@@ -36,6 +36,7 @@ module tb_tdc_error;
   initial begin
     for (int count = 0; count <= 17; count++) begin
       ones      = 5'(count);
+      end_code  = count == 0 || count == 17;
       aid       = 1'b0;
       slip_sign = 2'b00;
 
@@ -45,10 +46,6 @@ module tb_tdc_error;
       #1;
       if (e !== 6'(2 * count - 17) || e == 0) begin
         $display("ERROR ones %0d gives e %0d", count, e);
-        errors++;
-      end
-      if (end_code !== (count == 0 || count == 17)) begin
-        $display("ERROR ones %0d gives end_code %b", count, end_code);
         errors++;
       end
       check(8 * (2 * count - 17), "without dither");
