@@ -129,14 +129,6 @@ def dco_load(vdd):
     return "\n".join(lines) + "\n" + codes_from_8("q31", "q32", "clk_div") + divider.reset_line(RELEASE, vdd)
 
 
-def plan_from(data, vdd, flops, values):
-    """The schedule of N from the flop outputs, each of which must switch once."""
-    changes = [divider.rises(data, "v(%s)" % name, vdd) for name in flops]
-    if any(edges.size != 1 for edges in changes):
-        raise divider.MeasurementError("the code flops did not switch once each")
-    return [(0.0, values[0])] + [(edges[0], n) for edges, n in zip(changes, values[1:])]
-
-
 def judge(data, vdd, clk, plan, period, after):
     clk_edges = divider.rises(data, clk, vdd)
     rises = divider.rises(data, "v(div)", vdd)
@@ -214,7 +206,7 @@ def main():
         run, data = dco_run(c, start)
         cpu += run.cpu_s
         t = data["time"]
-        plan = plan_from(data, vdd, ("q31", "q32"), (8, 31, 32))
+        plan = divider.schedule_from(data, vdd, ("q31", "q32"), (8, 31, 32))
 
         # The tank is still settling at the stop, so its top frequency and swing are extrapolated
         frequencies, amplitudes = divider.tank_windows(t, data["v(outp)"], data["v(outn)"], t[-1], TANK_WINDOW)
@@ -232,7 +224,7 @@ def main():
         run_b = spice.run(margin_deck(margin, swing, vdd, start), "div_margin")
         cpu += run_b.cpu_s
         data_b = run_b.data("div_margin")
-        plan_b = plan_from(data_b, vdd, ("q32", "q8"), (31, 32, 8))
+        plan_b = divider.schedule_from(data_b, vdd, ("q32", "q8"), (31, 32, 8))
         release = divider.rises(data_b, "v(rst_n)", vdd)
         if release.size != 1:
             raise divider.MeasurementError("rst_n rose %d times in the margin run" % release.size)

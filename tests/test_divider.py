@@ -311,3 +311,35 @@ def test_settled_tolerance_covers_sampling_ripple():
     with pytest.raises(divider.MeasurementError):
         divider.settled(ripple)
     assert divider.settled(ripple, 0.01) == 0.5318
+
+
+# SCHEDULE FROM THE CODE FLOPS
+def flop_data(*rise_times):
+    t = np.linspace(0, 100e-9, 1001)
+    data = {"time": t}
+    for k, times in enumerate(rise_times):
+        level = np.zeros_like(t)
+        for i, time in enumerate(times):
+            level = np.where(t >= time, 1.8 * ((i + 1) % 2), level)
+        data["v(q%d)" % k] = level
+    return data
+
+
+def test_schedule_from_flops_known_answer():
+    data = flop_data([20e-9], [60e-9])
+    plan = divider.schedule_from(data, 1.8, ("q0", "q1"), (8, 31, 32))
+    assert [n for _, n in plan] == [8, 31, 32]
+    assert plan[1][0] == pytest.approx(20e-9, abs=0.2e-9)
+    assert plan[2][0] == pytest.approx(60e-9, abs=0.2e-9)
+
+
+@pytest.mark.parametrize("rise_times", [([20e-9], []), ([20e-9], [30e-9, 40e-9, 50e-9]), ([60e-9], [20e-9])])
+def test_schedule_from_flops_that_misbehave_fails(rise_times):
+    data = flop_data(*rise_times)
+    with pytest.raises(divider.MeasurementError):
+        divider.schedule_from(data, 1.8, ("q0", "q1"), (8, 31, 32))
+
+
+def test_schedule_from_a_missing_flop_fails():
+    with pytest.raises(divider.MeasurementError):
+        divider.schedule_from(flop_data([20e-9]), 1.8, ("q0", "q1"), (8, 31, 32))

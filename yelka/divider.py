@@ -180,6 +180,21 @@ def count_errors(starts, loads, counts, schedule, clk_period, after=0.0):
     return errors, table
 
 
+def schedule_from(data, vdd, flops, values):
+    """The schedule of N from the code flop outputs, each of which must rise exactly once.
+
+    values holds the N before the first flop rises and after each rise in turn."""
+    if len(values) != len(flops) + 1:
+        raise MeasurementError("%d values of N for %d flops" % (len(values), len(flops)))
+    changes = [rises(data, "v(%s)" % name, vdd) for name in flops]
+    for name, edges in zip(flops, changes):
+        if edges.size != 1:
+            raise MeasurementError("code flop %s rose %d times" % (name, edges.size))
+    schedule = [(0.0, values[0])] + [(edges[0], n) for edges, n in zip(changes, values[1:])]
+    _check_schedule(schedule)
+    return schedule
+
+
 def transition_errors(periods, schedule, clk_period, after):
     """Wrong periods among those in which a later change of N lands. Each must be judged."""
     starts, loads, counts = periods
