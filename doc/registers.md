@@ -110,6 +110,8 @@ On every running edge the filter computes, with e in half steps,
 
 in fine LSB, and a first-order sigma-delta turns y into the code, which dithers between the integer part of y and the code above it. Both clamps are at 0 and 64, and at a rail of y the code sits on the rail while the residue holds. Because G multiplies both increments, loading a new GAIN rescales nothing held in the accumulator. A higher code lowers the frequency.
 
+The products G KP, G KI and G (KP + KI) keep 16 fractional bits and saturate at 2 - 2^-16. The accumulator, y and the residue carry 19 fractional bits, of which FINE_NOW shows 16.
+
 The error is e = 2q - 17 - (2d - 7)/8, where q is the number of ones in the TDC word and d the dither word that the TDC added to that compare. Without dither the last term is left out. e > 0 means the divider edge came first. Dither runs in NORMALISE, TRACK and LOCKED unless CTRL.dither_off is set, and the word comes from a 15-bit LFSR (x^15 + x^14 + 1, fixed seed) stepped three times a cycle.
 
 During PULL_IN an end code reads as e = +17 or -17 with the sign of the divider slips counted since the TDC last read inside its range, and as the end code itself while no slip is counted. The band steps (saturated at 0 and 31, with the fine code shifted by BAND_LSB toward the middle) only when the integrator is clamped at a rail and either the phase moved outward by 4 half steps over at least 16 clamped cycles inside the TDC range, or a slip outward was counted while clamped. A third step sets cause 4.

@@ -8,4 +8,4 @@
 
 Both faults above belong to the four-stage filter, which is replaced by the two-cycle datapath described in the note on the loop filter path. Its Booth digits and serial multiplier are gone.
 
-**Sum of gains truncated once.** Inside the rails y is formed with G (KP + KI) as one registered product, truncated to 20 fractional bits once, while the accumulator uses G KI truncated on its own. The two differ by at most one unit of 2^-20 in the gain, which the filter bench's first model, built from G KP e + G KI e, reported as a mismatch of a few units of 2^-23 LSB in y. The model now forms y the same way as the filter, so the bench stays bit-exact.
+**Sum of gains truncated once.** y is formed with G (KP + KI) as one registered product, truncated once (then to 20 fractional bits, now to 16), while the accumulator uses G KI truncated on its own. The two differ by at most one unit of the last bit in the gain, which the filter bench's first model, built from G KP e + G KI e, reported as a mismatch of a few units of 2^-23 LSB in y. The model now forms y the same way as the filter, so the bench stays bit-exact.
