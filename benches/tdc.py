@@ -52,10 +52,14 @@ PROBES = REF_DITHER + DIV_DITHER
 CLOCK = 3.2e9
 SATURATION_N = 8
 RELEASE = 2e-9
-SUPPLY_RAMP = 1e-9  # from zero, because at ff the operating point of the divider's dynamic nodes needs gmin stepping and starts with a supply spike
+
+# vddd ramps up from zero in this run. At ff the operating point of the
+# divider's dynamic nodes needed gmin stepping, and the run started with a spike
+# on the supply.
+SUPPLY_RAMP = 1e-9
 FIRST_COUNT = 9  # clk cycles from the first burst to the first div edge, with reset released before it
 LAST_EDGES = 4  # clk cycles after a div edge that end its burst, past the load
-DIVIDER_DELAY = 0.45e-9
+DIVIDER_DELAY = 0.45e-9  # clk to div at tt
 SATURATION_CASES = [3e-9, None, -3e-9]
 SATURATION_LIMIT = 0.25e-9
 PLACEMENT = 1.0e-9  # largest distance of a div edge from its planned place

@@ -26,6 +26,11 @@ xpa y a vddd vddd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.0 
 xna y a vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3 $ half the PMOS for balanced edges
 .ends tdc_inv_clock
 
+.subckt tdc_inv_control a y vddd vss
+xpa y a vddd vddd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.0 ps=14.0 $ feeds the sources of up to four switched loads, so the line stays at its rail while they charge
+xna y a vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3 $ half the PMOS for balanced edges
+.ends tdc_inv_control
+
 .subckt tdc_nand a b y vddd vss
 xpa y a vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ unit pull-up
 xpb y b vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ unit pull-up
@@ -95,12 +100,13 @@ xout qb q vddd vss tdc_inv_port
 * control lines. Off, both devices see a reversed or zero gate drive and only
 * overlap and depletion charge remain, so the delay step tracks the vernier step.
 .subckt tdc_load_switched a on_p on_n vddd vss
-xpl out a on_p vddd sky130_fd_pr__pfet_01v8 w=0.58 l=0.15 ad=0.17 as=0.17 pd=1.74 ps=1.74 $ an eighth of the step on one line inverter, centred between ss and ff
-xnl out a on_n vss sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 ad=0.17 as=0.17 pd=1.74 ps=1.74 $ an eighth of the step on one line inverter, centred between ss and ff
+xpl out a on_p vddd sky130_fd_pr__pfet_01v8 w=1.02 l=0.15 ad=0.3 as=0.3 pd=2.62 ps=2.62 $ an eighth of the step on two line inverters, centred between ss and ff
+xnl out a on_n vss sky130_fd_pr__nfet_01v8 w=1.02 l=0.15 ad=0.3 as=0.3 pd=2.62 ps=2.62 $ an eighth of the step on two line inverters, centred between ss and ff
 .ends tdc_load_switched
 
 .subckt tdc_dither a y on_p0 on_n0 on_p1 on_n1 on_p2 on_n2 vddd vss
 xi1 a mid vddd vss tdc_inv_line
+xi2 a mid vddd vss tdc_inv_line
 xl0 mid on_p0 on_n0 vddd vss tdc_load_switched
 xl1a mid on_p1 on_n1 vddd vss tdc_load_switched
 xl1b mid on_p1 on_n1 vddd vss tdc_load_switched
@@ -144,12 +150,12 @@ xdiv_s2 div_yb div_p vddd vss tdc_inv_drive
 * DITHER
 * The div side carries the same stage with every load held off, so d = 0 adds
 * no offset.
-xdn0 d0 on_n0 vddd vss tdc_inv_drive
-xdp0 on_n0 on_p0 vddd vss tdc_inv_drive
-xdn1 d1 on_n1 vddd vss tdc_inv_drive
-xdp1 on_n1 on_p1 vddd vss tdc_inv_drive
-xdn2 d2 on_n2 vddd vss tdc_inv_drive
-xdp2 on_n2 on_p2 vddd vss tdc_inv_drive
+xdn0 d0 on_n0 vddd vss tdc_inv_control
+xdp0 on_n0 on_p0 vddd vss tdc_inv_control
+xdn1 d1 on_n1 vddd vss tdc_inv_control
+xdp1 on_n1 on_p1 vddd vss tdc_inv_control
+xdn2 d2 on_n2 vddd vss tdc_inv_control
+xdp2 on_n2 on_p2 vddd vss tdc_inv_control
 xref_dither ref_p rs on_p0 on_n0 on_p1 on_n1 on_p2 on_n2 vddd vss tdc_dither
 xdiv_dither div_p ds vss vddd vss vddd vss vddd vddd vss tdc_dither
 

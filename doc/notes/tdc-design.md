@@ -1,6 +1,6 @@
 # Vernier TDC
 
-The TDC compares the rising edges of ref and div and gives a thermometer code q0 to q16 on vddd. q_k is high when t_ref - t_div > (k - 8) step, so div early reads high codes. The dither code d on d0 to d2 delays the reference path by d/8 of a step. The cell holds 717 MOSFETs. Its gates are local subcircuits inside tdc, so the file holds a single top-level subcircuit.
+The TDC compares the rising edges of ref and div and gives a thermometer code q0 to q16 on vddd. q_k is high when t_ref - t_div > (k - 8) step, so div early reads high codes. The dither code d on d0 to d2 delays the reference path by d/8 of a step. The cell holds 721 MOSFETs. Its gates are local subcircuits inside tdc, so the file holds a single top-level subcircuit.
 
 ## Design
 
@@ -14,11 +14,11 @@ The two captured edges pass through the dither stages and then drive two half-li
 
 ### Dither
 
-The dither stage on the ref side is one line inverter driving a node that carries seven switched loads (one for d0, two for d1, four for d2), followed by a drive inverter to rs. A switched load is the slow stage's load inverter at 0.58 um, with the source of its pfet on the control line on_p and that of its nfet on on_n. With the bit set, on_p is at vddd and on_n at ground, and the load acts as the slow-stage load does. With the bit clear the two lines are swapped, both devices see a reversed or zero gate drive, and only their overlap and depletion charge remain. The div side carries the same stage with every load tied off, so d = 0 adds no offset.
+The dither stage on the ref side is two line inverters in parallel driving a node that carries seven switched loads (one for d0, two for d1, four for d2), followed by a drive inverter to rs. A switched load is the slow stage's load inverter at 1.02 um, with the source of its pfet on the control line on_p and that of its nfet on on_n. With the bit set, on_p is at vddd and on_n at ground, and the load acts as the slow-stage load does. With the bit clear the two lines are swapped, both devices see a reversed or zero gate drive, and only their overlap and depletion charge remain. The div side carries the same stage with every load tied off, so d = 0 adds no offset.
 
-The control lines are driven by inverters of four times the unit, because each load draws its charge through them (see tdc-failures.md). The step and the dither then both come from the gate charge of the same kind of load on a line inverter, so they follow each other over the corners. The ratio still falls by about 7 % from ss to ff, and the unit width centres the corners between 0.9 and 1.1.
+The control lines are driven by inverters of eight times the unit, because each load draws its charge through them (see tdc-failures.md). The step and the dither then both come from the gate charge of the same kind of load on a line inverter, so they follow each other over the corners. The ratio still falls by about 7 % from ss to ff, and the unit width centres the corners between 0.9 and 1.1.
 
-In a scratch run at tt the shifts for d = 1, 2 and 4 were 1.75, 3.37 and 6.40 ps against a mean slope of 1.63 ps a code, with about 0.25 ps of numerical noise on each reading, so the bits are binary within that noise.
+In a scratch run at tt with loads of 1.16 um, d = 1, 2 and 4 shifted the thresholds by 1.58, 3.00 and 5.63 ps against a mean slope of 1.41 ps a code. Each reading carries about 0.25 ps of numerical noise, so the bits are binary within that noise.
 
 d must hold still while the rising edge passes the dither stage, about 0.3 ns after ref at the port. The bench changes d at the falling reference edge, and a change near the rising edge has not been simulated.
 

@@ -47,9 +47,13 @@ The first dither measurement took the delay from the ref port to rs less that fr
 
 ## Dither bits limited by their control drivers
 
-With unit inverters on the control lines, a scratch run at tt gave shifts of 1.5, 2.6 and 4.6 ps for d = 1, 2 and 4, so the bits stood at about 1 : 1.7 : 3.1. Widening the loads by 3 % moved the mean slope by less than 1 % at tt, and the ratio fell from 1.00 at tt to 0.93 at ff. Each load draws its gate and channel charge from its source through the control line, and a unit inverter there is a resistance of a few kilohms in series with the load. The control lines are now driven by inverters of four times the unit. The bits then read 1.75, 3.37 and 6.40 ps at tt, binary within the noise, and the load width acts in proportion again.
+With unit inverters on the control lines, a scratch run at tt gave shifts of 1.5, 2.6 and 4.6 ps for d = 1, 2 and 4, so the bits stood at about 1 : 1.7 : 3.1. Widening the loads by 3 % moved the mean slope by less than 1 % at tt, and the ratio fell from 1.00 at tt to 0.93 at ff. Each load draws its gate and channel charge from its source through the control line, and a unit inverter there is a resistance of a few kilohms in series with the load. With inverters of four times the unit on the control lines the bits read 1.75, 3.37 and 6.40 ps at tt, binary within the noise, and the load width acted in proportion again. The lines now have inverters of eight times the unit, because the loads were doubled afterwards (below).
 
 ## Supply spike from the operating point at ff
 
 In the first saturation run at ff, ngspice found the operating point of the deck with the divider only by gmin stepping, and the transient started with ref and div swinging to 3.5 V while the 1 nH supply rang out. The settling cycle then showed two div edges and the run stopped. The saturation run now ramps vddd from zero over 1 ns, so every node starts from ground and the divider is held in reset while the supply comes up. The sweep run, without the divider, keeps its DC supply.
+
+## Dither ratio spread in mismatch samples
+
+With one line inverter and loads of 0.58 um in the dither stage, the ratio read 0.997 at ff and 0.960 and 1.025 in two mismatch samples at ff, so ten samples could reach the 0.9 limit. The stage has no averaging over stages as the vernier step has, and its driver and loads were near the minimum. The driver is now two line inverters and the loads are 1.02 um, which lowers the threshold mismatch of the stage by about a factor of 1.4.
 
