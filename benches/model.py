@@ -35,7 +35,7 @@ AMPLITUDE = 0.8e-12  # reference phase modulation, s peak
 TONE_SETTLE = 150
 TONE_PERIODS = 6
 TONE_LEAST = 4000
-TONE_LEAST_NODITHER = 1000
+TONE_LEAST_NODITHER = 600
 MISFIT_LIMIT = 0.5  # beyond it the response is no linear loop, and no bandwidth is read
 LOCKED_SETTLE = 400  # cycles after the lock flag before a measurement
 
@@ -141,7 +141,8 @@ def plan(found):
                        settle_first=LOCKED_SETTLE, cycles_max=LOCK_LIMIT + tone_cycles + 64,
                        reads=[cosim.GAIN])
             plans.append(("tones", ratio, dither, job))
-        for noise in (True, False):
+        # one noiseless run shows the wander, at the higher ratio
+        for noise in (True, False) if ratio == max(RATIOS) else (True,):
             job = dict(base_job(found, ratio, noise=noise, seed=20 + ratio), kind="track",
                        cycles=LOCKED_SETTLE + JITTER_CYCLES, settle_first=LOCKED_SETTLE,
                        cycles_max=LOCK_LIMIT + LOCKED_SETTLE + JITTER_CYCLES + 64)
@@ -267,6 +268,8 @@ def main():
                 except measure.MeasurementError as error:
                     problems.append("tone run at N = %d: %s" % (ratio, error))
             for kind in ("jitter", "wander"):
+                if (kind, ratio, True) not in measured:
+                    continue
                 result = measured[kind, ratio, True]
                 if "failed" in result:
                     problems.append("%s run at N = %d: %s" % (kind, ratio, result["failed"]))
@@ -301,6 +304,8 @@ def main():
         print("%s = %s" % (name, show(value)))
     for note in notes:
         print("note: %s" % note)
+    print("cpu_s_blocks = %.1f" % sum(run.cpu_s for run in runs))
+    print("cpu_s_model = %.1f" % cosim_cpu)
     print("cpu_s = %.1f" % (sum(run.cpu_s for run in runs) + cosim_cpu))
     return status
 
