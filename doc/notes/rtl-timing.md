@@ -52,9 +52,14 @@ The slack at ss is still negative, by 12.1 ns on the worst path and 11.9 ns on t
 - a register after the trees, which makes the latency three cycles, needs gains designed for three and is an architecture change for its own review, or
 - trees built by hand, which the plain-arithmetic rule excludes.
 
+Without a third cycle, the next steps on the filter path are these. None closes it alone.
+
+- Start the trees from flops. The integrate select is decoded from the sequencer's state, and the frequency aid's choice of e waits on the slip count's 16-bit sign, each 3 to 5 ns before the first partial product. A run with the gain choice moved after the trees (two more sums) only moved the worst path to the slip sign (4.8 ns) and gained nothing, so both must become registered flags together.
+- Map adders without the full-adder cells, which is a setting of the flow and worth 5.6 ns here.
+
 Two further groups fail at ss whatever the filter does:
 
-- The gain products are a 16 by 16 multiplication inside one cycle (-12.1). Forming them from the written value on the write's own edge would give them a second cycle without delaying the write's effect on the lines.
+- The gain products are a 16 by 16 multiplication inside one cycle (-12.1). Forming them from the value on the bus during the write's own cycle would give them a second cycle without delaying the write's effect on the lines, but a change of gain set by the sequencer and a gain loaded by normalisation would need the same early value.
 - The normaliser's regression sums and the sequencer's decisions (about -12 each) have their own long arithmetic and need their own rework.
 
 The ones count misses by 3.2 ns, because a 17-input count does not fit the 4.5 ns left after the TDC's retiming in this flow.
