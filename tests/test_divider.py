@@ -343,3 +343,11 @@ def test_schedule_from_flops_that_misbehave_fails(rise_times):
 def test_schedule_from_a_missing_flop_fails():
     with pytest.raises(divider.MeasurementError):
         divider.schedule_from(flop_data([20e-9]), 1.8, ("q0", "q1"), (8, 31, 32))
+
+
+def test_settled_extrapolates_a_slow_approach():
+    final = 3.5036e9
+    slow = [final - 25e6 * 0.91 ** k for k in range(3)]
+    assert divider.settled(slow) == pytest.approx(final, rel=1e-9)
+    with pytest.raises(divider.MeasurementError):
+        divider.settled([final - 25e6 * 0.97 ** k for k in range(3)])

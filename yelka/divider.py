@@ -16,7 +16,7 @@ HOLD = 0.5
 
 MIN_PERIODS = 2
 SETTLED = 2e-4  # relative step between the last two tank frequencies taken as settled
-MAX_RATIO = 0.9  # slowest geometric settling that is extrapolated
+MAX_RATIO = 0.95  # slowest geometric settling that is extrapolated, at most 19 times the last step
 PROBES = ("z1", "pclk")  # prescaler state and counter clock inside the cell
 
 

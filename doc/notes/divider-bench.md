@@ -25,4 +25,4 @@ The bench took 335 to 480 CPU seconds a corner against the architecture's 3 minu
 
 With the shorter run A, the tank was still settling at its stop. At tt its frequency rose from 3.26 GHz at the start to 3.41 GHz at 62 ns, while the swing fell from 0.88 to 0.65 V a side, and the mean over the N = 32 part read 3.378 GHz. The margin run would then have run 3.7% above the top frequency instead of 5%.
 
-The bench now reads the tank's frequency and swing in three 5 ns windows before the stop and extrapolates the geometric approach of the three readings (yelka.divider.settled). At tt that gives 3.433 GHz for windows of 4 to 8 ns alike, against 3.409 GHz in the last window. A sequence that rings or still moves in a straight line stops the bench. The swing readings carry up to 0.2% of sampling ripple, so they are taken as settled when the last two agree within 1%.
+The bench now reads the tank's frequency and swing in three 5 ns windows before the stop and extrapolates the geometric approach of the three readings (yelka.divider.settled). At tt that gives 3.433 GHz for windows of 4 to 8 ns alike, against 3.409 GHz in the last window. A sequence that rings, or approaches more slowly than a ratio of 0.95 from one window to the next, stops the bench, because the extrapolated step would then exceed 19 times the last one. A later dco_core, with a different tail gate filter, settles at a ratio of 0.91 at tt. The swing readings carry up to 0.2% of sampling ripple, so they are taken as settled when the last two agree within 1%.
