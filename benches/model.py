@@ -24,7 +24,7 @@ FILTER_REGISTERS = (cosim.KP, cosim.KI, cosim.K_DESIGN)
 LOCK_LIMIT = 3000  # cycles, 30 us
 LOCK_HOLD = 64
 START_PHASES = 16
-SCALES = (0.94, 1.0, 1.06)
+SCALES = (0.94, 1.06)  # the measurement runs add cold starts on the table as fitted
 
 # TONE RESPONSE
 # The TDC's quantization leaves about 0.1 ps in a 70 kHz bin against a 0.8 ps tone,
@@ -230,6 +230,9 @@ def main():
         for (kind, ratio, detail, _), result in zip(plans[1:], results[1:]):
             if kind != "lock":
                 measured[kind, ratio, detail] = result
+                # the dithered measurement runs start cold on the table as fitted
+                if kind != "latency" and detail:
+                    lock_times.append(result["lock_cycle"] / F_REF if "lock_cycle" in result else None)
                 continue
             # A scaled table that no band of which reaches the target must end in cal_fail.
             scaled = found["table"].scaled(detail[0])
@@ -304,7 +307,12 @@ def main():
         print("%s = %s" % (name, show(value)))
     for note in notes:
         print("note: %s" % note)
-    print("cpu_s_blocks = %.1f" % sum(run.cpu_s for run in runs))
+    groups = {}
+    for run in runs:
+        group = run.name.split("_")[0]
+        groups[group] = groups.get(group, 0.0) + run.cpu_s
+    for group, cpu in groups.items():
+        print("cpu_s_%s = %.1f" % (group, cpu))
     print("cpu_s_model = %.1f" % cosim_cpu)
     print("cpu_s = %.1f" % (sum(run.cpu_s for run in runs) + cosim_cpu))
     return status
