@@ -5,6 +5,7 @@ import multiprocessing
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 
@@ -46,6 +47,8 @@ LOCK_HOLD = 64  # cycles with abs(e) <= 1 at the end of a settled run
 SETTLE_HOLD = 1
 START_EDGES = SETTLE_HOLD + 2  # reference edges before the filter runs, as loop_ctrl.sv writes CTRL
 SETTLE_MAX_STEP = 50e-12  # the TDC misreads its edges at 200 ps and default tolerances
+STOP_MET = "condition met: stop"  # ngspice's words when the settled line ends the run
+INTERRUPTED = "tran simulation interrupted"
 
 # TDC THRESHOLDS
 TDC_POINTS_PER_STEP = 1
@@ -148,7 +151,8 @@ def compile_logic(folder, name, preset_coarse, preset_fine, kp, ki, hold, gain=4
     image = folder / ("%s.vvp" % name)
     defines = {
         "PRESET_COARSE": preset_coarse, "PRESET_FINE": preset_fine, "KP": kp, "KI": ki,
-        "GAIN": gain, "TRIM": trim, "CTRL": ctrl, "HOLD": hold, "TRACE": '"%s_trace.txt"' % name,
+        "GAIN": gain, "TRIM": trim, "CTRL": ctrl, "HOLD": hold, "QUIET": LOCK_HOLD,
+        "TRACE": '"%s_trace.txt"' % name,
     }
     command = ["iverilog", "-g2012", "-o", str(image)]
     command += ["-D%s=%s" % item for item in defines.items()]
@@ -167,7 +171,7 @@ def logic_lines(vdd, image, analog_codes, prefix="", initial=None):
     inputs = ["ref"] + list(reversed(Q_LINES)) + ["div"]
     outputs = (["c%d" % k for k in range(4, -1, -1)] + ["f%d" % i for i in range(63, -1, -1)]
                + ["p%d" % k for k in range(4, -1, -1)] + ["s%d" % k for k in range(2, -1, -1)]
-               + ["trim1", "trim0", "en", "d2", "d1", "d0", "div_rst_n"])
+               + ["trim1", "trim0", "en", "d2", "d1", "d0", "div_rst_n", "settled"])
     digital_in = " ".join("d_%s" % name for name in inputs)
     digital_out = " ".join("d_%s" % name for name in outputs)
     driven = [name for name in outputs if name in analog_codes]
@@ -255,9 +259,12 @@ def settle_deck(corner, fit, delay, tdc_step, image, stop):
         "\n".join("cw_%s %s 0 5f $ 25 um of metal 2 to the logic" % (q, q) for q in Q_LINES),
         "",
         "* LOGIC",
-        logic_lines(vdd, image, set(COARSE_LINES + FINE_LINES)),
-        spice.control("set xtrtol=7\ntran %g %g 0 %g" % (1e-12, stop, SETTLE_MAX_STEP), ["v(ref)", "v(div)", "v(phase)"],
-                      "settle"),
+        logic_lines(vdd, image, set(COARSE_LINES + FINE_LINES + ["settled"])),
+        "rsettled settled 0 1meg",
+        "",
+        "* The run ends once the wrapper has logged LOCK_HOLD settled cycles in a row, or at stop.",
+        spice.control("set xtrtol=7\nstop when v(settled) > %g\ntran %g %g 0 %g" % (vdd / 2, 1e-12, stop, SETTLE_MAX_STEP),
+                      ["v(ref)", "v(div)", "v(phase)"], "settle"),
         ".end",
     ]) + "\n"
 
@@ -267,14 +274,14 @@ def settling_plan(corner, fit, loop, thresholds, delay):
     folder = corner["dir"]
     preset_fine, kp, ki = register_values(fit["preset"] + SETTLE_PRESET_OFFSET, loop)
 
-    # model prediction sets the run length
+    # model prediction sets the ceiling of the run length
     def tuning(code):
         return fit["base"] + fit["slope"] * code + fit["curve"] * code * code
 
     predicted = model_step.run(loop, tuning, preset_fine / 65536.0, SETTLE_START_STEPS * loop.tdc_step, 600,
                                thresholds)
     first = measure.settled_cycle(predicted.error, hold=LOCK_HOLD)
-    cycles = max(MIN_SETTLE_CYCLES, (first or 200) + LOCK_HOLD + 40)
+    cycles = max(MIN_SETTLE_CYCLES, int(1.5 * (first or 200)) + LOCK_HOLD)
     stop = FIRST_REF + (cycles + START_EDGES) / F_REF + 0.5 / F_REF + 1e-9  # the trace line of the last edge is written at its falling edge
 
     image = compile_logic(folder, "settle", fit["band"], preset_fine, kp, ki, hold=SETTLE_HOLD)
@@ -286,11 +293,14 @@ def settling_plan(corner, fit, loop, thresholds, delay):
 
 
 def settling_result(corner, plan, run):
-    trace = measure.read_trace(corner["dir"] / "settle_trace.txt", cycles=plan["cycles"])
+    trace = measure.read_trace(corner["dir"] / "settle_trace.txt")
     settled_at = measure.settle_time(trace["e"], trace["time"], hold=LOCK_HOLD)
+    if settled_at is None and trace["e"].size < plan["cycles"]:
+        raise BenchError("settling run ended after %d of %d cycles without settling" % (trace["e"].size, plan["cycles"]))
     return {
         "settle_us": settled_at * 1e6 if settled_at is not None else float("nan"),
         "settled": settled_at is not None,
+        "cycles": int(trace["e"].size),
         "initial_e": int(trace["e"][0]),
         "predicted_us": plan["predicted_us"],
         "cpu_s": run.cpu_s,
@@ -524,11 +534,31 @@ def transistor_result(corner, plan, run, tdc_step, fit):
     }
 
 
-def run_decks(decks):
-    """Run (deck, name) pairs side by side, each in a process of its own so that its CPU time is its own."""
+def run_deck(deck, name):
+    return spice.run(deck, name, cosim_slack=COSIM_SLACK)
+
+
+def run_until_settled(deck, name):
+    """run_deck for the settling run, whose stop condition ngspice reports as an interrupted run."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        return run_deck(deck, name)
+    except spice.SimulationError:
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        folder = spice.corner()["dir"]
+        log = (folder / ("%s.log" % name)).read_text()
+        found, bad = spice.reversals(log, COSIM_SLACK)
+        if STOP_MET not in log or [line.strip() for line in bad] != [INTERRUPTED]:
+            raise
+        cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        return spice.Run(name, log, cpu, folder, found)
+
+
+def run_decks(jobs):
+    """Run (runner, deck, name) jobs side by side, each in a process of its own so that its CPU time is its own."""
     context = multiprocessing.get_context("fork")
     with concurrent.futures.ProcessPoolExecutor(max_workers=2, mp_context=context) as pool:
-        futures = [pool.submit(spice.run, deck, name, cosim_slack=COSIM_SLACK) for deck, name in decks]
+        futures = [pool.submit(runner, deck, name) for runner, deck, name in jobs]
         return [future.result() for future in futures]
 
 
@@ -588,7 +618,7 @@ def main():
         ]
         if full:
             plan = transistor_plan(corner, fit, loop, pilot, FULL_CYCLES, runs)
-            run, = run_decks([(plan["deck"], "transistor")])
+            run, = run_decks([(run_deck, plan["deck"], "transistor")])
             runs.append(run)
             whole = transistor_result(corner, plan, run, tdc_step, fit)
             figures += [
@@ -603,7 +633,8 @@ def main():
             # ten transistor cycles and the behavioural settling run side by side
             plan = transistor_plan(corner, fit, loop, pilot, TRANSISTOR_CYCLES, runs)
             settling = settling_plan(corner, fit, loop, thresholds, pilot["div_delay"])
-            ten_run, settle_run = run_decks([(plan["deck"], "transistor"), (settling["deck"], "settle")])
+            ten_run, settle_run = run_decks([(run_deck, plan["deck"], "transistor"),
+                                             (run_until_settled, settling["deck"], "settle")])
             runs += [ten_run, settle_run]
             ten = transistor_result(corner, plan, ten_run, tdc_step, fit)
             settle = settling_result(corner, settling, settle_run)
@@ -621,6 +652,7 @@ def main():
                 ("cpu_s_transistor", ten["cpu_s"]),
                 ("settle_us_behavioural", settle["settle_us"]),
                 ("settled_behavioural", settle["settled"]),
+                ("cycles_behavioural", settle["cycles"]),
                 ("initial_e_behavioural", settle["initial_e"]),
                 ("settle_us_model", settle["predicted_us"]),
                 ("cpu_s_behavioural", settle["cpu_s"]),

@@ -13,7 +13,8 @@ module loop_ctrl (
     output logic [1:0]  trim,
     output logic        bias_en,
     output logic [2:0]  dither,     // d2..d0
-    output logic        div_rst_n
+    output logic        div_rst_n,
+    output logic        settled     // QUIET logged cycles in a row with abs(e) <= 1, for the bench alone
 );
 
   // SETTINGS
@@ -41,6 +42,9 @@ module loop_ctrl (
 `endif
 `ifndef HOLD
   `define HOLD 2
+`endif
+`ifndef QUIET
+  `define QUIET 64
 `endif
 `ifndef TRACE
   `define TRACE "loop_trace.txt"
@@ -196,9 +200,13 @@ module loop_ctrl (
   logic signed [5:0] error;
   longint            edge_time;
 
+  integer            quiet;
+
   initial begin
-    trace  = $fopen(`TRACE, "w");
-    logged = 1'b0;
+    trace   = $fopen(`TRACE, "w");
+    logged  = 1'b0;
+    quiet   = 0;
+    settled = 1'b0;
   end
 
   always @(posedge ref_in) begin
@@ -214,6 +222,8 @@ module loop_ctrl (
       $fwrite(trace, "%0d %0d %0d %0d %0d\n", edge_time, ones, error, dut.y, dut.code);
       $fflush(trace);
       logged = 1'b0;
+      quiet  = (error == 6'sd1 || error == -6'sd1) ? quiet + 1 : 0;
+      if (quiet >= `QUIET) settled = 1'b1;
     end
 
 endmodule
