@@ -54,7 +54,7 @@ The slack at ss is still negative, by 12.1 ns on the worst path and 11.9 ns on t
 
 Without a third cycle, the next steps on the filter path are these. None closes it alone.
 
-- Start the trees from flops. The integrate select is decoded from the sequencer's state, and the frequency aid's choice of e waits on the slip count's 16-bit sign, each 3 to 5 ns before the first partial product. A run with the gain choice moved after the trees (two more sums) only moved the worst path to the slip sign (4.8 ns) and gained nothing, so both must become registered flags together.
+- Start the trees earlier. In every run the first partial product came 3.2 to 4.8 ns after the edge, behind the integrate select (decoded from the sequencer's state), the slip count's 16-bit sign, or the count's subtraction of 9 with the buffers that drive e into the trees. A run with the gain choice moved after the trees (two more sums) and the slip sign registered only moved the worst path to the count, and was 0.7 ns worse on the lines, so we kept neither.
 - Map adders without the full-adder cells, which is a setting of the flow and worth 5.6 ns here.
 
 Two further groups fail at ss whatever the filter does:
