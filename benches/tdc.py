@@ -249,7 +249,7 @@ def main():
     runs = []
     try:
         runs.append(spice.run(deck(cycles, corner, PROBES), "tdc"))
-        fine = report_sweep(runs[0], cycles, len(sweep), corner)
+        report_sweep(runs[0], cycles, len(sweep), corner)
         if not sample:
             runs.append(spice.run(saturation_deck(corner), "saturation"))
             report_saturation(runs[1], corner)
@@ -258,7 +258,7 @@ def main():
         print("cpu_s = %.1f" % sum(run.cpu_s for run in runs))
         return 1
     print("cpu_s = %.1f" % sum(run.cpu_s for run in runs))
-    return 0 if fine else 1
+    return 0
 
 
 def report_sweep(run, cycles, sweep_length, corner):
@@ -286,7 +286,6 @@ def report_sweep(run, cycles, sweep_length, corner):
     print("missing_codes = %d" % tdc.missing_codes(errors[fine], bits[fine]))
     print("dither_step_ps = %.4f" % (dither_step * 1e12))
     print("dither_ratio = %.4f" % tdc.dither_ratio(dither_step, mean_step))
-    return True
 
 
 def report_saturation(run, corner):

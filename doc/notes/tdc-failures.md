@@ -30,7 +30,7 @@ At the default tolerances the clear pulse, three inverter delays wide, pulled cl
 
 ## Edge timing at the loop's tolerances
 
-A local sweep of 13 conversions at 1 ps steps around threshold 9 at tt compared four settings:
+A scratch schematic sweep of 13 conversions at 1 ps steps around threshold 9 at tt compared four settings:
 
 | Setting | CPU s a conversion | Port error against plan | Codes |
 |---|---|---|---|
@@ -43,11 +43,11 @@ The bench runs at trtol 1 with bypass. The loop's own setting would read reversa
 
 ## Dither step measured from the ports
 
-The first dither measurement took the delay from the ref port to rs less that from the div port to ds. At trtol 1 the two d = 0 cycles of one run differed by 1.0 ps, which is most of a dither step. Across the dither stage alone (ref_p to rs against div_p to ds) they differed by 0.24 ps, so the bench measures there. The stage is the only part of either path that d reaches, so both give the same mean shift.
+The first dither measurement (scratch schematic runs at tt) took the delay from the ref port to rs less that from the div port to ds. At trtol 1 the two d = 0 cycles of one run differed by 1.0 ps, which is most of a dither step. Across the dither stage alone (ref_p to rs against div_p to ds) they differed by 0.24 ps, so the bench measures there. The stage is the only part of either path that d reaches, so both give the same mean shift.
 
 ## Dither bits limited by their control drivers
 
-With unit inverters on the control lines, a scratch run at tt gave shifts of 1.5, 2.6 and 4.6 ps for d = 1, 2 and 4, so the bits stood at about 1 : 1.7 : 3.1. Widening the loads by 3 % moved the mean slope by less than 1 % at tt, and the ratio fell from 1.00 at tt to 0.93 at ff. Each load draws its gate and channel charge from its source through the control line, and a unit inverter there is a resistance of a few kilohms in series with the load. With inverters of four times the unit on the control lines the bits read 1.75, 3.37 and 6.40 ps at tt, binary within the noise, and the load width acted in proportion again. The lines now have inverters of eight times the unit, because the loads were doubled afterwards (below).
+With unit inverters on the control lines, a scratch schematic run of the dither cycles at tt gave shifts of 1.5, 2.6 and 4.6 ps for d = 1, 2 and 4, so the bits stood at about 1 : 1.7 : 3.1. Widening the loads by 3 % moved the mean slope by less than 1 % at tt, and the ratio fell from 1.00 at tt to 0.93 at ff. Each load draws its gate and channel charge from its source through the control line, and a unit inverter there is a resistance of a few kilohms in series with the load. With inverters of four times the unit on the control lines the bits read 1.75, 3.37 and 6.40 ps at tt, binary within the noise, and the load width acted in proportion again. The lines now have inverters of eight times the unit, because the loads were doubled afterwards (below).
 
 ## Supply spike from the operating point at ff
 
@@ -55,5 +55,5 @@ In the first saturation run at ff, ngspice found the operating point of the deck
 
 ## Dither ratio spread in mismatch samples
 
-With one line inverter and loads of 0.58 um in the dither stage, the ratio read 0.997 at ff and 0.960 and 1.025 in two mismatch samples at ff, so ten samples could reach the 0.9 limit. The stage has no averaging over stages as the vernier step has, and its driver and loads were near the minimum. The driver is now two line inverters and the loads are 1.02 um, which lowers the threshold mismatch of the stage by about a factor of 1.4.
+With one line inverter and loads of 0.58 um in the dither stage, signoff sim of the schematic read a ratio of 0.997 at ff and 0.960 and 1.025 in two mismatch samples at ff, so ten samples could reach the 0.9 limit. The stage has no averaging over stages as the vernier step has, and its driver and loads were near the minimum. The driver is now two line inverters and the loads are 1.02 um, which lowers the threshold mismatch of the stage by about a factor of 1.4.
 
