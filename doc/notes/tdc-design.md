@@ -8,7 +8,7 @@ Both inputs pass through equal port inverters and then through an edge-capture l
 
 The two captured edges pass through the dither stages and then drive two half-lines of eight stages each. In the upper half ref runs through fast stages and div through slow ones, and in the lower half the roles are swapped. Arbiter 8 compares the two start nodes (rs and ds) directly, so the middle threshold sits at zero error by symmetry and no trimmed offset is needed (mid-riser). Arbiter 8 + m compares tap m of the upper half and arbiter 8 - m tap m of the lower half, which gives thresholds at +m and -m steps. Splitting the range this way keeps the longest path to eight stages, which halves the accumulated mismatch of a single 16-stage line.
 
-- A stage is two inverters of four times the unit (nfet 1.68 um, pfet 3.36 um). A slow stage also carries the gates of an nfet and a pfet of 1.68 um on its middle node, and the delay of that load is the step (9.9 ps at tt, under the 11 ps target). Minimum devices have about 56 mV of threshold mismatch in this kit, which moved single thresholds by up to 18 ps (see tdc-failures.md).
+- A stage is two inverters of four times the unit (nfet 1.68 um, pfet 3.36 um). A slow stage also carries the gates of an nfet and a pfet of 1.68 um on its middle node, and the delay of that load is the step (9.8 ps at tt, under the 11 ps target). Minimum devices have about 56 mV of threshold mismatch in this kit, which moved single thresholds by up to 18 ps (see TDC design failures).
 - Every tap drives an inverter of the same size, and the two inverters of an arbiter feed a cross-coupled NOR latch. The line load does not depend on the latch state. The ref side of each latch carries a dummy inverter that matches the flop on the div side.
 - The retiming flops are true single-phase flops clocked by ck, which rises at the falling reference edge, each followed by a static output inverter. The clear pulse starts two gates after ck, so every flop has captured before the lines and latches reset. q changes about 0.3 ns after the falling edge and is stable at the next rising edge.
 
@@ -16,9 +16,9 @@ The two captured edges pass through the dither stages and then drive two half-li
 
 The dither stage on the ref side is two line inverters in parallel driving a node that carries seven switched loads (one for d0, two for d1, four for d2), followed by a drive inverter to rs. A switched load is the slow stage's load inverter at 1.02 um, with the source of its pfet on the control line on_p and that of its nfet on on_n. With the bit set, on_p is at vddd and on_n at ground, and the load acts as the slow-stage load does. With the bit clear the two lines are swapped, both devices see a reversed or zero gate drive, and only their overlap and depletion charge remain. The div side carries the same stage with every load tied off, so d = 0 adds no offset.
 
-The control lines are driven by inverters of eight times the unit, because each load draws its charge through them (see tdc-failures.md). The step and the dither then both come from the gate charge of the same kind of load on a line inverter, so they follow each other over the corners. The ratio still falls by about 7 % from ss to ff, and the unit width centres the corners between 0.9 and 1.1.
+The control lines are driven by inverters of eight times the unit, because each load draws its charge through them (see TDC design failures). The step and the dither then both come from the gate charge of the same kind of load on a line inverter, so they follow each other over the corners. The ratio still moves by about 5 % between the corners, and the unit width centres them between 0.9 and 1.1.
 
-In a scratch run at tt with loads of 1.16 um, d = 1, 2 and 4 shifted the thresholds by 1.58, 3.00 and 5.63 ps against a mean slope of 1.41 ps a code. Each reading carries about 0.25 ps of numerical noise, so the bits are binary within that noise.
+In a scratch schematic run of the dither cycles at tt, with loads of 1.16 um, d = 1, 2 and 4 shifted the thresholds by 1.58, 3.00 and 5.63 ps against a mean slope of 1.41 ps a code. Each reading carries about 0.25 ps of numerical noise, so the bits are binary within that noise.
 
 d must hold still while the rising edge passes the dither stage, about 0.3 ns after ref at the port. The bench changes d at the falling reference edge, and a change near the rising edge has not been simulated.
 
@@ -41,25 +41,25 @@ The sweep run holds a settling cycle, the fine sweep and nine dither cycles. The
 
 The dither cycles step d through 0 to 7 and back to 0 at zero error, with d changed at the falling edge. The skew of a cycle is the delay across the ref dither stage (ref_p to rs) less that across the div one (div_p to ds). A change of this skew moves every threshold by the same amount, because the stage sits ahead of the line starts. dither_step_ps is the least-squares slope of the skew on d, and dither_ratio is that slope against step_ps / 8.
 
-The saturation run adds the transistor divider to the deck. It counts N = 8 on a 3.2 GHz clock from two kit clock inverters, and the clock runs in bursts of whole counts, so each reference cycle sees at most one div edge. The divider then costs time steps only around its own edges. div keeps the divider's own pulse, 0.71 ns at tt. The cases put div 3 ns early, leave one cycle without an edge and put div 3 ns late. The bench checks that each div edge lies within 1 ns of its planned place, and saturation_errors counts the cases that do not read 17 when early or 0 when late or missing. The divider's first edge comes 9 clk cycles into the first burst, because rst_n rises while the clock is stopped.
+The saturation run adds the transistor divider to the deck. It counts N = 8 on a 3.2 GHz clock from two kit clock inverters, and the clock runs in bursts of whole counts, so each reference cycle sees at most one div edge. The divider then costs time steps only around its own edges. div keeps the divider's own pulse, 0.68 to 0.72 ns wide at tt. The cases put div 3 ns early, leave one cycle without an edge and put div 3 ns late. The bench checks that each div edge lies within 1 ns of its planned place, and saturation_errors counts the cases that do not read 17 when early or 0 when late or missing. The divider's first edge comes 9 clk cycles into the first burst, because rst_n rises while the clock is stopped.
 
-The sweep run uses trap with trtol=1, bypass and a 200 ps maximum step (see tdc-failures.md for the looser settings). The saturation run uses the default tolerances, because its cases lie nanoseconds from any threshold, and ramps vddd from zero over 1 ns (see tdc-failures.md). Mismatch samples skip the saturation run.
+The sweep run uses trap with trtol=1, bypass and a 200 ps maximum step (see TDC design failures for the looser settings). The saturation run uses the default tolerances, because its cases lie nanoseconds from any threshold, and ramps vddd from zero over 1 ns (see TDC design failures). Mismatch samples skip the saturation run.
 
 ## Results
 
-Schematic, `signoff sim signoff/yelka.toml tdc --corner C --samples 0 -j 1` at each corner on a shared machine:
+Schematic, `signoff sim signoff/yelka.toml tdc --corner C --samples 0 -j 1` at tt and ss and `--corner ff --samples 2 -j 1` at ff, on a shared machine. The samples are the first two of the ff mismatch row.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| step_ps | 9.907 | | |
-| step_max_ps | 15.95 | | |
-| offset_ps | 2.071 | | |
-| missing_codes | 0 | | |
-| dither_step_ps | 1.2389 | | |
-| dither_ratio | 1.000 | | |
-| saturation_errors | 0 | | |
-| cpu_s | 289 | | |
+| Figure | tt | ss | ff | ff sample 1 | ff sample 2 |
+|---|---|---|---|---|---|
+| step_ps | 9.836 | 12.903 | 7.894 | 7.613 | 7.767 |
+| step_max_ps | 15.29 | 16.38 | 12.09 | 9.44 | 11.81 |
+| offset_ps | 2.073 | 3.792 | 2.107 | 5.291 | -7.139 |
+| missing_codes | 0 | 0 | 0 | 0 | 0 |
+| dither_step_ps | 1.2785 | 1.5989 | 0.9888 | 0.9954 | 0.9777 |
+| dither_ratio | 1.040 | 0.991 | 1.002 | 1.046 | 1.007 |
+| saturation_errors | 0 | 0 | 0 | not run | not run |
+| cpu_s | 250 | 301 | 296 | 278 | 317 |
 
-step_max_ps carries up to a half step of quantization at each end of a spacing, so it overstates the widest code at this pitch.
+step_max_ps carries up to a half step of quantization at each end of a spacing, so it overstates the widest code at this pitch. Under mismatch the middle threshold moved by up to about one step in the two samples, which the architecture allows because it only moves the lock point. The other eight ff samples, the tt samples and the crossings have not been run.
 
-The bench does not meet its CPU budget of 3 minutes a corner and 1 a sample. A conversion costs about 4.5 CPU seconds at trtol 1 with bypass, and a corner needs 49 of them in the sweep run and about 40 s for the saturation run.
+The bench does not meet its CPU budget of 3 minutes a corner and 1 a sample. A conversion costs about 4 to 5 CPU seconds at trtol 1 with bypass on this machine, a corner needs 49 of them in the sweep run and 40 to 60 s for the saturation run, and a sample needs 55. The first cut's bench took 1417 CPU s at tt.
