@@ -26,7 +26,7 @@ The fine lines must form a thermometer and no output may be unknown, or the run 
 
 - Bandwidth and peaking. The reference is phase modulated by 0.8 ps, one tone at a time, in lock with noise and dither on. Each tone gives a complex gain from the DCO time error over a whole number of its periods. The TDC's quantization leaves about 0.1 ps in a 70 kHz bin, so single tones scatter by several percent, and the linear loop of the logic's registers, with the measured latency and G, is fitted to all tones by one gain scale. `bw_mhz` and `peaking_db` are those of the fitted loop. The tones' own -3 dB point and largest gain are printed beside them, with the misfit.
 - Jitter. The DCO time error at each reference edge over 32768 cycles in lock, Welch spectrum with 16384-point segments, integrated from 10 kHz to 50 MHz. The same figure of a noiseless run is printed as `wander_ps`.
-- Lock time. Cold start from the enable write to the logic's lock flag, which must then hold 64 cycles. 16 divider start phases, N = 31 and 32, band tables scaled by 0.94, 1.0 and 1.06. A start that does not lock in 30 us counts as 30 us.
+- Lock time. Cold start from the enable write to the logic's lock flag, which must then hold 64 cycles, over 16 divider start phases, N = 31 and 32 and band tables scaled by 0.94 and 1.06, together with the cold starts of the dithered measurement runs on the table as fitted. A start that does not lock in 30 us counts as 30 us. A scaled table on which no band reaches the target (at ss, 0.94 puts band 0 below 3.1 GHz) is counted apart and must end in CAL_FAIL.
 - Latency. With the loop in track, e is held at -17 and stepped to +17, and the first jump of two codes or more gives the edges from compare to fine lines.
 
 ## Model bench
@@ -35,19 +35,34 @@ The fine lines must form a thermometer and no output may be unknown, or the run 
 
 | Run | CPU s at tt |
 |---|---|
-| DCO search and fit | 46 |
-| TDC thresholds | 56 |
+| DCO search and fit | 65 |
+| TDC thresholds and dither step | 119 |
 | Divider delay | 14 |
-| TDC dither step | 36 |
-| DCO noise (pn bench) | 46 |
-| Model in cocotb, 105 jobs | 55 to 70 |
-| Total (`signoff sim`, tt) | 269 |
+| DCO noise (pn bench) | 57 |
+| Model in cocotb, 72 jobs | 37 |
+| Total | 291 |
 
 ## Results
 
-All figures are from the model. In `signoff sim signoff/yelka.toml model --corner tt` the pn bench gave the DCO -81.2 dBc/Hz of white frequency noise at 1 MHz with a 369 kHz flicker corner. With that noise no dithered cold start locked (the lock detector timed out into CAL_FAIL), so the run printed no bandwidth or jitter, and lock_us stood at its 30 us limit. Its block figures were a 11.42 ps TDC step, a 1.26 ps dither step (0.88 of an eighth step), a 443 ps divider delay and a 508 kHz fine LSB in band 10, and the measured latency was two cycles.
+All figures are from the model, in the last runs of `signoff sim signoff/yelka.toml model --corner C` at each corner, with the model bench of commit 38b81e5 and the other blocks as they stood in the tree at the time.
 
-The same bench was then run at tt outside signoff with the DCO noise set to the design estimate (-112 dBc/Hz, 1 MHz corner) and every other block figure measured as above, once with the reset gains and once with the gains of the linear design for two cycles.
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Bandwidth, N = 31 and 32 (MHz) | 1.48, 1.56 | 1.48, 1.42 | not run |
+| Peaking, N = 31 and 32 (dB) | 1.08, 1.04 | 1.08, 1.11 | |
+| G against K_DESIGN / K (%) | -17, -12 | +2.6, +2.4 | |
+| Bandwidth with dither off, N = 31 and 32 (MHz) | 10.4, 9.7 | 10.0, 10.8 | |
+| Jitter, N = 31 and 32 (ps, estimate) | 0.84, 0.86 | 0.99, 1.06 | |
+| Wander of a noiseless run, N = 32 (ps) | 0.81 | 0.99 | |
+| Slowest cold start (us) | 13.25 of 69 | 13.26 of 53 | |
+| Cold starts on a table beyond range | 0 | 16, each ended in CAL_FAIL | |
+| TDC step and dither step (ps) | 10.82, 1.29 | 11.73, 1.60 | |
+| DCO noise from the pn bench (dBc/Hz at 1 MHz, 1/f^3 corner) | -121.6, 11.9 MHz | -120.5, 2.9 MHz | |
+| CPU (s) | 291 | 299 | |
+
+At ff the run stopped at the loop bench's threshold sweep ("threshold 0 lies outside the sweep") after 223 s of CPU, so it printed no model figure. The bandwidth at tt, N = 32, lies above 1.5 MHz with the reset gains, as the note on tracking gains expects.
+
+Earlier runs at tt, while the pn bench still gave -81.2 dBc/Hz, never held lock with dither on, and the bench then printed no bandwidth or jitter. The runs below were made at tt outside signoff with the DCO noise set to the design estimate (-112 dBc/Hz, 1 MHz corner) and the TDC of that time, whose loop-bench thresholds bunched as the note on TDC thresholds describes.
 
 | Figure, N = 31 and 32 | Reset gains (KP 0.170, KI 0.0020) | KP 0.1247, KI 0.00128 |
 |---|---|---|
@@ -55,11 +70,9 @@ The same bench was then run at tt outside signoff with the DCO noise set to the 
 | Peaking (dB) | 0.90, 0.76 | 0.95, 0.95 |
 | G against K_DESIGN / K (%) | +4, +35 | +19, +20 |
 | Jitter (ps, estimate) | 0.94, 0.95 | 0.85, 0.90 |
-| Wander of a noiseless run (ps) | 0.91, 0.88 | 0.86, 0.79 |
 | Cold starts without lock in 30 us, of 96 | 11 | 1 (CAL_FAIL) |
-| Slowest cold start that locked (us) | not kept | 13.7 |
 
-The bandwidth is high because normalisation sets G 19 to 35% above its design value, which the note on TDC thresholds explains. Two more runs took the thresholds and the 1.32 ps dither step from the tdc bench's own tt run in place of the loop bench's sweep, again with the design noise.
+Two more runs outside signoff took the thresholds and the 1.32 ps dither step from the tdc bench's own tt run in place of the loop bench's sweep, again with the design noise.
 
 | Figure, N = 31 and 32 | Reset gains | KP 0.1247, KI 0.00128 |
 |---|---|---|
@@ -70,5 +83,3 @@ The bandwidth is high because normalisation sets G 19 to 35% above its design va
 | Wander of a noiseless run (ps) | 0.76, 0.84 | 0.70, 0.75 |
 | Cold starts without lock in 30 us, of 96 | 0 | 0 |
 | Slowest cold start (us) | 12.7 | 12.9 |
-
-In `signoff sim` at ss the pn bench gave -83.0 dBc/Hz, and 91 of 96 cold starts missed lock. No run was made at ff.
