@@ -213,6 +213,8 @@ def main():
             ("band", found["fit"]["band"]), ("kdco_khz", found["table"].lsb / 1e3),
             ("coarse_step_mhz", found["fit"]["coarse_step"] / 1e6),
             ("tdc_step_ps", found["tdc"].step * 1e12), ("dither_step_ps", found["tdc"].dither_step * 1e12),
+            ("tdc_code_narrowest_ps", np.diff(found["tdc"].thresholds).min() * 1e12),
+            ("tdc_code_widest_ps", np.diff(found["tdc"].thresholds).max() * 1e12),
             ("div_delay_ps", found["delay"] * 1e12), ("dco_pn_dbc", found["noise"].dco_dbc),
             ("dco_flicker_corner_khz", found["noise"].flicker_corner / 1e3),
         ]
