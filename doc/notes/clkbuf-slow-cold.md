@@ -21,4 +21,4 @@ Schematic. The first rows come from the transient deck of the clkbuf design note
 | ss devices, -40 C, 1.71 V | 3.2 GHz | 49.9% | 0.08, 1.51 V | 44.9% | 0 |
 | ss devices, -40 C, 1.71 V | 3.5 GHz | 50.9% | 0.17, 1.47 V | 44.9% | 0 |
 
-The div bench at the same crossing (`signoff sim signoff/yelka.toml div --corner ss -j 1`, the case at -40 C) found the DCO settling towards 3.333 GHz with 0.52 V a side, and counted N = 8, 31 and 32 with no wrong period on the DCO and through the clock buffer at 3.499 GHz, 1.05 times that. No clk_div cycle was missing.
+The div bench at the same crossing (`signoff sim signoff/yelka.toml div --corner ss -j 1`, the case at -40 C), with the first spine driver and the dco_core then in the work tree, which swung 0.60 V a side at tt as that of commit f85595d does, found the DCO settling towards 3.333 GHz with 0.52 V a side, and counted N = 8, 31 and 32 with no wrong period on the DCO and through the clock buffer at 3.499 GHz, 1.05 times that. No clk_div cycle was missing. With the later dco_core of commit fa14347 the tank swings only 0.19 V a side there, and the case fails at start-up (see the divider design note). The clock buffer alone runs clean from the first cycle on a 0.19 V sine at 3.3 GHz at that crossing.

@@ -54,22 +54,28 @@ delay_ps traces each div edge back through the counter clock and the prescaler t
 
 ## Results
 
-Schematic. The tt row is from `signoff sim signoff/yelka.toml div --corner tt`, and the ss and ff rows are from `python3 benches/div.py` run with the same environment that signoff sets, on the corner headers of build/headers. power_mw is the vddd power of the divider, its div load and its code buffers in run B, at fmargin_ghz.
+Schematic, from `signoff sim signoff/yelka.toml div --corner C -j 1` at tt, ss and ff, on a clean export of commit 176ac8d. Each of those commands also runs the slow-cold row's case at -40 C, which gives the ss column at -40 C and the tt column at -40 C (ff is already at -40 C). The dco_core is that of commit fa14347, with the slow tail gate filter and its start-up bypass.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| fmax_ghz_used | 3.424 | 3.257 | 3.560 |
-| count_errors | 0 | 0 | 0 |
-| clk_div_missing | 0 | 0 | 0 |
-| fmargin_ghz | 3.595 | 3.419 | 3.738 |
-| count_errors_margin | 0 | 0 | 0 |
-| load_errors | 0 | 0 | 0 |
-| delay_ps | 445.5 | 565.6 | 353.9 |
-| power_mw | 2.92 | 2.55 | 3.31 |
-| cpu_s | 480 | 335 | 387 |
+| Figure | tt | ss | ff | ss, -40 C | tt, -40 C |
+|---|---|---|---|---|---|
+| fmax_ghz_used | 3.504 | 3.293 | 3.597 | 3.312 | 3.514 |
+| fmax_ghz_end | 3.485 | 3.293 | 3.591 | 3.292 | 3.499 |
+| amplitude_v | 0.408 | 0.555 | 0.633 | 0.193 | 0.397 |
+| fmargin_ghz | 3.679 | 3.458 | 3.777 | 3.477 | 3.689 |
+| count_errors | 0 | 0 | 0 | 3 | 0 |
+| count_errors_top, count_errors_margin | 0, 0 | 0, 0 | 0, 0 | 2, 1 | 0, 0 |
+| load_errors | 0 | 0 | 0 | 0 | 0 |
+| restart_errors | 0 | 0 | 0 | 0 | 0 |
+| restart_delay_ps | 9751 | 10079 | 8937 | 16104 | 9440 |
+| restart_cycles | 36 | 34 | 34 | 41 | 35 |
+| clk_div_missing | 0 | 0 | 0 | 6 | 0 |
+| delay_ps | 444.6 | 569.5 | 354.5 | 554.7 | 432.2 |
+| power_mw | 2.92 | 2.42 | 3.18 | 1.58 | 2.79 |
+| cpu_s | 162.1 | 188.6 | 181.8 | 184.7 | 192.1 |
 
-Run B alone on a kit-buffered clock at the two crossings, with the same schedule, gave no wrong period and no load error: ss devices at -40 C and 1.71 V at 3.6 GHz, and ff devices at 105 C and 1.71 V at 3.7 GHz. Run A was not run at the crossings.
+With this dco_core the tank swings only 0.19 V a side at ss and -40 C. clk_div then misses six cycles in the first 13 ns of run A and starts only after 11 ns in run B, after rst_n has risen, so the first periods read wrong. Once it runs, every period counts right. In an earlier run with the first spine driver and the dco_core then in the work tree, which swung 0.60 V a side at tt as that of commit f85595d does and 0.52 V at this crossing, the same case counted with no error and no missing cycle (fmax_ghz_used 3.333, fmargin_ghz 3.499).
+
+The first div edge after a release comes 2P + 4 clk cycles later, not one divider delay later as the architecture takes it (see divider-restart.md). The ff deck ran twice in a row, for its own row and for the slow-cold row at the same temperature, and took 181.8 and 196.4 CPU s, so the CPU time moves by about 8% with the load on the machine.
 
 On the kit-buffered clock alone (scratch decks, N = 31 and 32), the divider counted correctly at 3.75 GHz at ss and failed at 3.9 GHz, where the divide-by-3 cycle of the prescaler and bit 3 of the program counter both ran out of time. At ff it counted correctly at 4.4 GHz. Those decks predate the split of the wide devices into fingers and were not repeated.
 
-The bench takes 5 to 8 CPU minutes a corner, against the 2 minutes that the architecture allows for it. About 330 clk cycles at 50 steps a cycle are needed in run A to show four periods at each N, and the 393 MOSFETs of the divider cost more per step than the rest of the fixture. Run B adds 1.5 to 2 minutes.
