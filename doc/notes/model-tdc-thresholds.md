@@ -20,4 +20,4 @@ The same function at two points a step (97 s of CPU) still put four thresholds o
 
 Not made, because the threshold run belongs to the loop bench. The model needs the thresholds at the tdc bench's tolerances. One more sweep of that kind would cost about 100 s of CPU at each corner, so it fits only if the model bench drops a run of the same size.
 
-With the TDC of the last runs (10.82 ps mean step at tt) normalisation in the model set G 12 to 17% low at tt and 2.5% high at ss. The thresholds of those runs are not printed by the bench, so we have not checked whether they still bunch.
+With the TDC of the last runs (10.82 ps mean step at tt) normalisation in the model set G 12 to 17% low at tt and 2.5% high at ss. The last tt run printed a narrowest code of 0 ps and a widest of 38 ps, so the thresholds that the model receives still bunch.
