@@ -325,7 +325,7 @@ AMPLITUDE_TAIL = 32  # last DCO cycles of the pilot, whose mean stands for the s
 FREQUENCY_CYCLES = 16  # DCO cycles in each window of the pilot's frequency
 FREQUENCY_TOLERANCE = 0.25e6  # about 0.4 fine LSB, or 0.8 ps a reference cycle
 TRANSISTOR_CYCLES = 10
-FULL_CYCLES = 100  # LOOP_FULL=1: whole transistor settling run, 1 us at about 45 CPU s a cycle
+FULL_CYCLES = 100  # LOOP_FULL=1: whole transistor settling run, 1 us at about 50 CPU s a cycle
 # The Icarus shim of d_cosim reports a time reversal when ngspice rejects an analog
 # step that the logic has already passed, and the logic then acts on that edge up to
 # the reversal late. The settling run shows one of 25 to 30 ps on each reference

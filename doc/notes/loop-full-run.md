@@ -9,6 +9,8 @@ time-out, and the TDC error had only fallen from 7 to 5. Two things made it slow
 - A frequency offset at the preset is removed by the integral path alone, with a time constant of Kp/Ki (about
   108 cycles at tt). The proportional path only holds the phase error while that happens.
 
-Fixes, not made yet: measure the DCO in the pilot run of the whole loop deck (same deck and time step, review
-finding R11) and correct the preset by the measured offset over KDCO; and let `make loop` run its 100 cycles,
-which at about 70 CPU seconds a cycle needs about two hours.
+The first fix is in the bench: the pilot run of the whole loop deck, at the same time step, now measures the DCO
+after it has settled and sets the preset from that frequency and the fitted KDCO (the note on the slow start).
+Much of the 1.7 LSB was the DCO's own slow start, which the fixture's early windows took for the lock code. The
+whole run has not been repeated with it. At about 50 CPU seconds a cycle its 100 cycles need about 90 minutes,
+and the integral path still needs about 100 cycles for any offset that remains.
