@@ -73,9 +73,9 @@ module pll_pi_filter (
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      gain_p <= 17'd11141;
-      gain_i <= 17'd131;
-      gain_s <= 17'd11272;
+      gain_p <= 17'd8175;
+      gain_i <= 17'd84;
+      gain_s <= 17'd8259;
     end else begin
       gain_p <= (product_p[31:29] != 3'd0) ? GAIN_MAX : product_p[28:12];
       gain_i <= (product_i[31:29] != 3'd0) ? GAIN_MAX : product_i[28:12];

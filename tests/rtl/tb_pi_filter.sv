@@ -61,9 +61,9 @@ module tb_pi_filter;
   // Products follow the inputs one edge late, as in the filter. Inside the
   // rails y takes G (KP + KI) as one product, truncated once. A sum of
   // exactly 64 takes the case of the upper rail.
-  longint model_gain_p = 11141;
-  longint model_gain_i = 131;
-  longint model_gain_s = 11141 + 131;
+  longint model_gain_p = 8175;
+  longint model_gain_i = 84;
+  longint model_gain_s = 8175 + 84;
   longint model_acc = longint'(32) << FRAC;
   longint model_y = longint'(32) << FRAC;
   longint model_residue = 0;
@@ -154,8 +154,8 @@ module tb_pi_filter;
     @(negedge clk);
     run = 1'b1;
     integrate = 1'b1;
-    kp = 16'd11141;
-    ki = 16'd131;
+    kp = 16'd8175;
+    ki = 16'd84;
     random_errors(200, 0);
 
     // G 1.7, LARGE GAINS, BOTH RAILS

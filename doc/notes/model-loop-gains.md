@@ -24,3 +24,5 @@ These are reset values of the register block, which the model bench does not ove
 ## Count and band registers
 
 The band table that fits the dco bench's tt figures (3.443 GHz at band 0 fine 0, 2.813 GHz at band 31 with every line on, 35.9% least overlap) has a fine LSB of 514 kHz and a coarse step of 20.7 MHz at 3.2 GHz. A coarse step is then 40 fine LSB and a 128-cycle count is 12.2 LSB, where BAND_LSB resets to 32 and COUNT_LSB to 10.0. The presets from the count therefore fall about 20% short, which pull-in absorbs in the logic bench, but the values should follow the DCO.
+
+The register block now resets to the two-cycle design gains of the table. BAND_LSB and COUNT_LSB keep their resets of 32 and 10.0, because the sequencer testbench's behavioural DCO is built on them; a bench that knows its DCO writes them before enabling the sequencer.
