@@ -47,6 +47,9 @@ LOCK_HOLD = 64  # cycles with abs(e) <= 1 at the end of a settled run
 SETTLE_HOLD = 1
 START_EDGES = SETTLE_HOLD + 2  # reference edges before the filter runs, as loop_ctrl.sv writes CTRL
 SETTLE_MAX_STEP = 50e-12  # the TDC misreads its edges at 200 ps and default tolerances
+# At trtol 7 the TDC's thresholds move from cycle to cycle and its codes reverse
+# at ff, so the settling run and the threshold sweep both use the TDC bench's trtol 1.
+SETTLE_OPTIONS = "method=trap trtol=1 bypass=1"
 STOP_MET = "condition met: stop"  # ngspice's words when the settled line ends the run
 INTERRUPTED = "tran simulation interrupted"
 
@@ -126,7 +129,7 @@ def tdc_thresholds(corner, runs):
     bench = load_bench("tdc")
     try:
         bench.POINTS_PER_STEP = TDC_POINTS_PER_STEP
-        bench.OPTIONS = "method=trap"
+        bench.OPTIONS = SETTLE_OPTIONS
         bench.MAX_STEP = SETTLE_MAX_STEP
         cycles = bench.plan(corner["name"])
         cycles = cycles[:len(cycles) - len(getattr(bench, "COARSE", ()))]
@@ -238,7 +241,7 @@ def settle_deck(corner, fit, delay, tdc_step, image, stop):
         spice.kit_cells().rstrip(),
         ".include %s" % (HERE / "dco_model.spice"),
         ".include %s" % (HERE / "divider_model.spice"),
-        ".options method=trap",
+        ".options %s" % SETTLE_OPTIONS,
         "",
         "* SUPPLY",
         supply_lines("vddd", vdd, "xdecap_vddd vddd 0 sky130_fd_pr__cap_mim_m3_1 w=158.0 l=158.0"),
@@ -263,7 +266,7 @@ def settle_deck(corner, fit, delay, tdc_step, image, stop):
         "rsettled settled 0 1meg",
         "",
         "* The run ends once the wrapper has logged LOCK_HOLD settled cycles in a row, or at stop.",
-        spice.control("set xtrtol=7\nstop when v(settled) > %g\ntran %g %g 0 %g" % (vdd / 2, 1e-12, stop, SETTLE_MAX_STEP),
+        spice.control("set xtrtol=1\nstop when v(settled) > %g\ntran %g %g 0 %g" % (vdd / 2, 1e-12, stop, SETTLE_MAX_STEP),
                       ["v(ref)", "v(div)", "v(phase)"], "settle"),
         ".end",
     ]) + "\n"
