@@ -75,6 +75,8 @@ Schematic, from `signoff sim signoff/yelka.toml div --corner C -j 1` at tt, ss a
 
 With this dco_core the tank swings only 0.19 V a side at ss and -40 C. clk_div then misses six cycles in the first 13 ns of run A and starts only after 11 ns in run B, after rst_n has risen, so the first periods read wrong. Once it runs, every period counts right. In an earlier run with the first spine driver and the dco_core then in the work tree, which swung 0.60 V a side at tt as that of commit f85595d does and 0.52 V at this crossing, the same case counted with no error and no missing cycle (fmax_ghz_used 3.333, fmargin_ghz 3.499).
 
+At commit 1cd4230, with the dco_core of commit d67ad35 (40 ohm tail degeneration), the tank in run A swings 0.24 V a side at tt and only 0.13 V at ss. In the clkbuf deck at ss and 3.45 GHz the clock buffer ran clean on 0.16 V a side and dropped cycles on 0.13 V, so at ss clk_div dropped 24 cycles and 11 periods read wrong, and the slow-cold case stopped on a code change that could not be judged. At tt (0.24 V) and ff (0.42 V, top frequency 3.689 GHz, margin run at 3.874 GHz) the count held, with one clk_div cycle missing at tt. The runs took 174 to 203 CPU s.
+
 The first div edge after a release comes 2P + 4 clk cycles later, not one divider delay later as the architecture takes it (see divider-restart.md). The ff deck ran twice in a row, for its own row and for the slow-cold row at the same temperature, and took 181.8 and 196.4 CPU s, so the CPU time moves by about 8% with the load on the machine.
 
 On the kit-buffered clock alone (scratch decks, N = 31 and 32), the divider counted correctly at 3.75 GHz at ss and failed at 3.9 GHz, where the divide-by-3 cycle of the prescaler and bit 3 of the program counter both ran out of time. At ff it counted correctly at 4.4 GHz. Those decks predate the split of the wide devices into fingers and were not repeated.
