@@ -1,0 +1,88 @@
+# Tail gate filter and tail degeneration
+
+## Design
+
+Slow current noise in the tail frequency-modulates the carrier through the pushing of about -36 MHz/mA at tt. The pn bench gave -79.8 dBc/Hz at 1 MHz at tt with the first tail, as told in the note on phase noise set by bias noise through the tail. Two sources made it up:
+
+- The bias cell's noise on ib_dco (97 pA/rtHz at 1 MHz on 100 uA), multiplied by 40 in the mirror and passed by the 16 MHz tail gate filter (5.5 kOhm, 1.8 pF).
+- The tail device's own flicker noise. It was hidden under the bias noise, and the first pn run with the new filter showed it (tt, commit fa14347): 190 pA/rtHz at 1 MHz in the .noise of the tail deck, and -106.1 dBc/Hz.
+
+dco_core now treats both, and its port list is unchanged. The tail gate filter has its pole at 5 kHz, a timed bypass lets the tail start at the old speed, and 40 Ohm of source degeneration halves every slow noise current of the tail, the tail's own flicker included.
+
+| Device | Size | Purpose |
+|---|---|---|
+| r_gate | res_high_po, w=0.35, l=6400 (6.4 MOhm at tt) | tail gate filter resistor |
+| c_gate | MIM, 50 um square (5 pF) | tail gate filter capacitor, with r_gate a pole at 5 kHz |
+| r_deg | res_high_po, w=30, l=2.47 (40.8 Ohm at tt) | tail degeneration, from the tail source (tail_src) to src |
+| c_deg | MIM, 70.7 um square (10 pF) | bypasses r_deg at twice the carrier (2.5 Ohm) |
+| r_ref | res_high_po, w=0.6, l=2.63 (2.03 kOhm at tt) | 40 x (10.1 + 40.8) Ohm, so the reference copies the DC drop of coil_rid and r_deg |
+| byp_n, byp_p | nfet_01v8_lvt and pfet_01v8, 40/0.15 um each | bypass across r_gate during start-up |
+| det, run, tmr, open, shut | small inverters, a 2 pF timer node and a 0.42/4 um sink on vbias | timer keyed on vbias |
+
+The noise of r_gate itself reaches the tail gate as sqrt(4kT/R) / (2 pi f C), 1.6 nV/rtHz at 1 MHz. For a given pole it falls with a larger c_gate, but c_gate must be charged by ib_dco during the start-up, and at slow-cold 10 pF was too much (see below). With r_deg the tail's transconductance for slow signals drops from 26 to about 13 mS at tt, so this term adds about 21 pA/rtHz.
+
+The DC operating point leaves vtg within 0.2 mV of vbias at ss and 105 C, the worst case for junction leakage into vtg (scratch operating point of the pn bench's tail deck). The tail current stays within 4% of its old value: 3.99 mA at trim code 2 at tt against 4.14 mA. The small loss comes from the bias cell's output, which now sits at 1.18 V instead of 0.98 V.
+
+## Start-up bypass
+
+A transmission gate (byp_n, byp_p) shorts r_gate while the bias starts, so vtg follows vbias within tens of nanoseconds instead of the filter's 32 us. A timer keyed on vbias drives it:
+
+- det is a skewed inverter on vbias that trips near 0.65 V. While vbias is low, because the bias is disabled or the supplies are still ramping, tmr_set holds the 2 pF node tmr at vdda and the bypass is closed.
+- Once vbias rises, tmr_set lets go and tmr_sink, a long nfet on vbias, discharges tmr with about 1.5 uA copied from ib_dco. Two inverters turn tmr into open and shut, and the bypass opens when tmr falls through mid-supply.
+- At the DC operating point tmr sits at 0 V, so every deck that starts from the operating point has the bypass open and vtg at vbias. The pn bench's decks all start there.
+
+The bypass must stay closed until vtg has settled. Otherwise the remaining error decays with the filter's 32 us time constant, and a 10 mV error at vtg moves the tail current by about 0.3 mA. Scratch runs of the dco bench's start-up deck, extended past the opening, showed two failures on the way:
+
+- The first cut (1.6 MOhm and 20 pF, 2 um switches, a 1 pF timer) opened at tt with vtg still 6.6 mV short of vbias. With a 2 pF timer it stayed closed long enough, but at slow-cold vtg still lagged vbias by 44 mV 0.3 us after the bias started, because at 1 V of vbias byp_n has little gate drive and byp_p little source-gate voltage.
+- With 40 um switches and 20 pF, ib_dco needed until 1.1 us to charge c_gate at slow-cold, where the bias starts only 0.81 us into the ramp, and the DCO had not started when the dco bench's start-up window ends at 1.09 us.
+- With 10 pF and r_deg the dco bench failed at slow-cold (run build/tail_dco at commit d67ad35): the swing was still rising by 5.7% over the last 20 ns of the window. r_deg raises vbias to about 1.15 V there, so c_gate holds more charge. With 5 pF and 6.4 MOhm the same scratch deck has the swing within 1% of its final value at 1.05 us, vtg within 0.1 mV of vbias at 1.10 us, and the bypass opening at 1.29 us, about 0.48 us after vbias rises. The opening moves vtg by about 0.8 mV, which then decays with the filter's time constant.
+
+The bypass also makes the timer restart whenever the bias is disabled, as long as vbias falls below the trip point of det. A trim code written while the bias runs does not restart it, so vtg then follows the new vbias with the 32 us time constant.
+
+## Results
+
+The pn figures are schematic estimates from `signoff sim signoff/yelka.toml pn --corner C --out build/tail_pn_C`, and the dco figures come from the schematic through `signoff sim signoff/yelka.toml dco --corner C --out build/tail_dco_C`, all at commit 4c082e6 and one corner at a time. The dco run at tt also runs tt at -40 C, and the one at ss runs slow-cold (ss, -40 C, 1.71 V).
+
+| Figure | tt | ss | ff | Limit or target |
+|---|---|---|---|---|
+| pn_1mhz_dbc | -110.36 | -114.41 | -106.57 | at most -106, target -112 |
+| pn_tail_dbc | -110.76 | -115.66 | -106.76 | |
+| pn_tank_dbc | -124.93 | -124.25 | -125.91 | |
+| pn_pair_dbc | -123.13 | -122.75 | -121.59 | |
+| pn_white_1mhz_dbc | -121.43 | -120.45 | -121.17 | |
+| Tail noise at 1 MHz, bench fit (pA/rtHz) | 154.9 | 116.1 | 208.4 | |
+| Tail noise at 1 MHz, .noise at the bias points (pA/rtHz) | 87 to 89 | 77 | 98 | |
+| rid_gain_db | 2.50 | 2.30 | 2.51 | at least 4 (stretch) |
+| Pushing at code 2 (MHz/mA) | -34.0 | -25.1 | -41.2 | |
+| cpu_s (pn) | 268 | 256 | 260 | 240 (architecture) |
+DCO_TABLE
+
+The tail still sets the phase noise at every corner, now through the flicker noise of the tail device, which r_deg only halves. The kick fit is sound at every corner (residual 0.27 to 1.24 fs, tail decay ratio 0.68 to 0.73), including ss, where the old 10 ns gate filter had spoilt it.
+
+## Estimate errors
+
+Two errors of the pn bench's method now matter, and they have opposite signs:
+
+- The bench fits S = W + K/f to the tail noise at 10 kHz, 100 kHz and 1 MHz. With the 5 kHz filter the 10 kHz point still carries the skirt of the filtered bias noise, so the fit overstates the noise at 1 MHz by 3.6 dB (ss) to 6.6 dB (ff) against the .noise value at that frequency. The 1/f^3 corners that the bench prints (3 to 28 MHz) come from the same fit and are not real.
+- The share of a slow tail current that reaches the pair is taken as 1 - gm v(src), with a test current into src. With r_deg between the device and src that formula overstates the current that the device returns. The share is (1 + gm Rdeg) / (1 + gm (Rdeg + Rcoil)), 0.886 at tt and 0.879 at ff against the bench's 0.778 and 0.756, so the bench is 1.1 to 1.3 dB low on the tail term.
+
+With both corrections the estimate would be about -113.6 dBc/Hz at tt and -111.4 at ff (hand calculation from the bench's figures, not a run). We did not change the bench, and the figures of record are the bench's.
+
+## Trim knee
+
+Amplitude (V, a side), phase noise at 1 MHz (dBc/Hz) and mean tail current (mA) at each trim code:
+
+| Code | tt | ss | ff |
+|---|---|---|---|
+| 0 | 0.464, -113.10, 3.23 | 0.435, -117.71, 3.31 | 0.503, -108.10, 3.13 |
+| 1 | 0.508, -111.45, 3.61 | 0.474, -116.73, 3.69 | 0.550, -107.47, 3.50 |
+| 2 | 0.552, -110.36, 4.00 | 0.512, -114.41, 4.08 | 0.599, -106.57, 3.88 |
+| 3 | 0.596, -109.40, 4.37 | 0.547, -113.07, 4.45 | 0.643, -105.56, 4.25 |
+
+The bench puts the knee at code 0 at every corner. The amplitude still rises in proportion to the current at every code, so the knee comes from the phase noise alone, which the tail's flicker term and the pushing both raise with the current. The logic's reset value and the loop bench use code 2, which costs 2.7 dB at tt, 3.3 dB at ss and 1.5 dB at ff against code 0. Note that code 0 at tt gave -109.09 dBc/Hz in the run with 10 pF on c_gate (commit d67ad35) against -113.10 here, while codes 1 to 3 moved by 0.1 dB. Its pushing is a one-sided difference of two short runs, so the tt knee rests on the least certain figure of the sweep. Code 0 also leaves the least amplitude and loop gain at ss, and neither its start-up nor the loop at code 0 has been run.
+
+## Open points
+
+- The RID resonance moved from 6.29 to 5.22 GHz at tt, because c_deg's 2.5 Ohm in series with the tail's source admittance, which is mostly its 26 mS, adds susceptance at src. Without r_deg and c_deg the same core gives 6.20 GHz (scratch small-signal run). The folded tail term is still -135 to -137 dBc/Hz, so the phase noise does not depend on it, but coil_rid no longer meets its 6.2 to 6.4 GHz target.
+- In a scratch noise run of a single tail device at 4.4 mA and tt, nfet_01v8_lvt gave 44 pA/rtHz at 1 MHz against 194 pA/rtHz for nfet_01v8 of the same size. An lvt tail and reference would remove the flicker term without r_deg, keep RID at its frequency and lower vbias. The pn bench names the tail's model in its device vectors, so that change needs the bench to follow.
+- ff meets the specification's -106 dBc/Hz by 0.6 dB in the bench's figures, and the design target of -112 dBc/Hz is met only at ss.
