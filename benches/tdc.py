@@ -12,7 +12,7 @@ from yelka import divider, spice, tdc  # noqa: E402
 PERIOD = 10e-9
 SOURCE_EDGE = 80e-12  # 0 to 100 % at the ideal source, ahead of two kit buffers
 FIRST_EDGE = 1e-9
-SETTLE = 1  # conversions before the first counted one
+SETTLE = 2  # conversions before the first counted one, because the first can start from a latch state left by the operating point
 MAX_STEP = 200e-12
 
 # At the loop's default tolerances the port edges move by up to 3 ps from cycle

@@ -14,7 +14,7 @@ The two captured edges pass through the dither stages and then drive two half-li
 
 ### Dither
 
-The dither stage on the ref side is two line inverters in parallel driving a node that carries seven switched loads (one for d0, two for d1, four for d2), followed by a drive inverter to rs. A switched load is the slow stage's load inverter at 1.02 um, with the source of its pfet on the control line on_p and that of its nfet on on_n. With the bit set, on_p is at vddd and on_n at ground, and the load acts as the slow-stage load does. With the bit clear the two lines are swapped, both devices see a reversed or zero gate drive, and only their overlap and depletion charge remain. The div side carries the same stage with every load tied off, so d = 0 adds no offset.
+The dither stage on the ref side is two line inverters in parallel driving a node that carries seven switched loads (one for d0, two for d1, four for d2), followed by a drive inverter to rs. A switched load is the slow stage's load inverter at 1.00 um, with the source of its pfet on the control line on_p and that of its nfet on on_n. With the bit set, on_p is at vddd and on_n at ground, and the load acts as the slow-stage load does. With the bit clear the two lines are swapped, both devices see a reversed or zero gate drive, and only their overlap and depletion charge remain. The div side carries the same stage with every load tied off, so d = 0 adds no offset.
 
 The control lines are driven by inverters of eight times the unit, because each load draws its charge through them (see TDC design failures). The step and the dither then both come from the gate charge of the same kind of load on a line inverter, so they follow each other over the corners. The ratio still moves by about 5 % between the corners, and the unit width centres them between 0.9 and 1.1.
 

@@ -55,5 +55,7 @@ In the first saturation run at ff, ngspice found the operating point of the deck
 
 ## Dither ratio spread in mismatch samples
 
-With one line inverter and loads of 0.58 um in the dither stage, signoff sim of the schematic read a ratio of 0.997 at ff and 0.960 and 1.025 in two mismatch samples at ff, so ten samples could reach the 0.9 limit. The stage has no averaging over stages as the vernier step has, and its driver and loads were near the minimum. The driver is now two line inverters and the loads are 1.02 um, which lowers the threshold mismatch of the stage by about a factor of 1.4.
+With one line inverter and loads of 0.58 um in the dither stage, signoff sim of the schematic read a ratio of 0.997 at ff and 0.960 and 1.025 in two mismatch samples at ff, so ten samples could reach the 0.9 limit. The stage has no averaging over stages as the vernier step has, and its driver and loads were near the minimum. The driver is now two line inverters and the loads are twice as wide, which lowers the threshold mismatch of the stage by about a factor of 1.4.
+
+With that stage and loads of 1.02 um, signoff sim of the schematic read 1.040 at tt, 0.991 at ss and 1.002 at ff, 1.087 and 1.015 in two tt samples and 1.046 and 1.007 in two ff samples. The first tt sample came within 0.013 of the limit because its mean step fell by 6 % while the dither step held. The loads are now 1.00 um, which lowers every ratio by about 2 % and shares the margin between the two limits.
 
