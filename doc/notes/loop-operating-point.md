@@ -7,3 +7,5 @@ The cause is the `.ic` lines of the deck. They hold the tank at its small start 
 The bench now runs that plain `op` first, in a deck of its own where each node named by an `.ic` line is held by a voltage source at its value, and writes the node voltages as `.nodeset` lines into the transient deck. With them the transient's operating point converges in about 40 iterations (7 s at ss against 180 s). The pilot and the real run each get the `op` of their own deck, so both start from the same kind of solution.
 
 One more trap showed up on the way. With the divider's reset released at the operating point (the logic's `div_rst_n` is high from its first bus clock on), the TSPC stages have no defined DC state, and even the nodeset run fell back to source stepping for over 4 minutes. The line now starts low, as the logic's reset value, so the divider is held in reset at the operating point and leaves it a few ps later, before the tank swings.
+
+At ff the plain `op` itself is marginal. With line code 15 in band 20 it converged through source stepping in about 50 s, and with line code 14 source stepping failed and ngspice's transient op had not finished after 12 CPU minutes, so the ff run of this round has no result. At ss neither a larger `itl1` nor gmin stepping turned off kept the transient's operating point out of source stepping, and at ff nothing has been tried yet. One way out is to run `op` at a neighbouring code when it fails and use that solution as the nodeset.

@@ -8,3 +8,7 @@ Two more effects spoiled the readings inside the loop deck, where the TDC read u
 - Every bridge and d_cosim event is a breakpoint, after which ngspice drops to first order with a very small step. With 1 ps delays these landed inside the TDC's race just after the reference edge. The adc_bridge delays are now 0.5 ns, so the logic samples q, and changes the codes, well after the race.
 
 The behavioural divider edge comes from a B source, which sets no breakpoint. Its timing rests on the step control of the output buffer, so the settling run keeps the 50 ps limit as well.
+
+## Codes reversing at ff
+
+With the TDC's dither stage and its longer clear pulse in place, the threshold sweep of the ff run at trtol 7 read a ones count of 1, 0, 0, 1, 1, 1, 2, 6, 8, 4, 8, 13, 9, 10, 13 over errors from -79 to +32 ps, and the bench stopped because threshold 0 lay outside the sweep. The TDC bench had met the same effect and runs its sweep at trtol 1 with bypass. The loop bench now runs both its threshold sweep and the settling run with those options (`xtrtol=1` for the XSPICE part), so the model still sees the TDC as the settling run does. The sweep at ff then gave 17 thresholds from -57.6 to +65.0 ps and a 7.66 ps step, at 132 CPU s against about 50 s before. The tt and ss runs of this round were made before the change, at trtol 7.
