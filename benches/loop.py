@@ -510,7 +510,7 @@ def transistor_result(corner, plan, run, tdc_step, fit):
     # The code leaves its preset on the first running edge. The drift of the
     # time error before that edge is set against the drift over the last cycles,
     # whose mean code is measured from the trace. Edge 0 is left out: the first
-    # reference edges load vddd, and the reference path reached the TDC 2 to 3 ps
+    # reference edges load vddd, and the reference path reached the TDC 3 to 4 ps
     # later in that cycle than in the next ones.
     start = trace["time"][0] + 1e-9
     before, after = measure.drift(ref[1:], div, start, tail=RESPONSE_CYCLES)
