@@ -37,6 +37,8 @@ The bypass must stay closed until vtg has settled. Otherwise the remaining error
 - With 40 um switches and 20 pF, ib_dco needed until 1.1 us to charge c_gate at slow-cold, where the bias starts only 0.81 us into the ramp, and the DCO had not started when the dco bench's start-up window ends at 1.09 us.
 - With 10 pF and r_deg the dco bench failed at slow-cold (run build/tail_dco at commit d67ad35): the swing was still rising by 5.7% over the last 20 ns of the window. r_deg raises vbias to about 1.15 V there, so c_gate holds more charge. With 5 pF and 6.4 MOhm the same scratch deck has the swing within 1% of its final value at 1.05 us, vtg within 0.1 mV of vbias at 1.10 us, and the bypass opening at 1.29 us, about 0.48 us after vbias rises. The opening moves vtg by about 0.8 mV, which then decays with the filter's time constant.
 
+The same deck at tt, run to 1.9 us, has the swing at 90% of its final value at 0.90 us, before the end of the ramp, and the bypass opening at 1.04 us, about 0.3 us after vbias rises. vtg is then 0.4 mV above vbias and stays there to the end of the run, which moves the tail current by about 5 uA.
+
 The bypass also makes the timer restart whenever the bias is disabled, as long as vbias falls below the trip point of det. A trim code written while the bias runs does not restart it, so vtg then follows the new vbias with the 32 us time constant.
 
 ## Results
@@ -55,7 +57,22 @@ The pn figures are schematic estimates from `signoff sim signoff/yelka.toml pn -
 | rid_gain_db | 2.50 | 2.30 | 2.51 | at least 4 (stretch) |
 | Pushing at code 2 (MHz/mA) | -34.0 | -25.1 | -41.2 | |
 | cpu_s (pn) | 268 | 256 | 260 | 240 (architecture) |
-DCO_TABLE
+
+| dco figure | tt | tt, -40 C | ss | slow-cold | ff | Limit or target |
+|---|---|---|---|---|---|---|
+| fmin_ghz | 2.814 | 2.821 | 2.606 | 2.616 | 3.015 | at most 3.08 |
+| fmax_ghz | 3.451 | 3.486 | 3.304 | 3.351 | 3.600 | at least 3.22 |
+| overlap_pct | 35.5 | 34.8 | 37.0 | 35.0 | 33.0 | at least 20 |
+| fine_lsb_khz | 635 | 669 | 696 | 792 | 576 | target 650 |
+| amplitude_v (band 0) | 0.593 | 0.554 | 0.539 | 0.500 | 0.635 | at most 0.9 at ff |
+| device_v_max | 1.819 | 1.815 | 1.725 | 1.719 | 1.911 | 1.95 |
+| startup_ns | 0 | 0 | 0 | 0 | 0 | 500 |
+| bias_start_op_ns | 0 | 0 | 0 | 0 | 0 | 500 |
+| loop_gain | 3.70 | 4.05 | 2.78 | 3.39 | 4.81 | at least 2.5 at ss |
+| rid_ghz | 5.28 | 5.12 | 5.43 | 5.21 | 4.92 | 6.2 to 6.4 at tt |
+| cpu_s (dco) | 203 | 198 | 180 | 169 | 234 | 180 |
+
+Against the core before this change (the note on the DCO core), the amplitude is 0.02 to 0.03 V lower, because the tail current fell by about 4%, the fine LSB at ss and slow-cold is 11 and 24 kHz higher, and the loop gain at ss fell from 2.87 to 2.78. Every start-up figure stays at 0 ns, slow-cold included.
 
 The tail still sets the phase noise at every corner, now through the flicker noise of the tail device, which r_deg only halves. The kick fit is sound at every corner (residual 0.27 to 1.24 fs, tail decay ratio 0.68 to 0.73), including ss, where the old 10 ns gate filter had spoilt it.
 
@@ -83,6 +100,7 @@ The bench puts the knee at code 0 at every corner. The amplitude still rises in 
 
 ## Open points
 
-- The RID resonance moved from 6.29 to 5.22 GHz at tt, because c_deg's 2.5 Ohm in series with the tail's source admittance, which is mostly its 26 mS, adds susceptance at src. Without r_deg and c_deg the same core gives 6.20 GHz (scratch small-signal run). The folded tail term is still -135 to -137 dBc/Hz, so the phase noise does not depend on it, but coil_rid no longer meets its 6.2 to 6.4 GHz target.
+- The RID resonance moved from 6.29 to 5.28 GHz at tt (4.92 to 5.43 GHz over the corners), because c_deg's 2.5 Ohm in series with the tail's source admittance, which is mostly its 26 mS, adds susceptance at src. Without r_deg and c_deg the same core, with 10 pF on c_gate, gives 6.20 GHz (scratch small-signal run of the dco bench's deck). The folded tail term is still -136 to -137 dBc/Hz, so the phase noise does not depend on it, but coil_rid no longer meets its 6.2 to 6.4 GHz target.
 - In a scratch noise run of a single tail device at 4.4 mA and tt, nfet_01v8_lvt gave 44 pA/rtHz at 1 MHz against 194 pA/rtHz for nfet_01v8 of the same size. An lvt tail and reference would remove the flicker term without r_deg, keep RID at its frequency and lower vbias. The pn bench names the tail's model in its device vectors, so that change needs the bench to follow.
+- A scratch run of the div bench's ss deck (taken from a div run folder, with the cells of commit 4c082e6) swings 0.54 V a side over its 57 ns. In that run vtg fell steadily by 7 mV while vbias held, about 0.7 uA out of c_gate, and the start-up runs from a supply ramp show no such drift once the bypass has opened. We have not found its cause.
 - ff meets the specification's -106 dBc/Hz by 0.6 dB in the bench's figures, and the design target of -112 dBc/Hz is met only at ss.
