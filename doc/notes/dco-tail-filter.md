@@ -102,5 +102,5 @@ The bench puts the knee at code 0 at every corner. The amplitude still rises in 
 
 - The RID resonance moved from 6.29 to 5.28 GHz at tt (4.92 to 5.43 GHz over the corners), because c_deg's 2.5 Ohm in series with the tail's source admittance, which is mostly its 26 mS, adds susceptance at src. Without r_deg and c_deg the same core, with 10 pF on c_gate, gives 6.20 GHz (scratch small-signal run of the dco bench's deck). The folded tail term is still -136 to -137 dBc/Hz, so the phase noise does not depend on it, but coil_rid no longer meets its 6.2 to 6.4 GHz target.
 - In a scratch noise run of a single tail device at 4.4 mA and tt, nfet_01v8_lvt gave 44 pA/rtHz at 1 MHz against 194 pA/rtHz for nfet_01v8 of the same size. An lvt tail and reference would remove the flicker term without r_deg, keep RID at its frequency and lower vbias. The pn bench names the tail's model in its device vectors, so that change needs the bench to follow.
-- A scratch run of the div bench's ss deck (taken from a div run folder, with the cells of commit 4c082e6) swings 0.54 V a side over its 57 ns. In that run vtg fell steadily by 7 mV while vbias held, about 0.7 uA out of c_gate, and the start-up runs from a supply ramp show no such drift once the bypass has opened. We have not found its cause.
+- A scratch run of the div bench's ss deck (taken from a div run folder, with the cells of commit 4c082e6) swings 0.54 V a side. vtg drifts while vbias holds, by -7 mV in 57 ns at the deck's 5.26 ps step and by +2.4 mV in 200 ns at a 10 ps step, so the drift follows the time step. We take it for charge error of the integration on a node that nothing restores within a run, but we have not shown that. It moves the tail current by up to 2% in a run that starts from the operating point, and the start-up runs from a supply ramp show no drift once the bypass has opened.
 - ff meets the specification's -106 dBc/Hz by 0.6 dB in the bench's figures, and the design target of -112 dBc/Hz is met only at ss.
