@@ -28,10 +28,10 @@ The DC operating point leaves vtg within 0.2 mV of vbias at ss and 105 C, the wo
 A transmission gate (byp_n, byp_p) shorts r_gate while the bias starts, so vtg follows vbias within tens of nanoseconds instead of the filter's 32 us. A timer keyed on vbias drives it:
 
 - det is a skewed inverter on vbias that trips near 0.65 V. While vbias is low, because the bias is disabled or the supplies are still ramping, tmr_set holds the 2 pF node tmr at vdda and the bypass is closed.
-- Once vbias rises, tmr_set lets go and tmr_sink, a long nfet on vbias, discharges tmr with about 1.5 uA copied from ib_dco. Two inverters turn tmr into open and shut, and the bypass opens when tmr falls through mid-supply.
+- Once vbias rises, tmr_set lets go and tmr_sink, a long nfet on vbias, discharges tmr with 1.5 uA (slow-cold) to 4 uA (tt) copied from ib_dco. Two inverters turn tmr into open and shut, and the bypass opens when tmr falls through mid-supply.
 - At the DC operating point tmr sits at 0 V, so every deck that starts from the operating point has the bypass open and vtg at vbias. The pn bench's decks all start there.
 
-The bypass must stay closed until vtg has settled. Otherwise the remaining error decays with the filter's 32 us time constant, and a 10 mV error at vtg moves the tail current by about 0.3 mA. Scratch runs of the dco bench's start-up deck, extended past the opening, showed two failures on the way:
+The bypass must stay closed until vtg has settled. Otherwise the remaining error decays with the filter's 32 us time constant, and a 10 mV error at vtg moves the tail current by about 0.3 mA. Scratch runs of the dco bench's start-up deck, extended past the opening, showed three failures on the way:
 
 - The first cut (1.6 MOhm and 20 pF, 2 um switches, a 1 pF timer) opened at tt with vtg still 6.6 mV short of vbias. With a 2 pF timer it stayed closed long enough, but at slow-cold vtg still lagged vbias by 44 mV 0.3 us after the bias started, because at 1 V of vbias byp_n has little gate drive and byp_p little source-gate voltage.
 - With 40 um switches and 20 pF, ib_dco needed until 1.1 us to charge c_gate at slow-cold, where the bias starts only 0.81 us into the ramp, and the DCO had not started when the dco bench's start-up window ends at 1.09 us.
