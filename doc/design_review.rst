@@ -21,36 +21,40 @@ plainly that it is not built yet.
      - Divider at N = 8 during the search, 4-bit Gray counter on div, 64-cycle windows, first window after a
        change discarded
      - div bench: count at N = 8 with the DCO at its top frequency (count_errors). Gray counter: RTL testbench.
-       Model and cocotb cold starts over 16 start phases: not built yet
+       Model bench: lock_us over 16 start phases, N = 31 and 32 and scaled band tables. Logic bench: cold_start_n31
+       and cold_start_n32
    * - R2
      - Pull-in through a +-8-step TDC flips the end code at each slip and triggers false band steps
      - high
      - Frequency-aided pull-in from the Gray counter, confirmed band steps, TDC window of half a reference
        period each way
-     - tdc bench: saturation_errors over a whole reference period and a missing edge. Pull-in logic and model
-       cold starts: not built yet
+     - tdc bench: saturation_errors over a whole reference period and a missing edge, on the transistor
+       divider's own pulse. Model bench cold starts (lock_us); logic bench rail and overshoot cases
    * - R3
      - A mid-tread TDC at ss lets the loop wander across the zero bin, 3.5 to 5.5 ps rms
      - high
      - Mid-riser error e = 2q - 17 and a first-order sigma-delta on the fine code
      - RTL testbench: e is never zero, sigma-delta mean. tdc bench: offset_ps of the middle threshold, 1.0 to
        1.9 ps at tt, ss and ff, but up to 18.7 ps (about two steps) in the tt mismatch samples, so the mid-riser
-       premise does not hold under mismatch yet (listed in signoff/pending). Model jitter at ss: not built yet
+       premise does not hold under mismatch yet. Model bench: jitter_ps at ss with the measured thresholds and
+       pn-bench noise, and the wander of a noiseless run (wander_ps) reported apart. Logic bench: e_never_zero
    * - R4
      - A +-8 LSB normalisation square wave clips near a rail and sets G up to twice too high
      - high
      - Band step within 12 LSB of a rail, 4-cycle half period, regression on the applied code, 128 cycles
-     - Not built yet (gain normalisation is not built)
+     - Logic bench case normalise_near_rails (entry near both rails, G within 10% of the mid-code value).
+       Sequencer testbench at K = 0.6, 1.7 and 2.4 of design
    * - R5
      - G outside the integrator rescales the stored code when loaded
      - high
      - acc += G Ki e, y = acc + G Kp e
-     - RTL testbench: loading G moves no code. cocotb at K = 0.6 and 1.7: not built yet
+     - RTL testbench tb_pll_ctrl: loading G moves no code. Sequencer testbench at K = 0.6 and 1.7
    * - R6
      - Sequencer dead ends: wrap from band 0 to 31, no time-out, repeated loss of lock at a rail
      - medium
      - Saturating band arithmetic, defined no-band case, pull-in time-out, one rail rule
-     - Not built yet (the sequencer is not built)
+     - Logic bench cases out_of_range_fast and out_of_range_slow (cal_fail with its cause, codes held). Sequencer
+       testbench: drift past band 0 ends in CAL_FAIL with no wrap to band 31
    * - R7
      - Coarse step follows the MIM corner while MOS fine units do not, so overlap falls to 7% at a crossing
      - high
@@ -60,7 +64,7 @@ plainly that it is not built yet.
      - A 5 mA tail swings 1.1 V a side and overstresses the pair
      - medium
      - About 4 mA with a 2-bit trim, at most 0.9 V a side at ff, every device within 1.95 V
-     - dco bench: amplitude_v and peak_device_v
+     - dco bench: amplitude_v, device_v_max (row dco_device_voltage) and junction_v_max
    * - R9
      - The whole transistor loop takes 29 to 38 minutes a corner and CI would exceed its time
      - high
@@ -73,7 +77,8 @@ plainly that it is not built yet.
      - A change of N lands on the divider's terminal-count load and loses or gains an edge
      - medium
      - p and s change on the falling edge, first window after a change discarded
-     - RTL testbench: p and s change on the falling edge only. cocotb and model N change: not built yet
+     - RTL testbench: p and s change on the falling edge only. Logic bench case change_of_n. div bench: N changed
+       on falling reference-like edges (load_errors)
    * - R11
      - Trap at 50 steps a cycle runs the tank 0.13% slow, so presets from elsewhere delay lock
      - medium
@@ -88,5 +93,126 @@ plainly that it is not built yet.
      - The logic is pipelined, so the code changes four reference cycles after the TDC compare instead of one. The
        loop gains are designed for four, which the model puts at 1.25 dB of peaking against 1.13 dB for one. This
        changes the architecture and has not had the review that such a change needs
-     - model/loop.py with latency 4 in the loop bench (bw_mhz_design, peaking_db_design). The model bench rows
-       bandwidth and peaking are not built yet
+     - Superseded by R17: the logic now takes two cycles, and the model bench measures bandwidth and peaking in
+       lock with the measured latency
+
+Second round
+============
+
+The second round holds the design review's findings on the first landed loop and on the revised plan (R12 to
+R26), and three cases raised from the plan before it (C1 to C3 below, which R12 to R14 take up). Every fix is in
+the architecture, and no requirement was eased. Figures below are from the schematic unless they
+name the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - In lock the undithered TDC is a bang-bang detector, so a 1.1 MHz design runs at 3 to 8 MHz
+     - high
+     - Subtractive dither of d/8 of a step from a 15-bit LFSR on TDC ports d0 to d2, subtracted in the logic
+     - model bench: bw_mhz and peaking_db in lock with noise and dither on, beside bw_mhz_nodither (9.7 to 10.4 MHz
+       at tt). tdc bench: dither_ratio (rows tdc_dither and tdc_dither_mismatch). RTL testbench tb_dither: mean
+       error unbiased at every phase
+   * - R13
+     - A target just past one band's fine range cannot be confirmed by a slip within pull-in, so a good part ends
+       in CAL_FAIL
+     - high
+     - 128-cycle count of the chosen band and its neighbour keeps the nearer; rail rule steps the band on evidence
+     - logic bench cases rail_target_n31 and rail_target_n32 (target 1 to 3 MHz past a rail). Model cold starts over
+       16 start phases, N = 31 and 32 and scaled band tables (lock_us)
+   * - R14
+     - A divider pulse narrower than the time error reads early edges as late
+     - medium
+     - Each TDC input latches its rising edge until retiming
+     - tdc bench: saturation_errors with the transistor divider's own output, 3 ns early, 3 ns late and missing
+   * - R15
+     - The ten transistor cycles showed a third (ss) and a quarter (ff) of the predicted correction
+     - high
+     - Preset from a pilot run of the whole loop deck at the same step, reference after the tank has settled
+     - loop bench: locked at tt and ss. ff is still open (listed in signoff/pending)
+   * - R16
+     - The settling run started 3 half steps off, so only the proportional path acted
+     - medium
+     - Start at least 6 TDC steps and 2 fine LSB off
+     - loop bench settling run (start_steps and start offset printed)
+   * - R17
+     - Four cycles of latency and hand-built Booth products where the plan had one cycle
+     - medium
+     - At most 2 cycles from compare to the fine lines, plain arithmetic, gain writes acting within 2 cycles
+     - RTL testbench tb_pll_ctrl: latency_cycles = 2 and gain_write_cycles = 2. Timing at ss: a synthesis estimate
+       without placement misses by 12.1 ns (logic_timing in signoff/pending); the flow bench is not built yet
+   * - R18
+     - Current above about 3 mA buys no amplitude, so the default trim must sit at the knee
+     - medium
+     - Default trim at the knee of amplitude and phase noise against current
+     - pn bench: amp_trimK_v and pn_trimK_dbc at each trim code and corner. The knee reads at code 0 while the
+       default is code 2 (trim_default in signoff/pending)
+   * - R19
+     - The device-voltage figure mixed junction bias with oxide and channel voltages
+     - medium
+     - Peak Vgs, Vgd and Vds at most 1.95 V for every device, junction bias apart
+     - dco bench: device_v_max (row dco_device_voltage) and junction_v_max, at band 0 and band 31
+   * - R20
+     - The bias had a zero-current state and the div bench forced its nodes by .ic
+     - high
+     - Start-up that leaves no such state, from a ramp and from the operating point
+     - dco bench: startup_ns and bias_start_op_ns at every corner and at slow and cold (rows dco_startup,
+       dco_startup_slow_cold, bias_start_op, bias_start_op_slow_cold). The div deck with the divider still needs
+       an .ic on the bias from the fixture's own operating point (bias_operating_point in signoff/pending)
+   * - R21
+     - CI took 279 CPU minutes, over 140 minutes on a 2-core machine
+     - high
+     - 180 CPU minutes for the whole CI, with a budget per bench
+     - Every bench prints cpu_s and CI prints the sum and the longest. The tdc and loop benches are still over
+       their budgets (listed in signoff/pending)
+   * - R22
+     - The clkbuf dropped pulses above 3.2 GHz at ss, -40 C, 1.71 V
+     - medium
+     - Works to the top frequency plus 5% at every corner and crossing
+     - div bench at ss, -40 C (row divider_top_cold), with the margin run at 1.05 times the tank frequency
+   * - R23
+     - A dither step at 0.8 of nominal puts the loop at 1.54 MHz at ff
+     - high
+     - Dither step within 0.9 to 1.1 of an eighth of the mean vernier step, at every corner and sample
+     - tdc bench: dither_ratio at tt, ss and ff and in the mismatch samples (rows tdc_dither and
+       tdc_dither_mismatch). Model: bandwidth with the measured dither step
+   * - R24
+     - Pull-in on end codes takes 5.4 us from a 4 ns start phase, so cold starts exceed 20 us
+     - high
+     - Fine code preset from the nearer-band count, divider restarted on a reference edge by div_rst_n
+     - model bench: lock_us over 16 start phases and scaled tables. div bench: restart_delay_ps and restart_errors.
+       The first div edge comes 2P + 4 clk cycles after the release rather than one divider delay
+       (divider_restart in signoff/pending)
+   * - R25
+     - The rail rule stepped the band during ordinary overshoot
+     - high
+     - Step only on evidence that the DCO at the rail cannot reach the target
+     - logic bench cases overshoot_at_rail (locks with no band step) and drift_while_locked; RTL fault 14 (steps on
+       end codes alone) caught by tb_sequencer
+   * - R26
+     - The CPU table summed to 181 minutes and a spur bench with the divider would cost 50 to 75 minutes a corner
+     - high
+     - Table rebuilt from measured costs, spur bench without the divider
+     - spur bench (DCO, TDC and retiming flops, div from a kit-buffered source): 206 to 277 CPU s a corner
+   * - C1
+     - In lock the TDC acts as a bang-bang detector, so the bandwidth is several times its design
+     - high
+     - As R12
+     - As R12
+   * - C2
+     - A target just beyond the fine range cannot be confirmed by count, and cold start ends in CAL_FAIL
+     - high
+     - As R13
+     - As R13
+   * - C3
+     - The div pulse width is undefined, and a short pulse makes early edges read as late
+     - medium
+     - As R14
+     - As R14
