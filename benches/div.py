@@ -49,30 +49,34 @@ def bias_front(vdd):
     ]) + "\n"
 
 
+# Nodes taken from the fixture's own operating point. The tail gate and the core's start-up timer
+# are held too, because at ss and -40 C the whole deck's operating point left the timer's inverters
+# at mid-rail and the tail gate 0.26 V under vbias, from where it climbs through the 6.4 MOhm filter.
+HELD = ("v(xbias.nb)", "v(xbias.pb)", "v(xdco.xcore.vtg)", "v(xdco.xcore.tmr)", "v(xdco.xcore.det)")
+
+
 def bias_start(vdd):
-    """An .ic that holds the bias cell's beta multiplier at its own operating point.
+    """An .ic that holds the bias cell and the tail gate at the fixture's own operating point.
 
     With the divider on clk_div, the operating point of the whole deck falls into a low-current
-    state of the bias cell, from which it creeps up over tens of ns. The bias cell and clkbuf
-    alone find their running point, so the div decks start from its nb and pb, which are free
-    from the first step on."""
+    state of the bias cell, from which it creeps up over tens of ns. The same fixture without the
+    divider finds its running point, so the div decks start from it, free from the first step on."""
+    body, _ = dco.fixture([TOP], 1e-9, vdd, lead=0.0)
     text = "\n".join([
         "* bias operating point for the div decks",
-        spice.includes().rstrip(),
+        spice.includes(levels=["dco"]).rstrip(),
         spice.kit_cells().rstrip(),
-        bias_front(vdd).rstrip(),
-        "Rtank_p vdda outp 100",
-        "Rtank_n vdda outn 100",
+        body.rstrip(),
         ".control",
         "set num_threads=1",
         "op",
-        "print v(xbias.nb) v(xbias.pb)",
+        "print %s" % " ".join(HELD),
         "quit",
         ".endc",
         ".end",
     ]) + "\n"
     run = spice.run(text, "div_bias")
-    return ".ic v(xbias.nb)=%.4f v(xbias.pb)=%.4f\n" % (run.measure("v(xbias.nb)"), run.measure("v(xbias.pb)")), run
+    return ".ic %s\n" % " ".join("%s=%.4f" % (node, run.measure(node)) for node in HELD), run
 
 
 def divider_lines(ports, clk, supply):
