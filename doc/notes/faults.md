@@ -1,0 +1,18 @@
+# Planted faults
+
+Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the project. The fault check then reruns one row on that copy, which must fail there and pass on the clean project. None of them changes the product.
+
+| Fault | Patch | Row it must fail | What it does |
+|---|---|---|---|
+| logic_dither_sign | `logic_dither_sign.patch` | logic_bench | adds the TDC dither word to the error where the logic must subtract it |
+| dco_gate_filter | `dco_gate_filter.patch` | jitter (ss) | draws the tail gate resistor 64 um long instead of 6400 um, so the bias noise filter's pole moves from 5 kHz to about 500 kHz |
+| divider_load_bit | `divider_load_bit.patch` | divider_top_cold (ss, -40 C) | loads program counter bit 2 from code line p1 in place of p2 |
+
+## Runs on the patched copies
+
+We applied each circuit patch to an archive of commit 9940d20 and ran one bench at the row's corner, on the schematic.
+
+- dco_gate_filter, `signoff sim signoff/yelka.toml model --corner ss`: jitter_ps 4.10 to 4.41 (N = 31 and 32) against the limit of 2 ps, where the clean model gave 0.84 to 0.86 ps. The model also found no bandwidth from its tones there. The model bench takes the DCO noise from the pn bench's runs at the corner, so the fault reaches the model through the measured slow tail noise.
+- divider_load_bit, `signoff sim signoff/yelka.toml div --corner ss`: count_errors 4 at ss and 4 at ss, -40 C (2 at the top frequency and 2 at 1.05 times it, all at N = 8). The clean bench at commit 9940d20 gave 0 at both.
+
+The divider fault leaves N = 31 and 32 intact because P = 15 and P = 16 have equal bits p1 and p2. Only the band search's count at N = 8 sees it, so the div bench's N = 8 step is what catches it.
