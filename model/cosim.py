@@ -178,6 +178,13 @@ class RtlLogic:
             dither=(packed >> 13) & 0x7, div_rst_n=(packed >> 16) & 1, locked=(packed >> 17) & 1,
             cal_fail=(packed >> 18) & 1)
 
+    def filter_state(self):
+        """The filter's run flag and e, read with the codes."""
+        try:
+            return int(self.dut.dut.run.value), self.dut.dut.e.value.to_signed()
+        except ValueError:
+            raise CosimError("unknown run flag or e at cycle %d" % self.cycle)
+
     async def reset(self, writes):
         """Reset, then the register writes, and the model starts on the next edge."""
         from cocotb.triggers import Timer

@@ -3,6 +3,7 @@ import numpy as np
 from model import cosim, edge, plant
 
 TRACK_SETTLE = 400  # cycles from the presets before a measurement in track
+PROBE_CYCLES = 16  # cycles in which the filter of a step run must start
 
 
 def make_plant(job, cycles):
@@ -74,8 +75,71 @@ async def lock(loop, logic, codes, job):
     return record.codes[-1], cycle
 
 
+# PHASE STEP
+
+def step_plant(job, start_offset):
+    """Noiseless plant at the step run's preset code, first divider edge start_offset after edge 0."""
+    table = plant.BandTable.from_dict(job["table"])
+    loop = plant.Plant(table, plant.Tdc.from_dict(job["tdc"]), job["delay"])
+    frequency = table.frequency(job["band"], job["code"])
+    loop.next_launch = (start_offset - job["delay"]) * frequency
+    return loop, frequency
+
+
+async def step_pass(job, logic, start_offset, cycles):
+    loop, _ = step_plant(job, start_offset)
+    codes = await logic.reset([tuple(write) for write in job["writes"]])
+    for address, value in job["start"]:
+        logic.write(address, value)
+    states, fine = [], []
+    for _ in range(cycles):
+        word, edges = loop.cycle(codes)
+        codes = await logic.step(word, edges)
+        states.append(logic.filter_state())
+        fine.append(codes.fine)
+    return loop, states, fine
+
+
+async def step_response(job, logic):
+    """Noiseless response from preset codes to a time error at the first compare that the filter reads.
+
+    The start writes enable the filter over the bus while the plant runs, as the loop bench's
+    wrapper does. A first pass finds that compare, and the second places the divider so that it
+    sees job["error"] (t_ref - t_div, s). Each line of the result holds what the wrapper logs on
+    an edge on which the filter runs: e as it stood before the edge and the fine code that the
+    edge applies.
+    """
+    _, states, _ = await step_pass(job, logic, 0.0, PROBE_CYCLES)
+    running = [run for run, _ in states]
+    if 1 not in running:
+        raise cosim.CosimError("the filter did not start within %d cycles" % PROBE_CYCLES)
+    first = running.index(1)
+
+    # The code holds its preset up to that compare, so the error grows by drift a cycle.
+    _, frequency = step_plant(job, 0.0)
+    drift = plant.PERIOD - job["ratio"] / frequency
+    start_offset = first * drift - job["error"]
+    loop, states, fine = await step_pass(job, logic, start_offset, first + job["cycles"] + 1)
+    if first and states[first - 1][0]:
+        raise cosim.CosimError("the filter started earlier in the second pass of the step run")
+
+    # The state after edge k + 1 holds e of compare k, which the wrapper logs on edge k + 2.
+    errors, codes = [], []
+    for k in range(first, len(states) - 1):
+        run, e = states[k]
+        if not run:
+            raise cosim.CosimError("the filter stopped at cycle %d of the step run" % k)
+        if e != 2 * bin(loop.words[k]).count("1") - plant.THRESHOLDS:
+            raise cosim.CosimError("e at cycle %d is not the compare of the edge before" % k)
+        errors.append(e)
+        codes.append(fine[k + 1])
+    return {"e": np.array(errors), "code": np.array(codes), "first": first, "start_offset": start_offset}
+
+
 async def execute(job, logic):
     kind = job["kind"]
+    if kind == "step":
+        return await step_response(job, logic)
     cycles = job.get("cycles_max", 1 << 17)
     loop = make_plant(job, cycles)
     codes = await logic.reset([tuple(write) for write in job["writes"]])

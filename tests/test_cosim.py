@@ -47,3 +47,54 @@ def test_unknown_job_fails(tmp_path):
         cosim.simulate("model.cosim_top", [{"kind": "nothing", "table": nominal_table().to_dict(),
                                             "tdc": ideal_tdc().to_dict(), "delay": 0.45e-9, "writes": []}],
                        tmp_path)
+
+
+# PHASE STEP
+
+def test_step_run_starts_at_the_error_asked_and_settles(tmp_path):
+    from model import agreement
+
+    table = nominal_table()
+    band = jobs.nearest_band(table, 32)
+    preset = jobs.preset_code(table, band, 32) - 2.0
+    # 6.5 ideal steps of 9.6 ps lie above the thresholds of q0 to q14, so e = 2 x 15 - 17
+    job = agreement.step_job(table, ideal_tdc(), 0.45e-9, band, preset, 0.1247, 0.00128, 6.5 * 9.6e-12, 300)
+    (result,), _ = cosim.simulate("model.cosim_top", [job], tmp_path)
+    assert result["e"].size == 300
+    assert result["e"][0] == 13
+    assert np.all(np.abs(result["e"][-64:]) <= 1)
+    assert result["code"][-64:].mean() == pytest.approx(preset + 2.0, abs=1.0)
+    assert agreement.model_error_pct(result["e"], result["e"]) == 0.0
+
+    # the other sign of step
+    job = agreement.step_job(table, ideal_tdc(), 0.45e-9, band, preset, 0.1247, 0.00128, -6.5 * 9.6e-12, 300)
+    (result,), _ = cosim.simulate("model.cosim_top", [job], tmp_path / "late")
+    assert result["e"][0] == -13
+
+
+def test_settling_run_compared_with_its_own_model_agrees(tmp_path):
+    from model import agreement
+
+    bands = (0, 6, 12, 18, 24, 31)
+    fit = {"band": 12, "base": 3.2254e9, "slope": -5.4e5, "curve": 150.0,
+           "search": [3.43e9, 3.29e9, 3.165e9, 3.05e9, 2.94e9, 2.83e9]}
+    table = plant.band_table(bands, fit["search"], fit["band"], fit["base"], fit["slope"], fit["curve"])
+    thresholds = (np.arange(17) - 8) * 10e-12
+    preset = jobs.preset_code(table, 12, 32) - 2.0
+    job = agreement.step_job(table, plant.Tdc(thresholds, 0.0), 0.44e-9, 12, preset, 0.15, 0.0016, 65e-12, 400)
+    (result,), _ = cosim.simulate("model.cosim_top", [job], tmp_path / "record")
+    e = result["e"][:300]
+    assert agreement.settled_from(e) < 250
+
+    trace = tmp_path / "settle_trace.txt"
+    trace.write_text("".join("%d %d %d %d %d\n" % (31000 + 10000 * k, (value + 17) // 2, value, 0, 30)
+                             for k, value in enumerate(e)))
+    found = agreement.compare(trace, fit, bands, thresholds, 0.44e-9, preset, 0.15, 0.0016, 65e-12,
+                              tmp_path / "compare")
+    assert found["model_error_pct"] == 0.0
+    assert found["initial_e_edge_model"] == e[0] == 13
+
+    # a start one step further off must show
+    found = agreement.compare(trace, fit, bands, thresholds, 0.44e-9, preset, 0.15, 0.0016, 75e-12,
+                              tmp_path / "further")
+    assert found["model_error_pct"] > 5.0

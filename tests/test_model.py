@@ -1,8 +1,10 @@
 import dataclasses
+import pathlib
 
 import numpy as np
 import pytest
 
+from model import agreement, cosim, plant
 from model import loop as model
 from model import step
 
@@ -111,3 +113,105 @@ def test_slow_dco_pulls_the_code_down():
     trace = step.run(loop, linear_dco(28.0, 500e3), 32.0, -4e-12 * 11, 400)
     assert trace.error[0] < 0
     assert abs(trace.filtered[-64:].mean() - 28.0) < 0.5
+
+
+# AGREEMENT ON A PHASE STEP
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+
+
+def test_identical_step_responses_agree_exactly():
+    e = [13, 9, 5, 3, 1, -1, 1, -1]
+    assert agreement.model_error_pct(e, e) == 0.0
+
+
+def test_response_scaled_by_two_known_answer():
+    # the scaled record settles a cycle later, so the window is 4 cycles:
+    # rms of (8, 4, 2, 1) over the initial 8
+    transistor = np.array([8, 4, 2, 1, 0, 0, 0, 0])
+    figure = agreement.model_error_pct(2 * transistor, transistor)
+    assert figure == pytest.approx(100 * np.sqrt(85 / 4) / 8)
+
+
+def test_response_of_the_wrong_sign_is_far_off():
+    transistor = np.array([8, 4, 2, 1, 0, 0, 0, 0])
+    assert agreement.model_error_pct(-transistor, transistor) == pytest.approx(100 * np.sqrt(336 / 3) / 8)
+
+
+def test_window_ends_at_the_later_settling_in_either_order():
+    early = [9, 5, 3, 1, -1, 1, -1, 1]
+    late = [9, 9, 5, 3, 1, -1, 1, -1]
+    expected = 100 * np.sqrt(24 / 4) / 9
+    assert agreement.model_error_pct(late, early) == pytest.approx(expected)
+    assert agreement.model_error_pct(early, late) == pytest.approx(expected)
+
+
+def test_garbled_records_fail():
+    good = [9, 5, 3, 1, -1, 1]
+    for model, transistor in [
+        ([9, 5, np.nan, 1, -1, 1], good),
+        (good, [9]),
+        ([[9, 5], [3, 1]], good),
+        (good, [1, 5, 3, 1, -1, 1]),    # no step
+        (good, [9, 5, 3, 1, -1, 3]),    # never settles
+        ([9, 5], good),                 # model ends before the transistor run settles
+    ]:
+        with pytest.raises(agreement.AgreementError):
+            agreement.model_error_pct(model, transistor)
+
+
+def test_trace_file_gives_its_errors():
+    e = agreement.read_errors(CASES / "model_trace_settled.txt")
+    assert list(e[:4]) == [13, 11, 9, 7]
+    assert agreement.model_error_pct(e, e) == 0.0
+    assert agreement.model_error_pct(np.r_[e[:1], e[:-1]], e) > 5.0
+
+
+def test_missing_or_garbled_trace_fails(tmp_path):
+    for path in [tmp_path / "none.txt", CASES / "model_trace_garbled.txt", CASES / "model_trace_text.txt"]:
+        with pytest.raises(agreement.AgreementError):
+            agreement.read_errors(path)
+
+
+def test_step_job_enables_the_filter_after_the_presets():
+    centres = 1 / np.sqrt(np.linspace(1 / 3.42e9 ** 2, 1 / 2.82e9 ** 2, 32))
+    table = plant.BandTable(centres, 460e3, 0.0, 16)
+    tdc = plant.Tdc((np.arange(17) - 8) * 10e-12, 0.0)
+    job = agreement.step_job(table, tdc, 0.45e-9, 16, 30.6, 0.125, 0.00128, 65e-12, 200)
+    writes = dict(job["writes"])
+    assert writes[cosim.PRESET_FINE] == round(30.6 * 65536) and job["code"] == 30
+    assert writes[cosim.CTRL] & (cosim.ENABLE | cosim.TRACK) == 0
+    assert writes[cosim.CTRL] & cosim.DITHER_OFF
+    assert job["start"] == [(cosim.CTRL, cosim.control(32, track=True, dither=False))]
+
+
+def square(edges, time, rise=20e-12, vdd=1.8):
+    # a 1 ns pulse from each edge, with linear rise and fall
+    level = np.zeros_like(time)
+    for edge in edges:
+        level = np.maximum(level, np.clip((time - edge) / rise + 0.5, 0, 1) * np.clip((edge + 1e-9 - time) / rise + 0.5, 0, 1))
+    return level * vdd
+
+
+def test_port_error_reads_the_compare_two_edges_before_the_first_line():
+    time = np.arange(0, 60e-9, 2e-12)
+    refs = 1e-9 + 10e-9 * np.arange(5)
+    offsets = np.array([70e-12, 63e-12, 56e-12, 49e-12, 42e-12])   # t_ref - t_div
+    ref, div = square(refs, time), square(refs - offsets, time)
+    # the first line is logged 0.5 ns after the port edge 3, so it reads compare 1
+    assert agreement.port_error(time, ref, div, 1.8, refs[3] + 0.5e-9) == pytest.approx(63e-12, abs=0.1e-12)
+    assert agreement.port_error(time, ref, div, 1.8, refs[4] + 0.5e-9) == pytest.approx(56e-12, abs=0.1e-12)
+    late = square(refs + offsets, time)
+    assert agreement.port_error(time, ref, late, 1.8, refs[3] + 0.5e-9) == pytest.approx(-63e-12, abs=0.1e-12)
+
+
+def test_port_error_fails_without_the_edges_it_needs():
+    time = np.arange(0, 60e-9, 2e-12)
+    refs = 1e-9 + 10e-9 * np.arange(5)
+    ref = square(refs, time)
+    with pytest.raises(agreement.AgreementError):
+        agreement.port_error(time, ref, square(refs[2:] - 50e-12, time), 1.8, refs[3] + 0.5e-9)
+    with pytest.raises(agreement.AgreementError):
+        agreement.port_error(time, ref, square(refs - 50e-12, time), 1.8, refs[1] + 0.5e-9)
+    with pytest.raises(agreement.AgreementError):
+        agreement.port_error(time[:1], ref[:1], ref[:1], 1.8, refs[3])
