@@ -16,7 +16,8 @@ from yelka import loop as loop_measure  # noqa: E402
 
 F_REF = plant.F_REF
 RATIOS = (31, 32)
-DIV_EDGES = 2
+DIV_EDGES = 2  # counted after the first edge that follows reset
+DIV_N = 8  # the clock-to-div path does not depend on N, and N = 8 makes the run four times shorter
 LATENCY_FLIP = 8
 FILTER_REGISTERS = (cosim.KP, cosim.KI, cosim.K_DESIGN)
 
@@ -39,8 +40,14 @@ TONE_LEAST_NODITHER = 600
 MISFIT_LIMIT = 0.5  # beyond it the response is no linear loop, and no bandwidth is read
 LOCKED_SETTLE = 400  # cycles after the lock flag before a measurement
 
+# TDC
+TDC_POINTS_PER_STEP = 1
+
 # JITTER
 JITTER_CYCLES = 1 << 15
+
+# Figures that come from noise, each printed as an estimate
+NOISE_FIGURES = ("jitter_ps", "wander_ps", "dco_pn_dbc", "dco_flicker_corner_khz")
 
 # DCO NOISE until the pn bench measures it
 DESIGN_NOISE = plant.Noise(dco_dbc=-112.0, flicker_corner=1e6)
@@ -63,24 +70,53 @@ def load_bench(name):
 
 # BLOCKS AT THE CORNER
 
-def dither_step(corner, runs, step, notes):
-    """Delay that one count of d adds to the reference path, from the tdc bench's own deck."""
+def tdc_levels(corner, runs):
+    """Thresholds and dither step at the corner, from one run of the tdc bench's own deck.
+
+    The sweep takes one point a TDC step, half the tdc bench's pitch, so that the run
+    fits the bench's CPU time, and keeps the tdc bench's tolerances."""
     bench = load_bench("tdc")
-    if not hasattr(bench, "dither_plan"):
-        notes.append("the TDC dither step is the design value, an eighth of the measured mean step")
-        return step / 8
     try:
-        cycles = [(None, 0, 0)] * bench.SETTLE + bench.dither_plan()
+        bench.POINTS_PER_STEP = TDC_POINTS_PER_STEP
+        sweep = bench.plan(corner["name"])
+        cycles = sweep + bench.dither_plan()
         text = bench.deck(cycles, corner, bench.PROBES)
         ref_nodes, div_nodes, period, settle = bench.REF_DITHER, bench.DIV_DITHER, bench.PERIOD, bench.SETTLE
     except AttributeError as error:
         raise BenchError("benches/tdc.py no longer offers %s" % error)
-    run = spice.run(text, "tdc_dither")
+    run = spice.run(text, "tdc_levels")
     runs.append(run)
-    skews = tdc.path_skews(run.data(), corner["vdd"], period, ref_nodes, div_nodes)
+    data = run.data()
+    errors, bits = tdc.conversions(data, corner["vdd"], period)
+    if errors.size != len(cycles):
+        raise BenchError("%d TDC conversions for %d cycles" % (errors.size, len(cycles)))
+    thresholds = tdc.thresholds(errors[settle:len(sweep)], bits[settle:len(sweep)])
+    skews = tdc.path_skews(data, corner["vdd"], period, ref_nodes, div_nodes)
     codes = np.array([code for _, _, code in cycles])
-    measured, _ = tdc.dither_step(codes[settle:], skews[settle:])
-    return float(measured)
+    step, _ = tdc.dither_step(codes[len(sweep):], skews[len(sweep):])
+    return np.asarray(thresholds, dtype=float), float(step)
+
+
+def divider_delay(corner, runs):
+    """clk-to-div delay in lock, and that of the first edge after reset.
+
+    The first count after reset ran 30 to 35 ps slower at ff than the ones after it,
+    so it is kept apart from the delay that the model uses in lock."""
+    period = 1.0 / (32 * F_REF)
+    release = 10 * period
+    stop = release + (DIV_EDGES + 1.5) * DIV_N * period
+    run = spice.run(divider.clock_deck(32 * F_REF, [(0.0, DIV_N)], release, stop, "div_delay"), "div_delay")
+    runs.append(run)
+    data = run.data("div_delay")
+    clk, z1, pclk = (divider.rises(data, column, corner["vdd"]) for column in ["v(clk)"] + divider.probes())
+    edges = divider.rises(data, "v(div)", corner["vdd"])
+    edges = edges[edges > release]
+    if edges.size < DIV_EDGES + 1:
+        raise BenchError("%d div edges after reset where %d are needed" % (edges.size, DIV_EDGES + 1))
+    values = divider.delays(clk, z1, pclk, edges)
+    if np.ptp(values[1:]) > 0.1 * period:
+        raise BenchError("clk-to-div delay spreads over %.3g s after the first edge" % np.ptp(values[1:]))
+    return float(np.mean(values[1:])), float(values[0])
 
 
 def dco_noise(corner, runs, notes):
@@ -98,16 +134,12 @@ def dco_noise(corner, runs, notes):
 def blocks(corner, runs, notes):
     loop_bench = load_bench("loop")
     fit = loop_bench.fit_dco(corner, runs)
-    thresholds = np.asarray(loop_bench.tdc_thresholds(corner, runs), dtype=float)
+    thresholds, dither = tdc_levels(corner, runs)
     table = plant.band_table(loop_bench.SEARCH_BANDS, fit["search"], fit["band"], fit["base"], fit["slope"],
                              fit["curve"])
-    step = (thresholds[-1] - thresholds[0]) / (plant.THRESHOLDS - 1)
-    # The clock-to-div path does not depend on N, so the delay is taken at N = 8, where
-    # the run is four times shorter.
-    delay, run = divider.measure_delay(32 * F_REF, n=8, edges=DIV_EDGES, name="div_delay")
-    runs.append(run)
-    return {"fit": fit, "table": table, "tdc": plant.Tdc(thresholds, dither_step(corner, runs, step, notes)),
-            "delay": delay, "noise": dco_noise(corner, runs, notes)}
+    delay, first = divider_delay(corner, runs)
+    return {"fit": fit, "table": table, "tdc": plant.Tdc(thresholds, dither),
+            "delay": delay, "delay_first": first, "noise": dco_noise(corner, runs, notes)}
 
 
 # JOBS
@@ -215,7 +247,8 @@ def main():
             ("tdc_step_ps", found["tdc"].step * 1e12), ("dither_step_ps", found["tdc"].dither_step * 1e12),
             ("tdc_code_narrowest_ps", np.diff(found["tdc"].thresholds).min() * 1e12),
             ("tdc_code_widest_ps", np.diff(found["tdc"].thresholds).max() * 1e12),
-            ("div_delay_ps", found["delay"] * 1e12), ("dco_pn_dbc", found["noise"].dco_dbc),
+            ("div_delay_ps", found["delay"] * 1e12),
+            ("div_delay_first_ps", found["delay_first"] * 1e12), ("dco_pn_dbc", found["noise"].dco_dbc),
             ("dco_flicker_corner_khz", found["noise"].flicker_corner / 1e3),
         ]
 
@@ -295,8 +328,6 @@ def main():
         if failed:
             notes.append("%d of %d cold starts did not lock within %.0f us, and lock_us stands at that limit"
                          % (failed, len(lock_times), LOCK_LIMIT / F_REF * 1e6))
-        notes.append("jitter_ps is a model estimate with DCO, reference and TDC noise; wander_ps is the same band "
-                     "of a noiseless run and is not random jitter")
     except (BenchError, spice.SimulationError, cosim.CosimError, measure.MeasurementError, plant.PlantError,
             tdc.MeasurementError, wave.MeasurementError, dco.CodeError, divider.MeasurementError,
             loop_measure.LoopError, ValueError, KeyError) as error:
@@ -307,6 +338,13 @@ def main():
         print("model bench: %s" % problem, file=sys.stderr)
     for name, value in figures:
         print("%s = %s" % (name, show(value)))
+    printed = {name for name, _ in figures}
+    estimates = [name for name in NOISE_FIGURES if name in printed]
+    if estimates:
+        notes.append("%s are estimates, because ngspice's devices are silent in transient and the model draws "
+                     "DCO, reference and TDC noise of its own" % ", ".join(estimates))
+    if "wander_ps" in printed:
+        notes.append("wander_ps is jitter_ps's band in a noiseless run and is not random jitter")
     for note in notes:
         print("note: %s" % note)
     groups = {}
