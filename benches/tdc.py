@@ -9,7 +9,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from yelka import divider, spice, tdc  # noqa: E402
 
-PERIOD = 10e-9
+PERIOD = 10e-9  # reference period, kept by the saturation run and the other benches' decks
+SWEEP_PERIOD = 5e-9  # the lines are back low about 0.6 ns before the next reference edge at ss
 SOURCE_EDGE = 80e-12  # 0 to 100 % at the ideal source, ahead of two kit buffers
 FIRST_EDGE = 1e-9
 SETTLE = 2  # conversions before the first counted one, because the first can start from a latch state left by the operating point
@@ -19,8 +20,8 @@ MAX_STEP = 200e-12
 # to cycle and the codes reverse, which would read as missing codes. trtol=1 is
 # the loosest setting that keeps the sweep monotonic, and bypass skips the idle
 # devices, which are most of them at any instant.
-OPTIONS = "method=trap trtol=1 bypass=1"
-SATURATION_OPTIONS = "method=trap bypass=1"  # nanoseconds from any threshold
+OPTIONS = "method=trap trtol=1 bypass=1 klu"
+SATURATION_OPTIONS = "method=trap bypass=1 klu"  # nanoseconds from any threshold
 
 # FINE SWEEP
 # Expected step at each corner, and an unknown corner takes the slow value. The
@@ -36,8 +37,9 @@ POINTS_PER_STEP = 2
 SPAN_STEPS_SAMPLE = 11
 
 # DITHER
-# The codes follow the sweep at zero error. d changes at the falling reference
-# edge, as the logic drives it.
+# The codes follow the sweep at zero error, where both dither stages switch
+# together and the numerical error of the two delays cancels. d changes at the
+# falling reference edge, as the logic drives it.
 DITHER_CODES = list(range(tdc.DITHER_LEVELS)) + [0]
 REF_DITHER = ("xdut.ref_p", "xdut.rs")  # across the dither stage
 DIV_DITHER = ("xdut.div_p", "xdut.ds")
@@ -65,17 +67,17 @@ SATURATION_LIMIT = 0.25e-9
 PLACEMENT = 1.0e-9  # largest distance of a div edge from its planned place
 
 
-def plan(corner_name, sample=False):
+def plan(corner_name, sample=False, period=PERIOD):
     """Error, div high time and dither code of each sweep cycle, in order."""
     step = EXPECTED_STEP.get(corner_name, EXPECTED_STEP["ss"])
     span = SPAN_STEPS_SAMPLE if sample else SPAN_STEPS
     count = 2 * int(round(span * POINTS_PER_STEP)) + 1
     fine = np.linspace(-span * step, span * step, count)
-    return [(None, 0, 0)] * SETTLE + [(error, PERIOD / 2 + error - SOURCE_EDGE, 0) for error in fine]
+    return [(None, 0, 0)] * SETTLE + [(error, period / 2 + error - SOURCE_EDGE, 0) for error in fine]
 
 
-def dither_plan():
-    return [(0.0, PERIOD / 2 - SOURCE_EDGE, code) for code in DITHER_CODES]
+def dither_plan(period=PERIOD):
+    return [(0.0, period / 2 - SOURCE_EDGE, code) for code in DITHER_CODES]
 
 
 def is_mismatch_sample(header):
@@ -88,12 +90,12 @@ def pwl(points):
     return "pwl(" + " ".join("%.6e %.4f" % point for point in points) + ")"
 
 
-def div_source(cycles, vdd):
+def div_source(cycles, vdd, period=PERIOD):
     points = [(0.0, 0.0)]
     for i, (error, high, _) in enumerate(cycles):
         if error is None:
             continue
-        rise = FIRST_EDGE + i * PERIOD - error
+        rise = FIRST_EDGE + i * period - error
         fall = rise + SOURCE_EDGE + high
         if rise <= points[-1][0] + 10e-12:
             raise SystemExit("div edges of cycles %d and %d overlap" % (i - 1, i))
@@ -101,8 +103,8 @@ def div_source(cycles, vdd):
     return pwl(points)
 
 
-def dither_sources(cycles, vdd):
-    """d0 to d2 from PWL sources through kit buffers, changed at the falling ref edge."""
+def dither_sources(cycles, vdd, period=PERIOD):
+    """d0 to d2 from PWL sources, changed at the falling ref edge."""
     lines = []
     for bit in range(tdc.DITHER_BITS):
         level = 0
@@ -110,11 +112,10 @@ def dither_sources(cycles, vdd):
         for i, (_, _, code) in enumerate(cycles):
             new = (code >> bit) & 1
             if new != level:
-                change = FIRST_EDGE + (i - 0.5) * PERIOD
+                change = FIRST_EDGE + (i - 0.5) * period
                 points += [(change, level * vdd), (change + SOURCE_EDGE, new * vdd)]
                 level = new
-        lines.append("vd%d_src d%d_src 0 %s" % (bit, bit, pwl(points)))
-        lines.append("xd%d_buf d%d_src 0 0 vddd vddd d%d sky130_fd_sc_hd__buf_2" % (bit, bit, bit))
+        lines.append("vd%d d%d 0 %s" % (bit, bit, pwl(points)))
     return "\n".join(lines)
 
 
@@ -128,24 +129,22 @@ xdecap3 vddd 0 sky130_fd_pr__cap_mim_m3_1 w=80 l=80
 xdecap4 vddd 0 sky130_fd_pr__cap_mim_m3_1 w=80 l=80""" % (source or "%g" % vdd)
 
 
-def reference(vdd):
+def reference(vdd, period=PERIOD):
     return """vref_src ref_src 0 pulse(0 %g %g %g %g %g %g)
 xref_buf ref_src 0 0 vddd vddd ref_a sky130_fd_sc_hd__buf_2
 xref_phy ref_a 0 0 vddd vddd ref sky130_fd_sc_hd__clkbuf_4""" % (
-        vdd, FIRST_EDGE, SOURCE_EDGE, SOURCE_EDGE, PERIOD / 2 - SOURCE_EDGE, PERIOD)
+        vdd, FIRST_EDGE, SOURCE_EDGE, SOURCE_EDGE, period / 2 - SOURCE_EDGE, period)
 
 
 def converter():
     bits = " ".join("q%d" % k for k in range(tdc.BITS))
-    loads = "\n".join("xload%d q%d 0 0 vddd vddd qb%d sky130_fd_sc_hd__inv_1" % (k, k, k)
-                      for k in range(tdc.BITS))
-    return "xdut ref div d0 d1 d2 %s vddd 0 tdc\n%s" % (bits, loads)
+    return "xdut ref div d0 d1 d2 %s vddd 0 tdc" % bits
 
 
-def deck(cycles, corner, probes=()):
+def deck(cycles, corner, probes=(), period=PERIOD):
     vdd = corner["vdd"]
     bits = " ".join("q%d" % k for k in range(tdc.BITS))
-    stop = FIRST_EDGE + len(cycles) * PERIOD
+    stop = FIRST_EDGE + len(cycles) * period
     vectors = ["v(ref)", "v(div)"] + ["v(q%d)" % k for k in range(tdc.BITS)] + ["v(%s)" % p for p in probes]
     return """* vernier TDC bench
 %s%s
@@ -165,8 +164,8 @@ xdiv_out div_a 0 0 vddd vddd div sky130_fd_sc_hd__clkbuf_4
 %s
 
 %s.end
-""" % (spice.includes(), spice.kit_cells(), OPTIONS, supply(vdd), reference(vdd),
-       div_source(cycles, vdd), dither_sources(cycles, vdd), converter(),
+""" % (spice.includes(), spice.kit_cells(), OPTIONS, supply(vdd), reference(vdd, period),
+       div_source(cycles, vdd, period), dither_sources(cycles, vdd, period), converter(),
        spice.control("save ref div %s %s\ntran 1p %g 0 %g" % (bits, " ".join(probes), stop, MAX_STEP), vectors))
 
 
@@ -235,7 +234,8 @@ vd2 d2 0 0
 """ % (spice.includes(), spice.kit_cells(), SATURATION_OPTIONS, supply(vdd, ramp), reference(vdd),
        clock_source(bursts, vdd), divider.code_lines([(0.0, SATURATION_N)], vdd),
        divider.reset_line(RELEASE, vdd), divider.instance("clk"), converter(),
-       spice.control("save ref div clk %s\ntran 1p %g 0 %g" % (bits, stop, MAX_STEP), vectors + ["v(clk)"]))
+       spice.control("save ref div clk %s\ntran 1p %g 0 %g" % (bits, stop, MAX_STEP), vectors + ["v(clk)"],
+                     name="saturation"))
 
 
 # RUN
@@ -244,11 +244,11 @@ def main():
 
     # Mismatch samples judge the thresholds and the dither only.
     sample = is_mismatch_sample(corner["header"])
-    sweep = plan(corner["name"], sample)
-    cycles = sweep + dither_plan()
+    sweep = plan(corner["name"], sample, SWEEP_PERIOD)
+    cycles = sweep + dither_plan(SWEEP_PERIOD)
     runs = []
     try:
-        runs.append(spice.run(deck(cycles, corner, PROBES), "tdc"))
+        runs.append(spice.run(deck(cycles, corner, PROBES, SWEEP_PERIOD), "tdc"))
         report_sweep(runs[0], cycles, len(sweep), corner)
         if not sample:
             runs.append(spice.run(saturation_deck(corner), "saturation"))
@@ -263,7 +263,7 @@ def main():
 
 def report_sweep(run, cycles, sweep_length, corner):
     data = run.data()
-    errors, bits = tdc.conversions(data, corner["vdd"], PERIOD)
+    errors, bits = tdc.conversions(data, corner["vdd"], SWEEP_PERIOD)
     if errors.size != len(cycles):
         raise tdc.MeasurementError("%d conversions for %d cycles" % (errors.size, len(cycles)))
     planned_missing = np.array([error is None for error, _, _ in cycles])
@@ -275,7 +275,7 @@ def report_sweep(run, cycles, sweep_length, corner):
     tdc.write_thresholds(corner["dir"] / "thresholds.csv", levels)
     mean_step, largest = tdc.step(levels)
 
-    skews = tdc.path_skews(data, corner["vdd"], PERIOD, REF_DITHER, DIV_DITHER)
+    skews = tdc.path_skews(data, corner["vdd"], SWEEP_PERIOD, REF_DITHER, DIV_DITHER)
     codes = np.array([code for _, _, code in cycles])
     dither = slice(sweep_length, len(cycles))
     dither_step, _ = tdc.dither_step(codes[dither], skews[dither])
@@ -289,7 +289,7 @@ def report_sweep(run, cycles, sweep_length, corner):
 
 
 def report_saturation(run, corner):
-    errors, bits = tdc.conversions(run.data(), corner["vdd"], PERIOD)
+    errors, bits = tdc.conversions(run.data("saturation"), corner["vdd"], PERIOD)
     planned, _ = saturation_plan()
     if errors.size != len(planned):
         raise tdc.MeasurementError("%d conversions for %d cycles" % (errors.size, len(planned)))

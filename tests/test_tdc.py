@@ -436,16 +436,24 @@ def test_sweep_plan_is_centred_at_no_dither():
     assert all(code == 0 for _, _, code in cycles)
 
 
+def test_sweep_plan_lets_div_fall_with_ref_at_either_period():
+    bench = load_bench()
+    for period in (bench.PERIOD, bench.SWEEP_PERIOD):
+        for error, high, _ in bench.plan("tt", period=period)[bench.SETTLE:]:
+            assert high + bench.SOURCE_EDGE - error == pytest.approx(period / 2)
+
+
 def test_dither_sources_hold_each_code_over_its_conversion():
     bench = load_bench()
     cycles = [(0.0, 1e-9, code) for code in (0, 5, 2, 7, 1, 0)]
-    lines = bench.dither_sources(cycles, VDD).splitlines()
-    for bit in range(tdc.DITHER_BITS):
-        time, level = pwl_points(next(line for line in lines if line.startswith("vd%d_src" % bit)))
-        for i, (_, _, code) in enumerate(cycles):
-            rising = bench.FIRST_EDGE + i * bench.PERIOD
-            window = np.linspace(rising - 0.4 * bench.PERIOD, rising + 0.4 * bench.PERIOD, 9)
-            assert np.interp(window, time, level) == pytest.approx(VDD * ((code >> bit) & 1))
+    for period in (bench.PERIOD, bench.SWEEP_PERIOD):
+        lines = bench.dither_sources(cycles, VDD, period).splitlines()
+        for bit in range(tdc.DITHER_BITS):
+            time, level = pwl_points(next(line for line in lines if line.startswith("vd%d " % bit)))
+            for i, (_, _, code) in enumerate(cycles):
+                rising = bench.FIRST_EDGE + i * period
+                window = np.linspace(rising - 0.4 * period, rising + 0.4 * period, 9)
+                assert np.interp(window, time, level) == pytest.approx(VDD * ((code >> bit) & 1))
 
 
 def test_saturation_plan_covers_early_late_and_missing():
