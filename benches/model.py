@@ -40,9 +40,6 @@ TONE_LEAST_NODITHER = 600
 MISFIT_LIMIT = 0.5  # beyond it the response is no linear loop, and no bandwidth is read
 LOCKED_SETTLE = 400  # cycles after the lock flag before a measurement
 
-# TDC
-TDC_POINTS_PER_STEP = 1
-
 # JITTER
 JITTER_CYCLES = 1 << 15
 
@@ -71,17 +68,17 @@ def load_bench(name):
 # BLOCKS AT THE CORNER
 
 def tdc_levels(corner, runs):
-    """Thresholds and dither step at the corner, from one run of the tdc bench's own deck.
+    """Thresholds and dither step at the corner, from the tdc bench's own sweep deck.
 
-    The sweep takes one point a TDC step, half the tdc bench's pitch, so that the run
-    fits the bench's CPU time, and keeps the tdc bench's tolerances."""
+    A sweep at one point a step put two middle thresholds on one point at ff and left
+    the loop no code between them, so the bench keeps the tdc bench's pitch."""
     bench = load_bench("tdc")
     try:
-        bench.POINTS_PER_STEP = TDC_POINTS_PER_STEP
-        sweep = bench.plan(corner["name"])
-        cycles = sweep + bench.dither_plan()
-        text = bench.deck(cycles, corner, bench.PROBES)
-        ref_nodes, div_nodes, period, settle = bench.REF_DITHER, bench.DIV_DITHER, bench.PERIOD, bench.SETTLE
+        period = bench.SWEEP_PERIOD
+        sweep = bench.plan(corner["name"], period=period)
+        cycles = sweep + bench.dither_plan(period)
+        text = bench.deck(cycles, corner, bench.PROBES, period)
+        ref_nodes, div_nodes, settle = bench.REF_DITHER, bench.DIV_DITHER, bench.SETTLE
     except AttributeError as error:
         raise BenchError("benches/tdc.py no longer offers %s" % error)
     run = spice.run(text, "tdc_levels")
