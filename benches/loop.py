@@ -4,7 +4,6 @@ import importlib.util
 import multiprocessing
 import os
 import pathlib
-import re
 import resource
 import subprocess
 import sys
@@ -41,20 +40,29 @@ SETTLE = 3e-9
 START_STEPS = 7.0  # divider early in the transistor run, in TDC steps, for a code step of about 1.5 LSB
 SETTLE_START_STEPS = 6.5
 SETTLE_PRESET_OFFSET = -2.0  # fine LSB from the fitted lock code
-PATH_SKEW = 75e-12  # reference path minus divider path at tt, from the buffers in the deck
 MIN_SETTLE_CYCLES = 110
 LOCK_HOLD = 64  # cycles with abs(e) <= 1 at the end of a settled run
 SETTLE_HOLD = 1
 START_EDGES = SETTLE_HOLD + 2  # reference edges before the filter runs, as loop_ctrl.sv writes CTRL
+# A fixed 75 ps for the reference path less the divider path, from tt, started the
+# ff run 2.5 steps off. A short run of the same deck with the divider edge on the
+# source's edge now measures t_ref - t_div on the edge whose conversion the filter
+# reads first, so the start holds the supply's settling and the drift at the preset too.
+FIRST_READ = START_EDGES - 1  # q is retimed on the falling edge and read on the next rising one
+SKEW_RUN = 1.5e-9  # past that edge's conversion
 SETTLE_MAX_STEP = 50e-12  # the TDC misreads its edges at 200 ps and default tolerances
 # At trtol 7 the TDC's thresholds move from cycle to cycle and its codes reverse
 # at ff, so the settling run and the threshold sweep both use the TDC bench's trtol 1.
-SETTLE_OPTIONS = "method=trap trtol=1 bypass=1"
+# KLU halves the factor time of these decks and changes no reading.
+SETTLE_OPTIONS = "method=trap trtol=1 bypass=1 klu"
 STOP_MET = "condition met: stop"  # ngspice's words when the settled line ends the run
 INTERRUPTED = "tran simulation interrupted"
 
 # TDC THRESHOLDS
-TDC_POINTS_PER_STEP = 1
+# Two sweep points a step place each threshold within a quarter step. At one point
+# a step two neighbouring thresholds can share an interval, and codes read 0 to 2
+# steps wide.
+TDC_POINTS_PER_STEP = 2
 
 FINE_LINES = ["f%d" % i for i in range(64)]
 COARSE_LINES = ["c%d" % k for k in range(5)]
@@ -121,10 +129,10 @@ def fit_dco(corner, runs):
 
 
 def tdc_thresholds(corner, runs):
-    """The 17 thresholds at the corner, from the TDC bench's own deck on a coarser sweep.
+    """The 17 thresholds at the corner, from the TDC bench's own deck and sweep.
 
     The deck runs with the settling run's step and tolerances, so that the model sees
-    the TDC as the loop does, and at a fraction of the TDC bench's CPU time.
+    the TDC as the loop does.
     """
     bench = load_bench("tdc")
     try:
@@ -228,10 +236,10 @@ def reference_lines(vdd):
     ]) + "\n"
 
 
-def settle_deck(corner, fit, delay, tdc_step, image, stop):
+def settle_deck(corner, fit, delay, lead, image, stop, name="settle"):
+    """The settling deck with the divider's first edge lead ahead of the reference edge at the source."""
     vdd = corner["vdd"]
     fine_ports = " ".join(FINE_LINES)
-    lead = SETTLE_START_STEPS * tdc_step - PATH_SKEW
     phase = N * F_REF * (delay - FIRST_REF + lead)
     params = ("carrier=%.9g fbase=%.9g slope=%.9g curve=%.9g kcoarse=%.9g band=%d vdd=%g"
               % (N * F_REF, fit["base"], fit["slope"], fit["curve"], -fit["coarse_step"], fit["band"], vdd))
@@ -249,6 +257,9 @@ def settle_deck(corner, fit, delay, tdc_step, image, stop):
         reference_lines(vdd),
         "xrefbuf ref_in 0 0 vddd vddd ref sky130_fd_sc_hd__clkbuf_4",
         "cw_ref ref 0 20f $ 100 um of metal 2 from the reference buffer to the TDC",
+        "* Without these the operating point sat with the kit buffers near mid-rail and vddd",
+        "* drawing 0.29 A at ff, and the supply then rang up to 2.9 V in the first 2 ns.",
+        ".nodeset v(ref_in)=0 v(ref)=0 v(div)=0",
         "",
         "* OSCILLATOR AND DIVIDER",
         "xdco %s %s phase 0 dco_model %s" % (" ".join(COARSE_LINES), fine_ports, params),
@@ -267,12 +278,29 @@ def settle_deck(corner, fit, delay, tdc_step, image, stop):
         "",
         "* The run ends once the wrapper has logged LOCK_HOLD settled cycles in a row, or at stop.",
         spice.control("set xtrtol=1\nstop when v(settled) > %g\ntran %g %g 0 %g" % (vdd / 2, 1e-12, stop, SETTLE_MAX_STEP),
-                      ["v(ref)", "v(div)", "v(phase)"], "settle"),
+                      ["v(ref)", "v(div)", "v(phase)"], name),
         ".end",
     ]) + "\n"
 
 
-def settling_plan(corner, fit, loop, thresholds, delay):
+def start_skew(corner, fit, delay, image, runs):
+    """t_ref - t_div at the TDC's ports on the edge the filter reads first, with no lead at the source."""
+    stop = FIRST_REF + FIRST_READ / F_REF + SKEW_RUN
+    run = run_deck(settle_deck(corner, fit, delay, 0.0, image, stop, "settle_skew"), "settle_skew")
+    runs.append(run)
+    data = run.data("settle_skew")
+    vdd = corner["vdd"]
+    ref = tdc.rises(data["time"], data["v(ref)"], vdd / 2)
+    div = tdc.rises(data["time"], data["v(div)"], vdd / 2)
+    if ref.size != FIRST_READ + 1 or div.size == 0:
+        raise BenchError("skew run: %d reference edges, %d expected" % (ref.size, FIRST_READ + 1))
+    nearest = div[np.argmin(np.abs(div - ref[-1]))]
+    if abs(ref[-1] - nearest) > 0.25 / F_REF:
+        raise BenchError("skew run: no divider edge within a quarter period of reference edge %d" % FIRST_READ)
+    return ref[-1] - nearest
+
+
+def settling_plan(corner, fit, loop, thresholds, delay, runs=None):
     """Deck of the behavioural DCO and divider around the transistor TDC and the logic."""
     folder = corner["dir"]
     preset_fine, kp, ki = register_values(fit["preset"] + SETTLE_PRESET_OFFSET, loop)
@@ -288,10 +316,12 @@ def settling_plan(corner, fit, loop, thresholds, delay):
     stop = FIRST_REF + (cycles + START_EDGES) / F_REF + 0.5 / F_REF + 1e-9  # the trace line of the last edge is written at its falling edge
 
     image = compile_logic(folder, "settle", fit["band"], preset_fine, kp, ki, hold=SETTLE_HOLD)
+    skew = start_skew(corner, fit, delay, image, runs if runs is not None else [])
     return {
-        "deck": settle_deck(corner, fit, delay, loop.tdc_step, image, stop),
+        "deck": settle_deck(corner, fit, delay, SETTLE_START_STEPS * loop.tdc_step - skew, image, stop),
         "cycles": cycles,
         "predicted_us": (first / F_REF * 1e6) if first is not None else float("nan"),
+        "skew": skew,
     }
 
 
@@ -344,6 +374,8 @@ LOGIC_OUTPUTS = COARSE_LINES + FINE_LINES + P_LINES + S_LINES + ["trim0", "trim1
 # pll_top's logic ports in order; the bias enable is tied high from the operating point on
 TOP_PORTS = (["l" + line for line in COARSE_LINES + FINE_LINES + P_LINES + S_LINES + ["trim0", "trim1"]]
              + ["vddd"] + ["l" + line for line in DITHER_LINES + ["div_rst_n"]])
+TANK = ("xtop.xanalog.outp", "xtop.xanalog.outn")
+TANK_KICK = 0.05  # V either side of vdd at the start
 
 
 def reference_pwl(vdd, first=None, cycles=0):
@@ -385,11 +417,12 @@ def transistor_deck(corner, image, source, stop, name, codes, nodeset="", vector
         "cw_spine clk_out 0 0.5p $ 2.5 mm of clock spine",
         "xspine clk_out 0 0 vddd vddd spine_in sky130_fd_sc_hd__clkbuf_16",
         "* The tank starts from a small imbalance, as no noise starts it in a transient",
-        ".ic v(xtop.xanalog.outp)=%g v(xtop.xanalog.outn)=%g" % (vdd + 0.05, vdd - 0.05),
+        ".ic v(%s)=%g v(%s)=%g" % (TANK[0], vdd + TANK_KICK, TANK[1], vdd - TANK_KICK),
         "",
         "* OPERATING POINT",
         "* With the .ic lines in place, Newton and gmin stepping fail and source stepping takes",
-        "* minutes. Node voltages from a plain op run of the same deck start it near the answer.",
+        "* minutes. Node voltages from a plain op run of the same deck, with the logic's lines",
+        "* held and the tank balanced, start it near the answer.",
         nodeset.rstrip(),
         "",
         "* LOGIC",
@@ -399,17 +432,20 @@ def transistor_deck(corner, image, source, stop, name, codes, nodeset="", vector
     ]) + "\n"
 
 
-def operating_point(deck, name, runs):
+def operating_point(deck, name, runs, free=TANK):
     """Node voltages of a deck's DC operating point, as .nodeset lines.
 
-    op leaves .ic out, so the nodes that it sets are held by sources in this run alone.
+    op leaves .ic out, so the nodes that it sets are held by sources in this run
+    alone, except those in free.
     """
     netlist = deck[:deck.index(".control")]
-    held = re.findall(r"v\(([^)\s]+)\)=([-+0-9.eE]+)", "\n".join(line for line in netlist.splitlines()
-                                                           if line.lower().startswith(".ic ")))
+
+    # The tank's start imbalance stays out of the plain op. Held there, it drives
+    # tens of mA through the coil's DC path, and at ff source stepping then failed.
+    held = measure.held_nodes(netlist, free)
     if not held:
         raise BenchError("%s: no .ic line to hold" % name)
-    sources = ["vic%d %s 0 %s" % (k, node, value) for k, (node, value) in enumerate(held)]
+    sources = ["vic%d %s 0 %.9g" % (k, node, value) for k, (node, value) in enumerate(held)]
     control = [".control", "set num_threads=1", "set filetype=ascii", "op", "write %s.raw" % name, "quit", ".endc"]
     run = spice.run("\n".join([netlist.rstrip()] + sources + control + [".end"]) + "\n", name,
                     cosim_slack=COSIM_SLACK)
@@ -635,7 +671,7 @@ def main():
         else:
             # ten transistor cycles and the behavioural settling run side by side
             plan = transistor_plan(corner, fit, loop, pilot, TRANSISTOR_CYCLES, runs)
-            settling = settling_plan(corner, fit, loop, thresholds, pilot["div_delay"])
+            settling = settling_plan(corner, fit, loop, thresholds, pilot["div_delay"], runs)
             ten_run, settle_run = run_decks([(run_deck, plan["deck"], "transistor"),
                                              (run_until_settled, settling["deck"], "settle")])
             runs += [ten_run, settle_run]
@@ -653,6 +689,7 @@ def main():
                 ("drift_expected_ps_transistor", ten["drift_expected_ps"]),
                 ("error_shrunk_transistor", ten["error_shrunk"]),
                 ("cpu_s_transistor", ten["cpu_s"]),
+                ("start_skew_ps_behavioural", settling["skew"] * 1e12),
                 ("settle_us_behavioural", settle["settle_us"]),
                 ("settled_behavioural", settle["settled"]),
                 ("cycles_behavioural", settle["cycles"]),

@@ -301,3 +301,55 @@ def test_frequency_settled_garbled_fails():
         loop.frequency_settled(edges, 16, 0.2e6)
     with pytest.raises(loop.LoopError):
         loop.frequency_settled(np.r_[edges, edges[-1]], 4, 0.2e6)
+
+
+def test_held_nodes_known_answer():
+    netlist = (CASES / "ic_deck.spice").read_text()
+    tank = ("xtop.xanalog.outp", "xtop.xanalog.outn")
+    assert loop.held_nodes(netlist) == [("xtop.xanalog.outp", 1.85), ("xtop.xanalog.outn", 1.75),
+                                        ("lc0", 1.8), ("lf0", 0.0), ("ldiv_rst_n", -1.5e-3)]
+    assert loop.held_nodes(netlist, free=tank) == [("lc0", 1.8), ("lf0", 0.0), ("ldiv_rst_n", -1.5e-3)]
+    assert loop.held_nodes(netlist, free=tank[::-1])[0] == ("lc0", 1.8)
+
+
+def test_held_nodes_garbled_fails():
+    with pytest.raises(loop.LoopError):
+        loop.held_nodes((CASES / "ic_garbled.spice").read_text())
+    with pytest.raises(loop.LoopError):
+        loop.held_nodes(".ic\n")
+
+
+# TDC THRESHOLD SWEEP
+
+def load_bench(name):
+    import importlib.util
+
+    path = pathlib.Path(__file__).resolve().parent.parent / "benches" / ("%s.py" % name)
+    spec = importlib.util.spec_from_file_location("test_bench_%s" % name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def sweep_thresholds(points_per_step, order):
+    """Thresholds read from the TDC bench's ff plan by a converter with known, uneven thresholds."""
+    from yelka import tdc
+
+    bench = load_bench("tdc")
+    bench.POINTS_PER_STEP = points_per_step
+    errors = np.array([error for error, _, _ in bench.plan("ff") if error is not None])
+    step = 8.13e-12  # not the plan's 8 ps, as at ff
+    offsets = 1.5e-12 * np.sin(np.arange(17) * 2.3)
+    true = (np.arange(17) - 8) * step + offsets
+    errors = errors[order(errors.size)]
+    bits = (errors[:, None] > true[None, :]).astype(int)
+    return tdc.thresholds(errors, bits), true, step
+
+
+def test_loop_sweep_places_every_threshold_within_a_quarter_step():
+    points = load_bench("loop").TDC_POINTS_PER_STEP
+    for order in (np.arange, lambda n: np.arange(n)[::-1]):
+        found, true, step = sweep_thresholds(points, order)
+        assert np.max(np.abs(found - true)) <= step / 4 + 0.2e-12
+    found, true, step = sweep_thresholds(1, np.arange)
+    assert np.max(np.abs(found - true)) > step / 4 + 0.2e-12

@@ -256,6 +256,27 @@ def read_operating_point(path):
     return voltages
 
 
+IC_VALUE = re.compile(r"^v\(([^()\s]+)\)=([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)$")
+
+
+def held_nodes(netlist, free=()):
+    """(node, volts) of every .ic line of a netlist, leaving out the nodes in free."""
+    held = []
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words or words[0].lower() != ".ic":
+            continue
+        if len(words) < 2:
+            raise LoopError("empty .ic line")
+        for word in words[1:]:
+            match = IC_VALUE.match(word.lower())
+            if not match:
+                raise LoopError("unreadable .ic term %r" % word)
+            if match.group(1) not in free:
+                held.append((match.group(1), float(match.group(2))))
+    return held
+
+
 def nodeset_lines(voltages):
     return "\n".join(".nodeset v(%s)=%.9g" % item for item in sorted(voltages.items())) + "\n"
 
