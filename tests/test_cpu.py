@@ -44,3 +44,19 @@ def test_no_runs_fails(tmp_path):
         cpu.collect(tmp_path)
     with pytest.raises(FileNotFoundError):
         cpu.collect(tmp_path / "absent")
+
+
+def test_children_minutes_adds_user_and_system():
+    text = "0m0.003s 0m0.001s\n95m30.000s 4m30.000s\n"
+    assert cpu.children_minutes(text) == pytest.approx(100.0)
+    assert cpu.children_minutes("0m0s 0m0s\n4m30s 95m30s\n") == pytest.approx(100.0)
+
+
+def test_children_minutes_reads_the_second_line():
+    assert cpu.children_minutes("120m0s 0m0s\n1m0s 0m0s\n") == pytest.approx(1.0)
+
+
+def test_garbled_times_fail():
+    for text in ("", "0m0s 0m0s\n", "0m0s 0m0s\n1m0s\n", "0m0s 0m0s\nlots 0m0s\n"):
+        with pytest.raises(ValueError):
+            cpu.children_minutes(text)

@@ -5,6 +5,7 @@ import re
 import sys
 
 LINE = re.compile(r"^\s*cpu_s\s*=\s*(\S+)\s*$")
+CLOCK = re.compile(r"^(\d+)m(\d+(?:\.\d+)?)s$")
 
 
 def read_log(path):
@@ -41,9 +42,29 @@ def summary(runs):
     return sum(seconds for _, seconds in timed), longest, missing
 
 
+def _clock(word):
+    match = CLOCK.match(word)
+    if not match:
+        raise ValueError("%r is not a time of the shell's times" % word)
+    return int(match.group(1)) + float(match.group(2)) / 60
+
+
+def children_minutes(text):
+    """User plus system minutes of the shell's children, from the two lines that bash's times prints."""
+    lines = [line.split() for line in text.strip().splitlines()]
+    if len(lines) != 2 or any(len(words) != 2 for words in lines):
+        raise ValueError("times printed %d lines where it prints 2 of 2 fields" % len(lines))
+    user, system = lines[1]
+    return _clock(user) + _clock(system)
+
+
 def main(argv):
+    if len(argv) == 3 and argv[1] == "--times":
+        minutes = children_minutes(pathlib.Path(argv[2]).read_text())
+        print("CI CPU: %.1f min of every process it waited for (user and system), against 180" % minutes)
+        return 0
     if len(argv) != 2:
-        print("usage: python3 -m yelka.cpu build/signoff/NAME/spec", file=sys.stderr)
+        print("usage: python3 -m yelka.cpu build/signoff/NAME/spec | --times FILE", file=sys.stderr)
         return 2
     runs = collect(argv[1])
     total, longest, missing = summary(runs)
