@@ -114,9 +114,10 @@ def compare(trace_path, fit, search_bands, thresholds, delay, preset, kp, ki, er
     its port_error.
     """
     transistor = read_errors(trace_path)
-    table = plant.band_table(search_bands, fit["search"], fit["band"], fit["base"], fit["slope"], fit["curve"])
+    band = int(fit["band"])
+    table = plant.band_table(search_bands, fit["search"], band, fit["base"], fit["slope"], fit["curve"])
     tdc = plant.Tdc(np.asarray(thresholds, dtype=float), 0.0)
-    job = step_job(table, tdc, delay, fit["band"], preset, kp, ki, error, transistor.size + EXTRA_CYCLES, ratio)
+    job = step_job(table, tdc, delay, band, preset, kp, ki, error, transistor.size + EXTRA_CYCLES, ratio)
     results, cpu = cosim.simulate("model.cosim_top", [job], folder)
     model = results[0]["e"].astype(float)
     settled = settled_from(model)

@@ -215,3 +215,11 @@ def test_port_error_fails_without_the_edges_it_needs():
         agreement.port_error(time, ref, square(refs - 50e-12, time), 1.8, refs[1] + 0.5e-9)
     with pytest.raises(agreement.AgreementError):
         agreement.port_error(time[:1], ref[:1], ref[:1], 1.8, refs[3])
+
+
+def test_recorded_settling_trace_reads_whole():
+    # settling run of the loop bench at tt: 261 logged cycles from e = 11, settled from cycle 197
+    e = agreement.read_errors(CASES / "model_settle_trace_tt.txt")
+    assert e.size == 261 and e[0] == 11
+    assert agreement.settled_from(e) == 197
+    assert agreement.model_error_pct(e, e) == 0.0
