@@ -100,8 +100,8 @@ xout qb q vddd vss tdc_inv_port
 * control lines. Off, both devices see a reversed or zero gate drive and only
 * overlap and depletion charge remain, so the delay step tracks the vernier step.
 .subckt tdc_load_switched a on_p on_n vddd vss
-xpl out a on_p vddd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ an eighth of the step on two line inverters at tt, ss and ff
-xnl out a on_n vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ an eighth of the step on two line inverters at tt, ss and ff
+xpl out a on_p vddd sky130_fd_pr__pfet_01v8 w=1.03 l=0.15 ad=0.30 as=0.30 pd=2.64 ps=2.64 $ an eighth of the step on two line inverters at tt, ss and ff
+xnl out a on_n vss sky130_fd_pr__nfet_01v8 w=1.03 l=0.15 ad=0.30 as=0.30 pd=2.64 ps=2.64 $ an eighth of the step on two line inverters at tt, ss and ff
 .ends tdc_load_switched
 
 .subckt tdc_dither a y on_p0 on_n0 on_p1 on_n1 on_p2 on_n2 vddd vss
