@@ -29,38 +29,60 @@ The fine lines must form a thermometer and no output may be unknown, or the run 
 - Lock time. Cold start from the enable write to the logic's lock flag, which must then hold 64 cycles, over 16 divider start phases, N = 31 and 32 and band tables scaled by 0.94 and 1.06, together with the cold starts of the dithered measurement runs on the table as fitted. A start that does not lock in 30 us counts as 30 us. A scaled table on which no band reaches the target (at ss, 0.94 puts band 0 below 3.1 GHz) is counted apart and must end in CAL_FAIL.
 - Latency. With the loop in track, e is held at -17 and stepped to +17, and the first jump of two codes or more gives the edges from compare to fine lines.
 
+## Agreement with the transistor loop
+
+The loop bench's settling run (behavioural DCO and divider fitted at the corner, the transistor TDC, the RTL, dither off) starts from preset codes with a phase error and logs e on every edge on which the filter runs. `model/agreement.py` runs the edge-by-edge model from the same start: the band table of the same DCO fit, the same TDC thresholds and divider delay, the preset fine code, KP, KI and G = 1, noise and dither off, and the RTL in cocotb. As in the loop bench's wrapper, the filter is enabled over the bus after the presets are written, and the model places the divider so that the compare which the filter reads first sees the error measured at the TDC ports of the settling run.
+
+The figure `model_error_pct` is the rms difference of the two e records, from the first logged cycle up to the later of the two cycles from which abs(e) <= 1 holds to the end of each record, divided by the transistor run's first e and given in percent. A missing or unreadable trace, a transistor run that starts inside the settled band or never settles, and a model record shorter than the transistor run's settling all fail.
+
+The loop bench does not print the figure yet. The two settling runs below were made outside signoff from the loop bench's own functions (`fit_dco`, `tdc_thresholds`, `settling_plan`, `run_until_settled`, `settling_result`), at tt from commit 363f386 and at ss from the loop bench as committed at a1c8bbd, with the divider delay from `divider.measure_delay` in place of the pilot run. Each was then compared by `model/agreement.py` of commit 27b2748, with the same calls that the loop bench would make.
+
+| Figure | tt | ss |
+|---|---|---|
+| Start error at the TDC ports, compare read first (ps) | 65.4 | 111.0 |
+| First e, transistor TDC and model | 11, 13 | 15, 17 |
+| Settled from, transistor TDC and model (us) | 1.97, 1.94 | 2.13, 1.77 |
+| model_error_pct | 10.6 | 9.5 |
+| CPU, settling run and model (s) | 1507, 6 | 1351, 6 |
+
+Most of the figure comes from the TDC. The thresholds of the loop bench's sweep at one point a step bunch (two pairs share a point at each corner), so the model skips a code that the transistor TDC reads, from e = 9 to 5 at tt and from 5 to 1 at ss, and at ss it counts as settled 36 cycles early. Set against the port errors of the whole tt run, the transistor TDC's codes fit the sweep's thresholds best with the port error taken 8.5 ps lower, which is why its first e is 11 where the model reads 13. The same fit places the compare that each logged line carries two reference edges before that line's edge, and no other choice is consistent with the codes of the first ten lines. The edges in the settling deck come from different buffers than in the tdc bench's deck, and the figure keeps this offset in, since no run measures it apart from the record being judged.
+
 ## Model bench
 
-`benches/model.py` measures the blocks at its corner with short runs: the DCO fit and the TDC thresholds through the loop bench's functions, the dither step from the tdc bench's deck with the dither codes alone, the divider delay from a divider run at N = 8, and the DCO noise from the pn bench. It then runs every model job in one cocotb session. The logic starts cold with its reset registers in every run except the latency one.
+`benches/model.py` measures the blocks at its corner with short runs: the DCO fit through the loop bench's function, the TDC thresholds and dither step from one run of the tdc bench's own sweep deck (its fine sweep and dither cycles at its period, pitch and tolerances), the divider delay from a divider run at N = 8, and the DCO noise from the pn bench. It then runs every model job in one cocotb session. The logic starts cold with its reset registers in every run except the latency one.
 
-| Run | CPU s at tt |
-|---|---|
-| DCO search and fit | 65 |
-| TDC thresholds and dither step | 119 |
-| Divider delay | 14 |
-| DCO noise (pn bench) | 57 |
-| Model in cocotb, 72 jobs | 37 |
-| Total | 291 |
+The divider's first edge after reset is left out of the delay, because at ff it came 30 to 35 ps later than the edges after it. It is printed as `div_delay_first_ps`.
+
+| Run | CPU s at tt | ss | ff |
+|---|---|---|---|
+| DCO search and fit | 62 | 57 | 59 |
+| TDC sweep and dither step | 133 | 121 | 121 |
+| Divider delay | 12 | 12 | 12 |
+| DCO noise (pn bench) | 59 | 67 | 61 |
+| Model in cocotb, 72 jobs | 46 | 53 | 44 |
+| Total | 311 | 311 | 296 |
 
 ## Results
 
-All figures are from the model, in the last runs of `signoff sim signoff/yelka.toml model --corner C` at each corner, with the model bench of commit 38b81e5 and the other blocks as they stood in the tree at the time.
+All figures are from the model, in runs of `signoff sim signoff/yelka.toml model --corner C -j 1` with the model bench of commit dc99aa9, at tt on that commit, at ss on 1c19263 and at ff on 2c1e279. In all three the TDC cell was already the one of commit c8b40c2 (dither loads at 1.03 um), which stood in the tree before it was committed. The reset gains were KP 8175, KI 84, KP_ACQ 16350 and KI_ACQ 336.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Bandwidth, N = 31 and 32 (MHz) | 1.48, 1.56 | 1.48, 1.42 | not run |
-| Peaking, N = 31 and 32 (dB) | 1.08, 1.04 | 1.08, 1.11 | |
-| G against K_DESIGN / K (%) | -17, -12 | +2.6, +2.4 | |
-| Bandwidth with dither off, N = 31 and 32 (MHz) | 10.4, 9.7 | 10.0, 10.8 | |
-| Jitter, N = 31 and 32 (ps, estimate) | 0.84, 0.86 | 0.99, 1.06 | |
-| Wander of a noiseless run, N = 32 (ps) | 0.81 | 0.99 | |
-| Slowest cold start (us) | 13.25 of 69 | 13.26 of 53 | |
-| Cold starts on a table beyond range | 0 | 16, each ended in CAL_FAIL | |
-| TDC step and dither step (ps) | 10.82, 1.29 | 11.73, 1.60 | |
-| DCO noise from the pn bench (dBc/Hz at 1 MHz, 1/f^3 corner) | -121.6, 11.9 MHz | -120.5, 2.9 MHz | |
-| CPU (s) | 291 | 299 | |
+| Bandwidth, N = 31 and 32 (MHz) | 1.12, 1.05 | 1.36, 1.29 | 1.31, 1.37 |
+| Peaking, N = 31 and 32 (dB) | 1.15, 1.21 | 1.01, 1.04 | 1.03, 1.00 |
+| G against K_DESIGN / K (%) | +5.5, -4.9 | +2.0, +1.1 | -11.3, -7.9 |
+| Bandwidth with dither off, N = 31 and 32 (MHz) | 9.1, 8.2 | 10.0, 9.0 | 6.8, 6.1 |
+| Jitter, N = 31 and 32 (ps, estimate) | 0.84, 0.85 | 0.89, 0.93 | 0.71, 0.72 |
+| Wander of a noiseless run, N = 32 (ps) | 0.74 | 0.88 | 0.51 |
+| Slowest cold start (us) | 15.82 of 69 | 15.10 of 53 | 17.21 of 53 |
+| Cold starts on a table beyond range | 0 | 16, each ended in CAL_FAIL | 16, each ended in CAL_FAIL |
+| TDC step and dither step (ps) | 9.92, 1.27 | 13.03, 1.62 | 7.84, 0.97 |
+| Narrowest and widest TDC code (ps) | 4.8, 15.9 | 7.1, 17.3 | 3.8, 12.0 |
+| Divider delay in lock and on the first edge (ps) | 443, 443 | 569, 568 | 339, 371 |
+| DCO noise from the pn bench (dBc/Hz at 1 MHz, 1/f^3 corner) | -121.4, 11.8 MHz | -120.4, 3.0 MHz | -121.2, 27.9 MHz |
+| CPU (s) | 311 | 311 | 296 |
 
-At ff the run stopped at the loop bench's threshold sweep ("threshold 0 lies outside the sweep") after 223 s of CPU, so it printed no model figure. The bandwidth at tt, N = 32, lies above 1.5 MHz with the reset gains, as the note on tracking gains expects.
+Every row of the specification on the model is met at the three corners. The bench stays within the architecture's 5 CPU minutes only at ff. An earlier run at ff, with the TDC sweep at one point a step on a 10 ns period and the dither loads at 1.00 um, gave 1.21 and 1.22 MHz, 1.08 and 1.09 dB, 0.78 and 0.81 ps and 14.66 us in 409 s of CPU.
 
 Earlier runs at tt, while the pn bench still gave -81.2 dBc/Hz, never held lock with dither on, and the bench then printed no bandwidth or jitter. The runs below were made at tt outside signoff with the DCO noise set to the design estimate (-112 dBc/Hz, 1 MHz corner) and the TDC of that time, whose loop-bench thresholds bunched as the note on TDC thresholds describes.
 
