@@ -14,9 +14,9 @@ The two captured edges pass through the dither stages and then drive two half-li
 
 ### Dither
 
-The dither stage on the ref side is two line inverters in parallel driving a node that carries seven switched loads (one for d0, two for d1, four for d2), followed by a drive inverter to rs. A switched load is the slow stage's load inverter at 1.00 um, with the source of its pfet on the control line on_p and that of its nfet on on_n. With the bit set, on_p is at vddd and on_n at ground, and the load acts as the slow-stage load does. With the bit clear the two lines are swapped, both devices see a reversed or zero gate drive, and only their overlap and depletion charge remain. The div side carries the same stage with every load tied off, so d = 0 adds no offset.
+The dither stage on the ref side is two line inverters in parallel driving a node that carries seven switched loads (one for d0, two for d1, four for d2), followed by a drive inverter to rs. A switched load is the slow stage's load inverter at 1.03 um, with the source of its pfet on the control line on_p and that of its nfet on on_n. With the bit set, on_p is at vddd and on_n at ground, and the load acts as the slow-stage load does. With the bit clear the two lines are swapped, both devices see a reversed or zero gate drive, and only their overlap and depletion charge remain. The div side carries the same stage with every load tied off, so d = 0 adds no offset.
 
-The control lines are driven by inverters of eight times the unit, because each load draws its charge through them (see TDC design failures). The step and the dither then both come from the gate charge of the same kind of load on a line inverter, so they follow each other over the corners. The ratio still moves by about 5 % between the corners, and the unit width centres them between 0.9 and 1.1.
+The control lines are driven by inverters of eight times the unit, because each load draws its charge through them (see TDC design failures). The step and the dither then both come from the gate charge of the same kind of load on a line inverter, so they follow each other over the corners. The ratio still moves by a few percent between the corners (0.99 to 1.02 in the results below), and the load width centres it between 0.9 and 1.1.
 
 In a scratch schematic run of the dither cycles at tt, with loads of 1.16 um, d = 1, 2 and 4 shifted the thresholds by 1.58, 3.00 and 5.63 ps against a mean slope of 1.41 ps a code. Each reading carries about 0.25 ps of numerical noise, so the bits are binary within that noise.
 
@@ -35,31 +35,41 @@ d must hold still while the rising edge passes the dither stage, about 0.3 ns af
 
 ## Bench
 
-benches/tdc.py drives ref from an 80 ps source through a kit buf_2 and clkbuf_4, div through the same pair and d0 to d2 through kit buf_2 cells, all on vddd. vddd is fed through 1 nH and 0.3 ohm and decoupled by 50 pF of MIM. Each q drives a kit inv_1. The error is measured at the ports at vdd/2 from a cubic through the four points around each crossing, so the delays of the buffers and their mismatch do not enter the result. The bench makes two runs.
+benches/tdc.py drives ref from an 80 ps source through a kit buf_2 and clkbuf_4 and div through the same pair, on vddd. d0 to d2 come straight from PWL sources with 80 ps edges, because they settle nanoseconds before the edge they act on. vddd is fed through 1 nH and 0.3 ohm and decoupled by 50 pF of MIM. The q outputs carry no load, since they switch only after every arbiter has decided. The error is measured at the ports at vdd/2 from a cubic through the four points around each crossing, so the delays of the buffers and their mismatch do not enter the result. The bench makes two runs.
 
-The sweep run holds a settling cycle, the fine sweep and nine dither cycles. The fine sweep covers 9.5 expected steps either side of zero error at half the expected step (5 ps at tt), so every code wider than half a step is read at least once. In these cycles div falls together with ref. Each threshold is placed at the midpoint of the split between the readings of its bit that fits best. Mismatch samples sweep 11 steps either side, because mismatch in the kit buffers moves the port error by up to 10 ps from the source offset and the middle threshold moves by up to two steps.
+The sweep run uses a reference period of 5 ns, because a conversion needs only its rising edges, the reset after the falling edge and the retiming. At ss the lines are back low about 0.6 ns before the next reference edge. The run holds two settling cycles, the fine sweep and nine dither cycles. The fine sweep covers 9.5 expected steps either side of zero error at half the expected step (5 ps at tt), so every code wider than half a step is read at least once. In these cycles div falls together with ref. Each threshold is placed at the midpoint of the split between the readings of its bit that fits best. Mismatch samples sweep 11 steps either side, because mismatch in the kit buffers moves the port error by up to 10 ps from the source offset and the middle threshold moves by up to two steps.
 
-The dither cycles step d through 0 to 7 and back to 0 at zero error, with d changed at the falling edge. The skew of a cycle is the delay across the ref dither stage (ref_p to rs) less that across the div one (div_p to ds). A change of this skew moves every threshold by the same amount, because the stage sits ahead of the line starts. dither_step_ps is the least-squares slope of the skew on d, and dither_ratio is that slope against step_ps / 8.
+The dither cycles step d through 0 to 7 and back to 0 at zero error, with d changed at the falling edge. The skew of a cycle is the delay across the ref dither stage (ref_p to rs) less that across the div one (div_p to ds). A change of this skew moves every threshold by the same amount, because the stage sits ahead of the line starts. dither_step_ps is the least-squares slope of the skew on d, and dither_ratio is that slope against step_ps / 8. The cycles stay at zero error, where both stages switch together and the numerical error of the two delays cancels (see TDC design failures for the sweep with the codes folded in). In mismatch samples the two edges no longer coincide, and the ratio of a sample carries a few percent of numerical noise (see TDC design failures).
 
-The saturation run adds the transistor divider to the deck. It counts N = 8 on a 3.2 GHz clock from two kit clock inverters, and the clock runs in bursts of whole counts, so each reference cycle sees at most one div edge. The divider then costs time steps only around its own edges. div keeps the divider's own pulse, 0.68 to 0.72 ns wide at tt. The cases put div 3 ns early, leave one cycle without an edge and put div 3 ns late. The bench checks that each div edge lies within 1 ns of its planned place, and saturation_errors counts the cases that do not read 17 when early or 0 when late or missing. The divider's first edge comes 9 clk cycles into the first burst, because rst_n rises while the clock is stopped.
+The saturation run adds the transistor divider to the deck and keeps the reference period of 10 ns, since div comes up to 3 ns early. It counts N = 8 on a 3.2 GHz clock from two kit clock inverters, and the clock runs in bursts of whole counts, so each reference cycle sees at most one div edge. The divider then costs time steps only around its own edges. div keeps the divider's own pulse, 0.68 to 0.72 ns wide at tt. The cases put div 3 ns early, leave one cycle without an edge and put div 3 ns late. The bench checks that each div edge lies within 1 ns of its planned place, and saturation_errors counts the cases that do not read 17 when early or 0 when late or missing. The divider's first edge comes 9 clk cycles into the first burst, because rst_n rises while the clock is stopped.
 
-The sweep run uses trap with trtol=1, bypass and a 200 ps maximum step (see TDC design failures for the looser settings). The saturation run uses the default tolerances, because its cases lie nanoseconds from any threshold, and ramps vddd from zero over 1 ns (see TDC design failures). Mismatch samples skip the saturation run.
+The sweep run uses trap with trtol=1, bypass, KLU and a 200 ps maximum step (see TDC design failures for the looser settings). KLU moved the port errors of a scratch run by under 0.01 ps and cut its factor time by half. The saturation run uses the default tolerances with bypass and KLU, because its cases lie nanoseconds from any threshold, and ramps vddd from zero over 1 ns (see TDC design failures). Mismatch samples skip the saturation run.
+
+### CPU time
+
+Scratch runs of the bench's decks with `rusage all` at tt, on the shared machine, show where the time goes:
+
+- Expanding the kit's transistor subcircuits costs 9 to 15 CPU s for the sweep deck and about 30 s for the saturation deck, whose divider adds 393 transistors. It is paid once a run, so the samples, which skip the saturation run, pay it once.
+- At the 10 ns period a conversion took about 350 accepted time points and 130 rejected ones, at about 3.8 Newton iterations each. Device evaluation took 70 % of the analysis and the matrix factor 19 %.
+- About 260 of the points of a conversion fall in the rising edge and in the reset after the falling edge, at steps of 6 to 8 ps. In the quiet parts the step stays at 60 to 140 ps, because trtol 1 follows the ringing of the 1 nH supply (712 MHz, 6.7 ns decay). The 5 ns period removes most of the quiet parts and leaves about 300 points a conversion.
+
+The dither step depends on the reference period through that ringing. In scratch runs of the dither cycles at tt with loads of 1.00 um it read 1.277 ps at 10 ns and 1.245 to 1.247 ps at 5 ns, whatever the order of the codes and whether d changed 2.5 or 4 ns ahead of the edge. With the supply inductor cut to 1 pH both periods read 1.247 to 1.248 ps. The 5 ns reading therefore matches a stiff supply, and the ratio reads about 2.5 % lower than the bench did at 10 ns.
 
 ## Results
 
-Schematic, `signoff sim signoff/yelka.toml tdc --corner C --samples 0 -j 1` at tt and ss and `--corner ff --samples 2 -j 1` at ff, on a shared machine. The samples are the first two of the ff mismatch row.
+Schematic, from `signoff sim signoff/yelka.toml tdc -j 1` on commit c8b40c2 (loads of 1.03 um), with `--corner tt --samples 2`, `--corner ss --samples 0` and `--corner ff --samples 2`. The samples are the first two of the tt and ff mismatch rows.
 
-| Figure | tt | ss | ff | ff sample 1 | ff sample 2 |
-|---|---|---|---|---|---|
-| step_ps | 9.836 | 12.903 | 7.894 | 7.613 | 7.767 |
-| step_max_ps | 15.29 | 16.38 | 12.09 | 9.44 | 11.81 |
-| offset_ps | 2.073 | 3.792 | 2.107 | 5.291 | -7.139 |
-| missing_codes | 0 | 0 | 0 | 0 | 0 |
-| dither_step_ps | 1.2785 | 1.5989 | 0.9888 | 0.9954 | 0.9777 |
-| dither_ratio | 1.040 | 0.991 | 1.002 | 1.046 | 1.007 |
-| saturation_errors | 0 | 0 | 0 | not run | not run |
-| cpu_s | 250 | 301 | 296 | 278 | 317 |
+| Figure | tt | ss | ff | tt sample 1 | tt sample 2 | ff sample 1 | ff sample 2 |
+|---|---|---|---|---|---|---|---|
+| step_ps | 9.917 | 13.032 | 7.837 | 10.521 | 9.539 | 7.846 | 7.815 |
+| step_max_ps | 15.89 | 17.28 | 11.98 | 16.03 | 11.23 | 12.13 | 12.12 |
+| offset_ps | 2.013 | 3.869 | 1.986 | 10.894 | -1.095 | 8.720 | -0.200 |
+| missing_codes | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| dither_step_ps | 1.2678 | 1.6177 | 0.9715 | 1.2451 | 1.2657 | 0.9014 | 1.0325 |
+| dither_ratio | 1.023 | 0.993 | 0.992 | 0.947 | 1.062 | 0.919 | 1.057 |
+| saturation_errors | 0 | 0 | 0 | not run | not run | not run | not run |
+| cpu_s | 163 | 132 | 176 | 140 | 141 | 172 | 176 |
 
-step_max_ps carries up to a half step of quantization at each end of a spacing, so it overstates the widest code at this pitch. Under mismatch the middle threshold moved by up to about one step in the two samples, which the architecture allows because it only moves the lock point. The other eight ff samples, the tt samples and the crossings have not been run.
+step_max_ps carries up to a half step of quantization at each end of a spacing, so it overstates the widest code at this pitch. Under mismatch the middle threshold moved by up to about one step in these samples, which the architecture allows because it only moves the lock point. The sample ratios carry 2 to 3 % of numerical noise (see TDC design failures). The other eight samples at each of tt and ff and the crossings have not been run. Removing the kit cells from the deck changed the mismatch drawn for the converter at each seed, so these samples are not the ones of the bench before.
 
-The bench does not meet its CPU budget of 3 minutes a corner and 1 a sample. A conversion costs about 4 to 5 CPU seconds at trtol 1 with bypass on this machine, a corner needs 49 of them in the sweep run and 40 to 60 s for the saturation run, and a sample needs 55. The first cut's bench took 1417 CPU s at tt.
+The machine ran two of these simulations at once besides other work, and the CPU time of the same deck varied by up to 25 % between runs. Over the runs of this bench the corners took 131 to 185 CPU s and the samples 129 to 186 s. The bench before (10 ns sweep period, kit buffers on d and loads on q) took 271 CPU s at tt, 317 at ss and 397 at ff in runs of commit 363f386 on the same machine, and 278 to 317 s a sample in the earlier runs of the 1.02 um build. A corner now meets the budget of 3 CPU minutes. A sample does not meet its 1 minute, because it still needs 56 conversions at 2 to 3 CPU s each and one expansion of about 10 s.

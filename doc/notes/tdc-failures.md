@@ -59,3 +59,22 @@ With one line inverter and loads of 0.58 um in the dither stage, signoff sim of 
 
 With that stage and loads of 1.02 um, signoff sim of the schematic read 1.040 at tt, 0.991 at ss and 1.002 at ff, 1.087 and 1.015 in two tt samples and 1.046 and 1.007 in two ff samples. The first tt sample came within 0.013 of the limit because its mean step fell by 6 % while the dither step held. The loads are now 1.00 um, which lowers every ratio by about 2 % and shares the margin between the two limits.
 
+## First conversion left from the operating point
+
+In the second tt mismatch sample of the 1.00 um build, with one settling cycle, the settling conversion read code 7 with no div edge and the first counted conversion, at -96 ps, read 2 where the next two read 0 and 1. Threshold 0 then appeared to lie outside the sweep and the run stopped. The latch and line states found by the operating point had not all been reset by the first clear. The bench now runs two settling cycles before the first counted conversion.
+
+## Dither codes folded into the sweep
+
+To save the nine dither cycles, a scratch build gave every sweep cycle a code from a repeating order of 0 to 7, lowered each planned error by the code's expected shift, and moved each reading by the measured shift of its code before placing the thresholds. In a signoff sim run at tt with loads of 1.00 um the dither step came out at 1.222 ps against 1.245 to 1.247 ps from cycles at zero error at the same period. The skew of a sweep cycle scattered by about 0.3 ps (up to 0.76 ps) about its code's mean, against about 0.05 ps at zero error, so the slope carried about 1.7 % of noise. With the two edges apart, each dither stage is resolved at its own time steps and their numerical errors no longer cancel. The dither cycles stay at zero error after the sweep.
+
+## Dither step read through the supply ringing
+
+At the 5 ns sweep period the tt dither ratio read 0.997 where the 10 ns bench had read 1.025. Scratch runs of the dither cycles alone gave 1.277 ps at 10 ns and 1.245 to 1.247 ps at 5 ns, and both periods gave 1.247 to 1.248 ps with the supply inductor cut to 1 pH. The reset after each falling edge rings the 1 nH supply against its 50 pF, and at 10 ns the next rising edge still met that ringing. It moved the delay of the loaded dither stage, while the vernier step, a difference of two lines on the same supply, read 9.875 ps at 10 ns and 9.874 to 9.917 ps at 5 ns. The bench keeps the 5 ns period, whose reading agrees with the stiff supply, and the model and loop benches, which still build the deck at 10 ns, read the dither step about 2.5 % higher.
+
+The bench at the 5 ns period read 0.997 at tt, 0.965 at ss and 0.960 at ff with loads of 1.00 um, so the loads are now 1.03 um, which raises the ratio by about 2.6 % at every corner.
+
+## Dither step in mismatch samples
+
+In mismatch samples the dither cycles, planned at zero error, leave the edges at ref_p and div_p 6 to 15 ps apart, because the kit buffers, the port inverters and the capture latches are mismatched. The skews about the fitted line then scatter by 0.10 to 0.27 ps rms against 0.08 ps at the corners, which gives the slope a standard error of 2 to 3 %. With loads of 1.00 um and then 1.03 um, signoff sim read ratios of 0.907 and 0.943 and then 0.947 and 1.062 in the same two tt samples, and 0.932 and 1.009 and then 0.919 and 1.057 in the same two ff samples, where the corners moved by 2.6 to 3.3 %.
+
+A scratch build ran the dither cycles as a second transient in the same ngspice session, with div placed from the middle sweep cycle so that ref_p and div_p rise together. The scatter stayed at 0.10 to 0.25 ps rms in the four samples, the dither step of ff sample 1 moved from 0.901 to 0.986 ps, and the edges at ref_p and div_p still moved by up to 1.5 ps from cycle to cycle (3.8 ps in one sample), so the bench's 1 ps alignment check failed every sample. The bench keeps the dither cycles after the sweep. The sample ratios need more dither cycles or tighter tolerances around the dither stage, and neither fits the sample's CPU time yet.
