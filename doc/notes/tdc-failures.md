@@ -69,7 +69,7 @@ To save the nine dither cycles, a scratch build gave every sweep cycle a code fr
 
 ## Dither step read through the supply ringing
 
-At the 5 ns sweep period the tt dither ratio read 0.997 where the 10 ns bench had read 1.025. Scratch runs of the dither cycles alone gave 1.277 ps at 10 ns and 1.245 to 1.247 ps at 5 ns, and both periods gave 1.247 to 1.248 ps with the supply inductor cut to 1 pH. The reset after each falling edge rings the 1 nH supply against its 50 pF, and at 10 ns the next rising edge still met that ringing. It moved the delay of the loaded dither stage, while the vernier step, a difference of two lines on the same supply, read 9.875 ps at 10 ns and 9.874 to 9.917 ps at 5 ns. The bench keeps the 5 ns period, whose reading agrees with the stiff supply, and the model and loop benches, which still build the deck at 10 ns, read the dither step about 2.5 % higher.
+At the 5 ns sweep period the tt dither ratio read 0.997 where the 10 ns bench had read 1.025. Scratch runs of the dither cycles alone gave 1.277 ps at 10 ns and 1.245 to 1.247 ps at 5 ns, and both periods gave 1.247 to 1.248 ps with the supply inductor cut to 1 pH. The reset after each falling edge rings the 1 nH supply against its 50 pF, and at 10 ns the next rising edge still met that ringing. It moved the delay of the loaded dither stage, while the vernier step, a difference of two lines on the same supply, read 9.875 ps at 10 ns and 9.874 to 9.917 ps at 5 ns. The bench keeps the 5 ns period, whose reading agrees with the stiff supply. A deck built at the 10 ns period reads the dither step about 2.5 % higher.
 
 The bench at the 5 ns period read 0.997 at tt, 0.965 at ss and 0.960 at ff with loads of 1.00 um, so the loads are now 1.03 um, which raises the ratio by about 2.6 % at every corner.
 
