@@ -284,7 +284,12 @@ def settle_deck(corner, fit, delay, lead, image, stop, name="settle"):
 
 
 def start_skew(corner, fit, delay, image, runs):
-    """t_ref - t_div at the TDC's ports on the edge the filter reads first, with no lead at the source."""
+    """t_ref - t_div at the TDC's ports on the edge the filter reads first, with no lead at the source.
+
+    The divider edge is taken as its ideal time from the phase plus the median delay
+    of its output buffer over the run. One edge of the tt run reached the port 10 ps
+    early against the others, and the start then fell 1 step short.
+    """
     stop = FIRST_REF + FIRST_READ / F_REF + SKEW_RUN
     run = run_deck(settle_deck(corner, fit, delay, 0.0, image, stop, "settle_skew"), "settle_skew")
     runs.append(run)
@@ -292,9 +297,14 @@ def start_skew(corner, fit, delay, image, runs):
     vdd = corner["vdd"]
     ref = tdc.rises(data["time"], data["v(ref)"], vdd / 2)
     div = tdc.rises(data["time"], data["v(div)"], vdd / 2)
-    if ref.size != FIRST_READ + 1 or div.size == 0:
-        raise BenchError("skew run: %d reference edges, %d expected" % (ref.size, FIRST_READ + 1))
-    nearest = div[np.argmin(np.abs(div - ref[-1]))]
+    ideal = measure.phase_edges(data["time"], data["v(phase)"], N, F_REF, delay)
+    if ref.size != FIRST_READ + 1 or div.size != ideal.size or div.size == 0:
+        raise BenchError("skew run: %d reference edges, %d divider edges for %d in the phase"
+                         % (ref.size, div.size, ideal.size))
+    buffer = np.median(div - ideal)
+    if not 0 < buffer < 0.1 / F_REF:
+        raise BenchError("skew run: divider buffer delay of %.3g ps" % (buffer * 1e12))
+    nearest = ideal[np.argmin(np.abs(ideal - ref[-1]))] + buffer
     if abs(ref[-1] - nearest) > 0.25 / F_REF:
         raise BenchError("skew run: no divider edge within a quarter period of reference edge %d" % FIRST_READ)
     return ref[-1] - nearest

@@ -353,3 +353,30 @@ def test_loop_sweep_places_every_threshold_within_a_quarter_step():
         assert np.max(np.abs(found - true)) <= step / 4 + 0.2e-12
     found, true, step = sweep_thresholds(1, np.arange)
     assert np.max(np.abs(found - true)) > step / 4 + 0.2e-12
+
+
+# BEHAVIOURAL DIVIDER EDGES
+
+def test_phase_edges_known_answer_and_sign():
+    t = np.linspace(0, 35e-9, 3501)
+    phase = -1.6 + 3.2e9 * 1e-6 * t  # 1 MHz fast, in carrier cycles
+    edges = loop.phase_edges(t, phase, 32, 100e6, 0.5e-9)
+    # f_ref (t - delay) + phase / n = 1e8 t (1 + 1e-6) - 0.1 crosses k at (k + 0.1) / (1e8 (1 + 1e-6))
+    expected = (np.arange(4) + 0.1) / (1e8 * (1 + 1e-6))
+    assert np.allclose(edges, expected, atol=1e-15)
+    slow = loop.phase_edges(t, -1.6 - 3.2e9 * 1e-6 * t, 32, 100e6, 0.5e-9)
+    assert np.all(slow > edges)
+    later = loop.phase_edges(t, phase, 32, 100e6, 0.6e-9)
+    assert np.allclose(later - edges[:later.size], 0.1e-9, atol=1e-15)
+
+
+def test_phase_edges_garbled_fails():
+    t = np.linspace(0, 35e-9, 3501)
+    with pytest.raises(loop.LoopError):
+        loop.phase_edges(t, np.zeros(10), 32, 100e6, 0.0)
+    with pytest.raises(loop.LoopError):
+        loop.phase_edges(t[::-1], np.zeros(t.size), 32, 100e6, 0.0)
+    with pytest.raises(loop.LoopError):
+        loop.phase_edges(t, np.full(t.size, np.nan), 32, 100e6, 0.0)
+    with pytest.raises(loop.LoopError):
+        loop.phase_edges(t[::2000], np.zeros(2), 32, 100e6, 0.0)

@@ -150,6 +150,28 @@ def response_ok(e_start, code_step, before, after, kdco, f0, t_ref):
                 and np.sign(change) == np.sign(expected) and abs(change) >= 0.5 * abs(expected))
 
 
+def phase_edges(t, phase, n, f_ref, delay):
+    """Times at which f_ref (t - delay) + phase / n rises through a whole number.
+
+    These are the behavioural divider's ideal edges, with phase the DCO's phase
+    ahead of its carrier in cycles, interpolated linearly between points.
+    """
+    t, phase = (np.asarray(values, dtype=float) for values in (t, phase))
+    if t.ndim != 1 or t.shape != phase.shape or t.size < 2:
+        raise LoopError("phase and time must be 1-D arrays of the same length")
+    if not np.all(np.isfinite(phase)) or np.any(np.diff(t) <= 0):
+        raise LoopError("phase must be finite on an increasing time axis")
+    if n <= 0 or f_ref <= 0:
+        raise LoopError("divide ratio and reference frequency must be positive")
+    count = f_ref * (t - delay) + phase / n
+    whole = np.floor(count)
+    found = np.flatnonzero(np.diff(whole) > 0)
+    if np.any(np.diff(whole)[found] > 1):
+        raise LoopError("the phase passes more than one edge between two points")
+    target = whole[found + 1]
+    return t[found] + (target - count[found]) / (count[found + 1] - count[found]) * (t[found + 1] - t[found])
+
+
 # START OF THE TRANSISTOR RUN
 
 def cycle_amplitudes(t, outp, outn):
