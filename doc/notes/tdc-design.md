@@ -70,6 +70,6 @@ Schematic, from `signoff sim signoff/yelka.toml tdc -j 1` on commit c8b40c2 (loa
 | saturation_errors | 0 | 0 | 0 | not run | not run | not run | not run |
 | cpu_s | 163 | 132 | 176 | 140 | 141 | 172 | 176 |
 
-step_max_ps carries up to a half step of quantization at each end of a spacing, so it overstates the widest code at this pitch. Under mismatch the middle threshold moved by up to about one step in these samples, which the architecture allows because it only moves the lock point. The sample ratios carry 2 to 3 % of numerical noise (see TDC design failures). The other eight samples at each of tt and ff and the crossings have not been run. Removing the kit cells from the deck changed the mismatch drawn for the converter at each seed, so these samples are not the ones of the bench before.
+step_max_ps carries up to a half step of quantization at each end of a spacing, so it overstates the widest code at this pitch. Under mismatch the middle threshold moved by up to about one step in these samples, which the architecture allows because it only moves the lock point. The sample ratios carry 2 to 3 % of numerical noise (see TDC design failures). The other eight samples at each of tt and ff and the crossings have not been run. Removing the kit cells from the deck changed the mismatch drawn for the converter at each seed, so these samples are not the ones of the bench before (tt sample 1 read a step of 9.526 ps there and 10.521 ps here).
 
-The machine ran two of these simulations at once besides other work, and the CPU time of the same deck varied by up to 25 % between runs. Over the runs of this bench the corners took 131 to 185 CPU s and the samples 129 to 186 s. The bench before (10 ns sweep period, kit buffers on d and loads on q) took 271 CPU s at tt, 317 at ss and 397 at ff in runs of commit 363f386 on the same machine, and 278 to 317 s a sample in the earlier runs of the 1.02 um build. A corner now meets the budget of 3 CPU minutes. A sample does not meet its 1 minute, because it still needs 56 conversions at 2 to 3 CPU s each and one expansion of about 10 s.
+The machine ran two of these simulations at once besides other work, and the CPU time of the same deck varied by up to 25 % between runs. Over the runs of this bench the corners took 131 to 185 CPU s and the samples 129 to 186 s. The bench before (10 ns sweep period, kit buffers on d and loads on q) took 266 and 271 CPU s at tt, 317 at ss and 397 at ff, and 276 and 281 s for the first two tt samples, in runs of commit 363f386 on the same machine. A corner now meets the budget of 3 CPU minutes. A sample does not meet its 1 minute, because it still needs 56 conversions at 2 to 3 CPU s each and one expansion of about 10 s.
