@@ -59,9 +59,9 @@ STOP_MET = "condition met: stop"  # ngspice's words when the settled line ends t
 INTERRUPTED = "tran simulation interrupted"
 
 # TDC THRESHOLDS
-# Two sweep points a step place each threshold within a quarter step. At one point
-# a step two neighbouring thresholds can share an interval, and codes read 0 to 2
-# steps wide.
+# Two sweep points a step place each threshold within a quarter of the TDC bench's
+# expected step. At one point a step two neighbouring thresholds can share an
+# interval, and codes read 0 to 2 steps wide.
 TDC_POINTS_PER_STEP = 2
 
 FINE_LINES = ["f%d" % i for i in range(64)]

@@ -346,13 +346,13 @@ def sweep_thresholds(points_per_step, order):
     return tdc.thresholds(errors, bits), true, step
 
 
-def test_loop_sweep_places_every_threshold_within_a_quarter_step():
+def test_loop_sweep_places_every_threshold_within_a_quarter_of_the_expected_step():
     points = load_bench("loop").TDC_POINTS_PER_STEP
     for order in (np.arange, lambda n: np.arange(n)[::-1]):
         found, true, step = sweep_thresholds(points, order)
-        assert np.max(np.abs(found - true)) <= step / 4 + 0.2e-12
+        assert np.max(np.abs(found - true)) <= 8e-12 / 4 + 0.1e-12
     found, true, step = sweep_thresholds(1, np.arange)
-    assert np.max(np.abs(found - true)) > step / 4 + 0.2e-12
+    assert np.max(np.abs(found - true)) > 8e-12 / 4 + 0.1e-12
 
 
 # BEHAVIOURAL DIVIDER EDGES

@@ -8,4 +8,16 @@ The bench now runs that plain `op` first, in a deck of its own where each node n
 
 One more trap showed up on the way. With the divider's reset released at the operating point (the logic's `div_rst_n` is high from its first bus clock on), the TSPC stages have no defined DC state, and even the nodeset run fell back to source stepping for over 4 minutes. The line now starts low, as the logic's reset value, so the divider is held in reset at the operating point and leaves it a few ps later, before the tank swings.
 
-At ff the plain `op` itself is marginal. With line code 15 in band 20 it converged through source stepping in about 50 s, and with line code 14 source stepping failed and ngspice's transient op had not finished after 12 CPU minutes, so the ff run of this round has no result. At ss neither a larger `itl1` nor gmin stepping turned off kept the transient's operating point out of source stepping, and at ff nothing has been tried yet. One way out is to run `op` at a neighbouring code when it fails and use that solution as the nodeset.
+## Plain op at ff
+
+At ff the plain `op` itself failed. With line code 15 in band 20 it converged through source stepping in about 50 s, and with line code 14 source stepping failed and ngspice's transient op had not finished after 12 CPU minutes, so that ff run had no result.
+
+The cause was the tank's start imbalance. The plain `op` held every `.ic` node, the tank too, so outp and outn were forced 0.1 V apart across the coil's DC path, which drives tens of mA through the holding sources into a state the core never reaches. With the present DCO core at ff and line code 14 (scratch runs of the pilot's `op` deck), the deck with the tank held failed gmin and source stepping and was stopped in the transient op after 5 CPU minutes. The same deck with only the logic's lines held converged by source stepping in 60 s (7910 iterations), and the pilot's transient then reached its operating point from those node voltages in 12 iterations, with the tank's `.ic` in place.
+
+The plain `op` now holds the logic's lines alone and leaves the tank balanced (`held_nodes` in `yelka/loop.py` with the tank as its free nodes). The transient keeps the `.ic` on the tank, which still starts the oscillation.
+
+## Settling deck at a false operating point
+
+The settling deck reached its operating point by gmin stepping on a false solution. At ff (scratch run of the deck to 2 ps) the kit buffers of the reference and divider paths sat near mid-rail (ref_in and div at 0.84 V with their inputs at 0 V), the TDC's outputs at 0.89 V, and vddd drew 0.29 A through the package, which left it at 1.80 V. When the run started, the supply rang through the package inductor and the decap, and ref swung up to 2.9 V in the first 2 ns. The run recovered before the filter started, but the first divider and reference edges moved by several ps with the start phase, so a start error measured on them did not carry over from one lead to another.
+
+`.nodeset` lines at 0 V on ref_in, ref and div now start the solver from the true state. The operating point then converges by dynamic gmin stepping with vddd at 1.89 V and 9 nA drawn, and ref peaks at 1.95 V on its first edge.
