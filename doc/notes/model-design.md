@@ -35,17 +35,17 @@ The loop bench's settling run (behavioural DCO and divider fitted at the corner,
 
 The figure `model_error_pct` is the rms difference of the two e records, from the first logged cycle up to the later of the two cycles from which abs(e) <= 1 holds to the end of each record, divided by the transistor run's first e and given in percent. A missing or unreadable trace, a transistor run that starts inside the settled band or never settles, and a model record shorter than the transistor run's settling all fail.
 
-The loop bench does not print the figure yet. The two settling runs below were made outside signoff from the loop bench's own functions (`fit_dco`, `tdc_thresholds`, `settling_plan`, `run_until_settled`, `settling_result`), at tt from commit 363f386 and at ss from the loop bench as committed at a1c8bbd, with the divider delay from `divider.measure_delay` in place of the pilot run. Each was then compared by `model/agreement.py` of commit 27b2748, with the same calls that the loop bench would make.
+The loop bench does not print the figure yet. The three settling runs below were made outside signoff from the loop bench's own functions (`fit_dco`, `tdc_thresholds`, `settling_plan`, `run_until_settled`, `settling_result`), in place of the pilot run with the divider delay from `divider.measure_delay` at tt and ss and from the model bench's `divider_delay` at ff. The loop bench was that of commit 363f386 at tt, a1c8bbd at ss and 567d13b at ff, where it takes its thresholds at two points a step and sets the start from a measured skew. Each run was then compared by `model/agreement.py` of commit 27b2748, with the same calls that the loop bench would make.
 
-| Figure | tt | ss |
-|---|---|---|
-| Start error at the TDC ports, compare read first (ps) | 65.4 | 111.0 |
-| First e, transistor TDC and model | 11, 13 | 15, 17 |
-| Settled from, transistor TDC and model (us) | 1.97, 1.94 | 2.13, 1.77 |
-| model_error_pct | 10.6 | 9.5 |
-| CPU, settling run and model (s) | 1507, 6 | 1351, 6 |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Start error at the TDC ports, compare read first (ps) | 65.4 | 111.0 | 42.8 |
+| First e, transistor TDC and model | 11, 13 | 15, 17 | 9, 11 |
+| Settled from, transistor TDC and model (us) | 1.97, 1.94 | 2.13, 1.77 | 2.51, 1.94 |
+| model_error_pct | 10.6 | 9.5 | 11.6 |
+| CPU, settling run and model (s) | 1507, 6 | 1351, 6 | 1283, 7 |
 
-Most of the figure comes from the TDC. The thresholds of the loop bench's sweep at one point a step bunch (two pairs share a point at each corner), so the model skips a code that the transistor TDC reads, from e = 9 to 5 at tt and from 5 to 1 at ss, and at ss it counts as settled 36 cycles early. Set against the port errors of the whole tt run, the transistor TDC's codes fit the sweep's thresholds best with the port error taken 8.5 ps lower, which is why its first e is 11 where the model reads 13. The same fit places the compare that each logged line carries two reference edges before that line's edge, and no other choice is consistent with the codes of the first ten lines. The edges in the settling deck come from different buffers than in the tdc bench's deck, and the figure keeps this offset in, since no run measures it apart from the record being judged.
+Most of the figure comes from the TDC. At tt and ss the thresholds of the loop bench's sweep at one point a step bunch (two pairs share a point), so the model skips a code that the transistor TDC reads, from e = 9 to 5 at tt and from 5 to 1 at ss, and at ss it counts as settled 36 cycles early. At ff the thresholds were swept at two points a step, and the transistor run still read e = 3 now and then up to 2.5 us, 57 cycles after the model had settled. Set against the port errors of the whole tt run, the transistor TDC's codes fit the sweep's thresholds best with the port error taken 8.5 ps lower, which is why its first e is 11 where the model reads 13. The first e reads two lower than the model's at ss and ff as well. The same fit places the compare that each logged line carries two reference edges before that line's edge, and no other choice is consistent with the codes of the first ten lines. The edges in the settling deck come from different buffers than in the tdc bench's deck, and the figure keeps this offset in, since no run measures it apart from the record being judged.
 
 ## Model bench
 
