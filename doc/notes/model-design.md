@@ -45,7 +45,7 @@ The loop bench does not print the figure yet. The three settling runs below were
 | model_error_pct | 10.6 | 9.5 | 11.6 |
 | CPU, settling run and model (s) | 1507, 6 | 1351, 6 | 1283, 7 |
 
-Most of the figure comes from the TDC. At tt and ss the thresholds of the loop bench's sweep at one point a step bunch (two pairs share a point), so the model skips a code that the transistor TDC reads, from e = 9 to 5 at tt and from 5 to 1 at ss, and at ss it counts as settled 36 cycles early. At ff the thresholds were swept at two points a step, and the transistor run still read e = 3 now and then up to 2.5 us, 57 cycles after the model had settled. Set against the port errors of the whole tt run, the transistor TDC's codes fit the sweep's thresholds best with the port error taken 8.5 ps lower, which is why its first e is 11 where the model reads 13. The first e reads two lower than the model's at ss and ff as well. The same fit places the compare that each logged line carries two reference edges before that line's edge, and no other choice is consistent with the codes of the first ten lines. The edges in the settling deck come from different buffers than in the tdc bench's deck, and the figure keeps this offset in, since no run measures it apart from the record being judged.
+Most of the figure comes from the TDC. At tt and ss the thresholds of the loop bench's sweep at one point a step bunch (two pairs share a point), so the model skips a code that the transistor TDC reads, from e = 9 to 5 at tt and from 5 to 1 at ss, and at ss it counts as settled 36 cycles early. At ff the thresholds were swept at two points a step, and the transistor run still read e = 3 now and then up to 2.5 us, 57 cycles after the model had settled. Set against the port errors of the whole tt run, the transistor TDC's codes fit the sweep's thresholds best with the port error taken 8.5 ps lower, which is why its first e is 11 where the model reads 13. The first e reads two lower than the model's at ss and ff as well. Each logged line carries the compare of two reference edges before the edge on which it is logged, as the latency of two edges implies. Over the first 60 lines of each run, no pair of lines reads a lower e for a larger port error with that pairing at tt and ss (9 pairs at ff), against 17, 5 and 38 pairs if the line is paired with the edge just before its own. The edges in the settling deck come from different buffers than in the tdc bench's deck, and the figure keeps this offset in, since no run measures it apart from the record being judged.
 
 ## Model bench
 
