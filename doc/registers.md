@@ -45,8 +45,8 @@ The registers, the sequencer and the loop datapath are clocked by the rising edg
 | 0x1C | STATUS | RO | [31:0] | 0x0 | Status fields, below |
 | 0x20 | FINE_NOW | RO | [22:0] | 0x200000 | Filter output y, unsigned 7.16 |
 | 0x24 | CODE_NOW | RO | [12:0] | 0x1020 | [6:0] fine code on the lines, [12:8] coarse band |
-| 0x28 | KP_ACQ | RW | [15:0] | 16350 (0.25) | Acquisition proportional gain, unsigned 0.16 |
-| 0x2C | KI_ACQ | RW | [15:0] | 336 (0.0051) | Acquisition integral gain, unsigned 0.16 |
+| 0x28 | KP_ACQ | RW | [15:0] | 22282 (0.34) | Acquisition proportional gain, unsigned 0.16 |
+| 0x2C | KI_ACQ | RW | [15:0] | 524 (0.008) | Acquisition integral gain, unsigned 0.16 |
 | 0x30 | K_DESIGN | RW | [15:0] | 13107 (0.2) | Design value of G K, TDC steps a cycle per fine LSB, unsigned 0.16 |
 | 0x34 | COUNT_LSB | RW | [15:0] | 2560 (10.0) | Fine LSB per count of a 128-cycle window, unsigned 8.8 |
 | 0x38 | BAND_LSB | RW | [5:0] | 32 | Fine LSB that one coarse step stands for, used when the band steps |

@@ -26,3 +26,7 @@ These are reset values of the register block, which the model bench does not ove
 The band table that fits the dco bench's tt figures (3.443 GHz at band 0 fine 0, 2.813 GHz at band 31 with every line on, 35.9% least overlap) has a fine LSB of 514 kHz and a coarse step of 20.7 MHz at 3.2 GHz. A coarse step is then 40 fine LSB and a 128-cycle count is 12.2 LSB, where BAND_LSB resets to 32 and COUNT_LSB to 10.0. The presets from the count therefore fall about 20% short, which pull-in absorbs in the logic bench, but the values should follow the DCO.
 
 The register block now resets to the two-cycle design gains of the table. BAND_LSB and COUNT_LSB keep their resets of 32 and 10.0, because the sequencer testbench's behavioural DCO is built on them; a bench that knows its DCO writes them before enabling the sequencer.
+
+## Acquisition gains back at 0.34 and 0.008
+
+With KP_ACQ at 16350 and KI_ACQ at 336 the cocotb logic bench failed its case normalise_near_rails: G K read 0.221 against 0.200 at fine code 56 (`signoff sim signoff/yelka.toml logic`, commit 0b7eef6 and every commit after it up to 7f9facd). The bench passed at the commit before, with the old gains. The weaker pull-in leaves the code further from the lock point when NORMALISE starts, so K is measured on a part of the fine curve whose slope differs from the lock point's, which near a rail of a bank cut to 85% is over 10%. KP_ACQ and KI_ACQ reset again to 22282 (0.34) and 524 (0.008), 2.7 and 6.2 times the tracking gains, and the logic bench then passes with KP and KI at the linear design's 8175 and 84 (scratch copy of 7f9facd with only those two resets changed).
