@@ -29,4 +29,4 @@ The register block now resets to the two-cycle design gains of the table. BAND_L
 
 ## Acquisition gains back at 0.34 and 0.008
 
-With KP_ACQ at 16350 and KI_ACQ at 336 the cocotb logic bench failed its case normalise_near_rails: G K read 0.221 against 0.200 at fine code 56 (`signoff sim signoff/yelka.toml logic`, commit 0b7eef6 and every commit after it up to 7f9facd). The bench passed at the commit before, with the old gains. The weaker pull-in leaves the code further from the lock point when NORMALISE starts, so K is measured on a part of the fine curve whose slope differs from the lock point's, which near a rail of a bank cut to 85% is over 10%. KP_ACQ and KI_ACQ reset again to 22282 (0.34) and 524 (0.008), 2.7 and 6.2 times the tracking gains, and the logic bench then passes with KP and KI at the linear design's 8175 and 84 (scratch copy of 7f9facd with only those two resets changed).
+With KP_ACQ at 16350 and KI_ACQ at 336 the cocotb logic bench failed its case normalise_near_rails: G K read 0.221 against 0.200 at fine code 56 (`signoff sim signoff/yelka.toml logic`, commit 0b7eef6 and every commit after it up to 7f9facd). The bench passed at the commit before, with the old gains. The likely cause, not traced cycle by cycle, is that the weaker pull-in leaves the code further from the lock point when NORMALISE starts, so K is measured where the fine curve of a bank cut to 85% has another slope than at the lock point. KP_ACQ and KI_ACQ reset again to 22282 (0.34) and 524 (0.008), 2.7 and 6.2 times the tracking gains, and the logic bench then passes with KP and KI at the linear design's 8175 and 84 (scratch copy of 7f9facd with only those two resets changed).
