@@ -84,6 +84,17 @@ All figures are from the model, in runs of `signoff sim signoff/yelka.toml model
 
 Every row of the specification on the model is met at the three corners. The bench stays within the architecture's 5 CPU minutes only at ff. An earlier run at ff, with the TDC sweep at one point a step on a 10 ns period and the dither loads at 1.00 um, gave 1.21 and 1.22 MHz, 1.08 and 1.09 dB, 0.78 and 0.81 ps and 14.66 us in 409 s of CPU.
 
+The acquisition gains then went back to 22282 and 524 (see the note on the loop gains). Runs of the same bench at commit 44a579e, the three corners at once, gave the figures below, with every row still met.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Bandwidth, N = 31 and 32 (MHz) | 1.08, 1.14 | 1.20, 1.28 | 1.29, 1.45 |
+| Peaking, N = 31 and 32 (dB) | 1.19, 1.14 | 1.09, 1.05 | 1.04, 0.96 |
+| Jitter, N = 31 and 32 (ps, estimate) | 0.81, 0.85 | 0.90, 0.94 | 0.72, 0.72 |
+| Slowest cold start (us) | 13.74 | 13.13 | 16.92 |
+| CPU (s) | 356 | 354 | 372 |
+
+
 Earlier runs at tt, while the pn bench still gave -81.2 dBc/Hz, never held lock with dither on, and the bench then printed no bandwidth or jitter. The runs below were made at tt outside signoff with the DCO noise set to the design estimate (-112 dBc/Hz, 1 MHz corner) and the TDC of that time, whose loop-bench thresholds bunched as the note on TDC thresholds describes.
 
 | Figure, N = 31 and 32 | Reset gains (KP 0.170, KI 0.0020) | KP 0.1247, KI 0.00128 |
