@@ -16,6 +16,6 @@ The first ff settling run with the fixed 75 ps read e = 5 on its first filtered 
 
 The first version read the divider's port edge directly. In the tt run at commit 1c19263 that edge arrived 134 ps after its ideal time from the phase, against 143 to 145 ps for every other edge of the skew run and the settling run, so the start fell 10 ps short (53.8 ps, 5.5 steps of 9.86 ps). The behavioural divider's edge comes from a B source, whose timing rests on the step control of the buffer behind it. The skew is now taken from the ideal edge (`phase_edges` in `yelka/loop.py`) plus the median buffer delay of the skew run. Over the whole settling runs the buffer delay varied by 0.9 ps rms at tt and 1.2 ps rms at ff, with at most 5 ps from the median.
 
-Read again with the median, the skew runs of the 1c19263 runs give 79.2 ps at tt (88.4 before), 58.3 ps at ff (unchanged) and 109.4 ps at ss (109.9 before).
+Read again with the median, the skew runs of the 1c19263 runs give 79.2 ps at tt (88.4 before), 58.3 ps at ff (unchanged) and 109.4 ps at ss (109.9 before). The tt run at commit 6cd006b then started with 62.6 ps on that edge (6.35 steps), and the ss run of 1c19263 had 83.4 ps (6.51 steps of 12.80 ps).
 
 The first e of these runs (9 at ff and ss, 7 at tt, against 13 planned) is lower than the start error at the ports gives, for the reason in the note on the TDC's offset in the settling deck.
