@@ -12,3 +12,15 @@ The behavioural divider edge comes from a B source, which sets no breakpoint. It
 ## Codes reversing at ff
 
 With the TDC's dither stage and its longer clear pulse in place, the threshold sweep of the ff run at trtol 7 read a ones count of 1, 0, 0, 1, 1, 1, 2, 6, 8, 4, 8, 13, 9, 10, 13 over errors from -79 to +32 ps, and the bench stopped because threshold 0 lay outside the sweep. The TDC bench had met the same effect and runs its sweep at trtol 1 with bypass. The loop bench now runs both its threshold sweep and the settling run with those options (`xtrtol=1` for the XSPICE part), so the model still sees the TDC as the settling run does. The sweep at ff then gave 17 thresholds from -57.6 to +65.0 ps and a 7.66 ps step, at 132 CPU s against about 50 s before. The tt and ss runs of this round were made before the change, at trtol 7.
+
+## Thresholds for the model
+
+The model bench takes its TDC thresholds from the loop bench's sweep. At trtol 1 and one point a step the ff sweep of the loop bench as at commit 86ca75e read no reversal, but two neighbouring thresholds could fall between the same two sweep points, and the code next to zero error read 14.2 ps wide against a 8.1 ps mean step. The sweep now takes the TDC bench's two points a step, which places each threshold within a quarter of the expected step (2 ps at ff, 2.5 ps at tt, 3.75 ps at ss). In the runs of commit 1c19263 every code was read and none reversed, and the code widths were:
+
+| Corner | Mean step (ps) | Narrowest code (ps) | Widest code (ps) | Thresholds (ps) |
+|---|---|---|---|---|
+| tt | 9.86 | 4.8 | 15.3 | -78.6 to +79.1 |
+| ss | 12.80 | 7.0 | 16.5 | -102.6 to +102.3 |
+| ff | 7.82 | 4.0 | 12.1 | -62.7 to +62.4 |
+
+The widths keep the pitch of the sweep, so a width is known to within one sweep interval. The sweep now costs about twice the one-point sweep, in the model bench too.
