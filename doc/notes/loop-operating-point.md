@@ -12,7 +12,7 @@ One more trap showed up on the way. With the divider's reset released at the ope
 
 At ff the plain `op` itself failed. With line code 15 in band 20 it converged through source stepping in about 50 s, and with line code 14 source stepping failed and ngspice's transient op had not finished after 12 CPU minutes, so that ff run had no result.
 
-The cause was the tank's start imbalance. The plain `op` held every `.ic` node, the tank too, so outp and outn were forced 0.1 V apart across the coil's DC path, which drives tens of mA through the holding sources into a state the core never reaches. With the present DCO core at ff and line code 14 (scratch runs of the pilot's `op` deck), the deck with the tank held failed gmin and source stepping and was stopped in the transient op after 5 CPU minutes. The same deck with only the logic's lines held converged by source stepping in 60 s (7910 iterations), and the pilot's transient then reached its operating point from those node voltages in 12 iterations, with the tank's `.ic` in place.
+The cause was the tank's start imbalance. The plain `op` held every `.ic` node, the tank too, so outp and outn were forced 0.1 V apart across the coil's DC path, so about 30 mA flowed through the coil's 3 Ohm and the holding sources, a state the core never reaches. With the present DCO core at ff and line code 14 (scratch runs of the pilot's `op` deck), the deck with the tank held failed gmin and source stepping and was stopped in the transient op after 5 CPU minutes. The same deck with only the logic's lines held converged by source stepping in 60 s (7910 iterations), and the pilot's transient then reached its operating point from those node voltages in 12 iterations, with the tank's `.ic` in place.
 
 The plain `op` now holds the logic's lines alone and leaves the tank balanced (`held_nodes` in `yelka/loop.py` with the tank as its free nodes). The transient keeps the `.ic` on the tank, which still starts the oscillation.
 

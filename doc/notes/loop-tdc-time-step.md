@@ -15,7 +15,7 @@ With the TDC's dither stage and its longer clear pulse in place, the threshold s
 
 ## Thresholds for the model
 
-The model bench takes its TDC thresholds from the loop bench's sweep. At trtol 1 and one point a step the ff sweep of the loop bench as at commit 86ca75e read no reversal, but two neighbouring thresholds could fall between the same two sweep points, and the code next to zero error read 14.2 ps wide against a 8.1 ps mean step. The sweep now takes the TDC bench's two points a step, which places each threshold within a quarter of the expected step (2 ps at ff, 2.5 ps at tt, 3.75 ps at ss). In the runs of commit 1c19263 every code was read and none reversed, and the code widths were:
+The model bench takes its TDC thresholds from the loop bench's sweep. At trtol 1 and one point a step the ff sweep of the loop bench as at commit 86ca75e read no reversal, but two neighbouring thresholds could fall between the same two sweep points, and the code next to zero error read 14.2 ps wide against an 8.1 ps mean step. The sweep now takes the TDC bench's two points a step, which places each threshold within a quarter of the expected step (2 ps at ff, 2.5 ps at tt, 3.75 ps at ss). In the runs of commit 1c19263 every code was read and none reversed, and the code widths were:
 
 | Corner | Mean step (ps) | Narrowest code (ps) | Widest code (ps) | Thresholds (ps) |
 |---|---|---|---|---|
