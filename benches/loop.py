@@ -53,7 +53,7 @@ SKEW_RUN = 1.5e-9  # past that edge's conversion
 SETTLE_MAX_STEP = 50e-12  # the TDC misreads its edges at 200 ps and default tolerances
 # At trtol 7 the TDC's thresholds move from cycle to cycle and its codes reverse
 # at ff, so the settling run and the threshold sweep both use the TDC bench's trtol 1.
-# KLU halves the factor time of these decks and changes no reading.
+# KLU cuts the factor time of these decks by about 40%.
 SETTLE_OPTIONS = "method=trap trtol=1 bypass=1 klu"
 STOP_MET = "condition met: stop"  # ngspice's words when the settled line ends the run
 INTERRUPTED = "tran simulation interrupted"
