@@ -42,7 +42,7 @@ Every run prints its CPU seconds, and the bench prints their sum as `cpu_s`. The
 | Settling run | 288, 286 and 256 reference cycles | 1015 | 1085 | 1011 |
 | Whole bench | | 2092 | 2152 | 2160 |
 
-The tt run at commit 6cd006b, with the start skew from the divider's ideal edges, took 2322 s: 265 for the short runs, 179 for the pilot, 754 for the ten transistor cycles and 1124 for a settling run of 248 cycles. Its ten-cycle deck was the same as at 1c19263 and took 14% more CPU, which is the spread that the load on the machine gives.
+The tt run at commit 6cd006b, with the start skew from the divider's ideal edges, took 2322 s: 265 for the short runs, 179 for the pilot, 754 for the ten transistor cycles and 1124 for a settling run of 248 cycles. Its ten-cycle deck was the same as at 1c19263 and took 14% more CPU, which is the spread that the load on the machine gives. The ss run at 6cd006b took 2210 s (245, 182, 678 and 1106 for a settling run of 288 cycles). At ff the skew, and so every deck, is the same at both commits.
 
 The settling run costs 3.5 s a cycle at tt, 3.8 s at ss and 3.9 s at ff (trtol 1, bypass and KLU), and the transistor TDC takes nearly all of it. A scratch run of the ff settling deck spent 5.4 s a cycle over 12.5 cycles with 513 time points and 1980 iterations a cycle, and 0.12 s a cycle with the TDC replaced by fixed q lines. In a steady cycle about 150 time points fall in the first nanosecond after the reference edge (the race through the 17 stages) and about 130 around the falling edge (retiming, clear and the lines' return), and the rest are spread over the idle time. A 200 ps step limit in place of 50 ps cut the time points by 3% and no CPU, because the idle steps stay near 70 ps at trtol 1 whatever the limit. So the settling run whose behavioural DCO and divider take fine steps only near their edges saves little here: the TDC's own edges cost the time. KLU cut the factor time of this deck from 11.2 to 6.8 s over the same 12.5 cycles, about 5% of the run.
 
