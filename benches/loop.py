@@ -13,6 +13,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from model import agreement, cosim  # noqa: E402
 from model import loop as model  # noqa: E402
 from model import step as model_step  # noqa: E402
 from yelka import dco, divider, spice, tdc, wave  # noqa: E402
@@ -332,6 +333,8 @@ def settling_plan(corner, fit, loop, thresholds, delay, runs=None):
         "cycles": cycles,
         "predicted_us": (first / F_REF * 1e6) if first is not None else float("nan"),
         "skew": skew,
+        "start": {"fit": fit, "thresholds": thresholds, "delay": delay, "preset": preset_fine / 65536.0,
+                  "kp": loop.kp, "ki": loop.ki},
     }
 
 
@@ -340,7 +343,20 @@ def settling_result(corner, plan, run):
     settled_at = measure.settle_time(trace["e"], trace["time"], hold=LOCK_HOLD)
     if settled_at is None and trace["e"].size < plan["cycles"]:
         raise BenchError("settling run ended after %d of %d cycles without settling" % (trace["e"].size, plan["cycles"]))
+
+    # MODEL AGREEMENT
+    # The edge-by-edge model starts from the error that the TDC ports saw on the
+    # compare which the filter read first.
+    data = run.data("settle")
+    start = plan["start"]
+    error = agreement.port_error(data["time"], data["v(ref)"], data["v(div)"], corner["vdd"], trace["time"][0],
+                                 LOGIC_LATENCY)
+    edge_model = agreement.compare(corner["dir"] / "settle_trace.txt", start["fit"], SEARCH_BANDS,
+                                   start["thresholds"], start["delay"], start["preset"], start["kp"], start["ki"],
+                                   error, corner["dir"] / "agreement")
     return {
+        "start_error_ps": error * 1e12,
+        **edge_model,
         "settle_us": settled_at * 1e6 if settled_at is not None else float("nan"),
         "settled": settled_at is not None,
         "cycles": int(trace["e"].size),
@@ -642,6 +658,7 @@ def main():
     figures = []
     locked = False
     status = 0
+    model_cpu = 0.0
     try:
         figures.append(("mosfets", measure.mosfet_count(count_deck(corner))))
 
@@ -709,10 +726,16 @@ def main():
                 ("time_reversals_behavioural", len(settle_run.reversals)),
                 ("time_reversal_max_ps_behavioural", max(settle_run.reversals, default=0.0) * 1e12),
                 ("time_reversals_transistor", len(ten_run.reversals)),
+                ("start_error_ps_behavioural", settle["start_error_ps"]),
+                ("settle_us_edge_model", settle["settle_us_edge_model"]),
+                ("initial_e_edge_model", settle["initial_e_edge_model"]),
+                ("model_error_pct", settle["model_error_pct"]),
+                ("cpu_s_edge_model", settle["cpu_s_edge_model"]),
             ]
+            model_cpu = settle["cpu_s_edge_model"]
             locked = settle["settled"] and ten["counts_ok"] and ten["correction_ok"]
     except (BenchError, spice.SimulationError, measure.LoopError, tdc.MeasurementError,
-            wave.MeasurementError, dco.CodeError, divider.MeasurementError, ValueError) as error:
+            wave.MeasurementError, dco.CodeError, divider.MeasurementError, cosim.CosimError, ValueError) as error:
         print("loop bench: %s" % error, file=sys.stderr)
         locked = False
         status = 1
@@ -720,7 +743,7 @@ def main():
     for name, value in figures:
         print("%s = %s" % (name, show(value)))
     print("locked = %d" % int(locked))
-    print("cpu_s = %.1f" % sum(run.cpu_s for run in runs))
+    print("cpu_s = %.1f" % (sum(run.cpu_s for run in runs) + model_cpu))
     return status
 
 
