@@ -117,7 +117,7 @@ name the model.
      - In lock the undithered TDC is a bang-bang detector, so a 1.1 MHz design runs at 3 to 8 MHz
      - high
      - Subtractive dither of d/8 of a step from a 15-bit LFSR on TDC ports d0 to d2, subtracted in the logic
-     - model bench: bw_mhz and peaking_db in lock with noise and dither on, beside bw_mhz_nodither (9.7 to 10.4 MHz
+     - model bench: bw_mhz and peaking_db in lock with noise and dither on, beside bw_mhz_nodither (8.0 to 8.7 MHz
        at tt). tdc bench: dither_ratio (rows tdc_dither and tdc_dither_mismatch). RTL testbench tb_dither: mean
        error unbiased at every phase
    * - R13
@@ -136,7 +136,8 @@ name the model.
      - The ten transistor cycles showed a third (ss) and a quarter (ff) of the predicted correction
      - high
      - Preset from a pilot run of the whole loop deck at the same step, reference after the tank has settled
-     - loop bench: locked at tt and ss. ff is still open (listed in signoff/pending)
+     - loop bench: locked at tt, ss and ff, with the plain op leaving the tank balanced and the start skew measured
+       at each corner
    * - R16
      - The settling run started 3 half steps off, so only the proportional path acted
      - medium
@@ -170,8 +171,10 @@ name the model.
      - CI took 279 CPU minutes, over 140 minutes on a 2-core machine
      - high
      - 180 CPU minutes for the whole CI, with a budget per bench
-     - Every bench prints cpu_s and CI prints the sum and the longest. The tdc and loop benches are still over
-       their budgets (listed in signoff/pending)
+     - Every bench prints cpu_s, signoff's run folder gives the sum and the longest, and CI prints the CPU of
+       every process it waited for, samples and faults included. The whole CI is still over 180 CPU minutes, and
+       the tdc, loop, model, spur, dco and div benches over their budgets (ci_time and the rows by bench in
+       signoff/pending)
    * - R22
      - The clkbuf dropped pulses above 3.2 GHz at ss, -40 C, 1.71 V
      - medium
@@ -182,7 +185,8 @@ name the model.
      - high
      - Dither step within 0.9 to 1.1 of an eighth of the mean vernier step, at every corner and sample
      - tdc bench: dither_ratio at tt, ss and ff and in the mismatch samples (rows tdc_dither and
-       tdc_dither_mismatch). Model: bandwidth with the measured dither step
+       tdc_dither_mismatch). Model: bandwidth with the measured dither step. Not met in one ff sample (1.117,
+       listed in signoff/pending)
    * - R24
      - Pull-in on end codes takes 5.4 us from a 4 ns start phase, so cold starts exceed 20 us
      - high
@@ -200,7 +204,8 @@ name the model.
      - The CPU table summed to 181 minutes and a spur bench with the divider would cost 50 to 75 minutes a corner
      - high
      - Table rebuilt from measured costs, spur bench without the divider
-     - spur bench (DCO, TDC and retiming flops, div from a kit-buffered source): 206 to 277 CPU s a corner
+     - spur bench (DCO, TDC and retiming flops, div from a kit-buffered source): 405 to 445 CPU s a corner with
+       other simulations on the machine, against 300 (spur_cpu in signoff/pending)
    * - C1
      - In lock the TDC acts as a bang-bang detector, so the bandwidth is several times its design
      - high

@@ -3,12 +3,14 @@
 YELKA is an all-digital PLL on SKY130 at 1.8 V. It multiplies a 100 MHz reference by N = 31 or 32 to clock
 the command and strobe timing of an LPDDR-class DRAM PHY at 3.1 and 3.2 GHz. Its LC DCO has an NMOS tail with
 resonant-inductive degeneration (RID): a source coil resonates with the tail's gate-source capacitance at twice
-the carrier, so tail noise stays out of the phase noise. A vernier TDC measures the reference-to-divider time,
-and a PI filter in the logic turns that error into the DCO's fine code through a first-order sigma-delta.
+the carrier, so tail noise stays out of the phase noise. A vernier TDC with a subtractive dither measures the
+reference-to-divider time, and the logic calibrates the loop from cold start (band search, pull-in, gain
+normalisation) and then tracks with a PI filter that drives the DCO's fine code through a first-order sigma-delta.
 
 ```
 ref ──► refbuf ─┬─────────────────────────────► tdc ──q[16:0]──► pll_ctrl (SV, clocked by ref)
-                │                                ▲ div            │ coarse[4:0] fine[63:0] p s trim
+                │                    d[2:0] ──►  ▲ div            │ coarse[4:0] fine[63:0] p s trim
+                │                                │                │ dither[2:0] div_rst_n
                 │                                │                ▼
                 │   bias ──► dco_core + coil_tank + coil_rid ──► clkbuf ──► clk_out (PHY spine)
                 │                                                  └──► divider ──► div ──► pll_ctrl
@@ -16,39 +18,60 @@ ref ──► refbuf ─┬─────────────────�
 
 ## Results
 
-Every figure below comes from the transistor schematics with estimated wire loads (no layout is drawn yet), in
-one run of `signoff run signoff/yelka.toml` on a clean clone of commit 482d5d7, the run that `.ci/run` makes. The
-loop figures come from the loop bench's two runs, named in the table. Limits are the specification's.
+The rows below are every row of the specification and every row of the project's own configuration, at tt, ss
+and ff. They come from one bench at a time, each run with `signoff sim signoff/yelka.toml BENCH --corner C` on
+the commit that its run names, so they are not one `signoff run`. The transistor figures come from the
+schematics with estimated wire loads (no layout is drawn yet), the model figures from the edge-by-edge model
+around the RTL with blocks measured at the same corner, and the noise figures are estimates. Limits are the
+specification's unless the row is marked as the project's.
 
-| Figure | Bench and run | tt | ss | ff | Limit | Status |
-|---|---|---|---|---|---|---|
-| Lowest frequency, band 31 with every fine line on (GHz) | dco | 2.813 | 2.607 | 3.015 | at most 3.08 | met |
-| Highest frequency, band 0 fine 0 (GHz) | dco | 3.443 | 3.295 | 3.597 | at least 3.22 | met |
-| Least overlap of adjacent bands (%) | dco, all 31 pairs | 35.9 | 38.3 | 33.1 | at least 20 | met |
-| Fine LSB, largest band mean (kHz) | dco | 628 | 682 | 575 | 650 (architecture) | over at ss |
-| Amplitude, a side, band 0 (V) | dco | 0.61 | 0.56 | 0.64 | 0.9 at ff (architecture) | met |
-| Peak voltage across any two terminals (V) | dco, bands 0 and 31 | 2.44 | 2.30 | 2.55 | 1.95 (architecture) | not met, drain-bulk of the pair |
-| Wrong divider periods, N = 8, 31 and 32 at the top frequency | div | 0 | 0 | 0 | 0 | met |
-| Wrong periods at 1.05 times the top frequency | div, kit-buffered clock | 0 | 0 | 0 | 0 (architecture) | met |
-| Divider delay, clk to div (ps) | div | 446 | 569 | 354 | | |
-| TDC step, mean of 16 (ps) | tdc | 9.60 | 12.70 | 7.74 | at most 18 | met |
-| TDC step, largest (ps) | tdc | 12.53 | 15.21 | 8.20 | | |
-| Middle threshold from zero error (ps) | tdc | 1.25 | 1.90 | 1.04 | half a step (architecture) | met at the corners; not in mismatch samples (up to 18.7) |
-| Missing codes over +-8 steps | tdc | 0 | 0 | 0 | 0 | met |
-| Missing codes with mismatch, 10 samples each | tdc samples | 0 | | 0 | 0 | met |
-| Inputs beyond the range that miss the end code | tdc, a whole period each way and a missing edge | 0 | 0 | 0 | 0 | met |
-| Locked: settling run settles and ten transistor cycles hold N and correct | loop | 1 | 0 | 0 | at least 1 (tt); at every corner | met at tt; not at ss and ff |
-| Settling run, behavioural DCO and divider around the transistor TDC and the RTL, settled after (us) | loop, settling run | 0.06 from e = 3 | 0.20 from e = 9 | 0.13 from e = 1 | | settles at every corner |
-| Ten transistor cycles: every cycle holds exactly 32 DCO cycles | loop, transistor run | yes | yes | yes | | met |
-| Ten transistor cycles: drift change of t_ref - t_div after the code moves, measured against predicted (ps a cycle) | loop, transistor run | -3.31 / -2.64 | -0.88 / -2.70 | -0.56 / -2.46 | at least half the prediction, same sign | met at tt only |
-| MOSFETs in the whole transistor loop | loop | 1562 | | | | |
-| Loop gains designed for 1.1 MHz, four cycles of latency (Kp, Ki) | loop, model | 0.127, 0.00117 | 0.102, 0.00095 | 0.158, 0.00146 | | peaking 1.25 dB (model) |
+| Row | Figure | tt | ss | ff | Limit | Run | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| band_low | dco.fmin_ghz | 2.814 | 2.606 | 3.015 | at most 3.08 | A | schematic | met |
+| band_high | dco.fmax_ghz | 3.451 | 3.304 | 3.600 | at least 3.22 | A | schematic | met |
+| band_overlap | dco.overlap_pct | 35.5 | 37.0 | 33.0 | at least 20 | A | schematic | met |
+| dco_startup, dco_startup_slow_cold (project) | dco.startup_ns | 0 | 0 (slow-cold 0) | 0 | at most 500 | A | schematic | met |
+| bias_start_op, bias_start_op_slow_cold (project) | dco.bias_start_op_ns | 0 | 0 (slow-cold 0) | 0 | at most 500 | A | schematic | met |
+| dco_device_voltage (project) | dco.device_v_max | 1.819 | 1.725 | 1.911 | at most 1.95 | A | schematic | met |
+| divider_top | div.count_errors | 0 | 0 | 0 | 0 | B | schematic | met |
+| divider_top_cold (project, ss at -40 C) | div.count_errors | | 0 | | 0 | B | schematic | met |
+| phase_noise | pn.pn_1mhz_dbc | -110.4 | -114.4 | -106.6 | at most -106 | A | schematic, estimate | met |
+| rid_gain (stretch) | pn.rid_gain_db | 2.50 | 2.30 | 2.51 | at least 4 | A | schematic, estimate | not met, gates nothing |
+| tdc_step | tdc.step_ps | 9.917 | 13.032 | 7.837 | at most 18 | C | schematic | met |
+| tdc_missing | tdc.missing_codes | 0 | 0 | 0 | 0 | C | schematic | met |
+| tdc_missing_mismatch | tdc.missing_codes, 10 samples | 1 (sample 5) | | 1 (sample 6) | 0 | C | schematic | not met, pending |
+| tdc_saturation | tdc.saturation_errors | 0 | 0 | 0 | 0 | C | schematic | met |
+| tdc_dither (project) | tdc.dither_ratio | 1.023 | 0.993 | 0.992 | 0.9 to 1.1 | C | schematic | met |
+| tdc_dither_mismatch (project) | tdc.dither_ratio, 10 samples | 0.938 to 1.067 | | 0.919 to 1.117 | 0.9 to 1.1 | C | schematic | not met in ff sample 7, pending |
+| jitter | model.jitter_ps, N = 31 and 32 | 0.81, 0.85 | 0.90, 0.94 | 0.72, 0.72 | at most 2 at ss | D | model, estimate | met |
+| bandwidth | model.bw_mhz, N = 31 and 32 | 1.08, 1.14 | 1.20, 1.28 | 1.29, 1.45 | 0.8 to 1.5 | D | model | met |
+| peaking | model.peaking_db, N = 31 and 32 | 1.19, 1.14 | 1.09, 1.05 | 1.04, 0.96 | at most 1.5 | D | model | met |
+| lock_time | model.lock_us, slowest cold start | 13.74 | 13.13 | 16.92 | at most 20 | D | model | met |
+| ref_spur | spur.ref_spur_dbc | -72.75 | -72.83 | -73.70 | at most -40 | E | schematic | met |
+| power | power.total_mw | 21.75 | | | at most 50 at tt | E | schematic | met |
+| lock_typical, lock | loop.locked | 1 | 1 | 1 | at least 1 | F | schematic and RTL | met |
+| model_agreement | loop.model_error_pct | 12.7 | 12.1 | 12.8 | at most 20 | F | model against schematic | met |
+| logic_bench | logic.failures | 0 | | | 0 | G | RTL around the model | met |
+| logic_reset | logic.reset_unknowns | 0 | | | 0 | G | RTL | met |
+| flow_routing, flow_setup, flow_hold | flow.* | | | | | | | not built, pending |
 
-Phase noise, reference spur, power, jitter, bandwidth, peaking and lock time are not measured yet: their benches
-and the model bench are not built, and `signoff/pending` lists them with every other open item. The whole
-transistor loop was run once at tt with `make loop` and did not settle in the 44 cycles it ran before a time-out
-(`doc/runs/loop-full-tt.md`). The tuning curves of all three corners are in `doc/plots/tuning.png`, made by
-`python3 -m yelka.plots tuning` from the dco bench's band tables.
+The runs:
+
+- A: dco and pn benches at commit 4c082e6, one corner at a time (`--corner tt`, `ss`, `ff`; the dco run at ss
+  also runs slow-cold, ss devices at -40 C and 1.71 V). dco_core has changed only in its comments since.
+- B: div bench at commit 9940d20 (`--corner tt`, `ss`, `ff`; each also runs the corner at -40 C).
+- C: tdc bench at commit 7f9facd with `--corner tt,ff --samples 10`, and at commit c8b40c2 with `--corner ss
+  --samples 0` (tdc bench of a1c8bbd, cell of c8b40c2 in both).
+- D: model bench at commit 44a579e, one corner at a time.
+- E: spur bench at tt, ss and ff and power bench at tt, at commit 89115a1. Their cells equal this commit's except
+  the TDC's dither loads (1.00 against 1.03 um), whose dither inputs these benches tie low.
+- F: loop bench, the three corners at commit 55a7655. Its settling runs settled after 1.84, 2.24 and 2.33 us at tt, ss and ff, from at least 6 TDC steps and 2 fine LSB off, and its ten transistor cycles held 32 DCO cycles a reference cycle with a correction of the right sign (drift change -3.50, -3.15 and -1.93 ps a cycle against -3.91, -3.54 and -2.56 predicted).
+- G: logic bench (`signoff sim signoff/yelka.toml logic`) at commit 44a579e.
+
+Every figure that misses, and every part not built yet, stands in `signoff/pending` with its reason, which CI
+prints. The tuning curves of the three corners are in `doc/plots/tuning.png` (`python3 -m yelka.plots tuning`
+from the dco bench's band tables), the phase noise by source in `doc/plots/phase_noise.png` and the first
+transistor lock transient in `doc/plots/lock_transistor_tt.png`.
 
 ## Blocks
 
@@ -57,33 +80,34 @@ device. The levels in `levels/` (`dco`, `pll_analog`, `pll_top`) only connect bl
 
 | Block | File | Design | MOSFETs |
 |---|---|---|---|
-| DCO core | `cells/dco_core.spice` | NMOS cross-coupled pair, 120/0.3 um tail mirrored 40 times from ib_dco, 5-bit coarse bank of unit MIM cells, 64-unit thermometer fine bank | 119 |
+| DCO core | `cells/dco_core.spice` | NMOS cross-coupled pair, 120/0.3 um tail mirrored 40 times from ib_dco with 40 ohm degeneration bypassed at twice the carrier, 5 kHz tail gate filter with a start-up bypass timed from vbias, 5-bit coarse bank of unit MIM cells, 64-unit thermometer fine bank | 131 |
 | Tank coil | `cells/coil_tank.spice` | pi model, 2 nH differential with centre tap, Q = 11 at 25 C | none |
-| RID coil | `cells/coil_rid.spice` | pi model, 3.24 nH and 10.1 ohm, resonates with the tail's Cgs + Csb at 6.3 GHz | none |
+| RID coil | `cells/coil_rid.spice` | pi model, 3.24 nH and 10.1 ohm at the tail's source | none |
 | Bias | `cells/bias.spice` | beta multiplier on res_high_po with start-up, ib_dco 100 uA with a 2-bit trim, ib_buf 50 uA | 30 |
-| Clock buffer | `cells/clkbuf.spice` | AC-coupled CML stage, CML-to-CMOS with duty-cycle correction, spine driver, divider tap | 25 |
-| Divider | `cells/divider.spice` | TSPC 2/3 prescaler, 5-bit program and 3-bit swallow counters, N = 2P + S | 393 |
-| TDC | `cells/tdc.spice` | edge capture, two 8-stage vernier half-lines, 17 NOR-latch arbiters, retiming on the falling reference edge | 665 |
-| Logic | `rtl/pll_ctrl.sv` | TDC error e = 2q - 17, PI filter with G inside the increments, first-order sigma-delta, thermometer decoder, Gray counter on div, APB3 registers | synthesised |
+| Clock buffer | `cells/clkbuf.spice` | AC-coupled CML stage, CML-to-CMOS with duty-cycle correction, split-gate spine driver, divider tap | 30 |
+| Divider | `cells/divider.spice` | TSPC 2/3 prescaler, 5-bit program and 3-bit swallow counters, N = 2P + S, reset line from the logic | 393 |
+| TDC | `cells/tdc.spice` | edge capture latches, two 8-stage vernier half-lines, 17 NOR-latch arbiters, dither stage of d/8 of a step on the reference path, retiming on the falling reference edge | 721 |
+| Logic | `rtl/pll_ctrl.sv` and the files beside it | sequencer (band search at N = 8 with the nearer-band count, pull-in with the rail rule, normalisation, track, lock detector, CAL_FAIL with its cause), TDC error with the dither subtracted, PI filter with two cycles from compare to the fine lines, first-order sigma-delta, thermometer decoder, 15-bit LFSR dither, Gray counter on div, APB3 registers | synthesised |
 
 The design notes in `doc/notes/` give each block's sizing, its results and the failures met on the way. The
-registers are in `doc/registers.md` and the review findings, with the test that covers each, in
-`doc/design_review.rst`. The loop model is in `model/` and the measurements that the benches use, with their
-tests, in `yelka/`.
+planted faults are described in `doc/notes/faults.md`. The registers are in `doc/registers.md` and the review
+findings, with the test or run that covers each, in `doc/design_review.rst`. The loop model is in `model/`, and
+the measurements that the benches use, with their tests, in `yelka/`.
 
 ## Using it
 
 ```
+make test              # pytest, then signoff run on each configuration in signoff/ and the CPU it took
+make cocotb            # the logic bench: the RTL around the model in cocotb and Icarus
 make loop CORNER=tt    # the whole transistor loop from preset codes, outside CI
-make test              # pytest, then signoff run on each configuration in signoff/
 ```
 
-Both install the Python packages they need (`requirements.txt`). `make dco`, `make div` and `make tdc` run one
+Each installs the Python packages it needs (`requirements.txt`). `make dco`, `make div` and `make tdc` run one
 block bench at `CORNER=tt|ss|ff`, and `make loop-ci` runs the two loop runs that CI uses. `make budget`,
-`make cocotb`, `make layout` and `make datasheet` are not built yet and fail with that message.
+`make layout` and `make datasheet` are not built yet and fail with that message.
 
 The project needs these tools on the machine: ngspice 45 (with XSPICE and the Icarus d_cosim bridge), Icarus
-Verilog, Yosys, the sky130A PDK under `$PDK_ROOT`, Python 3.11 with numpy, scipy, pytest and matplotlib, and
-`signoff`, the sign-off command. `signoff run signoff/yelka.toml` judges every row of the specification at the
-typical, slow and fast corners; its last line is the verdict, and only SIGNOFF PASS is signed off. Until then
-the open items stand in `signoff/pending`, which CI prints.
+Verilog, Yosys, the sky130A PDK under `$PDK_ROOT`, Python 3.11 with numpy, scipy, pytest, matplotlib and cocotb,
+and `signoff`, the sign-off command. `signoff run signoff/yelka.toml` judges every row of the specification at
+the typical, slow and fast corners, the mismatch samples and the planted faults. Its last line is the verdict,
+and only SIGNOFF PASS is signed off. Until then the open items stand in `signoff/pending`.
