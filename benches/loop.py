@@ -346,17 +346,20 @@ def settling_result(corner, plan, run):
 
     # MODEL AGREEMENT
     # The edge-by-edge model starts from the error that the TDC ports saw on the
-    # compare which the filter read first.
-    data = run.data("settle")
-    start = plan["start"]
-    error = agreement.port_error(data["time"], data["v(ref)"], data["v(div)"], corner["vdd"], trace["time"][0],
-                                 LOGIC_LATENCY)
-    edge_model = agreement.compare(corner["dir"] / "settle_trace.txt", start["fit"], SEARCH_BANDS,
-                                   start["thresholds"], start["delay"], start["preset"], start["kp"], start["ki"],
-                                   error, corner["dir"] / "agreement")
+    # compare which the filter read first. A run that did not settle has no step
+    # response to compare, so it prints locked = 0 and no model_error_pct.
+    edge_model = {}
+    if settled_at is not None:
+        data = run.data("settle")
+        start = plan["start"]
+        error = agreement.port_error(data["time"], data["v(ref)"], data["v(div)"], corner["vdd"],
+                                     trace["time"][0], LOGIC_LATENCY)
+        edge_model = agreement.compare(corner["dir"] / "settle_trace.txt", start["fit"], SEARCH_BANDS,
+                                       start["thresholds"], start["delay"], start["preset"], start["kp"],
+                                       start["ki"], error, corner["dir"] / "agreement")
+        edge_model["start_error_ps"] = error * 1e12
     return {
-        "start_error_ps": error * 1e12,
-        **edge_model,
+        "edge_model": edge_model,
         "settle_us": settled_at * 1e6 if settled_at is not None else float("nan"),
         "settled": settled_at is not None,
         "cycles": int(trace["e"].size),
@@ -726,13 +729,17 @@ def main():
                 ("time_reversals_behavioural", len(settle_run.reversals)),
                 ("time_reversal_max_ps_behavioural", max(settle_run.reversals, default=0.0) * 1e12),
                 ("time_reversals_transistor", len(ten_run.reversals)),
-                ("start_error_ps_behavioural", settle["start_error_ps"]),
-                ("settle_us_edge_model", settle["settle_us_edge_model"]),
-                ("initial_e_edge_model", settle["initial_e_edge_model"]),
-                ("model_error_pct", settle["model_error_pct"]),
-                ("cpu_s_edge_model", settle["cpu_s_edge_model"]),
             ]
-            model_cpu = settle["cpu_s_edge_model"]
+            edge_model = settle["edge_model"]
+            if edge_model:
+                figures += [
+                    ("start_error_ps_behavioural", edge_model["start_error_ps"]),
+                    ("settle_us_edge_model", edge_model["settle_us_edge_model"]),
+                    ("initial_e_edge_model", edge_model["initial_e_edge_model"]),
+                    ("model_error_pct", edge_model["model_error_pct"]),
+                    ("cpu_s_edge_model", edge_model["cpu_s_edge_model"]),
+                ]
+                model_cpu = edge_model["cpu_s_edge_model"]
             locked = settle["settled"] and ten["counts_ok"] and ten["correction_ok"]
     except (BenchError, spice.SimulationError, measure.LoopError, tdc.MeasurementError,
             wave.MeasurementError, dco.CodeError, divider.MeasurementError, cosim.CosimError, ValueError) as error:
