@@ -60,3 +60,7 @@ def test_garbled_times_fail():
     for text in ("", "0m0s 0m0s\n", "0m0s 0m0s\n1m0s\n", "0m0s 0m0s\nlots 0m0s\n"):
         with pytest.raises(ValueError):
             cpu.children_minutes(text)
+
+
+def test_children_minutes_reads_a_comma_decimal_mark():
+    assert cpu.children_minutes("0m0,003s 0m0,001s\n95m30,000s 4m30,000s\n") == pytest.approx(100.0)

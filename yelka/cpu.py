@@ -5,7 +5,7 @@ import re
 import sys
 
 LINE = re.compile(r"^\s*cpu_s\s*=\s*(\S+)\s*$")
-CLOCK = re.compile(r"^(\d+)m(\d+(?:\.\d+)?)s$")
+CLOCK = re.compile(r"^(\d+)m(\d+(?:[.,]\d+)?)s$")  # bash prints the locale's decimal mark
 
 
 def read_log(path):
@@ -46,7 +46,7 @@ def _clock(word):
     match = CLOCK.match(word)
     if not match:
         raise ValueError("%r is not a time of the shell's times" % word)
-    return int(match.group(1)) + float(match.group(2)) / 60
+    return int(match.group(1)) + float(match.group(2).replace(",", ".")) / 60
 
 
 def children_minutes(text):
