@@ -10,9 +10,9 @@ We ran three copies of that settling deck for 30 reference cycles (ngspice with 
 |---|---|---|---|---|---|
 | as in the bench | 50 ps | 98.4 | 12627 | 3036 | 59679 |
 | limit raised | 200 ps | 91.1 | 10960 | 4029 | 57521 |
-| limit raised, breakpoints 0.3 ns before and after each reference edge | 200 ps | 90.2 | 11643 | 3921 | 58837 |
+| limit raised, breakpoints 0.3 ns before and after each reference edge at the source | 200 ps | 90.2 | 11643 | 3921 | 58837 |
 
-A reference cycle holds about 420 accepted points, and only about 200 of them come from the step limit in the quiet part of the cycle. The rest sit on the TDC's own edges at trtol 1, where each point takes about four Newton iterations. Device load is 66 of the 98 s, so the run is set by the number of TDC edge points, not by the quiet time. Raising the limit saved 7 to 8%, and the phase of the run left the bench's own trajectory after about 24 cycles with the limit raised and after 9 with the breakpoints, because a conversion near a threshold read the other code. The 50 ps limit stays.
+A reference cycle holds about 420 accepted points, and raising the limit removed only about 55 of them. The rest sit on the TDC's own edges at trtol 1, where each point takes about four Newton iterations. Device load is 66 of the 98 s, so the run is set by the number of TDC edge points, not by the quiet time. Raising the limit saved 7 to 8%, and the phase of the run, read every third cycle, had left the bench's own trajectory by cycle 24 with the limit raised and by cycle 9 with the breakpoints, because a conversion near a threshold read the other code. The 50 ps limit stays.
 
 ## What follows
 
