@@ -49,7 +49,11 @@ START_EDGES = SETTLE_HOLD + 2  # reference edges before the filter runs, as loop
 # ff run 2.5 steps off. A short run of the same deck with the divider edge on the
 # source's edge now measures t_ref - t_div on the edge whose conversion the filter
 # reads first, so the start holds the supply's settling and the drift at the preset too.
-FIRST_READ = START_EDGES - 1  # q is retimed on the falling edge and read on the next rising one
+# The filter first runs on edge START_EDGES and reads the compare of edge
+# START_EDGES - LOGIC_LATENCY: q is retimed on that compare's falling edge, taken
+# into the ones count's flop on the next rising edge, and read by the filter on the
+# one after, as the logged e and model/agreement.py's port error pair them.
+FIRST_READ = START_EDGES - LOGIC_LATENCY
 SKEW_RUN = 1.5e-9  # past that edge's conversion
 SETTLE_MAX_STEP = 50e-12  # the TDC misreads its edges at 200 ps and default tolerances
 # At trtol 7 the TDC's thresholds move from cycle to cycle and its codes reverse

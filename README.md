@@ -63,8 +63,9 @@ The runs:
 - C: tdc bench at commit 7f9facd with `--corner tt,ff --samples 10`, and at commit c8b40c2 with `--corner ss
   --samples 0` (tdc bench of a1c8bbd, cell of c8b40c2 in both).
 - D: model bench at commit 44a579e, one corner at a time.
-- E: spur bench at tt, ss and ff and power bench at tt, at commit 89115a1. Their cells equal this commit's except
-  the TDC's dither loads (1.00 against 1.03 um), whose dither inputs these benches tie low.
+- E: spur bench at tt and power bench at tt at commit 89115a1, and spur bench at ss and ff at commit f447a16,
+  whose spur bench, power bench and cells equal those of 89115a1. Their cells equal this commit's except the
+  TDC's dither loads (1.00 against 1.03 um), whose dither inputs these benches tie low.
 - F: loop bench, the three corners at commit 55a7655. Its settling runs settled after 1.84, 2.24 and 2.33 us at tt, ss and ff, from at least 6 TDC steps and 2 fine LSB off, and its ten transistor cycles held 32 DCO cycles a reference cycle with a correction of the right sign (drift change -3.50, -3.15 and -1.93 ps a cycle against -3.91, -3.54 and -2.56 predicted).
 - G: logic bench (`signoff sim signoff/yelka.toml logic`) at commit 44a579e.
 

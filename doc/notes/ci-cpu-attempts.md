@@ -1,0 +1,36 @@
+# The CI's CPU against 180 minutes: the attempts
+
+The architecture's CPU table holds the whole CI within 180 CPU minutes. CI on a clean clone of commit 74e1b3d took 234.5, and most of it is the vernier TDC converting: the tdc bench with its 20 mismatch samples (53.8 minutes), the loop bench's settling runs (about 15 minutes a corner, nearly all on the TDC's edges, as the note on where the loop bench spends its CPU shows) and the threshold sweeps of the loop and model benches (about 2 minutes each a corner). This note records what was tried. None of it landed, and the row `ci_time` in `signoff/pending` stays open with its best figure.
+
+## Attempts 1 and 2: the settling run's step limit
+
+A 200 ps step limit in short copies of the loop bench's settling deck, with and without breakpoints around each reference edge, saved 7 to 8% and changed the codes of the run by cycle 9 to 24. Recorded in the note on where the loop bench spends its CPU.
+
+## Attempt 3: simulator tolerances on the TDC's conversions
+
+Copies of the tdc bench's sweep deck at tt (commit fac389d, 50 conversions at 5 ns, trap, trtol 1, bypass, klu), each with options added, were run with ngspice alone (`rusage all`, one thread each, five to seven runs at once on eight cores, so the CPU seconds carry some of that load) and read by the bench's own functions in `yelka/tdc.py`. The reference copy ran at reltol 1e-4.
+
+| Options added | CPU s | Accepted points | Newton iterations | Thresholds against the bench's own run |
+|---|---|---|---|---|
+| none (the bench) | 105.9 | 14962 | 81809 | step 9.917 ps, largest 15.894, dither ratio 1.023 |
+| vntol 1e-5, abstol 1e-11 | 85.4 | 14958 | 79595 | one threshold one sweep point (4.5 ps) off |
+| vntol 1e-5, abstol 1e-10 | 110.3 | 14966 | 79441 | the same |
+| vntol 1e-4, abstol 1e-10 | 94.6 | 14944 | 76364 | the same, dither ratio 1.014 |
+| reltol 1.5e-3, vntol 1e-5, abstol 1e-11 | 96.4 | 12345 | 67317 | seven thresholds a sweep point off (up to 5.9 ps), dither ratio 0.966 |
+| reltol 2e-3 | 68.9 | 10649 | 60046 | seven thresholds a sweep point off (up to 6.1 ps), dither ratio 0.995 |
+| chgtol 2e-14 | 99.1 | 10975 | 62283 | four thresholds a sweep point off (up to 6.1 ps), dither ratio 0.893 |
+| chgtol 1e-13 | 46.0 | 4896 | 33561 | 17 missing codes |
+| reltol 2e-3, vntol 1e-5, abstol 1e-11, chgtol 1e-13 | 34.1 | 3465 | 24941 | threshold 0 outside the sweep |
+| reltol 1e-4 (reference) | 292.9 | 38808 | | six thresholds a sweep point off (up to 6.2 ps); step 9.697 ps, largest 14.972, dither ratio 0.999 |
+
+The Newton tolerances leave the number of points as it is and save at most a few percent of iterations; the differences in CPU seconds between those rows are the load of the other runs. Only the truncation-error tolerances (reltol, chgtol) remove points, 17 to 29% before the codes break, and each of those settings moves thresholds by a sweep point or more and the dither ratio by up to 13%. None was adopted.
+
+The reference run also shows how far the bench's own tolerances are from a tight run. At reltol 1e-4 the tt thresholds lie close to a 10 ps grid (-77.5, -67.5, -57.6, -47.7, -37.4, -27.2, -17.3, -12.5, 2.5, 12.5, 22.3, 32.3, 42.5, 47.6, 57.6, 67.7 and 77.7 ps, each to the 5 ps sweep pitch), while the bench at trtol 1 and reltol 1e-3 reads widths alternating near 5 and 15 ps around -53, -32, -12, 17, 37 and 53 ps. So a threshold of the bench is good to about one sweep point, and its largest step and its narrowest code carry about 5 ps of numerical error, which bears on the rows `tdc_missing_mismatch` and `tdc_dither_mismatch` too.
+
+## Attempt 4: the mismatch samples swept over +-8 steps
+
+The CPU table gives the samples thresholds within +-8 steps. A sweep of +-8 steps (33 conversions against 45) with the thresholds, the missing codes and the mean step taken over the part of the range that lies in the sweep was built and run (`signoff sim signoff/yelka.toml tdc --corner tt`, on this change to commit fac389d, beside the loop bench at tt). A sample then took 104 to 115 CPU s against 116 to 175 s. The samples' middle threshold moves by up to two steps, so 14 to 17 thresholds lay in the sweep, and a mean step over 13 or 14 spacings carries more of the numerical error above: tt sample 2 read a dither ratio of 1.107 against the limit of 1.1 (mean step 9.43 ps from thresholds 2 to 16; a least-squares slope over the same thresholds gives 1.077), where the full sweep met the limit in every tt sample. The change was taken out, because it made a met row miss by a poorer estimate of the step.
+
+## What is left
+
+The TDC-bound parts take about 110 of the 234.5 minutes (tdc bench 53.8, the loop bench's settling runs about 46, the model bench's threshold sweeps about 6 at 121 to 133 s a corner, and the loop bench's own sweep, not timed on its own, likely as much), which leaves 70 minutes for the rest, where the table's figures for the dco, div, pn, spur, power, model, logic and flow benches, the layout and the faults add up to 97, and the loop bench's ten transistor cycles took about 32 more in that CI. A copy of the same tt deck with the clock of the 18 retiming flops tied low took 14912 accepted points against 14962, so the points are not in the flops: they are in the 34 line stages, the 17 arbiters and the clear chain, which a vernier of 17 codes needs, each switching in turn over the conversion. No setting tried here cuts them without moving the codes, so the limit is out of reach with this converter and these benches. Coming within the table needs a converter, or a way of simulating this one, with about a third of today's time points a conversion at the same accuracy, and the tdc, model, loop, spur and power benches run again at every corner. That stays open.
