@@ -174,7 +174,10 @@ name the model.
      - Every bench prints cpu_s, signoff's run folder gives the sum and the longest, and CI prints the CPU of
        every process it waited for, samples and faults included. The whole CI is still over 180 CPU minutes, and
        the tdc, loop, model, spur, dco and div benches over their budgets (ci_time and the rows by bench in
-       signoff/pending)
+       signoff/pending). Four attempts at the TDC-bound part (the settling run's step limit, with and without
+       breakpoints, the simulator's tolerances on the TDC's conversions, and the samples over +-8 steps) did
+       not land; the note on the CI's CPU against 180 minutes records them and why the limit is out of reach
+       with this converter
    * - R22
      - The clkbuf dropped pulses above 3.2 GHz at ss, -40 C, 1.71 V
      - medium

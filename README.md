@@ -19,8 +19,8 @@ ref ──► refbuf ─┬─────────────────�
 ## Results
 
 The rows below are every row of the specification and every row of the project's own configuration, at tt, ss
-and ff. They come from one bench at a time, each run with `signoff sim signoff/yelka.toml BENCH --corner C` on
-the commit that its run names, so they are not one `signoff run`. The transistor figures come from the
+and ff. Except run F, they come from one bench at a time, each run with `signoff sim signoff/yelka.toml BENCH
+--corner C` on the commit that its run names, so they are not one `signoff run`. The transistor figures come from the
 schematics with estimated wire loads (no layout is drawn yet), the model figures from the edge-by-edge model
 around the RTL with blocks measured at the same corner, and the noise figures are estimates. Limits are the
 specification's unless the row is marked as the project's.
@@ -50,7 +50,7 @@ specification's unless the row is marked as the project's.
 | ref_spur | spur.ref_spur_dbc | -72.75 | -72.83 | -73.70 | at most -40 | E | schematic | met |
 | power | power.total_mw | 21.75 | | | at most 50 at tt | E | schematic | met |
 | lock_typical, lock | loop.locked | 1 | 1 | 1 | at least 1 | F | schematic and RTL | met |
-| model_agreement | loop.model_error_pct | 12.7 | 12.1 | 12.8 | at most 20 | F | model against schematic | met |
+| model_agreement | loop.model_error_pct | 11.4 | 9.3 | 9.7 | at most 20 | F | model against schematic | met |
 | logic_bench | logic.failures | 0 | | | 0 | G | RTL around the model | met |
 | logic_reset | logic.reset_unknowns | 0 | | | 0 | G | RTL | met |
 | flow_routing, flow_setup, flow_hold | flow.* | | | | | | | not built, pending |
@@ -66,7 +66,7 @@ The runs:
 - E: spur bench at tt and power bench at tt at commit 89115a1, and spur bench at ss and ff at commit f447a16,
   whose spur bench, power bench and cells equal those of 89115a1. Their cells equal this commit's except the
   TDC's dither loads (1.00 against 1.03 um), whose dither inputs these benches tie low.
-- F: loop bench, the three corners at commit 55a7655. Its settling runs settled after 1.84, 2.24 and 2.33 us at tt, ss and ff, from at least 6 TDC steps and 2 fine LSB off, and its ten transistor cycles held 32 DCO cycles a reference cycle with a correction of the right sign (drift change -3.50, -3.15 and -1.93 ps a cycle against -3.91, -3.54 and -2.56 predicted).
+- F: loop bench in `.ci/run` on a clean clone of commit 4182ba1 (its `signoff run`). Its settling runs started 6.47, 6.56 and 6.38 TDC steps off at tt, ss and ff (63.8, 83.9 and 48.3 ps at the compare that the filter reads first) and 2 fine LSB off, and settled after 2.01, 2.14 and 2.51 us; its ten transistor cycles held 32 DCO cycles a reference cycle with a correction of the right sign (drift change -3.50, -3.15 and -1.93 ps a cycle against -3.91, -3.54 and -2.56 predicted).
 - G: logic bench (`signoff sim signoff/yelka.toml logic`) at commit 44a579e.
 
 Every figure that misses, and every part not built yet, stands in `signoff/pending` with its reason, which CI
