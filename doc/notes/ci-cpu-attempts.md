@@ -23,7 +23,7 @@ Copies of the tdc bench's sweep deck at tt (commit fac389d, 50 conversions at 5 
 | reltol 2e-3, vntol 1e-5, abstol 1e-11, chgtol 1e-13 | 34.1 | 3465 | 24941 | threshold 0 outside the sweep |
 | reltol 1e-4 (reference) | 292.9 | 38808 | | six thresholds a sweep point off (up to 6.2 ps); step 9.697 ps, largest 14.972, dither ratio 0.999 |
 
-The Newton tolerances leave the number of points as it is and save at most a few percent of iterations; the differences in CPU seconds between those rows are the load of the other runs. Only the truncation-error tolerances (reltol, chgtol) remove points, 17 to 29% before the codes break, and each of those settings moves thresholds by a sweep point or more and the dither ratio by up to 13%. None was adopted.
+The Newton tolerances leave the number of points as it is and save 3 to 7% of the Newton iterations; the differences in CPU seconds between those rows are the load of the other runs. Only the truncation-error tolerances (reltol, chgtol) remove points, 17 to 29% before the codes break, and each of those settings moves thresholds by a sweep point or more and the dither ratio by up to 13%. None was adopted.
 
 The reference run also shows how far the bench's own tolerances are from a tight run. At reltol 1e-4 the tt thresholds lie close to a 10 ps grid (-77.5, -67.5, -57.6, -47.7, -37.4, -27.2, -17.3, -12.5, 2.5, 12.5, 22.3, 32.3, 42.5, 47.6, 57.6, 67.7 and 77.7 ps, each to the 5 ps sweep pitch), while the bench at trtol 1 and reltol 1e-3 reads widths alternating near 5 and 15 ps around -53, -32, -12, 17, 37 and 53 ps. So a threshold of the bench is good to about one sweep point, and its largest step and its narrowest code carry about 5 ps of numerical error, which bears on the rows `tdc_missing_mismatch` and `tdc_dither_mismatch` too.
 
