@@ -142,7 +142,9 @@ name the model.
      - The settling run started 3 half steps off, so only the proportional path acted
      - medium
      - Start at least 6 TDC steps and 2 fine LSB off
-     - loop bench settling run (start_steps and start offset printed)
+     - loop bench settling run: start_error_ps_behavioural, t_ref - t_div at the compare that the filter reads
+       first (6.47, 6.56 and 6.38 TDC steps at tt, ss and ff in the CI of 4182ba1), initial_e_behavioural, and
+       the preset 2 fine LSB below the fitted lock code
    * - R17
      - Four cycles of latency and hand-built Booth products where the plan had one cycle
      - medium
@@ -174,10 +176,8 @@ name the model.
      - Every bench prints cpu_s, signoff's run folder gives the sum and the longest, and CI prints the CPU of
        every process it waited for, samples and faults included. The whole CI is still over 180 CPU minutes, and
        the tdc, loop, model, spur, dco and div benches over their budgets (ci_time and the rows by bench in
-       signoff/pending). Four attempts at the TDC-bound part (the settling run's step limit, with and without
-       breakpoints, the simulator's tolerances on the TDC's conversions, and the samples over +-8 steps) did
-       not land; the note on the CI's CPU against 180 minutes records them and why the limit is out of reach
-       with this converter
+       signoff/pending). The note on the CI's CPU against 180 minutes records four attempts that did not land,
+       and why the limit is out of reach with this converter
    * - R22
      - The clkbuf dropped pulses above 3.2 GHz at ss, -40 C, 1.71 V
      - medium

@@ -1,6 +1,6 @@
 # The CI's CPU against 180 minutes: the attempts
 
-The architecture's CPU table holds the whole CI within 180 CPU minutes. CI on a clean clone of commit 74e1b3d took 234.5, and on one of commit 4182ba1, whose settling runs start 6.4 to 6.6 steps off at the compare that the filter reads first and run 265 to 315 cycles, 237.7; most of it is the vernier TDC converting: the tdc bench with its 20 mismatch samples (53.8 minutes), the loop bench's settling runs (about 15 minutes a corner, nearly all on the TDC's edges, as the note on where the loop bench spends its CPU shows) and the threshold sweeps of the loop and model benches (about 2 minutes each a corner). This note records what was tried. None of it landed, and the row `ci_time` in `signoff/pending` stays open with its best figure.
+The architecture's CPU table holds the whole CI within 180 CPU minutes. CI on a clean clone of commit 74e1b3d took 234.5, and on one of commit 4182ba1, whose settling runs start 6.4 to 6.6 steps off at the compare that the filter reads first and run 265 to 315 cycles, 237.7. Most of it is the vernier TDC converting: in the CI of 4182ba1, the tdc bench with its 20 mismatch samples took 51.8 minutes, the loop bench's settling runs 979, 987 and 1186 CPU s at tt, ss and ff (nearly all on the TDC's edges, as the note on where the loop bench spends its CPU shows), and the model bench's threshold sweeps 131, 117 and 112 s. This note records what was tried. None of it landed, and the row `ci_time` in `signoff/pending` stays open with its best figure.
 
 ## Attempts 1 and 2: the settling run's step limit
 
@@ -25,12 +25,12 @@ Copies of the tdc bench's sweep deck at tt (commit fac389d, 50 conversions at 5 
 
 The Newton tolerances leave the number of points as it is and save 3 to 7% of the Newton iterations; the differences in CPU seconds between those rows are the load of the other runs. Only the truncation-error tolerances (reltol, chgtol) remove points, 17 to 29% before the codes break, and each of those settings moves thresholds by a sweep point or more and the dither ratio by up to 13%. None was adopted.
 
-The reference run also shows how far the bench's own tolerances are from a tight run. At reltol 1e-4 the tt thresholds lie close to a 10 ps grid (-77.5, -67.5, -57.6, -47.7, -37.4, -27.2, -17.3, -12.5, 2.5, 12.5, 22.3, 32.3, 42.5, 47.6, 57.6, 67.7 and 77.7 ps, each to the 5 ps sweep pitch), while the bench at trtol 1 and reltol 1e-3 reads widths alternating near 5 and 15 ps around -53, -32, -12, 17, 37 and 53 ps. So a threshold of the bench is good to about one sweep point, and its largest step and its narrowest code carry about 5 ps of numerical error, which bears on the rows `tdc_missing_mismatch` and `tdc_dither_mismatch` too.
+The reference run also shows how far the bench's own tolerances are from a tight run. At reltol 1e-4 the tt thresholds lie close to a 10 ps grid (-77.5, -67.5, -57.6, -47.7, -37.4, -27.2, -17.3, -12.5, 2.5, 12.5, 22.3, 32.3, 42.5, 47.6, 57.6, 67.7 and 77.7 ps, each to the 5 ps sweep pitch), with two codes of about 5 ps. The bench at trtol 1 and reltol 1e-3 reads seven codes of about 5 ps (between -58.1 and -53.0, -37.2 and -31.6, -16.6 and -11.8, 11.8 and 16.6, 31.6 and 37.2, 53.1 and 58.2, 73.9 and 79.3 ps) with codes of 14 to 16 ps between them. So a threshold of the bench is good to about one sweep point, and its largest step and its narrowest code carry about 5 ps of numerical error, which bears on the rows `tdc_missing_mismatch` and `tdc_dither_mismatch` too.
 
 ## Attempt 4: the mismatch samples swept over +-8 steps
 
-The CPU table gives the samples thresholds within +-8 steps. A sweep of +-8 steps (33 conversions against 45) with the thresholds, the missing codes and the mean step taken over the part of the range that lies in the sweep was built and run (`signoff sim signoff/yelka.toml tdc --corner tt`, on this change to commit fac389d, beside the loop bench at tt). A sample then took 104 to 115 CPU s against 116 to 175 s. The samples' middle threshold moves by up to two steps, so 14 to 17 thresholds lay in the sweep, and a mean step over 13 or 14 spacings carries more of the numerical error above: tt sample 2 read a dither ratio of 1.107 against the limit of 1.1 (mean step 9.43 ps from thresholds 2 to 16; a least-squares slope over the same thresholds gives 1.077), where the full sweep met the limit in every tt sample. The change was taken out, because it made a met row miss by a poorer estimate of the step.
+The CPU table gives the samples thresholds within +-8 steps. A sweep of +-8 steps (33 conversions against 45) with the thresholds, the missing codes and the mean step taken over the part of the range that lies in the sweep was built and run (`signoff sim signoff/yelka.toml tdc --corner tt`, on this change to commit fac389d, beside the loop bench at tt). A sample then took 104 to 115 CPU s, against 116 to 175 s in the full sweep's run of the same samples just before (alone on the machine, where this one ran beside the loop bench) and 117 to 155 s in the CI of 4182ba1. The samples' middle threshold moves by up to two steps, so 14 to 17 thresholds lay in the sweep, and a mean step over 13 or 14 spacings carries more of the numerical error above: tt sample 2 read a dither ratio of 1.107 against the limit of 1.1 (mean step 9.43 ps from thresholds 2 to 16; a least-squares slope over the same thresholds gives 1.077), where the full sweep met the limit in every tt sample. The change was taken out, because it made a met row miss by a poorer estimate of the step.
 
 ## What is left
 
-The TDC-bound parts take about 110 of the 234.5 minutes (tdc bench 53.8, the loop bench's settling runs about 46, the model bench's threshold sweeps about 6 at 121 to 133 s a corner, and the loop bench's own sweep, not timed on its own, likely as much), which leaves 70 minutes for the rest, where the table's figures for the dco, div, pn, spur, power, model, logic and flow benches, the layout and the faults add up to 97, and the loop bench's ten transistor cycles took about 32 more in that CI. A copy of the same tt deck with the clock of the 18 retiming flops tied low took 14912 accepted points against 14962, so the points are not in the flops: they are in the 34 line stages, the 17 arbiters and the clear chain, which a vernier of 17 codes needs, each switching in turn over the conversion. No setting tried here cuts them without moving the codes, so the limit is out of reach with this converter and these benches. Coming within the table needs a converter, or a way of simulating this one, with about a third of today's time points a conversion at the same accuracy, and the tdc, model, loop, spur and power benches run again at every corner. That stays open.
+The TDC-bound parts took about 110 of the 237.7 minutes in the CI of 4182ba1 (tdc bench 51.8, settling runs 52.5, the model bench's sweeps 6.0, and the loop bench's own sweep, which no log times on its own). That leaves 70 minutes for the rest, where the ten transistor cycles of the loop bench took 34.1 in that CI and the table's figures for the dco, div, pn, spur, power, model, logic and flow benches, the layout and the faults add up to 97. A copy of the same tt deck with the clock of the 18 retiming flops tied low took 14912 accepted points against 14962, so the points are not in the flops: they are in the 34 line stages, the 17 arbiters and the clear chain, which a vernier of 17 codes needs, each switching in turn over the conversion. No setting tried here cuts them without moving the codes, so the limit is out of reach with this converter and these benches. Coming within the table needs a converter, or a way of simulating this one, with about a third of today's time points a conversion at the same accuracy, and the tdc, model, loop, spur and power benches run again at every corner. That stays open.
