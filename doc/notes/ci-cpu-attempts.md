@@ -1,6 +1,6 @@
 # The CI's CPU against 180 minutes: the attempts
 
-The architecture's CPU table holds the whole CI within 180 CPU minutes. CI on a clean clone of commit 74e1b3d took 234.5, and on one of commit 4182ba1, whose settling runs start 6.4 to 6.6 steps off at the compare that the filter reads first and run 265 to 315 cycles, 237.7. Most of it is the vernier TDC converting: in the CI of 4182ba1, the tdc bench with its 20 mismatch samples took 51.8 minutes, the loop bench's settling runs 979, 987 and 1186 CPU s at tt, ss and ff (nearly all on the TDC's edges, as the note on where the loop bench spends its CPU shows), and the model bench's threshold sweeps 131, 117 and 112 s. This note records what was tried. None of it landed, and the row `ci_time` in `signoff/pending` stays open with its best figure.
+The architecture's CPU table holds the whole CI within 180 CPU minutes. CI on a clean clone of commit 74e1b3d took 234.5, and on one of commit 4182ba1, whose settling runs start 6.4 to 6.6 steps off at the compare that the filter reads first and run 265 to 315 cycles, 237.7, and the text-only commit 2cd5651 after it 213.7 with the same figures from every bench, so the same simulations vary by about 10% in CPU time with the machine's load. Most of it is the vernier TDC converting: in the CI of 4182ba1, the tdc bench with its 20 mismatch samples took 51.8 minutes, the loop bench's settling runs 979, 987 and 1186 CPU s at tt, ss and ff (nearly all on the TDC's edges, as the note on where the loop bench spends its CPU shows), and the model bench's threshold sweeps 131, 117 and 112 s. This note records what was tried. None of it landed, and the row `ci_time` in `signoff/pending` stays open with its best figure.
 
 ## Attempts 1 and 2: the settling run's step limit
 
