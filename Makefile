@@ -29,12 +29,12 @@ test: pytest signoff
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps
+signoff: deps layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		name=$$(basename $$config .toml); \
 		signoff run $$config -j $(JOBS); status=$$?; \
-		$(PYTHON) -m yelka.cpu build/signoff/$$name/spec || status=1; \
+		if grep -q '^command' $$config; then $(PYTHON) -m yelka.cpu build/signoff/$$name/spec || status=1; fi; \
 		[ $$status -eq 0 ] || exit $$status; \
 	done
 
@@ -42,6 +42,10 @@ signoff: deps
 cocotb: deps
 	signoff sim signoff/yelka.toml logic --out build/logic
 
+# DCO CORE LAYOUT
+layout:
+	layout/make.sh
+
 # NOT BUILT YET
-budget layout datasheet:
+budget datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1

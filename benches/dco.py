@@ -18,6 +18,9 @@ RAMP = 1e-6
 RAMP_STEP = 200e-12
 RAMP_HOLD = 90e-9
 LOWEST = (31, 64)  # band 31 with every fine line on
+NULL_START = 3e9
+NULL_STOP = 10e9
+NULL_POINTS = 701  # 10 MHz apart
 # The three mirrors that feed ib_dco
 BIAS_OUTPUTS = ["@m.xbias.xp_%s.msky130_fd_pr__pfet_01v8[id]" % name for name in ("dco", "trim0", "trim1")]
 
@@ -82,9 +85,11 @@ def band_table(c):
 
 
 def small_signal(c):
-    """Loop gain with every bank on, and the resonance of coil_rid at the tail source.
+    """Loop gain with every bank on, and the null of the tail's noise at its drain.
 
-    The cells are placed flat here so that src can take a test current."""
+    The cells are placed flat, so that a test current can sit across the tail's channel. Its
+    drain current reaches the pair through the pair's common source, whose admittance has no
+    zero near twice the carrier, so the null of v(tail) is the null of that current."""
     body, _ = dco.fixture([LOWEST], 10e-9, c["vdd"])
     start = body.index("Xdco ")
     ports = body[start:body.index("\n", start)].split()[1:-1]
@@ -100,10 +105,10 @@ def small_signal(c):
         spice.includes().rstrip(),
         spice.kit_cells().rstrip(),
         body,
-        # Test currents: 0.5 A in at outp and out at outn, and 1 A into src, in separate runs
+        # Test currents: 0.5 A in at outp and out at outn, then 1 A across the tail's channel
         "Itank_p 0 outp dc 0 ac 0.5",
         "Itank_n outn 0 dc 0 ac 0.5",
-        "Isrc 0 src dc 0 ac 0",
+        "Ichannel xcore.tail xcore.tail_src dc 0 ac 0",
         ".control",
         "set num_threads=1",
         "op",
@@ -116,10 +121,10 @@ def small_signal(c):
         "meas ac gres find gtank when btank=0 cross=1",
         "alter itank_p acmag=0",
         "alter itank_n acmag=0",
-        "alter isrc acmag=1",
-        "ac lin 301 4g 10g",
-        "let bsrc = imag(1 / v(src))",
-        "meas ac frid when bsrc=0 cross=1",
+        "alter ichannel acmag=1",
+        "ac lin %d %g %g" % (NULL_POINTS, NULL_START, NULL_STOP),
+        "let drain = mag(v(xcore.tail))",
+        "meas ac fnull min_at drain",
         "quit",
         ".endc",
         ".end",
@@ -130,7 +135,8 @@ def small_signal(c):
     loss = run.measure("gres") + gm / 2
     if loss <= 0:
         raise spice.SimulationError("tank conductance %g S is not positive" % loss)
-    return gm / 2 / loss, run.measure("frid"), run.cpu_s
+    null = dco.sweep_null(run.measure("fnull"), NULL_START, NULL_STOP, NULL_POINTS)
+    return gm / 2 / loss, null, run.cpu_s
 
 
 def startup(c):
@@ -158,7 +164,7 @@ def main():
     device_v, _ = dco.class_peaks(judged, "device")
     junction_v, _ = dco.class_peaks(judged, "junction")
     start_ns, cpu_start = startup(c)
-    loop_gain, rid_hz, cpu_small = small_signal(c)
+    loop_gain, null_hz, cpu_small = small_signal(c)
 
     print("fmin_ghz = %.4f" % (lowest / 1e9))
     print("fmax_ghz = %.4f" % (bands.fmax_hz(table) / 1e9))
@@ -170,7 +176,7 @@ def main():
     print("startup_ns = %.2f" % (start_ns * 1e9))
     print("bias_start_op_ns = %.2f" % (bias_start * 1e9))
     print("loop_gain = %.2f" % loop_gain)
-    print("rid_ghz = %.3f" % (rid_hz / 1e9))
+    print("rid_null_ghz = %.3f" % (null_hz / 1e9))
     print("cpu_s = %.1f" % (cpu_table + cpu_start + cpu_small))
 
 

@@ -41,8 +41,9 @@ def bias_front(vdd):
         dco.supply("vddd", vdd).rstrip(),
         "Xbuf_high vddd 0 0 vddd vddd bias_high sky130_fd_sc_hd__buf_2",
         "Xbuf_low 0 0 0 vddd vddd bias_low sky130_fd_sc_hd__buf_2",
-        "Xbias vdda 0 bias_high bias_low bias_high vbias ib_buf bias",
-        "Xtail_diode vbias vbias 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ the DCO tail's mirror diode",
+        dco.bias_line(),
+        "Xtail_diode vbias vbias tail_ref 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ the DCO tail's mirror diode",
+        "Xtail_ref tail_ref 0 0 sky130_fd_pr__res_high_po_0p69 l=6.39 $ and its source resistor",
         "Xclkbuf outp outn ib_buf clk_out clk_div vdda vddd 0 clkbuf",
         "cw_spine clk_out 0 0.5p $ 2.5 mm of clock spine",
         "Xspine clk_out 0 0 vddd vddd spine_in sky130_fd_sc_hd__clkbuf_16",
@@ -137,7 +138,11 @@ def judge(data, vdd, clk, plan, period, after):
     clk_edges = divider.rises(data, clk, vdd)
     rises = divider.rises(data, "v(div)", vdd)
     rises = rises[rises > after]
-    starts, loads, counts = divider.periods(clk_edges, rises, divider.falls(data, "v(div)", vdd))
+    # At ss the clk-to-div delay sits near two clk cycles, so periods are counted between
+    # the clk edges that caused each div edge
+    z1, pclk = (divider.rises(data, name, vdd) for name in divider.probes())
+    causes = divider.origins(clk_edges, z1, pclk, rises)
+    starts, loads, counts = divider.periods(clk_edges, rises, divider.falls(data, "v(div)", vdd), causes)
     errors, table = divider.count_errors(starts, loads, counts, plan, period, after=after)
     return errors, table, (starts, loads, counts), clk_edges, rises
 
@@ -194,7 +199,8 @@ def margin_deck(freq, amplitude, vdd, start):
         codes_from_31("q32", "q8", "clk_div", "vddv").rstrip(),
 
         spice.control("tran %.4g %.6g 0 %.4g" % (period / MARGIN_STEPS, stop, period / MARGIN_STEPS),
-                      ["v(clk_div)", "v(div)", "v(rst_n)", "v(q32)", "v(q8)", "i(Vvddv)"], "div_margin"),
+                      ["v(clk_div)", "v(div)", "v(rst_n)", "v(q32)", "v(q8)", "i(Vvddv)"] + divider.probes(),
+                      "div_margin"),
         ".end",
     ]
     return "\n".join(lines) + "\n"

@@ -160,7 +160,7 @@ def tdc_thresholds(corner, runs):
 
 # LOGIC
 
-def compile_logic(folder, name, preset_coarse, preset_fine, kp, ki, hold, gain=4096, trim=2, ctrl=CTRL):
+def compile_logic(folder, name, preset_coarse, preset_fine, kp, ki, hold, gain=4096, trim=0, ctrl=CTRL):
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     if not sources:
         raise BenchError("no RTL under rtl/")
@@ -492,7 +492,8 @@ def start_codes(band, code):
     p, s = divider.split(N)
     levels.update({"p%d" % k: bool((p >> k) & 1) for k in range(5)})
     levels.update({"s%d" % k: bool((s >> k) & 1) for k in range(3)})
-    levels.update({"trim0": False, "trim1": True, "div_rst_n": False})
+    levels.update(dco.trim_levels())
+    levels["div_rst_n"] = False
     levels.update({line: False for line in DITHER_LINES})
     return levels
 

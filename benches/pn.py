@@ -11,13 +11,13 @@ sys.path.insert(0, str(ROOT))
 from yelka import dco, noise, spice, wave  # noqa: E402
 
 F_TARGET = 3.2e9
-BANDS = {"tt": 10, "ss": 3, "ff": 20}  # locking band for 3.2 GHz at fine code 32
+BANDS = {"tt": 9, "ss": 2, "ff": 18}  # locking band for 3.2 GHz at fine code 32
 FINE = 32
 FREQUENCY_TOLERANCE = 60e6  # a little over two coarse steps
 STEP = 1 / (50 * F_TARGET)
 OFFSET = 1e6
 SPECTRUM_OFFSETS = np.logspace(4, 8, 17)
-DEFAULT_TRIM = 2
+DEFAULT_TRIM = dco.DEFAULT_TRIM
 
 # KICKS
 LEAD = 4e-9
@@ -40,7 +40,6 @@ LOW_BAND = (1e4, 1e5, 1e6)
 HIGH_FREQUENCY = 1e10
 NOISE_SWEEP = "dec 1 1e4 1e10"
 
-TAIL = "m.xcore.xtail.msky130_fd_pr__nfet_01v8"
 PAIR = "m.xcore.xpair_p.msky130_fd_pr__nfet_01v8"
 
 
@@ -50,31 +49,49 @@ class BenchError(RuntimeError):
 
 # DECKS
 
-def core_lines(ports, shorted):
-    """dco_core, coil_tank and coil_rid placed flat, so that the tail nodes can be kicked."""
-    src = "0" if shorted else "src"
-    lines = ["Xcore %s %s %s %s dco_core" % (ports[0], ports[1], src, " ".join(ports[2:])),
+def core_lines(ports, resistor):
+    """dco_core, coil_tank and coil_rid placed flat, so that the tail nodes can be kicked.
+
+    With resistor given, coil_rid is replaced by that resistance, its own at DC."""
+    lines = ["Xcore %s %s src %s dco_core" % (ports[0], ports[1], " ".join(ports[2:])),
              "Xtank outp outn vdda coil_tank"]
-    if not shorted:
-        lines.append("Xrid src 0 coil_rid")
+    lines.append("Rrid src 0 %.6g" % resistor if resistor else "Xrid src 0 coil_rid")
     return lines
 
 
-def trim_nets(trim):
-    if trim not in range(4):
-        raise BenchError("trim code %r outside 0..3" % trim)
-    return ["bias_high" if trim & 1 else "bias_low", "bias_high" if trim & 2 else "bias_low"]
+def coil_resistance(runs):
+    """DC resistance of coil_rid at the corner's temperature."""
+    name = "pn_coil_dc"
+    text = "\n".join([
+        "* RID coil at DC",
+        spice.includes().rstrip(),
+        "Xrid probe 0 coil_rid",
+        "Iprobe 0 probe dc 1m",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "print v(probe)",
+        "quit",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    run = spice.run(text, name)
+    runs.append(run)
+    resistance = run.measure("v(probe)") / 1e-3
+    if not 0.5 < resistance < 100:
+        raise BenchError("coil_rid reads %g ohm at DC" % resistance)
+    return resistance
 
 
-def fixture(band, stop, vdd, trim, shorted):
+def fixture(band, stop, vdd, trim, resistor):
     body, _ = dco.fixture([(band, FINE)], stop, vdd)
     start = body.index("Xdco ")
     ports = body[start:body.index("\n", start)].split()[1:-1]
-    body = body[:start] + "\n".join(core_lines(ports, shorted)) + body[body.index("\n", start):]
-    default = "Xbias vdda 0 bias_high bias_low bias_high "
+    body = body[:start] + "\n".join(core_lines(ports, resistor)) + body[body.index("\n", start):]
+    default = dco.bias_line()
     if default not in body:
         raise BenchError("the DCO fixture no longer places the bias cell as this bench expects")
-    return body.replace(default, "Xbias vdda 0 bias_high %s %s " % tuple(trim_nets(trim)))
+    return body.replace(default, dco.bias_line(trim))
 
 
 def kick_plan(period, phases):
@@ -87,9 +104,8 @@ def kick_plan(period, phases):
     return plan
 
 
-def kick_sources(plan, sign, shorted):
-    nodes = {"tank": ("outp", "outn"), "pair": ("outp", "xcore.tail"),
-             "tail": ("xcore.tail", "0" if shorted else "src")}
+def kick_sources(plan, sign):
+    nodes = {"tank": ("outp", "outn"), "pair": ("outp", "xcore.tail"), "tail": ("xcore.tail", "src")}
     peak = sign * CHARGE / (KICK_WIDTH / 2)
     lines = []
     for kind in KINDS:
@@ -102,14 +118,17 @@ def kick_sources(plan, sign, shorted):
     return lines
 
 
-def vectors(shorted):
-    names = ["v(outp)", "v(outn)", "v(xcore.tail)"]
-    return names + ([] if shorted else ["v(src)"]) + ["@%s[id]" % TAIL]
+def vectors():
+    return ["v(outp)", "v(outn)", "v(xcore.tail)", "v(src)", "@%s[id]" % tail_device()]
 
 
-def transient(c, band, stop, trim, shorted, extra_lines, name):
-    body = fixture(band, stop, c["vdd"], trim, shorted)
-    saves = "save " + " ".join(vectors(shorted))
+def tag(resistor, trim):
+    return "%s_trim%d" % ("resistor" if resistor else "rid", trim)
+
+
+def transient(c, band, stop, trim, resistor, extra_lines, name):
+    body = fixture(band, stop, c["vdd"], trim, resistor)
+    saves = "save " + " ".join(vectors())
     return "\n".join([
         "* DCO %s" % name.replace("_", " "),
         spice.includes().rstrip(),
@@ -118,7 +137,7 @@ def transient(c, band, stop, trim, shorted, extra_lines, name):
         body,
         "\n".join(extra_lines),
         ".ic v(outp)=%g v(outn)=%g" % (c["vdd"] + 0.05, c["vdd"] - 0.05),
-        spice.control("%s\ntran %g %g 0 %g" % (saves, STEP, stop, STEP), vectors(shorted), name),
+        spice.control("%s\ntran %g %g 0 %g" % (saves, STEP, stop, STEP), vectors(), name),
         ".end",
     ]) + "\n"
 
@@ -129,13 +148,13 @@ def edges(data):
 
 # FREQUENCY
 
-def carrier(c, band, trim, shorted, runs, check=True):
+def carrier(c, band, trim, resistor, runs, check=True):
     """Frequency and mean tail current of the core at the chosen band before any kick.
 
     The kicks are planned from this period, so that they land where intended."""
     stop = FREQUENCY_RUN
-    name = "pn_frequency_%s_trim%d" % ("short" if shorted else "rid", trim)
-    run = spice.run(transient(c, band, stop, trim, shorted, [], name), name)
+    name = "pn_frequency_" + tag(resistor, trim)
+    run = spice.run(transient(c, band, stop, trim, resistor, [], name), name)
     runs.append(run)
     data = run.data(name)
     crossings = edges(data)
@@ -146,14 +165,14 @@ def carrier(c, band, trim, shorted, runs, check=True):
     if check and abs(f0 - F_TARGET) > FREQUENCY_TOLERANCE:
         raise BenchError("band %d runs at %.4f GHz, not near %.1f GHz" % (band, f0 / 1e9, F_TARGET / 1e9))
     inside = (data["time"] >= crossings[0]) & (data["time"] <= crossings[-1])
-    current = np.trapezoid(data["@%s[id]" % TAIL][inside], data["time"][inside]) / (crossings[-1] - crossings[0])
+    current = np.trapezoid(data["@%s[id]" % tail_device()][inside], data["time"][inside]) / (crossings[-1] - crossings[0])
     return f0, current
 
 
 def tank_loss(c, band, runs):
     """Differential loss conductance of the tank and its loads with the pair taken out, and the share
     of a slow tail noise current that reaches the pair past coil_rid."""
-    body = fixture(band, 10e-9, c["vdd"], DEFAULT_TRIM, False)
+    body = fixture(band, 10e-9, c["vdd"], DEFAULT_TRIM, None)
     text = "\n".join([
         "* DCO tank loss",
         spice.includes().rstrip(),
@@ -175,7 +194,7 @@ def tank_loss(c, band, runs):
         "alter itank_p acmag=0",
         "alter itank_n acmag=0",
         "alter itail acmag=1",
-        "print @%s[gm]" % TAIL,
+        "print @%s[gm]" % tail_device(),
         "ac lin 1 %g %g" % (OFFSET, OFFSET),
         "print real(v(src))",
         "quit",
@@ -187,7 +206,7 @@ def tank_loss(c, band, runs):
     loss = run.measure("gres") + (run.measure("@%s[gm]" % PAIR) - run.measure("@%s[gds]" % PAIR)) / 2
     if loss <= 0:
         raise BenchError("tank loss %g S is not positive" % loss)
-    share = 1 - run.measure("@%s[gm]" % TAIL) * run.measure("real(v(src))")
+    share = 1 - run.measure("@%s[gm]" % tail_device()) * run.measure("real(v(src))")
     if not 0 < share <= 1:
         raise BenchError("a tail noise current reaches the pair with a share of %g" % share)
     return loss, share
@@ -195,14 +214,13 @@ def tank_loss(c, band, runs):
 
 # KICKED RUNS
 
-def kicked(c, band, period, trim, shorted, phases, runs):
+def kicked(c, band, period, trim, resistor, phases, runs):
     plan = kick_plan(period, phases)
     stop = plan[-1][0] + TAIL_CYCLES * period
-    tag = "%s_trim%d" % ("short" if shorted else "rid", trim)
     results = {}
     for sign, label in ((1, "plus"), (-1, "minus")):
-        name = "pn_%s_%s" % (tag, label)
-        run = spice.run(transient(c, band, stop, trim, shorted, kick_sources(plan, sign, shorted), name), name)
+        name = "pn_%s_%s" % (tag(resistor, trim), label)
+        run = spice.run(transient(c, band, stop, trim, resistor, kick_sources(plan, sign), name), name)
         runs.append(run)
         results[label] = run.data(name)
 
@@ -222,7 +240,7 @@ def kicked(c, band, period, trim, shorted, phases, runs):
     return curves, results["plus"], ratios, residual
 
 
-def bias_points(data, first_kick, shorted):
+def bias_points(data, first_kick):
     """Node voltages at evenly spaced phases of the last whole cycle before the first kick."""
     crossings = edges(data)
     before = crossings[crossings < first_kick]
@@ -230,20 +248,22 @@ def bias_points(data, first_kick, shorted):
         raise BenchError("fewer than three cycles before the first kick")
     start, end = before[-2], before[-1]
     times = start + (end - start) * np.arange(BIAS_POINTS) / BIAS_POINTS
-    names = {"outp": "v(outp)", "outn": "v(outn)", "tail": "v(xcore.tail)"}
-    if not shorted:
-        names["src"] = "v(src)"
+    names = {"outp": "v(outp)", "outn": "v(outn)", "tail": "v(xcore.tail)", "src": "v(src)"}
     points = {key: np.interp(times, data["time"], data[vector]) for key, vector in names.items()}
-    if shorted:
-        points["src"] = np.zeros(BIAS_POINTS)
     inside = (data["time"] >= first_kick - QUIET) & (data["time"] < first_kick)
     amplitude = 0.5 * max(np.ptp(data["v(outp)"][inside]), np.ptp(data["v(outn)"][inside]))
-    current = float(np.mean(data["@%s[id]" % TAIL][(data["time"] >= start) & (data["time"] < end)]))
+    current = float(np.mean(data["@%s[id]" % tail_device()][(data["time"] >= start) & (data["time"] < end)]))
     frequency = (before.size - 1) / (before[-1] - before[0]) if before.size < 9 else 8 / (before[-1] - before[-9])
     return points, amplitude, current, frequency
 
 
 # DEVICE NOISE AT BIAS POINTS
+
+def tail_device():
+    """ngspice name of the tail transistor, whose flavour the netlist under test gives."""
+    model = noise.device_line(spice.corner()["netlist"], "dco_core", "Xtail").split()[0]
+    return "m.xcore.xtail.m" + model
+
 
 def pair_device():
     """Model and sizes of the pair device, read from the netlist under test."""
@@ -319,7 +339,7 @@ def tail_deck(c, band, trim, points, name):
         dco.supply("vddd", c["vdd"]).rstrip(),
         "Xbuf_high vddd 0 0 vddd vddd bias_high sky130_fd_sc_hd__buf_2",
         "Xbuf_low 0 0 0 vddd vddd bias_low sky130_fd_sc_hd__buf_2",
-        "Xbias vdda 0 bias_high %s %s vbias ib_buf bias" % tuple(trim_nets(trim)),
+        dco.bias_line(trim),
         "Xclkbuf outp outn ib_buf clk_out clk_div vdda vddd 0 clkbuf",
         "Xcore outp outn src_hold vbias %s vdda 0 dco_core" % codes,
         # The tank, tail and source nodes are held, so the source current is the tail's short-circuit
@@ -335,7 +355,7 @@ def tail_deck(c, band, trim, points, name):
         "set wr_singlescale",
         "set wr_vecnames",
         "op",
-        "print @%s[gm] @%s[cgg] @%s[id]" % (TAIL, TAIL, TAIL),
+        "print @{0}[gm] @{0}[cgg] @{0}[id]".format(tail_device()),
         "\n".join(lines),
         "quit",
         ".endc",
@@ -357,20 +377,21 @@ def densities(run, name, count):
     return [noise.periodic_interp(phases, np.array(values), GRID) for values in (high, low, flicker)]
 
 
-def device_noise(c, band, trim, shorted, points, runs):
+def device_noise(c, band, trim, resistor, points, runs):
     """Short-circuit noise of the pair and the tail at each bias point, and the tail's fT."""
-    tag = "%s_trim%d" % ("short" if shorted else "rid", trim)
-    pair = spice.run(pair_deck(points, "pn_pair_" + tag), "pn_pair_" + tag)
-    tail = spice.run(tail_deck(c, band, trim, points, "pn_tail_" + tag), "pn_tail_" + tag)
+    pair_name = "pn_pair_" + tag(resistor, trim)
+    tail_name = "pn_tail_" + tag(resistor, trim)
+    pair = spice.run(pair_deck(points, pair_name), pair_name)
+    tail = spice.run(tail_deck(c, band, trim, points, tail_name), tail_name)
     runs += [pair, tail]
-    ft = tail.measure("@%s[gm]" % TAIL) / (2 * math.pi * tail.measure("@%s[cgg]" % TAIL))
-    return {"pair": densities(pair, "pn_pair_" + tag, BIAS_POINTS),
-            "tail": densities(tail, "pn_tail_" + tag, TAIL_POINTS)}, ft
+    ft = tail.measure("@%s[gm]" % tail_device()) / (2 * math.pi * tail.measure("@%s[cgg]" % tail_device()))
+    return {"pair": densities(pair, pair_name, BIAS_POINTS),
+            "tail": densities(tail, tail_name, TAIL_POINTS)}, ft
 
 
 # ESTIMATE
 
-def estimate(c, band, tank, trim, shorted, phases, runs, f0, slope):
+def estimate(c, band, tank, trim, resistor, phases, runs, f0, slope):
     """Phase noise of one configuration from its kicked runs and device noise.
 
     The tail's ISF is nearly constant, and its slow part (the 10 ns tail gate filter) is longer
@@ -378,10 +399,10 @@ def estimate(c, band, tank, trim, shorted, phases, runs, f0, slope):
     the kicks. The kicks still give the part folded from the carrier and its harmonics."""
     loss, degeneration = tank
     period = 1 / f0
-    curves, data, ratios, residual = kicked(c, band, period, trim, shorted, phases, runs)
+    curves, data, ratios, residual = kicked(c, band, period, trim, resistor, phases, runs)
     first_kick = kick_plan(period, phases)[0][0]
-    points, amplitude, current, frequency = bias_points(data, first_kick, shorted)
-    spectra, ft = device_noise(c, band, trim, shorted, points, runs)
+    points, amplitude, current, frequency = bias_points(data, first_kick)
+    spectra, ft = device_noise(c, band, trim, resistor, points, runs)
 
     pair_high, pair_low, pair_flicker = spectra["pair"]
     tail_high, tail_low, tail_flicker = spectra["tail"]
@@ -391,7 +412,7 @@ def estimate(c, band, tank, trim, shorted, phases, runs, f0, slope):
                  noise.Share(noise.shift_half(curves["pair"]), noise.shift_half(pair_high),
                              noise.shift_half(pair_low), noise.shift_half(pair_flicker))],
         "tail": [noise.Share(curves["tail"], tail_high, 0.0, 0.0),
-                 noise.Share(np.full(GRID, 2 * math.pi * slope * (1.0 if shorted else degeneration)), 0.0,
+                 noise.Share(np.full(GRID, 2 * math.pi * slope * degeneration), 0.0,
                              tail_low, tail_flicker)],
     }
     every = [share for group in shares.values() for share in group]
@@ -426,7 +447,7 @@ def setup(corner, runs):
 
 
 def carriers(corner, band, trims, runs):
-    found = {trim: carrier(corner, band, trim, False, runs) for trim in trims}
+    found = {trim: carrier(corner, band, trim, None, runs) for trim in trims}
     codes = list(found)
     return found, noise.pushing(codes, [found[k][0] for k in codes], [found[k][1] for k in codes])
 
@@ -434,8 +455,8 @@ def carriers(corner, band, trims, runs):
 def dco_noise(corner, runs):
     """White-FM phase noise at 1 MHz and the 1/f3 corner of the default core, for the loop model."""
     band, tank = setup(corner, runs)
-    found, slopes = carriers(corner, band, (DEFAULT_TRIM - 1, DEFAULT_TRIM, DEFAULT_TRIM + 1), runs)
-    default = estimate(corner, band, tank, DEFAULT_TRIM, False, PHASES_MODEL, runs, found[DEFAULT_TRIM][0],
+    found, slopes = carriers(corner, band, [t for t in range(DEFAULT_TRIM - 1, DEFAULT_TRIM + 2) if t in range(4)], runs)
+    default = estimate(corner, band, tank, DEFAULT_TRIM, None, PHASES_MODEL, runs, found[DEFAULT_TRIM][0],
                        slopes[DEFAULT_TRIM])
     return {
         "pn_1mhz_dbc": noise.dbc(default["pn_white"]),
@@ -467,11 +488,12 @@ def main():
     runs = []
     band, tank = setup(c, runs)
     found, slopes = carriers(c, band, range(4), runs)
-    trims = {trim: estimate(c, band, tank, trim, False, PHASES, runs, f0, slopes[trim])
+    trims = {trim: estimate(c, band, tank, trim, None, PHASES, runs, f0, slopes[trim])
              for trim, (f0, _) in found.items()}
-    # Without the coil's 10 ohm the tail draws more, and pushing moves the carrier by up to 60 MHz
-    short_f0, _ = carrier(c, band, DEFAULT_TRIM, True, runs, check=False)
-    shorted = estimate(c, band, tank, DEFAULT_TRIM, True, PHASES, runs, short_f0, slopes[DEFAULT_TRIM])
+    # The coil's own resistance keeps the tail current, so only its resonance is taken away
+    resistance = coil_resistance(runs)
+    plain_f0, _ = carrier(c, band, DEFAULT_TRIM, resistance, runs, check=False)
+    plain = estimate(c, band, tank, DEFAULT_TRIM, resistance, PHASES, runs, plain_f0, slopes[DEFAULT_TRIM])
     default = trims[DEFAULT_TRIM]
 
     codes = sorted(trims)
@@ -481,7 +503,7 @@ def main():
     noise.write_spectrum(c["dir"] / "phase_noise.csv", default["shares"], SPECTRUM_OFFSETS)
     noise.write_response(c["dir"] / "kick_response.csv", default["curves"])
     rid_share = default["tail"] / default["pn"]
-    short_share = shorted["tail"] / shorted["pn"]
+    plain_share = plain["tail"] / plain["pn"]
 
     print("# every pn_ and rid_ figure is an estimate from kicked transients and .noise at the"
           " cycle's bias points, since ngspice devices are silent in transient")
@@ -493,16 +515,18 @@ def main():
     print("pn_tail_dbc = %.2f" % noise.dbc(default["tail"]))
     print("pn_white_1mhz_dbc = %.2f" % noise.dbc(default["pn_white"]))
     print("flicker_corner_khz = %.1f" % (default["corner"] / 1e3))
-    print("pn_short_1mhz_dbc = %.2f" % noise.dbc(shorted["pn"]))
-    print("pn_short_tail_dbc = %.2f" % noise.dbc(shorted["tail"]))
-    print("rid_gain_db = %.2f" % (noise.dbc(shorted["pn"]) - noise.dbc(default["pn"])))
+    print("coil_dc_ohm = %.2f" % resistance)
+    print("pn_resistor_1mhz_dbc = %.2f" % noise.dbc(plain["pn"]))
+    print("pn_resistor_tail_dbc = %.2f" % noise.dbc(plain["tail"]))
+    print("tail_resistor_ma = %.3f" % (plain["current"] * 1e3))
+    print("rid_gain_db = %.2f" % (noise.dbc(plain["pn"]) - noise.dbc(default["pn"])))
     print("tail_share_pct = %.1f" % (100 * rid_share))
-    print("tail_share_short_pct = %.1f" % (100 * short_share))
-    print("tail_reduction_db = %.2f" % (noise.dbc(shorted["tail"]) - noise.dbc(default["tail"])))
+    print("tail_share_resistor_pct = %.1f" % (100 * plain_share))
+    print("tail_reduction_db = %.2f" % (noise.dbc(plain["tail"]) - noise.dbc(default["tail"])))
     print("pn_tail_low_dbc = %.2f" % noise.dbc(default["tail_low"]))
     print("pn_tail_folded_dbc = %.2f" % noise.dbc(default["tail_folded"]))
-    print("pn_short_tail_folded_dbc = %.2f" % noise.dbc(shorted["tail_folded"]))
-    print("tail_folded_reduction_db = %.2f" % (noise.dbc(shorted["tail_folded"]) - noise.dbc(default["tail_folded"])))
+    print("pn_resistor_tail_folded_dbc = %.2f" % noise.dbc(plain["tail_folded"]))
+    print("tail_folded_reduction_db = %.2f" % (noise.dbc(plain["tail_folded"]) - noise.dbc(default["tail_folded"])))
     print("tail_noise_1mhz_pa = %.1f" % (math.sqrt(default["tail_density_low"]) * 1e12))
     print("tail_noise_carrier_pa = %.1f" % (math.sqrt(default["tail_density_high"]) * 1e12))
     print("tail_ft_ghz = %.2f" % (default["ft"] / 1e9))

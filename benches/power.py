@@ -79,7 +79,8 @@ def code_drivers(band, sequence, vdd, cycles):
         lines.append("xbuf_%s %s_in 0 0 vbench vbench %s sky130_fd_sc_hd__%s" % (net, net, net, cell))
         lines += ["rtie_%s %s %s 1" % (line, net, line) for line in names]
     p, s = divider.split(N)
-    fixed = {"en": True, "trim0": False, "trim1": True}
+    fixed = {"en": True}
+    fixed.update(dco.trim_levels())
     fixed.update({"p%d" % k: bool((p >> k) & 1) for k in range(5)})
     fixed.update({"s%d" % k: bool((s >> k) & 1) for k in range(3)})
     fixed.update({"d%d" % k: False for k in range(3)})

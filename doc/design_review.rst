@@ -224,3 +224,88 @@ name the model.
      - medium
      - As R14
      - As R14
+
+Third round
+===========
+
+The third round was held on the calibrated loop at every corner. Its findings R27 to R38 are fixed in the
+architecture, and no requirement was eased. The last column names what covers each today, or says plainly that
+it is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R27
+     - The RID null sat at 5.17 GHz at tt, and rid_gain_db compared against a core with a different tail current
+     - high
+     - Coil near 2.2 nH, the bench reads the null of the tail's drain current, rid_gain against the coil's DC
+       resistance
+     - dco bench: rid_null_ghz at every corner and the project's row rid_null at tt (6.31 GHz). pn bench:
+       rid_gain_db against the coil replaced by its DC resistance, at the same tail current (stretch row, 1.0
+       to 1.7 dB). The note on the DCO core retuned before layout
+   * - R28
+     - The logic misses setup at the flow's slow corner by about 12 ns
+     - high
+     - Shorter cycle in the filter, the gain products and the sequencer
+     - Not built yet (flow rows and logic_timing in signoff/pending)
+   * - R29
+     - No estimated wire loads in dco_core, tdc or divider
+     - high
+     - cw_ capacitors on every inter-stage, clock, clear and bus net, and the core simulated from its extraction
+       once drawn
+     - cw_ capacitors in dco_core, tdc and divider, with the dco, div and tdc rows rerun at tt, ss and ff. The
+       core is drawn (make layout: DRC and LVS) and its extraction is judged by signoff/dco_core.toml; the
+       benches do not simulate the extraction yet (layout_signoff in signoff/pending)
+   * - R30
+     - Bandwidth and peaking read from a fitted linear loop rather than the model's own response
+     - high
+     - Tones' own reading, the fit printed beside it
+     - Not built yet
+   * - R31
+     - Gain in lock 1.18 to 1.38 times design at ss and ff while normalisation reports it within 10%
+     - high
+     - Find the cause and hold the gain in lock within 15% of design
+     - Not built yet
+   * - R32
+     - The model restarts its divider one DCO cycle after the release
+     - medium
+     - Restart delay taken from the div bench
+     - Not built yet (divider_restart in signoff/pending)
+   * - R33
+     - The div bench reaches its operating point with the kit logic near mid-rail and holds bias nodes by .ic
+     - medium
+     - Supply ramp or .nodeset on logic levels, no .ic on bias nodes
+     - Not built yet (bias_operating_point in signoff/pending)
+   * - R34
+     - Benches take their plan from the corner's name
+     - medium
+     - Plans from what the bench measures at the corner
+     - Not built yet (the tdc bench's expected step and the pn bench's locking band are still keyed by corner)
+   * - R35
+     - A narrow code reads as missing at the sweep's 5 ps pitch
+     - medium
+     - Narrow codes bisected to 0.5 ps before they count as missing
+     - Not built yet (tdc_missing_mismatch in signoff/pending)
+   * - R36
+     - Phase noise met its limit at ff by 0.6 dB, set by the tail's flicker, with the knee at trim code 0 and the
+       logic at 2
+     - medium
+     - Retune the core before it is drawn, design target -112 dBc/Hz at every corner
+     - pn bench at tt, ss and ff on the schematic: -119.2, -118.5 and -116.6 dBc/Hz at trim code 0, which the bench
+       finds as the knee and the logic resets to. Not yet run on the extracted core
+   * - R37
+     - A target just past a band's rail times out in pull-in and ends in CAL_FAIL
+     - medium
+     - A time-out at a rail steps once to the overlapping band
+     - Not built yet
+   * - R38
+     - TDC figures at trtol=1 with the default reltol are not converged
+     - high
+     - Converged settings for every TDC figure, CPU won back with fewer conversions
+     - Not built yet

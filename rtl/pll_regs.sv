@@ -76,7 +76,7 @@ module pll_regs (
   localparam logic [15:0] KP_RESET        = 16'd8175;      // 0.125
   localparam logic [15:0] KI_RESET        = 16'd84;        // 0.00128
   localparam logic [15:0] GAIN_RESET      = 16'd4096;      // 1.0
-  localparam logic [1:0]  TRIM_RESET      = 2'd2;
+  localparam logic [1:0]  TRIM_RESET      = 2'd0;
   localparam logic [15:0] KP_ACQ_RESET    = 16'd22282;     // 0.34, at 0.25 the logic bench read G K 10.5% off near a rail
   localparam logic [15:0] KI_ACQ_RESET    = 16'd524;       // 0.008
   localparam logic [15:0] K_DESIGN_RESET  = 16'd13107;     // 0.2

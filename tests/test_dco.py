@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from yelka import dco, wave
+from yelka import dco, spice, wave
 
 
 # CODES
@@ -245,3 +245,16 @@ def test_kick_is_a_current_pulse_into_the_tank():
     values = [float(word) for word in line[line.index("(") + 1:-1].split()]
     charge = values[1] * (values[3] + values[5])  # one edge and the top
     assert charge == pytest.approx(0.5e-12, rel=0.05)
+
+
+# RID NULL
+
+def test_null_inside_the_sweep_is_kept():
+    assert dco.sweep_null(6.3e9, 3e9, 10e9, 701) == 6.3e9
+    assert dco.sweep_null(3.01e9, 3e9, 10e9, 701) == 3.01e9
+
+
+@pytest.mark.parametrize("frequency", [3e9, 10e9, 2e9, 11e9, float("nan")])
+def test_null_on_the_edge_or_unread_fails(frequency):
+    with pytest.raises(spice.SimulationError):
+        dco.sweep_null(frequency, 3e9, 10e9, 701)

@@ -351,3 +351,40 @@ def test_settled_extrapolates_a_slow_approach():
     assert divider.settled(slow) == pytest.approx(final, rel=1e-9)
     with pytest.raises(divider.MeasurementError):
         divider.settled([final - 25e6 * 0.97 ** k for k in range(3)])
+
+
+# COUNTS FROM THE CAUSING EDGES
+
+def chained(clk, counts, jitter):
+    """Prescaler, counter clock and div edges of a divider whose clk-to-div delay is two clk
+    cycles, with the div edges moved by jitter in turn."""
+    index = np.cumsum([3] + list(counts))
+    z1 = clk + 0.4 * CLK
+    pclk = z1[index] + 0.4 * CLK
+    div = pclk + 1.2 * CLK + np.resize(jitter, index.size)
+    return z1, pclk, div, clk[index]
+
+
+def test_counts_follow_the_causing_edges():
+    clk = edges(600)
+    z1, pclk, div, causes = chained(clk, [31, 31, 31, 32, 32], [2e-12, -2e-12])
+    assert list(divider.origins(clk, z1, pclk, div)) == list(causes)
+    _, _, by_div = divider.periods(clk, div, div + 2 * CLK)
+    _, _, by_cause = divider.periods(clk, div, div + 2 * CLK, divider.origins(clk, z1, pclk, div))
+    assert list(by_cause) == [31, 31, 31, 32, 32]
+    assert list(by_div) != list(by_cause)
+
+
+def test_delays_are_two_cycles_from_the_causes():
+    clk = edges(600)
+    z1, pclk, div, _ = chained(clk, [31, 32], [3e-12, -3e-12])
+    assert divider.delays(clk, z1, pclk, div) == pytest.approx(2 * CLK + np.array([3e-12, -3e-12, 3e-12]), abs=1e-15)
+
+
+@pytest.mark.parametrize("shift", [slice(0, -1), slice(None)])
+def test_origins_that_do_not_fit_the_div_edges_fail(shift):
+    clk = edges(600)
+    z1, pclk, div, causes = chained(clk, [31, 32], [0.0])
+    bad = causes[shift] if shift.stop else causes + 3 * CLK
+    with pytest.raises(divider.MeasurementError):
+        divider.periods(clk, div, div + 2 * CLK, bad)

@@ -17,6 +17,7 @@ SETTLE = 4e-9  # default settling after a code step
 KICK_CURRENT = 5e-3
 KICK_EDGE = 20e-12
 KICK_WIDTH = 80e-12
+DEFAULT_TRIM = 0  # the knee of amplitude and phase noise against tail current, from the pn bench
 
 
 class CodeError(ValueError):
@@ -68,6 +69,19 @@ def pwl(levels, times, vdd, edge=CODE_EDGE):
     return "pwl(" + " ".join("%.6g %.6g" % point for point in points) + ")"
 
 
+def trim_levels(trim=DEFAULT_TRIM):
+    """Levels of the bias cell's trim lines for a tail trim code."""
+    if trim not in range(4):
+        raise CodeError("trim code %r outside 0..3" % trim)
+    return {"trim0": bool(trim & 1), "trim1": bool(trim & 2)}
+
+
+def bias_line(trim=DEFAULT_TRIM):
+    """The bias cell, enabled, with its trim lines on the fixture's level nets."""
+    nets = ["bias_high" if level else "bias_low" for level in trim_levels(trim).values()]
+    return "Xbias vdda 0 bias_high %s %s vbias ib_buf bias" % tuple(nets)
+
+
 def supply(name, vdd, ramp=None):
     """A supply through 1 nH and 0.3 Ohm of package, with its on-chip MIM decoupling."""
     side = {"vdda": 223.46, "vddd": 158.0}[name]  # 100 pF and 50 pF at 2 fF/um2
@@ -116,8 +130,9 @@ def fixture(codes, dwell, vdd, lead=LEAD, ramp=None, clk_div_load=None):
     # CODE DRIVERS
     for net, names, levels in groups:
         lines.append("V%s %s_in 0 %s" % (net, net, pwl(levels, times, vdd)))
-        # A driver shared by many lines gets the stronger cell, as the lines would have one each
-        cell = "buf_4" if len(names) > 8 else "buf_2"
+        # A driver shared by many lines gets a stronger cell, as the lines would have one each. Each
+        # line carries its own wiring, so buf_4 left 63 lines short of settled at ss.
+        cell = "buf_16" if len(names) > 16 else "buf_4" if len(names) > 4 else "buf_2"
         lines.append("Xbuf_%s %s_in 0 0 vddd vddd %s sky130_fd_sc_hd__%s" % (net, net, net, cell))
         for line in names:
             nets[line] = net
@@ -125,7 +140,7 @@ def fixture(codes, dwell, vdd, lead=LEAD, ramp=None, clk_div_load=None):
     # BIAS AT DEFAULT TRIM
     lines.append("Xbuf_high vddd 0 0 vddd vddd bias_high sky130_fd_sc_hd__buf_2")
     lines.append("Xbuf_low 0 0 0 vddd vddd bias_low sky130_fd_sc_hd__buf_2")
-    lines.append("Xbias vdda 0 bias_high bias_low bias_high vbias ib_buf bias")
+    lines.append(bias_line())
 
     # DCO AND ITS LOADS
     lines.append("Xdco %s dco" % level_ports(nets))
@@ -269,6 +284,9 @@ KINDS = {
     "sky130_fd_pr__pfet_01v8": "mos",
     "sky130_fd_pr__cap_mim_m3_1": "cap",
     "sky130_fd_pr__res_high_po": "res",
+    "sky130_fd_pr__res_high_po_0p35": "res",
+    "sky130_fd_pr__res_high_po_0p69": "res",
+    "sky130_fd_pr__res_high_po_5p73": "res",
 }
 
 
@@ -385,3 +403,11 @@ def bias_start(t, current, tolerance=0.01, least=1e-6):
     if not outside.any():
         return 0.0
     return t[np.flatnonzero(outside)[-1] + 1] - t[0]
+
+
+def sweep_null(frequency, start, stop, points):
+    """A minimum found on a linear sweep, refused on its first or last point or when unread."""
+    step = (stop - start) / (points - 1)
+    if not start + step / 2 < frequency < stop - step / 2:
+        raise spice.SimulationError("no null between %g and %g Hz (minimum read at %g Hz)" % (start, stop, frequency))
+    return frequency

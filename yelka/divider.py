@@ -122,15 +122,20 @@ def rises(data, name, vdd):
         raise MeasurementError(str(error))
 
 
-def periods(clk_edges, div_rises, div_falls):
+def periods(clk_edges, div_rises, div_falls, origins=None):
     """Start, load edge and clk count of every whole div period.
 
-    The load edge is the first div fall after the start."""
+    The load edge is the first div fall after the start. With origins, the clk edge that
+    caused each div rise, the clk edges are counted between those. A clk-to-div delay near a
+    whole number of clk cycles then cannot move a clk edge from one period to the next."""
     clk_edges, div_rises, div_falls = (np.asarray(edges, dtype=float)
                                        for edges in (clk_edges, div_rises, div_falls))
-    for edges in (clk_edges, div_rises, div_falls):
+    counted = div_rises if origins is None else np.asarray(origins, dtype=float)
+    for edges in (clk_edges, div_rises, div_falls, counted):
         if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
             raise MeasurementError("edge times must be finite and increasing")
+    if counted.size != div_rises.size or np.any(counted > div_rises):
+        raise MeasurementError("every div rise needs one origin at or before it")
     if div_rises.size < 2:
         return div_rises[:0], div_rises[:0], np.zeros(0, dtype=int)
     if clk_edges.size == 0 or clk_edges[0] > div_rises[0] or clk_edges[-1] < div_rises[-1]:
@@ -139,7 +144,7 @@ def periods(clk_edges, div_rises, div_falls):
     index = np.searchsorted(div_falls, starts, side="right")
     if np.any(index >= div_falls.size) or np.any(div_falls[np.minimum(index, div_falls.size - 1)] >= ends):
         raise MeasurementError("a div period without a falling edge")
-    return starts, div_falls[index], wave.counts_between(clk_edges, div_rises)
+    return starts, div_falls[index], wave.counts_between(clk_edges, counted)
 
 
 def expected(loads, schedule, clk_period):
@@ -293,8 +298,8 @@ def falls(data, name, vdd):
         raise MeasurementError(str(error))
 
 
-def delays(clk_edges, z1_edges, pclk_edges, div_edges):
-    """clk-to-div delay of every div edge.
+def origins(clk_edges, z1_edges, pclk_edges, div_edges):
+    """The clk edge that caused each div edge.
 
     Each div edge is traced back to the counter clock edge just before it, that one to the
     prescaler edge just before it, and that one to the clk edge that clocked the prescaler.
@@ -312,8 +317,14 @@ def delays(clk_edges, z1_edges, pclk_edges, div_edges):
             if earlier.size == 0:
                 raise MeasurementError("div edge at %.4g s has no cause" % edge)
             time = earlier[-1]
-        result.append(edge - time)
+        result.append(time)
     return np.array(result)
+
+
+def delays(clk_edges, z1_edges, pclk_edges, div_edges):
+    """clk-to-div delay of every div edge, from the clk edge that caused it."""
+    div_edges = np.asarray(div_edges, dtype=float)
+    return div_edges - origins(clk_edges, z1_edges, pclk_edges, div_edges)
 
 
 def clock_deck(freq, schedule, release, stop, name, step=None, title="divider on a kit-buffered clock"):

@@ -232,7 +232,7 @@ module tb_pll_ctrl;
     expect_register(KP, 32'd8175);
     expect_register(KI, 32'd84);
     expect_register(GAIN, 32'h1000);
-    expect_register(TRIM, 32'd2);
+    expect_register(TRIM, 32'd0);
     expect_register(STATUS, 32'h0);
     expect_register(FINE_NOW, 32'h0020_0000);
     expect_register(CODE_NOW, 32'h0000_1020);
@@ -243,7 +243,7 @@ module tb_pll_ctrl;
     expect_register(BAND_LSB, 32'd32);
     expect_register(NORM_AMPLITUDE, 32'd4);
     expect_register(SEARCH_COUNT, 32'd0);
-    if (coarse !== 5'd16 || fine !== 64'h0000_0000_FFFF_FFFF || p !== 5'd15 || s !== 3'd1 || trim !== 2'd2 ||
+    if (coarse !== 5'd16 || fine !== 64'h0000_0000_FFFF_FFFF || p !== 5'd15 || s !== 3'd1 || trim !== 2'd0 ||
         bias_en !== 1'b0 || locked !== 1'b0 || cal_fail !== 1'b0 || dither !== 3'd0 || div_rst_n !== 1'b1)
       fail("outputs after reset");
 

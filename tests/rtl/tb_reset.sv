@@ -68,7 +68,7 @@ module tb_reset;
         if (unknown_bits < 10) $display("ERROR %s: output bit %0d is %b", moment, k, outputs[k]);
         unknown_bits++;
       end
-    if (coarse !== 5'd16 || fine !== 64'h0000_0000_FFFF_FFFF || p !== 5'd15 || s !== 3'd1 || trim !== 2'd2 ||
+    if (coarse !== 5'd16 || fine !== 64'h0000_0000_FFFF_FFFF || p !== 5'd15 || s !== 3'd1 || trim !== 2'd0 ||
         bias_en !== 1'b0 || locked !== 1'b0 || cal_fail !== 1'b0 || pready !== 1'b1 || pslverr !== 1'b0 ||
         prdata !== 32'd0 || dither !== 3'd0 || div_rst_n !== released) begin
       $display("ERROR %s: reset values", moment);

@@ -21,7 +21,8 @@ ref ──► refbuf ─┬─────────────────�
 The rows below are every row of the specification and every row of the project's own configuration, at tt, ss
 and ff. Except run F, they come from one bench at a time, each run with `signoff sim signoff/yelka.toml BENCH
 --corner C` on the commit that its run names, so they are not one `signoff run`. The transistor figures come from the
-schematics with estimated wire loads (no layout is drawn yet), the model figures from the edge-by-edge model
+schematics with estimated wire loads (the DCO core is drawn, but the benches do not simulate its extraction
+yet), the model figures from the edge-by-edge model
 around the RTL with blocks measured at the same corner, and the noise figures are estimates. Limits are the
 specification's unless the row is marked as the project's.
 
@@ -81,14 +82,26 @@ device. The levels in `levels/` (`dco`, `pll_analog`, `pll_top`) only connect bl
 
 | Block | File | Design | MOSFETs |
 |---|---|---|---|
-| DCO core | `cells/dco_core.spice` | NMOS cross-coupled pair, 120/0.3 um tail mirrored 40 times from ib_dco with 40 ohm degeneration bypassed at twice the carrier, 5 kHz tail gate filter with a start-up bypass timed from vbias, 5-bit coarse bank of unit MIM cells, 64-unit thermometer fine bank | 131 |
+| DCO core | `cells/dco_core.spice`, drawn by `layout/dco_core.tcl` | NMOS cross-coupled pair, 120/0.3 um lvt tail mirrored 40 times from ib_dco with 80 ohm degeneration bypassed at twice the carrier, 1.7 kHz tail gate filter with a start-up bypass timed from vbias, 5-bit coarse bank of unit MIM cells, 64-unit thermometer fine bank | 131 |
 | Tank coil | `cells/coil_tank.spice` | pi model, 2 nH differential with centre tap, Q = 11 at 25 C | none |
-| RID coil | `cells/coil_rid.spice` | pi model, 3.24 nH and 10.1 ohm at the tail's source | none |
+| RID coil | `cells/coil_rid.spice` | pi model, 2.32 nH and 8.36 ohm at the tail's source, null of the tail's drain current at 6.3 GHz | none |
 | Bias | `cells/bias.spice` | beta multiplier on res_high_po with start-up, ib_dco 100 uA with a 2-bit trim, ib_buf 50 uA | 30 |
 | Clock buffer | `cells/clkbuf.spice` | AC-coupled CML stage, CML-to-CMOS with duty-cycle correction, split-gate spine driver, divider tap | 30 |
 | Divider | `cells/divider.spice` | TSPC 2/3 prescaler, 5-bit program and 3-bit swallow counters, N = 2P + S, reset line from the logic | 393 |
 | TDC | `cells/tdc.spice` | edge capture latches, two 8-stage vernier half-lines, 17 NOR-latch arbiters, dither stage of d/8 of a step on the reference path, retiming on the falling reference edge | 721 |
 | Logic | `rtl/pll_ctrl.sv` and the files beside it | sequencer (band search at N = 8 with the nearer-band count, pull-in with the rail rule, normalisation, track, lock detector, CAL_FAIL with its cause), TDC error with the dither subtracted, PI filter with two cycles from compare to the fine lines, first-order sigma-delta, thermometer decoder, 15-bit LFSR dither, Gray counter on div, APB3 registers | synthesised |
+
+## Layout
+
+The DCO core is the one drawn block. `layout/dco_core.tcl` places the kit's device generators and wires them by
+hand: a cross-quad pair in a substrate ring, the coarse and fine banks mirrored about the tank's axis with their
+switches on it, and the tail, its degeneration and the 48-bar gate resistor beside them. The coils stay pi models
+outside the cell. `make layout` writes the GDS, runs Magic's full DRC (0 errors), extracts the cell and matches it
+with Netgen against the schematic without its wire-load estimates (519 devices and 233 nets), and writes a
+capacitance-only netlist. The core measures 193.6 by 732.1 um (0.142 mm2, signoff run signoff/dco_core.toml). Its
+extraction holds about 400 fF a side on the tank against the 48 fF that the schematic estimates, so the benches
+keep the schematic until the core is mended for it (signoff/pending). A picture is in
+`doc/plots/dco_core_layout.png` (`python3 layout/plot.py`).
 
 The design notes in `doc/notes/` give each block's sizing, its results and the failures met on the way. The
 planted faults are described in `doc/notes/faults.md`. The registers are in `doc/registers.md` and the review
@@ -105,10 +118,11 @@ make loop CORNER=tt    # the whole transistor loop from preset codes, outside CI
 
 Each installs the Python packages it needs (`requirements.txt`). `make dco`, `make div` and `make tdc` run one
 block bench at `CORNER=tt|ss|ff`, and `make loop-ci` runs the two loop runs that CI uses. `make budget`,
-`make layout` and `make datasheet` are not built yet and fail with that message.
+`make layout` draws the DCO core and runs its DRC, LVS and extraction, and `make budget` and `make datasheet`
+are not built yet and fail with that message.
 
 The project needs these tools on the machine: ngspice 45 (with XSPICE and the Icarus d_cosim bridge), Icarus
-Verilog, Yosys, the sky130A PDK under `$PDK_ROOT`, Python 3.11 with numpy, scipy, pytest, matplotlib and cocotb,
+Verilog, Yosys, Magic, Netgen, the sky130A PDK under `$PDK_ROOT`, Python 3.11 with numpy, scipy, pytest, matplotlib and cocotb,
 and `signoff`, the sign-off command. `signoff run signoff/yelka.toml` judges every row of the specification at
 the typical, slow and fast corners, the mismatch samples and the planted faults. Its last line is the verdict,
 and only SIGNOFF PASS is signed off. Until then the open items stand in `signoff/pending`.

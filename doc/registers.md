@@ -41,7 +41,7 @@ The registers, the sequencer and the loop datapath are clocked by the rising edg
 | 0x0C | KP | RW | [15:0] | 8175 (0.125) | Tracking proportional gain, unsigned 0.16 |
 | 0x10 | KI | RW | [15:0] | 84 (0.00128) | Tracking integral gain, unsigned 0.16 |
 | 0x14 | GAIN | RW | [15:0] | 4096 (1.0) | Loop gain G, unsigned 4.12, loaded by gain normalisation |
-| 0x18 | TRIM | RW | [1:0] | 2 | Tail current trim, driven on `trim` |
+| 0x18 | TRIM | RW | [1:0] | 0 | Tail current trim, driven on `trim` |
 | 0x1C | STATUS | RO | [31:0] | 0x0 | Status fields, below |
 | 0x20 | FINE_NOW | RO | [22:0] | 0x200000 | Filter output y, unsigned 7.16 |
 | 0x24 | CODE_NOW | RO | [12:0] | 0x1020 | [6:0] fine code on the lines, [12:8] coarse band |

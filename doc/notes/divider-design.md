@@ -22,6 +22,22 @@ The cell holds 393 MOSFETs, every one nfet_01v8 or pfet_01v8 at l = 0.15 um, and
 | div | output | one rising edge every N clk cycles |
 | vddd, vss | supply | 1.8 V digital supply and ground |
 
+## Floorplan
+
+The cell is not drawn yet. Its wire loads come from a floorplan of five rows of 2.72 um, about 40 um wide and 14 um high.
+
+| Row | Contents |
+|---|---|
+| 1 | clk input inverters, prescaler, counter clock buffers, mode flop, snz and or12 |
+| 2 | swallow counter and its decrement gates |
+| 3 | reset synchronizer, ld and ldb flops, terminal count decode, zero flags of P, output inverter |
+| 4 | program counter and t1 |
+| 5 | borrow flops b2 to b4 with their e and t gates |
+
+clk enters at the left end of row 1, beside the prescaler. The code bits and rst_n come in on the top edge, and div leaves on the right edge of row 3. pclk, ld and ldb each run a trunk across the rows with a branch along every row they reach.
+
+Every net between gates and flops carries a `cw_` capacitor to vss at 0.1 fF per um of metal 1 or 2. Its length is the trunk plus the branches, with 2 um for pin access. The 69 capacitors add 128 fF, of which pclk, ld and ldb take 30 fF and the code bus 24 fF. Nodes inside a flop are left to their junction areas. The wires outside the cell (from the clkbuf tap to clk, and from div to the TDC and the logic) belong to the level above.
+
 ## Rules for the logic
 
 - N = 2P + S with S <= P - 2. The logic uses P = N div 2 and S = N mod 2, which meets this for N = 8 to 63.
@@ -53,6 +69,8 @@ yelka/divider.py counts the clk rising edges between successive div rising edges
 delay_ps traces each div edge back through the counter clock and the prescaler to the clk edge that caused it, because the path (about 440 ps at tt) is longer than a clk cycle. yelka.divider.measure_delay gives the same figure on a kit-buffered clock for the loop bench.
 
 ## Results
+
+The figures below predate the wire loads. Those with the loads are in divider-wire-loads.md.
 
 Schematic, from `signoff sim signoff/yelka.toml div --corner C -j 1` at tt, ss and ff, on a clean export of commit 176ac8d. Each of those commands also runs the slow-cold row's case at -40 C, which gives the ss column at -40 C and the tt column at -40 C (ff is already at -40 C). The dco_core is that of commit fa14347, with the slow tail gate filter and its start-up bypass.
 
