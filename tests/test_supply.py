@@ -34,8 +34,15 @@ def test_centre_tap_takes_both_resistor_directions():
     ]
 
 
+def test_fixed_width_resistor_reads_its_inner_instance_either_way_round():
+    assert blocks()["third"] == [
+        ("vddd", "@r.xtwo_blocks.xthird.xr_hi.x0.rhead[i]", 1.0),
+        ("vddd", "@r.xtwo_blocks.xthird.xr_lo.x0.rbody[i]", -1.0),
+    ]
+
+
 def test_decoupling_is_not_a_block():
-    assert sorted(blocks()) == ["coil", "first", "second"]
+    assert sorted(blocks()) == ["coil", "first", "second", "third"]
 
 
 def test_device_on_supply_that_is_not_handled_fails():

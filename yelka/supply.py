@@ -9,6 +9,8 @@ MOSFETS = {
     "sky130_fd_pr__pfet_01v8_hvt",
 }
 RESISTOR = "sky130_fd_pr__res_high_po"
+# The kit's fixed-width resistors wrap the generic one as instance x0
+BINNED = {"sky130_fd_pr__res_high_po_%s" % width for width in ("0p35", "0p69", "1p41", "2p85", "5p73")}
 CAPACITORS = {"sky130_fd_pr__cap_mim_m3_1"}
 
 
@@ -97,14 +99,15 @@ def _walk(library, cell, nets, path, supplies, terms):
                 drain, _, source, _ = here
                 if (drain in supplies) != (source in supplies):
                     terms.append((drain if drain in supplies else source, vector, 1.0))
-            elif model == RESISTOR:
+            elif model == RESISTOR or model in BINNED:
                 if len(here) != 3:
                     raise SupplyError("%s: %d terminals for a resistor" % (where, len(here)))
+                inside = where if model == RESISTOR else where + ".x0"
                 first, second, _ = here
                 if first in supplies and second not in supplies:
-                    terms.append((first, "@r.%s.rhead[i]" % where, 1.0))
+                    terms.append((first, "@r.%s.rhead[i]" % inside, 1.0))
                 elif second in supplies and first not in supplies:
-                    terms.append((second, "@r.%s.rbody[i]" % where, -1.0))
+                    terms.append((second, "@r.%s.rbody[i]" % inside, -1.0))
             elif model in CAPACITORS:
                 continue  # a capacitor draws no mean current over whole periods
             elif model.startswith("sky130_fd_pr__"):

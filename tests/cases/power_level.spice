@@ -17,9 +17,15 @@ l_a a b 1n
 c_ab a b 10f
 .ends tank
 
+.subckt divider top mid vss
+xr_hi top mid vss sky130_fd_pr__res_high_po_0p35 l=12
+xr_lo mid top vss sky130_fd_pr__res_high_po_0p69 l=8
+.ends divider
+
 .subckt two_blocks a y vdda vddd vss
 xfirst a mid vddd vss inverter
 xsecond mid y vdda vss follower
+xthird vddd a vss divider
 xcoil y mid vdda tank
 xdecap vddd vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 .ends two_blocks

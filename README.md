@@ -28,28 +28,29 @@ specification's unless the row is marked as the project's.
 
 | Row | Figure | tt | ss | ff | Limit | Run | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| band_low | dco.fmin_ghz | 2.814 | 2.606 | 3.015 | at most 3.08 | A | schematic | met |
-| band_high | dco.fmax_ghz | 3.451 | 3.304 | 3.600 | at least 3.22 | A | schematic | met |
-| band_overlap | dco.overlap_pct | 35.5 | 37.0 | 33.0 | at least 20 | A | schematic | met |
-| dco_startup, dco_startup_slow_cold (project) | dco.startup_ns | 0 | 0 (slow-cold 0) | 0 | at most 500 | A | schematic | met |
-| bias_start_op, bias_start_op_slow_cold (project) | dco.bias_start_op_ns | 0 | 0 (slow-cold 0) | 0 | at most 500 | A | schematic | met |
-| dco_device_voltage (project) | dco.device_v_max | 1.819 | 1.725 | 1.911 | at most 1.95 | A | schematic | met |
-| divider_top | div.count_errors | 0 | 0 | 0 | 0 | B | schematic | met |
-| divider_top_cold (project, ss at -40 C) | div.count_errors | | 0 | | 0 | B | schematic | met |
-| phase_noise | pn.pn_1mhz_dbc | -110.4 | -114.4 | -106.6 | at most -106 | A | schematic, estimate | met |
-| rid_gain (stretch) | pn.rid_gain_db | 2.50 | 2.30 | 2.51 | at least 4 | A | schematic, estimate | not met, gates nothing |
-| tdc_step | tdc.step_ps | 9.917 | 13.032 | 7.837 | at most 18 | C | schematic | met |
-| tdc_missing | tdc.missing_codes | 0 | 0 | 0 | 0 | C | schematic | met |
-| tdc_missing_mismatch | tdc.missing_codes, 10 samples | 1 (sample 5) | | 1 (sample 6) | 0 | C | schematic | not met, pending |
-| tdc_saturation | tdc.saturation_errors | 0 | 0 | 0 | 0 | C | schematic | met |
-| tdc_dither (project) | tdc.dither_ratio | 1.023 | 0.993 | 0.992 | 0.9 to 1.1 | C | schematic | met |
-| tdc_dither_mismatch (project) | tdc.dither_ratio, 10 samples | 0.938 to 1.067 | | 0.919 to 1.117 | 0.9 to 1.1 | C | schematic | not met in ff sample 7, pending |
-| jitter | model.jitter_ps, N = 31 and 32 | 0.81, 0.85 | 0.90, 0.94 | 0.72, 0.72 | at most 2 at ss | D | model, estimate | met |
-| bandwidth | model.bw_mhz, N = 31 and 32 | 1.08, 1.14 | 1.20, 1.28 | 1.29, 1.45 | 0.8 to 1.5 | D | model | met |
-| peaking | model.peaking_db, N = 31 and 32 | 1.19, 1.14 | 1.09, 1.05 | 1.04, 0.96 | at most 1.5 | D | model | met |
-| lock_time | model.lock_us, slowest cold start | 13.74 | 13.13 | 16.92 | at most 20 | D | model | met |
-| ref_spur | spur.ref_spur_dbc | -72.75 | -72.83 | -73.70 | at most -40 | E | schematic | met |
-| power | power.total_mw | 21.75 | | | at most 50 at tt | E | schematic | met |
+| band_low | dco.fmin_ghz | 2.813 | 2.604 | 3.033 | at most 3.08 | H | schematic | met |
+| band_high | dco.fmax_ghz | 3.463 | 3.307 | 3.617 | at least 3.22 | H | schematic | met |
+| band_overlap | dco.overlap_pct | 31.3 | 33.3 | 28.1 | at least 20 | H | schematic | met |
+| dco_startup, dco_startup_slow_cold (project) | dco.startup_ns | 0 | 0 (slow-cold 15) | 0 | at most 500 | H | schematic | met |
+| bias_start_op, bias_start_op_slow_cold (project) | dco.bias_start_op_ns | 0 | 0 (slow-cold 0) | 0 | at most 500 | H | schematic | met |
+| dco_device_voltage (project) | dco.device_v_max | 1.811 | 1.720 | 1.905 | at most 1.95 | H | schematic | met |
+| rid_null (project, tt) | dco.rid_null_ghz | 6.31 | 6.21 | 6.41 | 6.2 to 6.4 at tt | H | schematic | met |
+| divider_top | div.count_errors | 0 | 0 | 0 | 0 | J | schematic | met |
+| divider_top_cold (project, ss at -40 C) | div.count_errors | | 0 | | 0 | J | schematic | met |
+| phase_noise | pn.pn_1mhz_dbc | -119.2 | -118.5 | -116.6 | at most -106 | H | schematic, estimate | met |
+| rid_gain (stretch) | pn.rid_gain_db | 1.04 | 1.06 | 1.72 | at least 4 | H | schematic, estimate | not met, gates nothing |
+| tdc_step | tdc.step_ps | 9.895 | 12.027 | 7.345 | at most 18 | I | schematic | met |
+| tdc_missing | tdc.missing_codes | 0 | 0 | 0 | 0 | I | schematic | met |
+| tdc_missing_mismatch | tdc.missing_codes, 10 samples | 0 | | 3, 1 and 1 (samples 3, 5, 10) | 0 | I | schematic | not met, pending |
+| tdc_saturation | tdc.saturation_errors | 0 | 0 | 0 | 0 | I | schematic | met |
+| tdc_dither (project) | tdc.dither_ratio | 0.946 | 1.076 | 1.027 | 0.9 to 1.1 | I | schematic | met |
+| tdc_dither_mismatch (project) | tdc.dither_ratio, 10 samples | 0.912 to 1.093 | | 0.939 to 1.011 | 0.9 to 1.1 | I | schematic | met |
+| jitter | model.jitter_ps, N = 31 and 32 | 0.67, 0.70 | 0.90, 0.94 | 0.72, 0.72 | at most 2 at ss | K (tt), D | model, estimate | met |
+| bandwidth | model.bw_mhz, N = 31 and 32 | 0.98, 1.14 | 1.20, 1.28 | 1.29, 1.45 | 0.8 to 1.5 | K (tt), D | model | met |
+| peaking | model.peaking_db, N = 31 and 32 | 1.27, 1.14 | 1.09, 1.05 | 1.04, 0.96 | at most 1.5 | K (tt), D | model | met |
+| lock_time | model.lock_us, slowest cold start | 14.4 | 13.13 | 16.92 | at most 20 | K (tt), D | model | met |
+| ref_spur | spur.ref_spur_dbc | -74.16 | -72.83 | -73.70 | at most -40 | K (tt), E | schematic | met |
+| power | power.total_mw | 20.43 | | | at most 50 at tt | K | schematic | met |
 | lock_typical, lock | loop.locked | 1 | 1 | 1 | at least 1 | F | schematic and RTL | met |
 | model_agreement | loop.model_error_pct | 11.4 | 9.3 | 9.7 | at most 20 | F | model against schematic | met |
 | logic_bench | logic.failures | 0 | | | 0 | G | RTL around the model | met |
@@ -58,15 +59,16 @@ specification's unless the row is marked as the project's.
 
 The runs:
 
-- A: dco and pn benches at commit 4c082e6, one corner at a time (`--corner tt`, `ss`, `ff`; the dco run at ss
-  also runs slow-cold, ss devices at -40 C and 1.71 V). dco_core has changed only in its comments since.
-- B: div bench at commit 9940d20 (`--corner tt`, `ss`, `ff`; each also runs the corner at -40 C).
-- C: tdc bench at commit 7f9facd with `--corner tt,ff --samples 10`, and at commit c8b40c2 with `--corner ss
-  --samples 0` (tdc bench of a1c8bbd, cell of c8b40c2 in both).
-- D: model bench at commit 44a579e, one corner at a time.
-- E: spur bench at tt and power bench at tt at commit 89115a1, and spur bench at ss and ff at commit f447a16,
-  whose spur bench, power bench and cells equal those of 89115a1. Their cells equal this commit's except the
-  TDC's dither loads (1.00 against 1.03 um), whose dither inputs these benches tie low.
+- H: dco and pn benches on the working tree of commit 9ee6cc8, one corner at a time (`--corner tt`, `ss`, `ff`;
+  the dco run at ss also runs slow-cold, ss devices at -40 C and 1.71 V), with the wire loads in dco_core.
+- I: tdc bench with its wire loads on the working tree of commit TDCCOMMIT (`--corner tt` and `--corner ff`, each
+  with its 10 samples, and `--corner ss --samples 0`).
+- J: div bench with the divider's wire loads, at tt and ff on the working tree of commit 9ee6cc8 before its
+  change to counting from the causing clk edges, which leaves a correct count as it is, and at ss (with
+  slow-cold) after it.
+- K: model, spur and power benches at tt on the working tree of commit TDCCOMMIT.
+- D: model bench at commit 44a579e, one corner at a time, before the DCO's retune and the wire loads.
+- E: spur bench at ss and ff at commit f447a16, before the DCO's retune and the wire loads.
 - F: loop bench in `.ci/run` on a clean clone of commit 4182ba1 (its `signoff run`). Its settling runs started 6.47, 6.56 and 6.38 TDC steps off at tt, ss and ff (63.8, 83.9 and 48.3 ps at the compare that the filter reads first) and 2 fine LSB off, and settled after 2.01, 2.14 and 2.51 us; its ten transistor cycles held 32 DCO cycles a reference cycle with a correction of the right sign (drift change -3.50, -3.15 and -1.93 ps a cycle against -3.91, -3.54 and -2.56 predicted).
 - G: logic bench (`signoff sim signoff/yelka.toml logic`) at commit 44a579e.
 

@@ -8,19 +8,23 @@ Both inputs pass through equal port inverters and then through an edge-capture l
 
 The two captured edges pass through the dither stages and then drive two half-lines of eight stages each. In the upper half ref runs through fast stages and div through slow ones, and in the lower half the roles are swapped. Arbiter 8 compares the two start nodes (rs and ds) directly, so the middle threshold sits at zero error by symmetry and no trimmed offset is needed (mid-riser). Arbiter 8 + m compares tap m of the upper half and arbiter 8 - m tap m of the lower half, which gives thresholds at +m and -m steps. Splitting the range this way keeps the longest path to eight stages, which halves the accumulated mismatch of a single 16-stage line.
 
-- A stage is two inverters of four times the unit (nfet 1.68 um, pfet 3.36 um). A slow stage also carries the gates of an nfet and a pfet of 1.68 um on its middle node, and the delay of that load is the step (9.8 ps at tt, under the 11 ps target). Minimum devices have about 56 mV of threshold mismatch in this kit, which moved single thresholds by up to 18 ps (see TDC design failures).
+- A stage is two inverters of four times the unit (nfet 1.68 um, pfet 3.36 um). A slow stage also carries the gates of an nfet and a pfet of 1.58 um on its middle node, and the delay of that load is the step (9.9 ps at tt with the wire loads, under the 11 ps target). Minimum devices have about 56 mV of threshold mismatch in this kit, which moved single thresholds by up to 18 ps (see TDC design failures).
 - Every tap drives an inverter of the same size, and the two inverters of an arbiter feed a cross-coupled NOR latch. The line load does not depend on the latch state. The ref side of each latch carries a dummy inverter that matches the flop on the div side.
 - The retiming flops are true single-phase flops clocked by ck, which rises at the falling reference edge, each followed by a static output inverter. The clear pulse starts two gates after ck, so every flop has captured before the lines and latches reset. q changes about 0.3 ns after the falling edge and is stable at the next rising edge.
 
 ### Dither
 
-The dither stage on the ref side is two line inverters in parallel driving a node that carries seven switched loads (one for d0, two for d1, four for d2), followed by a drive inverter to rs. A switched load is the slow stage's load inverter at 1.03 um, with the source of its pfet on the control line on_p and that of its nfet on on_n. With the bit set, on_p is at vddd and on_n at ground, and the load acts as the slow-stage load does. With the bit clear the two lines are swapped, both devices see a reversed or zero gate drive, and only their overlap and depletion charge remain. The div side carries the same stage with every load tied off, so d = 0 adds no offset.
+The dither stage on the ref side is two line inverters in parallel driving a node that carries seven switched loads (one for d0, two for d1, four for d2), followed by a drive inverter to rs. A switched load is the slow stage's load inverter at 1.00 um, with the source of its pfet on the control line on_p and that of its nfet on on_n. With the bit set, on_p is at vddd and on_n at ground, and the load acts as the slow-stage load does. With the bit clear the two lines are swapped, both devices see a reversed or zero gate drive, and only their overlap and depletion charge remain. The div side carries the same stage with every load tied off, so d = 0 adds no offset.
 
-The control lines are driven by inverters of eight times the unit, because each load draws its charge through them (see TDC design failures). The step and the dither then both come from the gate charge of the same kind of load on a line inverter, so they follow each other over the corners. The ratio still moves by a few percent between the corners (0.99 to 1.02 in the results below), and the load width centres it between 0.9 and 1.1.
+The control lines are driven by inverters of eight times the unit, because each load draws its charge through them (see TDC design failures). The step and the dither then both come from the gate charge of the same kind of load on a line inverter, so they follow each other over the corners. The ratio still moves between the corners (0.95 to 1.08 in the results below), and the load width centres those readings between 0.9 and 1.1. Much of that spread is numerical error in the bench's reading of the dither step and the sweep pitch in its step (see TDC step and dither ratio after the wire loads).
 
 In a scratch schematic run of the dither cycles at tt, with loads of 1.16 um, d = 1, 2 and 4 shifted the thresholds by 1.58, 3.00 and 5.63 ps against a mean slope of 1.41 ps a code. Each reading carries about 0.25 ps of numerical noise, so the bits are binary within that noise.
 
 d must hold still while the rising edge passes the dither stage, about 0.3 ns after ref at the port. The bench changes d at the falling reference edge, and a change near the rising edge has not been simulated.
+
+### Wire loads
+
+The schematic carries estimated wire loads (`cw_` capacitors at 0.1 fF/um) from a floorplan of 17 columns at an 8 um pitch, one for each arbiter with its flop and balance inverter, the ref line above that band and the div line below it. The two front ends mirror each other about the band at the middle column. The retiming clock runs along all 17 columns, the clear line crosses both lines to the two capture latches, and the q pins sit on the bottom edge. Matched nets of the two sides carry equal loads. Each load's length is beside it in the cell, and the note TDC step and dither ratio after the wire loads sums them by group.
 
 ## Ports
 
@@ -35,7 +39,7 @@ d must hold still while the rising edge passes the dither stage, about 0.3 ns af
 
 ## Bench
 
-benches/tdc.py drives ref from an 80 ps source through a kit buf_2 and clkbuf_4 and div through the same pair, on vddd. d0 to d2 come straight from PWL sources with 80 ps edges, because they settle nanoseconds before the edge they act on. vddd is fed through 1 nH and 0.3 ohm and decoupled by 50 pF of MIM. The q outputs carry no load, since they switch only after every arbiter has decided. The error is measured at the ports at vdd/2 from a cubic through the four points around each crossing, so the delays of the buffers and their mismatch do not enter the result. The bench makes two runs.
+benches/tdc.py drives ref from an 80 ps source through a kit buf_2 and clkbuf_4 and div through the same pair, on vddd. d0 to d2 come straight from PWL sources with 80 ps edges, because they settle nanoseconds before the edge they act on. vddd is fed through 1 nH and 0.3 ohm and decoupled by 50 pF of MIM. The bench adds no load to the q outputs beyond the cell's own 3 fF of wire each, since they switch only after every arbiter has decided. The error is measured at the ports at vdd/2 from a cubic through the four points around each crossing, so the delays of the buffers and their mismatch do not enter the result. The bench makes two runs.
 
 The sweep run uses a reference period of 5 ns, because a conversion needs only its rising edges, the reset after the falling edge and the retiming. At ss the lines are back low about 0.6 ns before the next reference edge. The run holds two settling cycles, the fine sweep and nine dither cycles. The fine sweep covers 9.5 expected steps either side of zero error at half the expected step (5 ps at tt), so every code wider than half a step is read at least once. In these cycles div falls together with ref. Each threshold is placed at the midpoint of the split between the readings of its bit that fits best. Mismatch samples sweep 11 steps either side, because mismatch in the kit buffers moves the port error by up to 10 ps from the source offset and the middle threshold moves by up to two steps.
 
@@ -57,19 +61,19 @@ The dither step depends on the reference period through that ringing. In scratch
 
 ## Results
 
-Schematic, from `signoff sim signoff/yelka.toml tdc -j 1` on commit c8b40c2 (loads of 1.03 um), with `--corner tt --samples 2`, `--corner ss --samples 0` and `--corner ff --samples 2`. The samples are the first two of the tt and ff mismatch rows.
+Schematic with the wire loads, on the working tree of commit 48b1603 (slow-stage load 1.58 um, switched loads 1.00 um), from `signoff sim signoff/yelka.toml tdc -j 1` with `--corner tt`, `--corner ss --samples 0` and `--corner ff`. The tt and ff runs include the ten samples of each mismatch row.
 
-| Figure | tt | ss | ff | tt sample 1 | tt sample 2 | ff sample 1 | ff sample 2 |
-|---|---|---|---|---|---|---|---|
-| step_ps | 9.917 | 13.032 | 7.837 | 10.521 | 9.539 | 7.846 | 7.815 |
-| step_max_ps | 15.89 | 17.28 | 11.98 | 16.03 | 11.23 | 12.13 | 12.12 |
-| offset_ps | 2.013 | 3.869 | 1.986 | 10.894 | -1.095 | 8.720 | -0.200 |
-| missing_codes | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| dither_step_ps | 1.2678 | 1.6177 | 0.9715 | 1.2451 | 1.2657 | 0.9014 | 1.0325 |
-| dither_ratio | 1.023 | 0.993 | 0.992 | 0.947 | 1.062 | 0.919 | 1.057 |
-| saturation_errors | 0 | 0 | 0 | not run | not run | not run | not run |
-| cpu_s | 163 | 132 | 176 | 140 | 141 | 172 | 176 |
+| Figure | tt | ss | ff | tt samples | ff samples |
+|---|---|---|---|---|---|
+| step_ps | 9.895 | 12.027 | 7.345 | 8.947 to 10.243 | 7.096 to 7.965 |
+| step_max_ps | 15.060 | 16.694 | 8.550 | 12.027 to 16.478 | 11.455 to 16.361 |
+| offset_ps | 2.010 | 3.863 | 1.934 | -13.401 to 27.194 | -8.558 to 17.685 |
+| missing_codes | 0 | 0 | 0 | 0 in all ten | 3 in sample 3, 1 in samples 5 and 10, 0 in the rest |
+| dither_step_ps | 1.1698 | 1.6180 | 0.9424 | 1.1233 to 1.2728 | 0.8919 to 0.9967 |
+| dither_ratio | 0.946 | 1.076 | 1.027 | 0.912 to 1.093 | 0.939 to 1.011 |
+| saturation_errors | 0 | 0 | 0 | not run | not run |
+| cpu_s | 219.7 | 211.3 | 255.9 | 154.5 to 236.4 | 180.5 to 249.3 |
 
-step_max_ps carries up to a half step of quantization at each end of a spacing, so it overstates the widest code at this pitch. Under mismatch the middle threshold moved by up to about one step in these samples, which the architecture allows because it only moves the lock point. The sample ratios carry 2 to 3 % of numerical noise (see TDC design failures). The other eight samples at each of tt and ff and the crossings have not been run. Removing the kit cells from the deck changed the mismatch drawn for the converter at each seed, so these samples are not the ones of the bench before (tt sample 1 read a step of 9.526 ps there and 10.521 ps here).
+step_max_ps carries up to a half step of quantization at each end of a spacing, so it overstates the widest code at this pitch. Under mismatch the middle threshold moved by up to 27 ps (tt sample 3, 2.7 steps), which the architecture allows because it only moves the lock point. The ratio read by the bench carries numerical error and the sweep pitch of its step, and the full decks at reltol 1e-4 read 0.961 at tt and 0.982 at ss. The missing codes at ff and their reruns at reltol 1e-4 are in the note TDC step and dither ratio after the wire loads. Only code 16 of ff sample 10 is narrower than the sweep pitch.
 
-The machine ran two of these simulations at once besides other work, and the CPU time of the same deck varied by up to 25 % between runs. Over the runs of this bench the corners took 131 to 185 CPU s and the samples 129 to 186 s. The bench before (10 ns sweep period, kit buffers on d and loads on q) took 266 and 271 CPU s at tt, 317 at ss and 397 at ff, and 276 and 281 s for the first two tt samples, in runs of commit 363f386 on the same machine. A corner now meets the budget of 3 CPU minutes. A sample does not meet its 1 minute, because it still needs 56 conversions at 2 to 3 CPU s each and one expansion of about 10 s.
+The machine ran three of these simulations at once besides other work, and the CPU time of the same deck varied by up to 25 % between runs. The 20 samples took 68.2 CPU minutes together, against 44.4 in the clean-clone CI of commit 4182ba1. Dither-only decks with and without the wire loads, run side by side, took 44.9 and 43.9 CPU s, so the loads themselves cost about 2 %. A sample does not meet its 1 minute, because it still needs 56 conversions at 2 to 3 CPU s each and one expansion of about 10 s.
