@@ -61,12 +61,12 @@ The runs:
 
 - H: dco and pn benches on the working tree of commit 9ee6cc8, one corner at a time (`--corner tt`, `ss`, `ff`;
   the dco run at ss also runs slow-cold, ss devices at -40 C and 1.71 V), with the wire loads in dco_core.
-- I: tdc bench with its wire loads on the working tree of commit TDCCOMMIT (`--corner tt` and `--corner ff`, each
+- I: tdc bench with its wire loads on the working tree of commit 6e1a1db (`--corner tt` and `--corner ff`, each
   with its 10 samples, and `--corner ss --samples 0`).
 - J: div bench with the divider's wire loads, at tt and ff on the working tree of commit 9ee6cc8 before its
   change to counting from the causing clk edges, which leaves a correct count as it is, and at ss (with
   slow-cold) after it.
-- K: model, spur and power benches at tt on the working tree of commit TDCCOMMIT.
+- K: model, spur and power benches at tt on the working tree of commit 6e1a1db.
 - D: model bench at commit 44a579e, one corner at a time, before the DCO's retune and the wire loads.
 - E: spur bench at ss and ff at commit f447a16, before the DCO's retune and the wire loads.
 - F: loop bench in `.ci/run` on a clean clone of commit 4182ba1 (its `signoff run`). Its settling runs started 6.47, 6.56 and 6.38 TDC steps off at tt, ss and ff (63.8, 83.9 and 48.3 ps at the compare that the filter reads first) and 2 fine LSB off, and settled after 2.01, 2.14 and 2.51 us; its ten transistor cycles held 32 DCO cycles a reference cycle with a correction of the right sign (drift change -3.50, -3.15 and -1.93 ps a cycle against -3.91, -3.54 and -2.56 predicted).
