@@ -74,8 +74,9 @@ The runs:
 
 Every figure that misses, and every part not built yet, stands in `signoff/pending` with its reason, which CI
 prints. The tuning curves of the three corners are in `doc/plots/tuning.png` (`python3 -m yelka.plots tuning`
-from the dco bench's band tables), the phase noise by source in `doc/plots/phase_noise.png` and the first
-transistor lock transient in `doc/plots/lock_transistor_tt.png`.
+from the dco bench's band tables of run H), the phase noise by source in `doc/plots/phase_noise.png`
+(`python3 -m yelka.noise plot` from the pn bench's tables of run H, schematic estimates) and the first
+transistor lock transient, from a core before its retune, in `doc/plots/lock_transistor_tt.png`.
 
 ## Blocks
 
