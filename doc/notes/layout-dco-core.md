@@ -56,7 +56,7 @@ Two parts of this are not wiring. Magic extracts a capacitor between the plates 
 
 Of the rest on outp, 62 fF go to vss (the metal 5 bus and the top plates), 62 fF to outn (the cross-quad's crossing lines and c_fix's edges), 49 fF to tail (the pair's finger columns and straps) and 35 fF to the fine unit nodes. A metal 5 bus over the fine bank had put 43 fF on the fine unit nodes and 26 fF more on vss, so the fine bank keeps its tank straps on metal 4, 2 um wide between the rows.
 
-The operating point bench on the core alone, `signoff sim signoff/dco_core.toml op --corner tt` (vbias fed 40 uA, outp, outn and vdda at 1.8 V, every code low), gives a tail current of 1.7189 mA on both the extracted netlist and the schematic.
+The one row of signoff/dco_core.toml, dco_core_tank_cap, reads the capacitance across outp and outn at 3.2 GHz with every bank off and the tail fed 80 uA (trim code 0). `signoff sim signoff/dco_core.toml op --corner tt,ss,ff` gives 1.31, 1.43 and 1.20 pF on the extracted netlist and, with `--schematic`, 1.08, 1.18 and 0.97 pF on the schematic with its wire loads. The schematic's band top at ss is 3.307 GHz, so 3.22 GHz leaves the core about 1.24 pF, which the row holds.
 
 ## Problems met on the way
 
