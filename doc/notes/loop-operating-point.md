@@ -21,3 +21,9 @@ The plain `op` now holds the logic's lines alone and leaves the tank balanced (`
 The settling deck reached its operating point by gmin stepping on a false solution. At ff (scratch run of the deck to 2 ps) the kit buffers of the reference and divider paths sat near mid-rail (ref_in and div at 0.84 V with their inputs at 0 V), the TDC's outputs at 0.89 V, and vddd drew 0.29 A through the package, which left it at 1.80 V. When the run started, the supply rang through the package inductor and the decap, and ref swung up to 2.9 V in the first 2 ns. The run recovered before the filter started, but the first divider and reference edges moved by several ps with the start phase, so a start error measured on them did not carry over from one lead to another.
 
 `.nodeset` lines at 0 V on ref_in, ref and div now start the solver from the true state. The operating point then converges by dynamic gmin stepping with vddd at 1.89 V and 9 nA drawn, and ref peaks at 1.95 V on its first edge.
+
+## Operating point of the whole loop at ff after the core's retune
+
+The first CI run of the retuned core (clean clone of commit 8391d98) locked at tt and ss, but at ff the loop bench's pilot never left its operating point: ngspice had run pilot_op.sp for over 40 CPU minutes. A copy of that deck showed dynamic gmin stepping, true gmin stepping and source stepping all failing, after which ngspice's transient op runs without end, since the core oscillates. Holding outp and outn at vdda, turning KLU off, or a larger gmin did not help. With `.options rshunt=1e10` dynamic gmin stepping finishes at once.
+
+The operating-point runs (pilot and transistor cycles) now carry that option. The shunts are 10 GOhm from every node, and the only node that they move by more than a few uV is vtg, which hangs on r_gate's 19.2 MOhm and moves by about 2 mV. The transient runs that start from these node voltages have no shunts.
