@@ -51,8 +51,8 @@ specification's unless the row is marked as the project's.
 | lock_time | model.lock_us, slowest cold start | 14.4 | 13.13 | 16.92 | at most 20 | K (tt), D | model | met |
 | ref_spur | spur.ref_spur_dbc | -74.16 | -72.83 | -73.70 | at most -40 | K (tt), E | schematic | met |
 | power | power.total_mw | 20.43 | | | at most 50 at tt | K | schematic | met |
-| lock_typical, lock | loop.locked | 1 | 1 | 1 | at least 1 | F | schematic and RTL | met |
-| model_agreement | loop.model_error_pct | 11.4 | 9.3 | 9.7 | at most 20 | F | model against schematic | met |
+| lock_typical, lock | loop.locked | 1 | 1 | no figure | at least 1 | L | schematic and RTL | met at tt and ss, pending at ff |
+| model_agreement | loop.model_error_pct | 14.7 | 13.7 | no figure | at most 20 | L | model against schematic | met at tt and ss, pending at ff |
 | logic_bench | logic.failures | 0 | | | 0 | G | RTL around the model | met |
 | logic_reset | logic.reset_unknowns | 0 | | | 0 | G | RTL | met |
 | flow_routing, flow_setup, flow_hold | flow.* | | | | | | | not built, pending |
@@ -70,6 +70,8 @@ The runs:
 - D: model bench at commit 44a579e, one corner at a time, before the DCO's retune and the wire loads.
 - E: spur bench at ss and ff at commit f447a16, before the DCO's retune and the wire loads.
 - F: loop bench in `.ci/run` on a clean clone of commit 4182ba1 (its `signoff run`). Its settling runs started 6.47, 6.56 and 6.38 TDC steps off at tt, ss and ff (63.8, 83.9 and 48.3 ps at the compare that the filter reads first) and 2 fine LSB off, and settled after 2.01, 2.14 and 2.51 us; its ten transistor cycles held 32 DCO cycles a reference cycle with a correction of the right sign (drift change -3.50, -3.15 and -1.93 ps a cycle against -3.91, -3.54 and -2.56 predicted).
+- L: loop bench in `.ci/run` on a clean clone of commit 8391d98 at tt and ss, and `signoff sim signoff/yelka.toml loop
+  --corner ff` on commit 5b3b7ce, whose pilot stopped on its frequency reading at clk_div (signoff/pending).
 - G: logic bench (`signoff sim signoff/yelka.toml logic`) at commit 44a579e.
 
 Every figure that misses, and every part not built yet, stands in `signoff/pending` with its reason, which CI
