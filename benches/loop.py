@@ -481,7 +481,7 @@ def operating_point(deck, name, runs, free=TANK):
     sources = ["vic%d %s 0 %.9g" % (k, node, value) for k, (node, value) in enumerate(held)]
     # With the retuned core, gmin and source stepping both failed at ff, and ngspice's transient
     # op then ran on for over 40 CPU minutes. 10 GOhm from every node lets gmin stepping finish,
-    # and moves vtg, which hangs on 19.2 MOhm, by about 2 mV. Only this op run has it.
+    # and should move vtg, which hangs on 19.2 MOhm, by about 2 mV (not measured). Only this op run has it.
     shunt = ".options rshunt=1e10"
     control = [".control", "set num_threads=1", "set filetype=ascii", "op", "write %s.raw" % name, "quit", ".endc"]
     run = spice.run("\n".join([netlist.rstrip()] + sources + [shunt] + control + [".end"]) + "\n", name,

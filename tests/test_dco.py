@@ -258,3 +258,23 @@ def test_null_inside_the_sweep_is_kept():
 def test_null_on_the_edge_or_unread_fails(frequency):
     with pytest.raises(spice.SimulationError):
         dco.sweep_null(frequency, 3e9, 10e9, 701)
+
+
+# TRIM
+
+@pytest.mark.parametrize("trim, levels", [(0, (False, False)), (1, (True, False)), (2, (False, True)), (3, (True, True))])
+def test_trim_code_to_lines(trim, levels):
+    assert tuple(dco.trim_levels(trim).values()) == levels
+    assert dco.trim_levels(trim) == {"trim0": levels[0], "trim1": levels[1]}
+
+
+def test_bias_line_follows_the_trim():
+    assert dco.bias_line(2) == "Xbias vdda 0 bias_high bias_low bias_high vbias ib_buf bias"
+    assert dco.bias_line(1) == "Xbias vdda 0 bias_high bias_high bias_low vbias ib_buf bias"
+    assert dco.bias_line() == dco.bias_line(dco.DEFAULT_TRIM)
+
+
+@pytest.mark.parametrize("trim", [4, -1, 1.5, None])
+def test_trim_out_of_range_fails(trim):
+    with pytest.raises(dco.CodeError):
+        dco.trim_levels(trim)
