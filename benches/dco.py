@@ -99,7 +99,8 @@ def small_signal(c):
         "Xrid src 0 coil_rid",
     ])
     body = body[:start] + flat + body[body.index("\n", start):]
-    pair = "@m.xcore.xpair_p.msky130_fd_pr__nfet_01v8"
+    # Every finger of the half of the pair whose drain is on outp
+    pair = dco.device_vectors(dco.channel_devices(c["netlist"], "outn", ("outp", "tail")), "gm")
     text = "\n".join([
         "* DCO small-signal checks",
         spice.includes().rstrip(),
@@ -112,7 +113,7 @@ def small_signal(c):
         ".control",
         "set num_threads=1",
         "op",
-        "print %s[gm]" % pair,
+        dco.sum_lines("pair_gm", pair),
         "ac lin 201 2g 4g",
         "let ytank = 0.5 / (v(outp) - v(outn))",
         "let btank = imag(ytank)",
@@ -130,7 +131,7 @@ def small_signal(c):
         ".end",
     ]) + "\n"
     run = spice.run(text, "small_signal")
-    gm = run.measure(pair + "[gm]")
+    gm = run.measure("pair_gm")
     # The pair adds -gm/2 across the tank; the rest of the conductance is the loss it must beat
     loss = run.measure("gres") + gm / 2
     if loss <= 0:

@@ -388,7 +388,7 @@ PROBE_HIGH = 2e-9
 PILOT_STOP = 36e-9
 AMPLITUDE_TOLERANCE = 0.003
 AMPLITUDE_TAIL = 32  # last DCO cycles of the pilot, whose mean stands for the settled amplitude
-FREQUENCY_CYCLES = 16  # DCO cycles in each window of the pilot's frequency
+FREQUENCY_CYCLES = 16  # tank cycles in each window of the pilot's frequency
 FREQUENCY_TOLERANCE = 0.25e6  # about 0.4 fine LSB, or 0.8 ps a reference cycle
 TRANSISTOR_CYCLES = 10
 FULL_CYCLES = 100  # LOOP_FULL=1: whole transistor settling run, 1 us at about 50 CPU s a cycle
@@ -527,13 +527,16 @@ def pilot_run(corner, fit, loop, runs):
     starts, amplitudes = measure.cycle_amplitudes(t, data[tank[0]], data[tank[1]])
     amplitude_at = measure.amplitude_settled(starts, amplitudes, AMPLITUDE_TOLERANCE, AMPLITUDE_TAIL)
     dco_edges = wave.crossings(t, data["v(xtop.xanalog.clk_div)"], vdd / 2, "rise")
-    frequency_at = measure.frequency_settled(dco_edges, FREQUENCY_CYCLES, FREQUENCY_TOLERANCE)
+    # The frequency is read at the tank's own zero crossings. The divider's input buffer
+    # moves the clk_div edges with its 32-cycle pattern, and at ff windows of 16 clk_div
+    # cycles alternated by 0.13 to 0.44 MHz where the tank had settled to 5 kHz.
+    frequency_at = measure.frequency_settled(starts, FREQUENCY_CYCLES, FREQUENCY_TOLERANCE)
     if amplitude_at is None or frequency_at is None:
         raise BenchError("pilot: the tank has not settled by %.3g ns (amplitude within %.3g%%: %s, frequency "
                          "within %.3g MHz: %s)" % (PILOT_STOP * 1e9, AMPLITUDE_TOLERANCE * 100, amplitude_at,
                                                    FREQUENCY_TOLERANCE / 1e6, frequency_at))
     settled = max(amplitude_at, frequency_at)
-    frequency = measure.mean_frequency(dco_edges, settled, PILOT_STOP, FREQUENCY_CYCLES)
+    frequency = measure.mean_frequency(starts, settled, PILOT_STOP, FREQUENCY_CYCLES)
     preset = code + (frequency - N * F_REF) / fit["kdco"]
     if not 0 <= preset < 64:
         raise BenchError("pilot: %.4f GHz at fine code %d puts the lock code at %.2f" % (frequency / 1e9, code, preset))

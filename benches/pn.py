@@ -11,7 +11,6 @@ sys.path.insert(0, str(ROOT))
 from yelka import dco, noise, spice, wave  # noqa: E402
 
 F_TARGET = 3.2e9
-BANDS = {"tt": 9, "ss": 2, "ff": 18}  # locking band for 3.2 GHz at fine code 32
 FINE = 32
 FREQUENCY_TOLERANCE = 60e6  # a little over two coarse steps
 STEP = 1 / (50 * F_TARGET)
@@ -32,6 +31,7 @@ TAIL_CYCLES = 5
 HARMONICS = 3
 GRID = 64
 KINDS = ("tank", "pair", "tail")
+TAIL_CURRENT = "i(vsense_rid)"  # the tail's current on its way to coil_rid
 
 # DEVICE NOISE
 BIAS_POINTS = 12
@@ -40,7 +40,6 @@ LOW_BAND = (1e4, 1e5, 1e6)
 HIGH_FREQUENCY = 1e10
 NOISE_SWEEP = "dec 1 1e4 1e10"
 
-PAIR = "m.xcore.xpair_p.msky130_fd_pr__nfet_01v8"
 
 
 class BenchError(RuntimeError):
@@ -54,8 +53,9 @@ def core_lines(ports, resistor):
 
     With resistor given, coil_rid is replaced by that resistance, its own at DC."""
     lines = ["Xcore %s %s src %s dco_core" % (ports[0], ports[1], " ".join(ports[2:])),
-             "Xtank outp outn vdda coil_tank"]
-    lines.append("Rrid src 0 %.6g" % resistor if resistor else "Xrid src 0 coil_rid")
+             "Xtank outp outn vdda coil_tank",
+             "Vsense_rid src src_coil 0"]
+    lines.append("Rrid src_coil 0 %.6g" % resistor if resistor else "Xrid src_coil 0 coil_rid")
     return lines
 
 
@@ -119,7 +119,7 @@ def kick_sources(plan, sign):
 
 
 def vectors():
-    return ["v(outp)", "v(outn)", "v(xcore.tail)", "v(src)", "@%s[id]" % tail_device()]
+    return ["v(outp)", "v(outn)", "v(xcore.tail)", "v(src)", TAIL_CURRENT]
 
 
 def tag(resistor, trim):
@@ -148,12 +148,12 @@ def edges(data):
 
 # FREQUENCY
 
-def carrier(c, band, trim, resistor, runs, check=True):
+def carrier(c, band, trim, resistor, runs, check=True, label=""):
     """Frequency and mean tail current of the core at the chosen band before any kick.
 
     The kicks are planned from this period, so that they land where intended."""
     stop = FREQUENCY_RUN
-    name = "pn_frequency_" + tag(resistor, trim)
+    name = "pn_frequency_" + tag(resistor, trim) + label
     run = spice.run(transient(c, band, stop, trim, resistor, [], name), name)
     runs.append(run)
     data = run.data(name)
@@ -165,7 +165,7 @@ def carrier(c, band, trim, resistor, runs, check=True):
     if check and abs(f0 - F_TARGET) > FREQUENCY_TOLERANCE:
         raise BenchError("band %d runs at %.4f GHz, not near %.1f GHz" % (band, f0 / 1e9, F_TARGET / 1e9))
     inside = (data["time"] >= crossings[0]) & (data["time"] <= crossings[-1])
-    current = np.trapezoid(data["@%s[id]" % tail_device()][inside], data["time"][inside]) / (crossings[-1] - crossings[0])
+    current = np.trapezoid(data[TAIL_CURRENT][inside], data["time"][inside]) / (crossings[-1] - crossings[0])
     return f0, current
 
 
@@ -184,7 +184,8 @@ def tank_loss(c, band, runs):
         ".control",
         "set num_threads=1",
         "op",
-        "print @%s[gm] @%s[gds]" % (PAIR, PAIR),
+        dco.sum_lines("pair_gm", pair_vectors("gm")),
+        dco.sum_lines("pair_gds", pair_vectors("gds")),
         "ac lin 81 2.6g 3.8g",
         "let ytank = 0.5 / (v(outp) - v(outn))",
         "let btank = imag(ytank)",
@@ -194,7 +195,7 @@ def tank_loss(c, band, runs):
         "alter itank_p acmag=0",
         "alter itank_n acmag=0",
         "alter itail acmag=1",
-        "print @%s[gm]" % tail_device(),
+        dco.sum_lines("tail_gm", tail_vectors("gm")),
         "ac lin 1 %g %g" % (OFFSET, OFFSET),
         "print real(v(src))",
         "quit",
@@ -203,10 +204,10 @@ def tank_loss(c, band, runs):
     ]) + "\n"
     run = spice.run(text, "pn_tank_loss")
     runs.append(run)
-    loss = run.measure("gres") + (run.measure("@%s[gm]" % PAIR) - run.measure("@%s[gds]" % PAIR)) / 2
+    loss = run.measure("gres") + (run.measure("pair_gm") - run.measure("pair_gds")) / 2
     if loss <= 0:
         raise BenchError("tank loss %g S is not positive" % loss)
-    share = 1 - run.measure("@%s[gm]" % tail_device()) * run.measure("real(v(src))")
+    share = 1 - run.measure("tail_gm") * run.measure("real(v(src))")
     if not 0 < share <= 1:
         raise BenchError("a tail noise current reaches the pair with a share of %g" % share)
     return loss, share
@@ -252,22 +253,29 @@ def bias_points(data, first_kick):
     points = {key: np.interp(times, data["time"], data[vector]) for key, vector in names.items()}
     inside = (data["time"] >= first_kick - QUIET) & (data["time"] < first_kick)
     amplitude = 0.5 * max(np.ptp(data["v(outp)"][inside]), np.ptp(data["v(outn)"][inside]))
-    current = float(np.mean(data["@%s[id]" % tail_device()][(data["time"] >= start) & (data["time"] < end)]))
+    current = float(np.mean(data[TAIL_CURRENT][(data["time"] >= start) & (data["time"] < end)]))
     frequency = (before.size - 1) / (before[-1] - before[0]) if before.size < 9 else 8 / (before[-1] - before[-9])
     return points, amplitude, current, frequency
 
 
 # DEVICE NOISE AT BIAS POINTS
 
-def tail_device():
-    """ngspice name of the tail transistor, whose flavour the netlist under test gives."""
-    model = noise.device_line(spice.corner()["netlist"], "dco_core", "Xtail").split()[0]
-    return "m.xcore.xtail.m" + model
+def tail_vectors(parameter):
+    """One operating-point parameter of every tail finger in the netlist under test."""
+    return dco.device_vectors(dco.channel_devices(spice.corner()["netlist"], "vtg", ("tail", "tail_src")), parameter)
+
+
+def pair_vectors(parameter):
+    """The same for the half of the pair whose drain is on outp."""
+    return dco.device_vectors(dco.channel_devices(spice.corner()["netlist"], "outn", ("outp", "tail")), parameter)
 
 
 def pair_device():
-    """Model and sizes of the pair device, read from the netlist under test."""
-    return noise.device_line(spice.corner()["netlist"], "dco_core", "Xpair_p")
+    """Model and sizes of the pair device.
+
+    They come from the schematic, which LVS holds to the drawn pair, because the extracted
+    netlist names its devices by number and writes the pair's fingers as one instance a half."""
+    return noise.device_line(spice.root() / "cells" / "dco_core.spice", "dco_core", "Xpair_p")
 
 
 def held_points(points, count):
@@ -355,7 +363,9 @@ def tail_deck(c, band, trim, points, name):
         "set wr_singlescale",
         "set wr_vecnames",
         "op",
-        "print @{0}[gm] @{0}[cgg] @{0}[id]".format(tail_device()),
+        dco.sum_lines("tail_gm", tail_vectors("gm")),
+        dco.sum_lines("tail_cgg", tail_vectors("cgg")),
+        dco.sum_lines("tail_id", tail_vectors("id")),
         "\n".join(lines),
         "quit",
         ".endc",
@@ -384,7 +394,7 @@ def device_noise(c, band, trim, resistor, points, runs):
     pair = spice.run(pair_deck(points, pair_name), pair_name)
     tail = spice.run(tail_deck(c, band, trim, points, tail_name), tail_name)
     runs += [pair, tail]
-    ft = tail.measure("@%s[gm]" % tail_device()) / (2 * math.pi * tail.measure("@%s[cgg]" % tail_device()))
+    ft = tail.measure("tail_gm") / (2 * math.pi * tail.measure("tail_cgg"))
     return {"pair": densities(pair, pair_name, BIAS_POINTS),
             "tail": densities(tail, tail_name, TAIL_POINTS)}, ft
 
@@ -440,9 +450,14 @@ def estimate(c, band, tank, trim, resistor, phases, runs, f0, slope):
 
 
 def setup(corner, runs):
-    if corner["process"] not in BANDS:
-        raise BenchError("no locking band for process %s" % corner["process"])
-    band = BANDS[corner["process"]]
+    """The band that runs nearest 3.2 GHz at fine code 32, from the two ends of the coarse bank."""
+    last = dco.BANDS - 1
+    ends = [carrier(corner, band, DEFAULT_TRIM, None, runs, check=False, label="_band%d" % band)[0]
+            for band in (0, last)]
+    try:
+        band = dco.band_for(ends[0], ends[1], F_TARGET, last)
+    except spice.SimulationError as error:
+        raise BenchError(str(error))
     return band, tank_loss(corner, band, runs)
 
 

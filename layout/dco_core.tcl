@@ -8,13 +8,13 @@ set fswitch   {w 2.5 l 0.15 nf 1}           ;# fine unit switch
 set cunit     {w 1 l 20.3 wmin 1 lmin 1}
 set funit     {w 1 l 1 wmin 1 lmin 1}
 set fground   {w 1 l 1 wmin 1 lmin 1}
-set cfix      {w 15.8 l 15.8}
+set cfix      {w 11.6 l 11.6}
 set rcoarse   {l 30}                        ;# coarse bias resistor, 0.35 um bar
 set rfine     {l 60}                        ;# fine bias resistor
 set tail      {w 3 l 0.3 nf 40}             ;# 40 fingers of 3 um, lvt
 set ref       {w 3 l 0.3 nf 1}              ;# one tail finger, lvt
 set rdeg      {l 5.77 nx 5}                 ;# five 5.73 um bars in parallel
-set rref      {l 6.39}                      ;# 0.69 um bar
+set rref      {l 6.14}                      ;# 0.69 um bar
 set rgate     {l 400 nx 48}                 ;# 48 bars in series
 set rmidhi    {l 12}
 set rmidlo    {l 8}
@@ -33,7 +33,7 @@ set bypass {
 }
 # code drivers, bit by bit: first inverter n and p, second inverter n and p
 set drivers {
-    {{w 0.42 l 0.15 nf 1} {w 0.84 l 0.15 nf 1} {w 0.6 l 0.15 nf 1} {w 1.2 l 0.15 nf 1}}
+    {{w 0.42 l 0.15 nf 1} {w 0.84 l 0.15 nf 1} {w 1.2 l 0.15 nf 1} {w 2.4 l 0.15 nf 1}}
     {{w 0.42 l 0.15 nf 1} {w 0.84 l 0.15 nf 1} {w 1.2 l 0.15 nf 1} {w 2.4 l 0.15 nf 1}}
     {{w 0.6 l 0.15 nf 1} {w 1.2 l 0.15 nf 1} {w 2.4 l 0.15 nf 1} {w 2.4 l 0.15 nf 2}}
     {{w 1.2 l 0.15 nf 1} {w 2.4 l 0.15 nf 1} {w 2.4 l 0.15 nf 2} {w 2.4 l 0.15 nf 4}}
@@ -139,6 +139,12 @@ proc ring {kind x1 y1 x2 y2} {
         R m1 [expr {$x1 - 0.16}] [expr {$y - 0.16}] [expr {$x1 + 0.3}] [expr {$y + 0.16}]
         R m1 [expr {$x2 - 0.3}] [expr {$y - 0.16}] [expr {$x2 + 0.16}] [expr {$y + 0.16}]
     }
+}
+
+# Names for inner nets that the benches probe
+proc net {name layer x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    label $name c $layer
 }
 
 proc pin {name layer x y index} {
@@ -383,6 +389,7 @@ proc mims {params x y side} {
 set y_tail [expr {$pair_a + 10}]
 set t [fet nfet_01v8_lvt $tail 0 $y_tail -14 0]
 v2 0 [dict get $t yd]
+net tail m2 0 [dict get $t yd]
 ring psub -16 [expr {$y_tail - 3.6}] 16 [expr {$y_tail + 3.6}]
 
 # degeneration: five bars in parallel, tops to tail_src, bottoms to src
@@ -394,6 +401,7 @@ v1 -30 $ts; v2 -30 $ts
 v2 -14 [dict get $t ys]
 R m3 -30 [expr {$ts - 0.2}] -23.8 [expr {$ts + 0.2}]
 R m3 -24.2 [expr {[dict get $t ys] - 0.2}] -14 [expr {[dict get $t ys] + 0.2}]
+net tail_src m3 -27 $ts
 set cdeg_y [expr {$y_tail + 46}]
 set tsbar [mims $cdeg -28 $cdeg_y -1]
 R m3 -24.2 [expr {[dict get $t ys] - 0.2}] -23.8 $tsbar
@@ -445,6 +453,7 @@ foreach x [list $rg_in $rg_out] { v1 $x $rg_end; v2 $x $rg_end; v3 $x $rg_end }
 set vtg_y [dict get $t top]
 v1 6 $vtg_y; v2 6 $vtg_y; v3 6 $vtg_y; v4 6 $vtg_y
 R m5 5.2 [expr {$vtg_y - 0.8}] [expr {$rg_out + 0.8}] [expr {$vtg_y + 0.8}]
+net vtg m5 8 $vtg_y
 v4 $rg_out $vtg_y
 R m4 [expr {$rg_out - 0.15}] $rg_end [expr {$rg_out + 0.15}] $vtg_y
 set vss_tap1 [expr {$cdeg_y + 31.6}]
@@ -499,6 +508,7 @@ foreach {stage n p} $bypass {
     v2 $xs [dict get $nmos ys]; v2 $xs [dict get $pmos ys]
     v2 $xd [dict get $nmos yd]; v2 $xd [dict get $pmos yd]
     R m3 [expr {$xd - 0.2}] [dict get $nmos yd] [expr {$xd + 0.2}] [dict get $pmos yd]
+    if {$stage in {det tmr}} { net $stage m3 $xd [expr {([dict get $nmos yd] + [dict get $pmos yd]) / 2.0}] }
     if {$stage eq "byp"} {
         R m3 [expr {$xs - 0.2}] [dict get $nmos ys] [expr {$xs + 0.2}] [dict get $pmos ys]
         set xs_byp $xs

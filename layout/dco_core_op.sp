@@ -3,7 +3,7 @@ Vdda vdda 0 {vdd}
 Vss vss 0 0
 Voutp outp 0 dc {vdd} ac 0.5
 Voutn outn 0 dc {vdd} ac 0.5 180
-Rrid src rid 8.36 $ coil_rid at DC
+Rrid src rid 5.43 $ coil_rid at DC and 25 C
 Vrid rid 0 0
 Iref vdda vbias 80u $ ib_dco at trim code 0
 X1 outp outn src vbias 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdda vss dco_core

@@ -278,3 +278,54 @@ def test_bias_line_follows_the_trim():
 def test_trim_out_of_range_fails(trim):
     with pytest.raises(dco.CodeError):
         dco.trim_levels(trim)
+
+
+# DEVICES OF AN EXTRACTED CORE
+
+def test_channel_devices_finds_fingers_either_way_round():
+    path = CASES / "corner_netlist_extracted.spice"
+    assert dco.channel_devices(path, "vtg", ("tail", "tail_src")) == [
+        ("X3", "sky130_fd_pr__nfet_01v8_lvt"), ("X4", "sky130_fd_pr__nfet_01v8_lvt")]
+    assert [name for name, _ in dco.channel_devices(path, "outn", ("outp", "tail"))] == ["X0", "X1"]
+    assert [name for name, _ in dco.channel_devices(path, "outp", ("outn", "tail"))] == ["X2"]
+    assert dco.device_vectors(dco.channel_devices(path, "outp", ("outn", "tail")), "gm") == [
+        "@m.xcore.x2.msky130_fd_pr__nfet_01v8[gm]"]
+
+
+def test_cell_devices_reads_one_subcircuit_of_a_netlist():
+    ports, devices = dco.cell_devices(CASES / "corner_netlist_extracted.spice")
+    assert len(ports) == 75 and len(devices) == 8
+    assert ("X5", "res", {"r0": "tail_src", "r1": "src", "b": "vss"}) in devices
+    # an unlabelled net named after the device cell that holds it
+    assert ("X7", "res", {"r0": "sky130_fd_pr__res_high_po_0p35_AB12CD_0/a_38_399#", "r1": "vtg", "b": "vss"}) in devices
+
+
+def test_channel_devices_missing_fails():
+    with pytest.raises(dco.spice.SimulationError):
+        dco.channel_devices(CASES / "corner_netlist_extracted.spice", "vtg", ("tail", "src"))
+    with pytest.raises(dco.spice.SimulationError):
+        dco.channel_devices(CASES / "corner_netlist_extracted.spice", "vtg", ("tail", "tail_src"), cell="bias")
+
+
+def test_sum_lines_adds_every_vector_once():
+    text = dco.sum_lines("tail_gm", ["@m.a[gm]", "@m.b[gm]", "@m.c[gm]"])
+    assert text.splitlines() == ["let tail_gm = @m.a[gm]", "let tail_gm = tail_gm + @m.b[gm]",
+                                 "let tail_gm = tail_gm + @m.c[gm]", "print tail_gm"]
+    with pytest.raises(dco.spice.SimulationError):
+        dco.sum_lines("tail_gm", [])
+
+
+def test_band_for_known_answer():
+    # 1/f^2 straight in the band: band 0 at 3.5 GHz, band 31 at 2.8 GHz
+    first, last = 3.5e9, 2.8e9
+    for band in (0, 7, 20, 31):
+        f = (first ** -2 + band / 31 * (last ** -2 - first ** -2)) ** -0.5
+        assert dco.band_for(first, last, f) == band
+    assert dco.band_for(first, last, 3.2e9) == 11  # 3.22 and 3.195 GHz at bands 10 and 11
+
+
+@pytest.mark.parametrize("first,last,target", [(2.8e9, 3.5e9, 3.2e9), (3.5e9, 2.8e9, 3.6e9),
+                                               (3.5e9, float("nan"), 3.2e9), (3.5e9, 2.8e9, 2.7e9)])
+def test_band_for_garbled_or_outside_fails(first, last, target):
+    with pytest.raises(dco.spice.SimulationError):
+        dco.band_for(first, last, target)

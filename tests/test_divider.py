@@ -375,6 +375,17 @@ def test_counts_follow_the_causing_edges():
     assert list(by_div) != list(by_cause)
 
 
+def test_last_div_rise_after_the_last_clk_edge():
+    # The run stops between the last causing clk edge and its div rise
+    clk = edges(600)
+    z1, pclk, div, causes = chained(clk, [31, 31, 32], [0.0])
+    clk = clk[clk < div[-1] - 0.5 * CLK]
+    _, _, counts = divider.periods(clk, div, div + 2 * CLK, causes)
+    assert list(counts) == [31, 31, 32]
+    with pytest.raises(divider.MeasurementError):
+        divider.periods(clk, div, div + 2 * CLK)
+
+
 def test_delays_are_two_cycles_from_the_causes():
     clk = edges(600)
     z1, pclk, div, _ = chained(clk, [31, 32], [3e-12, -3e-12])

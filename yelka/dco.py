@@ -290,37 +290,103 @@ KINDS = {
 }
 
 
-def cell_devices(path):
-    """Ports of the one subcircuit in a cell file, and its devices with kind and terminal nets."""
+def cell_devices(path, cell="dco_core"):
+    """Ports of subcircuit cell in a netlist, and its devices with kind and terminal nets."""
+    ports, devices = _cell(path, cell)
+    return ports, [device[:3] for device in devices]
+
+
+def _cell(path, cell):
+    """Ports of subcircuit cell in a netlist, and its devices with kind, terminal nets and model.
+
+    The netlist may be the cell's own file or a corner's netlist holding an extracted cell,
+    whose parasitic capacitors are left out."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise spice.SimulationError("no cell file %s" % path)
     text = path.read_text().replace("\n+", " ")
     devices = []
     ports = None
+    inside = False
     for line in text.splitlines():
         words = line.split("$")[0].split()
         if not words:
             continue
         if words[0].lower() == ".subckt":
-            ports = words[2:]
+            inside = len(words) > 1 and words[1] == cell
+            if inside:
+                if ports is not None:
+                    raise spice.SimulationError("%s holds %s twice" % (path.name, cell))
+                ports = words[2:]
             continue
-        if not words[0].lower().startswith("x"):
+        if words[0].lower() == ".ends":
+            inside = False
             continue
-        models = [word for word in words if word.startswith("sky130_fd_pr__")]
-        if not models:
+        if not inside or not words[0].lower().startswith("x"):
+            continue
+        # The model is the last word before the parameters: Magic names an unlabelled net
+        # inside a device cell after the cell, so a net can start like a model name
+        plain = [word for word in words[1:] if "=" not in word]
+        if not plain or not plain[-1].startswith("sky130_fd_pr__"):
             raise spice.SimulationError("%s: no kit device model" % words[0])
-        model = models[0]
-        nets = words[1:words.index(model)]
+        model = plain[-1]
+        nets = plain[:-1]
         kind = KINDS.get(model)
         if kind is None:
             raise spice.SimulationError("unknown device model %s in %s" % (model, path.name))
         if len(nets) != len(TERMINALS[kind]):
             raise spice.SimulationError("%s: %d terminals for a %s" % (words[0], len(nets), kind))
-        devices.append((words[0], kind, dict(zip(TERMINALS[kind], nets))))
+        devices.append((words[0], kind, dict(zip(TERMINALS[kind], nets)), model))
     if not ports or not devices:
-        raise spice.SimulationError("%s holds no subcircuit or devices" % path.name)
+        raise spice.SimulationError("%s holds no subcircuit %s or no devices in it" % (path.name, cell))
     return ports, devices
+
+
+def channel_devices(path, gate, ends, cell="dco_core"):
+    """Transistors of a cell with their gate on `gate` and their channel between the two nets `ends`.
+
+    Returns (instance, model) for each. An extracted cell holds one device a finger, drawn either
+    way round, and ngspice gives id, gm, gds and cgg the same for both."""
+    _, devices = _cell(path, cell)
+    chosen = []
+    for name, kind, nets, model in devices:
+        if kind != "mos" or nets["g"] != gate or {nets["d"], nets["s"]} != set(ends):
+            continue
+        chosen.append((name, model))
+    if not chosen:
+        raise spice.SimulationError("%s: no transistor with gate %s between %s and %s" % (cell, gate, *ends))
+    return chosen
+
+
+def device_vectors(devices, parameter, where="xcore"):
+    """ngspice vectors of one operating-point parameter of each device placed in instance `where`."""
+    return ["@m.%s.%s.m%s[%s]" % (where, name.lower(), model, parameter) for name, model in devices]
+
+
+def band_for(f_first, f_last, target, last=31):
+    """Coarse band nearest to target, from the frequencies of band 0 and band last at one fine code.
+
+    The coarse bank adds capacitance in equal steps, so 1/f^2 is a straight line in the band."""
+    if not (np.isfinite(f_first) and np.isfinite(f_last) and f_first > f_last > 0 and target > 0):
+        raise spice.SimulationError("band 0 at %g Hz and band %d at %g Hz do not span a tuning curve"
+                                    % (f_first, last, f_last))
+    start, stop = f_first ** -2, f_last ** -2
+    band = round(last * (target ** -2 - start) / (stop - start))
+    if not 0 <= band <= last:
+        raise spice.SimulationError("%.4g GHz lies outside bands 0 to %d (%.4g to %.4g GHz)"
+                                    % (target / 1e9, last, f_first / 1e9, f_last / 1e9))
+    return int(band)
+
+
+def sum_lines(name, vectors):
+    """ngspice lines that print the sum of the vectors as one value called name.
+
+    One printed line a device can be cut by ngspice's notes on stderr in the log."""
+    if not vectors:
+        raise spice.SimulationError("no vector to sum for %s" % name)
+    lines = ["let %s = %s" % (name, vectors[0])]
+    lines += ["let %s = %s + %s" % (name, name, vector) for vector in vectors[1:]]
+    return "\n".join(lines + ["print %s" % name])
 
 
 def vector(net, ports, port_nets):
@@ -340,7 +406,7 @@ def peak_script(codes, windows, cell=None):
 
     Returns the lines and, for each printed pair number, its two vectors, the terminals
     that share them and the classes of those terminal pairs."""
-    ports, devices = cell_devices(cell or spice.root() / "cells" / "dco_core.spice")
+    ports, devices = cell_devices(cell or spice.corner()["netlist"])
     line_net = {line: net for net, lines, _ in line_groups(codes) for line in lines}
     # Order of dco_core's ports as the dco level passes them
     port_nets = ["outp", "outn", "src", "vbias"] + [line_net[line] for line in LINES] + ["vdda", "0"]

@@ -138,7 +138,9 @@ def periods(clk_edges, div_rises, div_falls, origins=None):
         raise MeasurementError("every div rise needs one origin at or before it")
     if div_rises.size < 2:
         return div_rises[:0], div_rises[:0], np.zeros(0, dtype=int)
-    if clk_edges.size == 0 or clk_edges[0] > div_rises[0] or clk_edges[-1] < div_rises[-1]:
+    # With origins the counts run between clk edges, and the last div rise may come after
+    # the last clk edge of the run by its clk-to-div delay
+    if clk_edges.size == 0 or clk_edges[0] > counted[0] or clk_edges[-1] < counted[-1]:
         raise MeasurementError("clk edges do not cover the div periods")
     starts, ends = div_rises[:-1], div_rises[1:]
     index = np.searchsorted(div_falls, starts, side="right")
