@@ -246,9 +246,10 @@ it is not built yet.
      - high
      - Coil near 2.2 nH, the bench reads the null of the tail's drain current, rid_gain against the coil's DC
        resistance
-     - dco bench: rid_null_ghz at every corner and the project's row rid_null at tt (6.31 GHz). pn bench:
-       rid_gain_db against the coil replaced by its DC resistance, at the same tail current (stretch row, 1.0
-       to 1.7 dB). The note on the DCO core retuned before layout
+     - dco bench: rid_null_ghz at every corner and the project's row rid_null at tt (6.32 GHz on the extracted
+       core with coil_rid at 1.51 nH). pn bench: rid_gain_db against the coil replaced by its DC resistance, at
+       the same tail current (stretch row, 0.6 to 1.2 dB). The notes on the DCO core retuned before layout and
+       on the DCO core on its extracted layout
    * - R28
      - The logic misses setup at the flow's slow corner by about 12 ns
      - high
@@ -259,9 +260,11 @@ it is not built yet.
      - high
      - cw_ capacitors on every inter-stage, clock, clear and bus net, and the core simulated from its extraction
        once drawn
-     - cw_ capacitors in dco_core, tdc and divider, with the dco, div and tdc rows rerun at tt, ss and ff. The
-       core is drawn (make layout: DRC and LVS) and its extraction is judged by signoff/dco_core.toml; the
-       benches do not simulate the extraction yet (layout_signoff in signoff/pending)
+     - cw_ capacitors in tdc and divider, with the div and tdc rows rerun at tt, ss and ff. The core is drawn
+       (make layout: DRC and LVS), signoff/dco_core.toml judges its DRC, LVS and extraction, and every bench
+       that holds dco_core simulates its extraction (signoff/yelka.toml), with c_fix, coil_rid, r_ref and bit
+       0's driver mended for it. Band rows, phase noise, the RID null and lock met on it at tt, ss and ff (the
+       note on the DCO core on its extracted layout)
    * - R30
      - Bandwidth and peaking read from a fitted linear loop rather than the model's own response
      - high
@@ -286,7 +289,8 @@ it is not built yet.
      - Benches take their plan from the corner's name
      - medium
      - Plans from what the bench measures at the corner
-     - Not built yet (the tdc bench's expected step and the pn bench's locking band are still keyed by corner)
+     - pn bench: its band from the frequencies of bands 0 and 31 at the corner. Not built yet for the tdc
+       bench's expected step, which is still keyed by corner
    * - R35
      - A narrow code reads as missing at the sweep's 5 ps pitch
      - medium
@@ -298,7 +302,7 @@ it is not built yet.
      - medium
      - Retune the core before it is drawn, design target -112 dBc/Hz at every corner
      - pn bench at tt, ss and ff on the schematic: -119.2, -118.5 and -116.6 dBc/Hz at trim code 0, which the bench
-       finds as the knee and the logic resets to. Not yet run on the extracted core
+       finds as the knee and the logic resets to; on the extracted core -118.45, -119.26 and -116.93 dBc/Hz
    * - R37
      - A target just past a band's rail times out in pull-in and ends in CAL_FAIL
      - medium

@@ -19,66 +19,75 @@ ref ──► refbuf ─┬─────────────────�
 ## Results
 
 The rows below are every row of the specification and every row of the project's own configuration, at tt, ss
-and ff. Except run F, they come from one bench at a time, each run with `signoff sim signoff/yelka.toml BENCH
---corner C` on the commit that its run names, so they are not one `signoff run`. The transistor figures come from the
-schematics with estimated wire loads (the DCO core is drawn, but the benches do not simulate its extraction
-yet), the model figures from the edge-by-edge model
+and ff. They come from one bench at a time, each run with `signoff sim signoff/yelka.toml BENCH
+--corner C` on the commit that its run names, so they are not one `signoff run`. The DCO core's figures come from
+its extracted layout (runs M, N and O), the other transistor figures from the schematics with estimated wire loads,
+the model figures from the edge-by-edge model
 around the RTL with blocks measured at the same corner, and the noise figures are estimates. Limits are the
 specification's unless the row is marked as the project's.
 
 | Row | Figure | tt | ss | ff | Limit | Run | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| band_low | dco.fmin_ghz | 2.813 | 2.604 | 3.033 | at most 3.08 | H | schematic | met |
-| band_high | dco.fmax_ghz | 3.463 | 3.307 | 3.617 | at least 3.22 | H | schematic | met |
-| band_overlap | dco.overlap_pct | 31.3 | 33.3 | 28.1 | at least 20 | H | schematic | met |
-| dco_startup, dco_startup_slow_cold (project) | dco.startup_ns | 0 | 0 (slow-cold 15) | 0 | at most 500 | H | schematic | met |
-| bias_start_op, bias_start_op_slow_cold (project) | dco.bias_start_op_ns | 0 | 0 (slow-cold 0) | 0 | at most 500 | H | schematic | met |
-| dco_device_voltage (project) | dco.device_v_max | 1.811 | 1.720 | 1.905 | at most 1.95 | H | schematic | met |
-| rid_null (project, tt) | dco.rid_null_ghz | 6.31 | 6.21 | 6.41 | 6.2 to 6.4 at tt | H | schematic | met |
+| band_low | dco.fmin_ghz | 2.857 | 2.659 | 3.050 | at most 3.08 | M | extracted core | met |
+| band_high | dco.fmax_ghz | 3.456 | 3.333 | 3.574 | at least 3.22 | M | extracted core | met |
+| band_overlap | dco.overlap_pct | 38.3 | 40.7 | 36.3 | at least 20 | M | extracted core | met |
+| dco_startup, dco_startup_slow_cold (project) | dco.startup_ns | 0 | 0 (slow-cold 28) | 0 | at most 500 | M | extracted core | met |
+| bias_start_op, bias_start_op_slow_cold (project) | dco.bias_start_op_ns | 0 | 0 (slow-cold 0) | 0 | at most 500 | M | extracted core | met |
+| dco_device_voltage (project) | dco.device_v_max | 1.870 | 1.774 | 1.942 | at most 1.95 | M | extracted core | met |
+| rid_null (project, tt) | dco.rid_null_ghz | 6.32 | 6.26 | 6.40 | 6.2 to 6.4 at tt | M | extracted core | met |
 | divider_top | div.count_errors | 0 | 0 | 0 | 0 | J | schematic | met |
-| divider_top_cold (project, ss at -40 C) | div.count_errors | | 0 | | 0 | J | schematic | met |
-| phase_noise | pn.pn_1mhz_dbc | -119.2 | -118.5 | -116.6 | at most -106 | H | schematic, estimate | met |
-| rid_gain (stretch) | pn.rid_gain_db | 1.04 | 1.06 | 1.72 | at least 4 | H | schematic, estimate | not met, gates nothing |
+| divider_top_cold (project, ss at -40 C) | div.count_errors | | 1 (0 in J) | | 0 | P (J) | extracted core (schematic) | not met on the extracted core, pending |
+| phase_noise | pn.pn_1mhz_dbc | -118.45 | -119.26 | -116.93 | at most -106 | M | extracted core, estimate | met |
+| rid_gain (stretch) | pn.rid_gain_db | 0.60 | 1.15 | 0.59 | at least 4 | M | extracted core, estimate | not met, gates nothing |
 | tdc_step | tdc.step_ps | 9.895 | 12.027 | 7.345 | at most 18 | I | schematic | met |
 | tdc_missing | tdc.missing_codes | 0 | 0 | 0 | 0 | I | schematic | met |
 | tdc_missing_mismatch | tdc.missing_codes, 10 samples | 0 | | 3, 1 and 1 (samples 3, 5, 10) | 0 | I | schematic | not met, pending |
 | tdc_saturation | tdc.saturation_errors | 0 | 0 | 0 | 0 | I | schematic | met |
 | tdc_dither (project) | tdc.dither_ratio | 0.946 | 1.076 | 1.027 | 0.9 to 1.1 | I | schematic | met |
 | tdc_dither_mismatch (project) | tdc.dither_ratio, 10 samples | 0.912 to 1.093 | | 0.939 to 1.011 | 0.9 to 1.1 | I | schematic | met |
-| jitter | model.jitter_ps, N = 31 and 32 | 0.67, 0.70 | 0.90, 0.94 | 0.72, 0.72 | at most 2 at ss | K (tt), D | model, estimate | met |
-| bandwidth | model.bw_mhz, N = 31 and 32 | 0.98, 1.14 | 1.20, 1.28 | 1.29, 1.45 | 0.8 to 1.5 | K (tt), D | model | met |
-| peaking | model.peaking_db, N = 31 and 32 | 1.27, 1.14 | 1.09, 1.05 | 1.04, 0.96 | at most 1.5 | K (tt), D | model | met |
-| lock_time | model.lock_us, slowest cold start | 14.4 | 13.13 | 16.92 | at most 20 | K (tt), D | model | met |
-| ref_spur | spur.ref_spur_dbc | -74.16 | -72.83 | -73.70 | at most -40 | K (tt), E | schematic | met |
-| power | power.total_mw | 20.43 | | | at most 50 at tt | K | schematic | met |
-| lock_typical, lock | loop.locked | 1 | 1 | no figure | at least 1 | L | schematic and RTL | met at tt and ss, pending at ff |
-| model_agreement | loop.model_error_pct | 14.7 | 13.7 | no figure | at most 20 | L | model against schematic | met at tt and ss, pending at ff |
+| jitter | model.jitter_ps, N = 31 and 32 | 0.67, 0.71 | 0.90, 0.94 | 0.72, 0.72 | at most 2 at ss | N (tt), D | model, estimate | met |
+| bandwidth | model.bw_mhz, N = 31 and 32 | 1.08, 1.08 | 1.20, 1.28 | 1.29, 1.45 | 0.8 to 1.5 | N (tt), D | model | met |
+| peaking | model.peaking_db, N = 31 and 32 | 1.19, 1.18 | 1.09, 1.05 | 1.04, 0.96 | at most 1.5 | N (tt), D | model | met |
+| lock_time | model.lock_us, slowest cold start | 13.89 | 13.13 | 16.92 | at most 20 | N (tt), D | model | met |
+| ref_spur | spur.ref_spur_dbc | -75.64 | -72.83 | -73.70 | at most -40 | N (tt), E | extracted core (tt), schematic | met |
+| power | power.total_mw | 20.46 | | | at most 50 at tt | N | extracted core | met |
+| lock_typical, lock | loop.locked | 1 | 1 | 1 | at least 1 | O | extracted core, schematics and RTL | met |
+| model_agreement | loop.model_error_pct | 14.16 | 12.51 | 12.59 | at most 20 | O | model against extracted core and schematics | met |
 | logic_bench | logic.failures | 0 | | | 0 | G | RTL around the model | met |
 | logic_reset | logic.reset_unknowns | 0 | | | 0 | G | RTL | met |
 | flow_routing, flow_setup, flow_hold | flow.* | | | | | | | not built, pending |
 
 The runs:
 
-- H: dco and pn benches on the working tree of commit 9ee6cc8, one corner at a time (`--corner tt`, `ss`, `ff`;
-  the dco run at ss also runs slow-cold, ss devices at -40 C and 1.71 V), with the wire loads in dco_core.
+- M: dco and pn benches on the extracted core, one corner at a time (`--corner tt`, `ss`, `ff` with `--samples
+  0`; the dco run at ss also runs slow-cold, ss devices at -40 C and 1.71 V), on the working tree of
+  this change before bit 0's coarse driver was doubled at tt and ss, and after it for the dco bench at ff.
+- H: dco and pn benches on the schematic with the wire loads in dco_core, on the working tree of commit 9ee6cc8.
 - I: tdc bench with its wire loads on the working tree of commit 6e1a1db (`--corner tt` and `--corner ff`, each
   with its 10 samples, and `--corner ss --samples 0`).
 - J: div bench with the divider's wire loads, at tt and ff on the working tree of commit 9ee6cc8 before its
   change to counting from the causing clk edges, which leaves a correct count as it is, and at ss (with
   slow-cold) after it.
-- K: model, spur and power benches at tt on the working tree of commit 6e1a1db.
+- N: model, spur and power benches at tt on the extracted core, on a working tree of this change.
 - D: model bench at commit 44a579e, one corner at a time, before the DCO's retune and the wire loads.
 - E: spur bench at ss and ff at commit f447a16, before the DCO's retune and the wire loads.
-- F: loop bench in `.ci/run` on a clean clone of commit 4182ba1 (its `signoff run`). Its settling runs started 6.47, 6.56 and 6.38 TDC steps off at tt, ss and ff (63.8, 83.9 and 48.3 ps at the compare that the filter reads first) and 2 fine LSB off, and settled after 2.01, 2.14 and 2.51 us; its ten transistor cycles held 32 DCO cycles a reference cycle with a correction of the right sign (drift change -3.50, -3.15 and -1.93 ps a cycle against -3.91, -3.54 and -2.56 predicted).
-- L: loop bench in `.ci/run` on a clean clone of commit 8391d98 at tt and ss, and `signoff sim signoff/yelka.toml loop
-  --corner ff` on commit 5b3b7ce, whose pilot stopped on its frequency reading at clk_div (signoff/pending).
+- O: loop bench on the extracted core, `signoff sim signoff/yelka.toml loop --corner tt`, `ss` and `ff` on the
+  working trees of this change before (tt) and after (ss, ff) bit 0's coarse driver was doubled. Its settling runs took 261, 288 and 282 cycles and
+  settled after 1.97, 2.24 and 2.18 us; its ten transistor cycles held 32 DCO cycles a reference cycle with a
+  correction of the right sign.
+- P: div bench on the extracted core, `signoff sim signoff/yelka.toml div --corner ss` (with slow-cold) on a
+  working tree of this change; its first N = 8 period after the release counted 9 (signoff/pending).
 - G: logic bench (`signoff sim signoff/yelka.toml logic`) at commit 44a579e.
 
+Runs M, N, O and P were made in the stop before the one that committed this change, on its working trees; the
+commits of that stop did not land and are not in the history, so these runs name the step of the change instead.
+
 Every figure that misses, and every part not built yet, stands in `signoff/pending` with its reason, which CI
-prints. The tuning curves of the three corners are in `doc/plots/tuning.png` (`python3 -m yelka.plots tuning`
-from the dco bench's band tables of run H), the phase noise by source in `doc/plots/phase_noise.png`
-(`python3 -m yelka.noise plot` from the pn bench's tables of run H, schematic estimates) and the first
-transistor lock transient, from a core before its retune, in `doc/plots/lock_transistor_tt.png`.
+prints. The tuning curves of the three corners on the extracted core, with the schematic's at tt beside them, are
+in `doc/plots/tuning.png` (`python3 -m yelka.plots tuning` from the dco bench's band tables of runs M and H), the
+phase noise by source in `doc/plots/phase_noise.png` (`python3 -m yelka.noise plot` from the pn bench's tables
+of run M, estimates on the extracted core) and the first transistor lock transient, from a core before its
+retune, in `doc/plots/lock_transistor_tt.png`.
 
 ## Blocks
 
@@ -89,7 +98,7 @@ device. The levels in `levels/` (`dco`, `pll_analog`, `pll_top`) only connect bl
 |---|---|---|---|
 | DCO core | `cells/dco_core.spice`, drawn by `layout/dco_core.tcl` | NMOS cross-coupled pair, 120/0.3 um lvt tail mirrored 40 times from ib_dco with 80 ohm degeneration bypassed at twice the carrier, 1.7 kHz tail gate filter with a start-up bypass timed from vbias, 5-bit coarse bank of unit MIM cells, 64-unit thermometer fine bank | 131 |
 | Tank coil | `cells/coil_tank.spice` | pi model, 2 nH differential with centre tap, Q = 11 at 25 C | none |
-| RID coil | `cells/coil_rid.spice` | pi model, 2.32 nH and 8.36 ohm at the tail's source, null of the tail's drain current at 6.3 GHz | none |
+| RID coil | `cells/coil_rid.spice` | pi model, 1.51 nH and 5.43 ohm at the tail's source, null of the tail's drain current at 6.3 GHz with the extracted core | none |
 | Bias | `cells/bias.spice` | beta multiplier on res_high_po with start-up, ib_dco 100 uA with a 2-bit trim, ib_buf 50 uA | 30 |
 | Clock buffer | `cells/clkbuf.spice` | AC-coupled CML stage, CML-to-CMOS with duty-cycle correction, split-gate spine driver, divider tap | 30 |
 | Divider | `cells/divider.spice` | TSPC 2/3 prescaler, 5-bit program and 3-bit swallow counters, N = 2P + S, reset line from the logic | 393 |
@@ -102,11 +111,12 @@ The DCO core is the one drawn block. `layout/dco_core.tcl` places the kit's devi
 hand: a cross-quad pair in a substrate ring, the coarse and fine banks mirrored about the tank's axis with their
 switches on it, and the tail, its degeneration and the 48-bar gate resistor beside them. The coils stay pi models
 outside the cell. `make layout` writes the GDS, runs Magic's full DRC (0 errors), extracts the cell and matches it
-with Netgen against the schematic without its wire-load estimates (519 devices and 233 nets), and writes a
-capacitance-only netlist. The core measures 193.6 by 732.1 um (0.142 mm2, signoff run signoff/dco_core.toml). Its
-extraction holds about 400 fF a side on the tank against the 48 fF that the schematic estimates, so the benches
-keep the schematic until the core is mended for it (signoff/pending). A picture is in
-`doc/plots/dco_core_layout.png` (`python3 layout/plot.py`).
+with Netgen against the schematic (519 devices and 233 nets), and writes a capacitance-only netlist with the
+parallel fingers merged, which every bench that holds dco_core simulates. `signoff run signoff/dco_core.toml`
+judges its DRC, LVS, extraction and tank capacitance, and catches the layout fault. The core measures 193.6 by
+732.1 um (0.142 mm2). The extraction added about 0.23 pF across the tank and 0.15 pF at the tail's source, so
+c_fix, coil_rid and the mirror's reference resistor were resized for it (the note on the DCO core on its
+extracted layout). A picture is in `doc/plots/dco_core_layout.png` (`python3 layout/plot.py`).
 
 The design notes in `doc/notes/` give each block's sizing, its results and the failures met on the way. The
 planted faults are described in `doc/notes/faults.md`. The registers are in `doc/registers.md` and the review

@@ -26,20 +26,21 @@ Every device keeps a tie within the latch-up distance. The unit switches and res
 
 ## Build and checks
 
-`make layout` runs layout/make.sh, which draws the core, runs Magic's full DRC on the written GDS, extracts from the saved cells, and compares with Netgen. The compared schematic is cells/dco_core.spice without its cw_ wire loads. Its trailing comments are dropped too, because Netgen reads an "=" inside a comment as a property.
+`make layout` runs layout/make.sh, which draws the core, runs Magic's full DRC on the written GDS, extracts from the saved cells, compares with Netgen and merges the parallel fingers of the extraction for the benches (layout/merge.py, the note on the DCO core on its extracted layout). The schematic's trailing comments are dropped for Netgen, because it reads an "=" inside a comment as a property. `layout/make.sh gds` stops after the drawing, for the layout fault.
 
 | Step | Result | Time |
 |---|---|---|
 | drawing | build/layout/dco_core.gds | 3 s |
 | DRC, drc(full) on the GDS | 0 errors | 8 to 11 s |
-| extraction | dco_core.spice (LVS), dco_core.pex.spice (C only, flat, port order of the schematic) | 5 to 7 s |
+| extraction | dco_core.spice (LVS), dco_core.pex.spice (C only, flat, port order of the schematic), 1089 devices and 1665 capacitors | 5 to 7 s |
 | LVS, Netgen | 519 devices and 233 nets after parallel merging, no property errors | 1 s |
+| merging | dco_core.merged.spice, 684 devices | under 1 s |
 
-`signoff run signoff/dco_core.toml --only drc,lvs,pex` passes drc (the kit's KLayout deck and Magic's rules) and pex (4103 fF of wiring). Its lvs fails on the schematic's ideal elements: "the schematic holds ideal elements, which can't be drawn: cw_outp, cw_outn, cw_tail, cw_tail_src, cw_xp0 and 206 more". The same check on a copy without the cw_ lines passes, with 710 devices and 75 ports matched.
+`signoff run signoff/dco_core.toml` passes drc (the kit's KLayout deck and Magic's rules), lvs (710 devices and 75 ports), pex, the row dco_core_tank_cap and the layout fault. Labels name five inner nets that the benches probe (tail, tail_src, vtg, det and tmr).
 
 ## Extracted wiring
 
-Total capacitance on each net in signoff's extracted netlist (build/signoff/dco_core/netlists/dco_core.spice), against the schematic's estimates:
+Total capacitance on each net in signoff's extracted netlist (build/signoff/dco_core/netlists/dco_core.spice) of the core as first drawn, with c_fix at 15.8 um, against the schematic's wire-load estimates of that time:
 
 | Net | cw_ estimate (fF) | Extracted (fF) |
 |---|---|---|
@@ -56,7 +57,7 @@ Two parts of this are not wiring. Magic extracts a capacitor between the plates 
 
 Of the rest on outp, 62 fF go to vss (the metal 5 bus and the top plates), 62 fF to outn (the cross-quad's crossing lines and c_fix's edges), 49 fF to tail (the pair's finger columns and straps) and 35 fF to the fine unit nodes. A metal 5 bus over the fine bank had put 43 fF on the fine unit nodes and 26 fF more on vss, so the fine bank keeps its tank straps on metal 4, 2 um wide between the rows.
 
-The one row of signoff/dco_core.toml, dco_core_tank_cap, reads the capacitance across outp and outn at 3.2 GHz with every bank off and the tail fed 80 uA (trim code 0). `signoff sim signoff/dco_core.toml op --corner tt,ss,ff` gives 1.31, 1.43 and 1.20 pF on the extracted netlist and, with `--schematic`, 1.08, 1.18 and 0.97 pF on the schematic with its wire loads. The schematic's band top at ss is 3.307 GHz, so 3.22 GHz leaves the core about 1.24 pF, which the row holds.
+The one row of signoff/dco_core.toml, dco_core_tank_cap, reads the capacitance across outp and outn at 3.2 GHz with every bank off and the tail fed 80 uA (trim code 0). `signoff sim signoff/dco_core.toml op --corner tt,ss,ff` gave 1.31, 1.43 and 1.20 pF on the core as first drawn and, with `--schematic`, 1.08, 1.18 and 0.97 pF on the schematic with its wire loads. The schematic's band top at ss was 3.307 GHz, so 3.22 GHz leaves the core about 1.24 pF, which the row holds. With c_fix at 11.6 um, `signoff run signoff/dco_core.toml` reads 1.151 pF at ss and 0.982 pF at ff.
 
 ## Problems met on the way
 
