@@ -21,13 +21,16 @@ OPTIONS = "bypass=1"
 # The stop is taken at F_SLOW, so the slowest corner still shows two periods of 32.
 F_MID = 3.4e9
 F_SLOW = 3.15e9
-RELEASE = 6e-9  # the clkbuf and its bias take up to 4.5 ns to settle at ss and -40 C
+# From the deck's starting point the clkbuf's bias (ib, vbp, vbn) settles for about 14 ns at ss and -40 C on the
+# extracted core, and until then the duty cycle at clk_div swings to 73% high and the prescaler drops clk
+# edges, so rst_n rises once the clock is clean, as the logic's first count comes long after the DCO starts.
+RELEASE = 16e-9
 REQUEST_31 = 20.5  # cycles after the release, between the first two loads of 8
 REQUEST_32 = 47.5  # between the first two loads of 31
 DCO_STOP = 162
 
 # Margin run, in cycles of its own exact clock
-LEAD_CYCLES = 24  # as RELEASE, before the first reference edge
+LEAD_CYCLES = 24  # before the first reference edge: the clkbuf on the steady source runs clean within it
 ARM_32 = 62  # cycles after the first reference edge; the falling edge at 77.5 takes it
 ARM_8 = 124  # taken by the falling edge at 139.5
 MARGIN_STOP = 196

@@ -12,6 +12,21 @@ def test_tuning_plot_written(tmp_path):
     assert out.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
 
 
+def test_tuning_panels_group_by_corner():
+    tables = [("tt/extracted", "a"), ("ss/extracted", "b"), ("tt/schematic", "c"), ("ss/schematic", "d")]
+    assert plots.panels(tables) == [("tt", [("extracted", "a"), ("schematic", "c")]),
+                                    ("ss", [("extracted", "b"), ("schematic", "d")])]
+    assert plots.panels([("tt", "a"), ("ff", "b")]) == [("", [("tt", "a"), ("ff", "b")])]
+
+
+def test_tuning_plot_with_panels_written(tmp_path):
+    out = tmp_path / "tuning.png"
+    plots.tuning(out, [("tt/extracted", CASES / "band_table_known.csv"),
+                       ("tt/schematic", CASES / "band_table_known.csv"),
+                       ("ss/extracted", CASES / "band_table_known.csv")], "known tables")
+    assert out.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
 def test_band_arrays_known_answer():
     band, high, low = plots.band_arrays(CASES / "band_table_known.csv")
     assert band.tolist() == list(range(32))

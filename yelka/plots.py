@@ -18,19 +18,33 @@ def band_arrays(path):
             np.array([table[k][1] for k in order]))
 
 
+def panels(tables):
+    """Tables grouped by the part of their label before "/", in first-seen order; one group without it."""
+    groups = {}
+    for label, path in tables:
+        panel, _, name = label.rpartition("/")
+        groups.setdefault(panel, []).append((name, path))
+    return list(groups.items())
+
+
 def tuning(out, tables, title):
-    """Fine span of every band at each corner, one bar a band."""
-    figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
-    offsets = np.linspace(-0.25, 0.25, len(tables))
-    for index, ((label, path), offset) in enumerate(zip(tables, offsets)):
-        band, high, low = band_arrays(path)
-        axis.vlines(band + offset, low / 1e9, high / 1e9, linewidth=2.0, color="C%d" % index, label=label)
-    axis.axhspan(3.08, 3.22, color="0.85", zorder=0, label="3.08 to 3.22 GHz")
-    axis.set_xlabel("coarse band")
-    axis.set_ylabel("frequency, fine 0 to 63 (GHz)")
-    axis.legend(fontsize=8, loc="upper right")
-    axis.grid(alpha=0.3)
-    axis.set_title(title, fontsize=9)
+    """Fine span of every band, one bar a band and table; labels "ss/extracted" put ss's tables in one panel."""
+    groups = panels(tables)
+    figure, axes = plt.subplots(len(groups), 1, sharex=True, squeeze=False,
+                                figsize=(6.4, 1.2 + 2.4 * len(groups)), dpi=100)
+    for axis, (panel, members) in zip(axes[:, 0], groups):
+        offsets = np.linspace(-0.2, 0.2, len(members)) if len(members) > 1 else [0.0]
+        for index, ((label, path), offset) in enumerate(zip(members, offsets)):
+            band, high, low = band_arrays(path)
+            axis.vlines(band + offset, low / 1e9, high / 1e9, linewidth=2.0, color="C%d" % index, label=label)
+        axis.axhspan(3.08, 3.22, color="0.85", zorder=0, label="3.08 to 3.22 GHz")
+        axis.set_ylabel("GHz, fine 0 to 63")
+        axis.legend(fontsize=7, loc="upper right")
+        axis.grid(alpha=0.3)
+        if panel:
+            axis.set_title(panel, fontsize=8, loc="left")
+    axes[-1, 0].set_xlabel("coarse band")
+    figure.suptitle(title, fontsize=9)
     figure.tight_layout()
     figure.savefig(out)
 

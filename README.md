@@ -35,8 +35,8 @@ specification's unless the row is marked as the project's.
 | bias_start_op, bias_start_op_slow_cold (project) | dco.bias_start_op_ns | 0 | 0 (slow-cold 0) | 0 | at most 500 | M | extracted core | met |
 | dco_device_voltage (project) | dco.device_v_max | 1.870 | 1.774 | 1.942 | at most 1.95 | M | extracted core | met |
 | rid_null (project, tt) | dco.rid_null_ghz | 6.32 | 6.26 | 6.40 | 6.2 to 6.4 at tt | M | extracted core | met |
-| divider_top | div.count_errors | 0 | 0 | 0 | 0 | J | schematic | met |
-| divider_top_cold (project, ss at -40 C) | div.count_errors | | 1 (0 in J) | | 0 | P (J) | extracted core (schematic) | not met on the extracted core, pending |
+| divider_top | div.count_errors | 0 | 0 | 0 | 0 | P | extracted core | met |
+| divider_top_cold (project, ss at -40 C) | div.count_errors | | 0 | | 0 | P | extracted core | met |
 | phase_noise | pn.pn_1mhz_dbc | -118.45 | -119.26 | -116.93 | at most -106 | M | extracted core, estimate | met |
 | rid_gain (stretch) | pn.rid_gain_db | 0.60 | 1.15 | 0.59 | at least 4 | M | extracted core, estimate | not met, gates nothing |
 | tdc_step | tdc.step_ps | 9.895 | 12.027 | 7.345 | at most 18 | I | schematic | met |
@@ -65,9 +65,6 @@ The runs:
 - H: dco and pn benches on the schematic with the wire loads in dco_core, on the working tree of commit 9ee6cc8.
 - I: tdc bench with its wire loads on the working tree of commit 6e1a1db (`--corner tt` and `--corner ff`, each
   with its 10 samples, and `--corner ss --samples 0`).
-- J: div bench with the divider's wire loads, at tt and ff on the working tree of commit 9ee6cc8 before its
-  change to counting from the causing clk edges, which leaves a correct count as it is, and at ss (with
-  slow-cold) after it.
 - N: model, spur and power benches at tt on the extracted core, on a working tree of this change.
 - D: model bench at commit 44a579e, one corner at a time, before the DCO's retune and the wire loads.
 - E: spur bench at ss and ff at commit f447a16, before the DCO's retune and the wire loads.
@@ -75,11 +72,12 @@ The runs:
   working trees of this change before (tt) and after (ss, ff) bit 0's coarse driver was doubled. Its settling runs took 261, 288 and 282 cycles and
   settled after 1.97, 2.24 and 2.18 us; its ten transistor cycles held 32 DCO cycles a reference cycle with a
   correction of the right sign.
-- P: div bench on the extracted core, `signoff sim signoff/yelka.toml div --corner ss` (with slow-cold) on a
-  working tree of this change; its first N = 8 period after the release counted 9 (signoff/pending).
+- P: div bench on the extracted core, `signoff sim signoff/yelka.toml div --corner tt`, `ss` and `ff` (each with
+  its -40 C case) with rst_n released at 16 ns, on the working tree of the commit that made that change. Released
+  at 6 ns, the first N = 8 period at ss and -40 C counted 9 (note on the divider bench's failures).
 - G: logic bench (`signoff sim signoff/yelka.toml logic`) at commit 44a579e.
 
-Runs M, N, O and P were made in the stop before the one that committed this change, on its working trees; the
+Runs M, N and O were made in the stop before the one that committed this change, on its working trees; the
 commits of that stop did not land and are not in the history, so these runs name the step of the change instead.
 
 Every figure that misses, and every part not built yet, stands in `signoff/pending` with its reason, which CI
