@@ -329,3 +329,17 @@ def test_band_for_known_answer():
 def test_band_for_garbled_or_outside_fails(first, last, target):
     with pytest.raises(dco.spice.SimulationError):
         dco.band_for(first, last, target)
+
+
+def test_mirror_lines_copy_the_core():
+    lines = dco.mirror_lines()
+    assert lines[0].startswith("Xtail_ref vbias vbias tail_ref 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.3")
+    assert lines[1].startswith("Xtail_r_ref tail_ref 0 0 sky130_fd_pr__res_high_po_0p69 l=")
+    core = (CASES.parent.parent / "cells" / "dco_core.spice").read_text()
+    length = lines[1].split("l=")[1].split()[0]
+    assert "Xr_ref ref_src vss vss sky130_fd_pr__res_high_po_0p69 l=%s " % length in core
+
+
+def test_mirror_lines_missing_fail():
+    with pytest.raises(spice.SimulationError):
+        dco.mirror_lines(CASES / "dco_core_small.spice")

@@ -45,3 +45,13 @@ def test_continuation_lines_are_joined():
 def test_garbled_transistor_lines_fail(line):
     with pytest.raises(merge.MergeError):
         merge.merge(line + "\n")
+
+
+def test_op_deck_copies_coil_rid_resistance():
+    """The tank-capacitance deck stands a resistor for coil_rid; it must hold the coil's own winding resistance."""
+    coil = [line.split() for line in (ROOT / "cells" / "coil_rid.spice").read_text().splitlines()
+            if line.startswith("R_s ")]
+    deck = [line.split() for line in (ROOT / "layout" / "dco_core_op.sp").read_text().splitlines()
+            if line.startswith("Rrid ")]
+    assert len(coil) == 1 and len(deck) == 1
+    assert float(deck[0][3]) == float(coil[0][3])

@@ -72,3 +72,37 @@ def test_forward_or_garbled_reversal_is_an_error():
            "Error: singular matrix\n")
     found, errors = spice.reversals(log, 100e-12)
     assert found == [] and len(errors) == 3
+
+
+NETLIST = """* two cells
+.subckt inner a b
+R1 a b 1k $ a comment
+.ends inner
+.subckt top in out vdd
+X1 in mid inner
++ $ continued
+C1 mid out 1f
+.ends top
+"""
+
+
+def test_subckt_lines_reads_ports_and_lines(tmp_path):
+    path = tmp_path / "n.spice"
+    path.write_text(NETLIST)
+    ports, body = spice.subckt_lines(path, "top")
+    assert ports == ["in", "out", "vdd"]
+    assert body == [["X1", "in", "mid", "inner"], ["C1", "mid", "out", "1f"]]
+    assert spice.subckt_lines(path, "inner") == (["a", "b"], [["R1", "a", "b", "1k"]])
+
+
+@pytest.mark.parametrize("text", [NETLIST + NETLIST, "* nothing\n"])
+def test_subckt_lines_twice_or_missing_fails(tmp_path, text):
+    path = tmp_path / "n.spice"
+    path.write_text(text)
+    with pytest.raises(spice.SimulationError):
+        spice.subckt_lines(path, "top")
+
+
+def test_subckt_lines_no_file_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.subckt_lines(tmp_path / "none.spice", "top")

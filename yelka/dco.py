@@ -82,6 +82,23 @@ def bias_line(trim=DEFAULT_TRIM):
     return "Xbias vdda 0 bias_high %s %s vbias ib_buf bias" % tuple(nets)
 
 
+MIRROR = ("Xref", "Xr_ref")  # dco_core's mirror diode on vbias and its source resistor
+
+
+def mirror_lines(path=None, prefix="Xtail_", source="tail_ref"):
+    """dco_core's mirror diode and source resistor as its schematic draws them, on vbias and ground.
+
+    A deck without the core loads ib_dco with these, so that vbias sits where the core holds it."""
+    path = path or spice.root() / "cells" / "dco_core.spice"
+    _, body = spice.subckt_lines(path, "dco_core")
+    nets = {"vbias": "vbias", "ref_src": source, "vss": "0"}
+    lines = [" ".join([prefix + words[0][1:]] + [nets.get(word, word) for word in words[1:]])
+             for name in MIRROR for words in body if words[0] == name]
+    if len(lines) != len(MIRROR):
+        raise spice.SimulationError("%s: dco_core holds %d of its mirror's devices %s" % (path, len(lines), MIRROR))
+    return lines
+
+
 def supply(name, vdd, ramp=None):
     """A supply through 1 nH and 0.3 Ohm of package, with its on-chip MIM decoupling."""
     side = {"vdda": 223.46, "vddd": 158.0}[name]  # 100 pF and 50 pF at 2 fF/um2
@@ -302,27 +319,10 @@ def _cell(path, cell):
     The netlist may be the cell's own file or a corner's netlist holding an extracted cell,
     whose parasitic capacitors are left out."""
     path = pathlib.Path(path)
-    if not path.is_file():
-        raise spice.SimulationError("no cell file %s" % path)
-    text = path.read_text().replace("\n+", " ")
+    ports, body = spice.subckt_lines(path, cell)
     devices = []
-    ports = None
-    inside = False
-    for line in text.splitlines():
-        words = line.split("$")[0].split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-            if inside:
-                if ports is not None:
-                    raise spice.SimulationError("%s holds %s twice" % (path.name, cell))
-                ports = words[2:]
-            continue
-        if words[0].lower() == ".ends":
-            inside = False
-            continue
-        if not inside or not words[0].lower().startswith("x"):
+    for words in body:
+        if not words[0].lower().startswith("x"):
             continue
         # The model is the last word before the parameters: Magic names an unlabelled net
         # inside a device cell after the cell, so a net can start like a model name

@@ -8,6 +8,8 @@ import sys
 import numpy as np
 from scipy import optimize
 
+from yelka import spice
+
 BOLTZMANN = 1.380649e-23
 
 
@@ -304,18 +306,12 @@ def pushing(codes, frequencies, currents):
 def device_line(path, cell, device):
     """Model and parameters of one device line in a subcircuit of a netlist."""
     path = pathlib.Path(path)
-    if not path.is_file():
-        raise NoiseError("no netlist %s" % path)
-    inside = False
-    for line in path.read_text().replace("\n+", " ").splitlines():
-        words = line.split("$")[0].split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and words[0].lower() == device.lower():
+    try:
+        _, body = spice.subckt_lines(path, cell)
+    except spice.SimulationError as error:
+        raise NoiseError(str(error)) from error
+    for words in body:
+        if words[0].lower() == device.lower():
             models = [word for word in words if word.startswith("sky130_fd_pr__")]
             if not models or words.index(models[0]) == len(words) - 1:
                 raise NoiseError("%s in %s has no kit model and sizes" % (device, cell))

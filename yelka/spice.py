@@ -54,6 +54,37 @@ def kit_cells():
     return ".include %s\n" % path
 
 
+def subckt_lines(path, cell):
+    """Ports of the subcircuit `cell` in a netlist, and its element lines as lists of words.
+
+    Continuations are joined and "$" comments dropped; a missing file, a missing cell or a cell
+    defined twice is an error."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise SimulationError("no netlist %s" % path)
+    ports = None
+    body = []
+    inside = False
+    for line in path.read_text().replace("\n+", " ").splitlines():
+        words = line.split("$")[0].split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            if inside:
+                if ports is not None:
+                    raise SimulationError("%s holds %s twice" % (path.name, cell))
+                ports = words[2:]
+        elif keyword == ".ends":
+            inside = False
+        elif inside and not keyword.startswith("*"):
+            body.append(words)
+    if ports is None:
+        raise SimulationError("%s holds no subcircuit %s" % (path.name, cell))
+    return ports, body
+
+
 class Run:
     def __init__(self, name, log, cpu_s, folder, reversals=()):
         self.name = name

@@ -63,6 +63,9 @@ The runs:
   0`; the dco run at ss also runs slow-cold, ss devices at -40 C and 1.71 V), on the working tree of
   this change before bit 0's coarse driver was doubled at tt and ss, and after it for the dco bench at ff.
 - H: dco and pn benches on the schematic with the wire loads in dco_core, on the working tree of commit 9ee6cc8.
+- Q: dco bench on the final core's schematic, without wire loads (`signoff sim signoff/yelka.toml dco --corner C
+  --schematic --samples 0` at tt, ss and ff), on the working tree that became commit f5a157b, before its plot
+  and README edits.
 - I: tdc bench with its wire loads on the working tree of commit 6e1a1db (`--corner tt` and `--corner ff`, each
   with its 10 samples, and `--corner ss --samples 0`).
 - N: model, spur and power benches at tt on the extracted core, on a working tree of this change.
@@ -81,8 +84,9 @@ Runs M, N and O were made in the stop before the one that committed this change,
 commits of that stop did not land and are not in the history, so these runs name the step of the change instead.
 
 Every figure that misses, and every part not built yet, stands in `signoff/pending` with its reason, which CI
-prints. The tuning curves of the three corners on the extracted core, with the schematic's at tt beside them, are
-in `doc/plots/tuning.png` (`python3 -m yelka.plots tuning` from the dco bench's band tables of runs M and H), the
+prints. The tuning curves of the extracted core and of its schematic at each corner are
+in `doc/plots/tuning.png` (`python3 -m yelka.plots tuning` from the dco bench's band tables of the clean-clone
+CI of commit f5a157b and of run Q), the
 phase noise by source in `doc/plots/phase_noise.png` (`python3 -m yelka.noise plot` from the pn bench's tables
 of run M, estimates on the extracted core) and the first transistor lock transient, from a core before its
 retune, in `doc/plots/lock_transistor_tt.png`.

@@ -35,6 +35,16 @@ The CPU table gives the samples thresholds within +-8 steps. A sweep of +-8 step
 
 The loop bench's settling run was started on the acquisition gains (the lock gains scaled by the register block's reset ratios, KP 0.386 and KI 0.0091 at tt), and its wrapper wrote the lock gains over the bus after 96 filter cycles, the least acquisition time the sequencer gives, with the model's comparison run following the same schedule. It was made on a branch that was not kept (its commit did not land with the stop that made it), not in the product's benches. `signoff sim signoff/yelka.toml loop --corner tt` and `--corner ss` on that branch, on the schematic and beside other simulations, locked at both corners with model_agreement 16.80 and 17.03% (14.7 and 13.7% before). The settling run fell from 265 and 278 cycles to 113 and 110 and from 979 and 987 CPU s to 565 and 546, but the bench as a whole only from 2056 and 2014 s to 1791 and 1729 s. The run settled while the acquisition gains still acted (from cycle 49 at tt and 46 at ss), so the lock gains ran for the last 14 and 11 cycles only. A first try that switched after 64 cycles missed lock at ss: the loop was 0.24 LSB short of its code at the switch and read an error of 3 on four later cycles. We did not take the change, because it saves about 13 CPU minutes of CI while the run it leaves no longer settles on the lock gains, which the settling run is there to show, and it was not run at ff or on the extracted core.
 
+## Attempt 6: the loop bench's transient operating point at ff
+
+In the CI of 398.4 minutes the loop bench took 63.4 CPU minutes at ff, where its pilot's and transistor run's
+transient operating points fail dynamic and true gmin stepping and end by source stepping. A copy of the pilot
+deck of the clean-clone CI of commit f5a157b, cut to 30 ps, was run twice beside that CI: as written, and with the
+tank's `.ic` (its start imbalance) replaced by a 5 mA, 120 ps current pulse across the tank. Both fell to
+source stepping, in 323 and 373 CPU s, so the tank's `.ic` is not what defeats gmin stepping; the `.ic` lines on
+the logic's 83 lines, which the plain op run leaves out, are what remain. Not adopted; holding those lines
+without an `.ic` (the logic's outputs at their preset from time 0) was not tried.
+
 ## What is left
 
 The TDC-bound parts took about 110 of the 237.7 minutes in the CI of 4182ba1 (tdc bench 51.8, settling runs 52.5, the model bench's sweeps 6.0, and the loop bench's own sweep, which no log times on its own). That leaves 70 minutes for the rest, where the ten transistor cycles of the loop bench took 34.1 in that CI and the table's figures for the dco, div, pn, spur, power, model, logic and flow benches, the layout and the faults add up to 97. A copy of the same tt deck with the clock of the 18 retiming flops tied low took 14912 accepted points against 14962, so the points are not in the flops: they are in the 34 line stages, the 17 arbiters and the clear chain, which a vernier of 17 codes needs, each switching in turn over the conversion. No setting tried here cuts them without moving the codes, so the limit is out of reach with this converter and these benches. Coming within the table needs a converter, or a way of simulating this one, with about a third of today's time points a conversion at the same accuracy, and the tdc, model, loop, spur and power benches run again at every corner. That stays open.

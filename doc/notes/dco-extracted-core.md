@@ -17,6 +17,26 @@ The source node moved too. The null of the tail's drain current fell from 6.29 t
 puts about 0.42 pF at the tail's source with the 2.32 nH coil, against 0.27 pF on the schematic. Most of the
 difference is c_deg's bottom plates and the tail's source straps to the substrate.
 
+## The final core's schematic against its extraction
+
+The same dco bench on the final core's schematic, which carries no wire loads now that the layout replaces them
+(`signoff sim signoff/yelka.toml dco --corner C --schematic --samples 0`, run Q in the README), against the
+extracted core of the table below:
+
+| Figure | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
+|---|---|---|---|---|---|---|
+| fmin_ghz | 3.076 | 2.857 | 2.838 | 2.659 | 3.306 | 3.050 |
+| fmax_ghz | 3.965 | 3.456 | 3.807 | 3.333 | 4.124 | 3.574 |
+| overlap_pct | 35.2 | 38.3 | 36.1 | 40.7 | 34.3 | 36.3 |
+| rid_null_ghz | 7.87 | 6.32 | 7.75 | 6.26 | 8.00 | 6.40 |
+
+The extraction lowers the top of the range by about 13% and the bottom by 6 to 8%, because the added tank
+capacitance weighs most with every bank off. The schematic alone misses band_low at ff (3.306 GHz against at most
+3.08) and the RID null at every corner: the core is sized for its drawn parasitics, so its schematic is not a
+design point on its own. The null's shift from 7.87 to 6.32 GHz at tt puts (7.87 / 6.32)^2 = 1.55 times the
+schematic's capacitance on the tail's source, 0.42 pF with the 1.51 nH coil. `doc/plots/tuning.png` draws both
+tables at each corner.
+
 ## What we changed
 
 | Part | Before | Now | Reason |
@@ -25,6 +45,11 @@ difference is c_deg's bottom plates and the tail's source straps to the substrat
 | coil_rid | 2.32 nH, 8.36 ohm | 1.51 nH, 5.43 ohm | null at 6.3 GHz with 0.42 pF, same Q of 11 |
 | r_ref | 0.69 x 6.39 um (3.53 kOhm) | 0.69 x 6.14 um (3.41 kOhm) | 40 x (coil DC + r_deg) |
 | coarse driver, bit 0 | 0.6 and 1.2 um | 1.2 and 2.4 um | the extracted g0 line dipped 71 mV under vss at ff |
+
+The div bench's margin run, which has no core, loads ib_dco with a copy of the core's mirror diode and source
+resistor. That copy was written by hand and still held r_ref at l = 6.39 um after the change above; it is now
+read from the core's schematic (yelka.dco.mirror_lines), and the tank-capacitance deck's stand-in for coil_rid
+is held to the coil's winding resistance by a test.
 
 The last row came from the device-voltage row at ff. With the smaller c_fix, dco_device_voltage read 1.961 V
 against 1.95 on the pfet of bit 0's output inverter, whose line g0 the tank pulled 71 mV under vss at band 0.
