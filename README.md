@@ -51,8 +51,8 @@ specification's unless the row is marked as the project's.
 | lock_time | model.lock_us, slowest cold start | 13.89 | 13.13 | 16.92 | at most 20 | N (tt), D | model | met |
 | ref_spur | spur.ref_spur_dbc | -75.64 | -72.83 | -73.70 | at most -40 | N (tt), E | extracted core (tt), schematic | met |
 | power | power.total_mw | 20.46 | | | at most 50 at tt | N | extracted core | met |
-| lock_typical, lock | loop.locked | 1 | 1 | 1 | at least 1 | O | extracted core, schematics and RTL | met |
-| model_agreement | loop.model_error_pct | 14.16 | 12.51 | 12.59 | at most 20 | O | model against extracted core and schematics | met |
+| lock_typical, lock | loop.locked | 1 | 1 | 1 | at least 1 | R (O) | extracted core, schematics and RTL | met |
+| model_agreement | loop.model_error_pct | 13.55 | 13.17 | 12.31 | at most 20 | R (O: 14.16, 12.51, 12.59) | model against extracted core and schematics | met |
 | logic_bench | logic.failures | 0 | | | 0 | G | RTL around the model | met |
 | logic_reset | logic.reset_unknowns | 0 | | | 0 | G | RTL | met |
 | flow_routing, flow_setup, flow_hold | flow.* | | | | | | | not built, pending |
@@ -79,6 +79,7 @@ The runs:
   its -40 C case) with rst_n released at 16 ns, on the working tree of the commit that made that change. Released
   at 6 ns, the first N = 8 period at ss and -40 C counted 9 (note on the divider bench's failures).
 - G: logic bench (`signoff sim signoff/yelka.toml logic`) at commit 44a579e.
+- R: the clean-clone CI of commit f5a157b (`bash .ci/run` with CI=true and an empty HOME, 67 minutes on 8 cores).
 
 Runs M, N and O were made in the stop before the one that committed this change, on its working trees; the
 commits of that stop did not land and are not in the history, so these runs name the step of the change instead.

@@ -33,5 +33,5 @@ On the extracted DCO core, run A at ss and -40 C (`signoff sim signoff/yelka.tom
 
 Cause: the clock's duty cycle. clk_div was 58 to 73% high from 6 to 11 ns, and the divider's two input inverters stretch the high phase further, so clki was 70 to 98% high (one clki cycle lost at 7.9 ns) and the TSPC flop's low phase was too short to precharge. Its steady figures are about 60% at clk_div and 66 to 72% at clki. The duty error comes from the clkbuf's bias settling from the deck's starting point: its ib rose from 1.23 to 1.49 V over 8 ns, and vbn from 0.95 to 1.08 V over about 14 ns. A copy with the level-shift resistors at 10 kOhm in place of 41 kOhm settled no faster, so the coupling network's time constant is not the cause.
 
-Fix: run A releases rst_n at 16 ns, once the clock buffer's bias has settled, where it released at 6 ns. The logic's own sequence releases the divider on its first reference cycle and counts first after the 100 cycles of BIAS_WAIT, and restarts it on a settled clock at pull-in, which run B covers. With the later release, ss and ss at -40 C read count_errors 0 (run of the working tree of this change). What stays open: path B of the clkbuf, which feeds the divider, has no duty-cycle correction, and the divider's input inverters add about 10 points to its high phase at ss and -40 C. A divider whose clock input holds the duty cycle would make the prescaler independent of this start-up, and is not built.
+Fix: run A releases rst_n at 16 ns, once the clock buffer's bias has settled, where it released at 6 ns. The logic's own sequence releases the divider on its first reference cycle and counts first after the 100 cycles of BIAS_WAIT, and restarts it on a settled clock at pull-in, which run B covers. With the later release, tt, ss and ff, each also at -40 C, read count_errors 0 (README run P, and the clean-clone CI of commit f5a157b). What stays open: path B of the clkbuf, which feeds the divider, has no duty-cycle correction, and the divider's input inverters add about 10 points to its high phase at ss and -40 C. A divider whose clock input holds the duty cycle would make the prescaler independent of this start-up, and is not built.
 

@@ -17,6 +17,7 @@ We applied each circuit patch to an archive of commit 9940d20 and ran one bench 
 - dco_gate_filter as it was before the core was simulated from its layout (the first bar joined to vtg in the schematic alone; on the extracted core signoff refused the patched schematic as no longer matching the layout), `signoff sim signoff/yelka.toml pn --corner ff` on a clone of commit 8391d98 with the patch applied: pn_1mhz_dbc -89.24 against the limit of -106 dBc/Hz, where the clean core reads -116.58 (the note on the DCO core retuned before layout). The tail term alone is -89.24.
 - dco_gate_filter, before the core's retune, when the patch drew the single 6.4 MOhm resistor 64 um long and the model's jitter row caught it, `signoff sim signoff/yelka.toml model --corner ss`: jitter_ps 4.10 to 4.41 (N = 31 and 32) against the limit of 2 ps, where the clean model gave 0.84 to 0.86 ps. The model also found no bandwidth from its tones there. The same run on a patched archive of commit fa4f39b, with the model bench that takes its TDC thresholds from the tdc bench's sweep, gave 3.41 to 3.56 ps, a bandwidth of 1.77 MHz and a slowest cold start of 30 us. The model bench takes the DCO noise from the pn bench's runs at the corner, so the fault reaches the model through the measured slow tail noise.
 - divider_load_bit, `signoff sim signoff/yelka.toml div --corner ss`: count_errors 4 at ss and 4 at ss, -40 C (2 at the top frequency and 2 at 1.05 times it). The clean bench at commit 9940d20 gave 0 at both.
+- divider_load_bit on the extracted core, in the clean-clone CI of commit f5a157b (`signoff run`'s faults check): caught by divider_top_cold with count_errors 4 at ss and -40 C, where the clean bench reads 0; the same CI's faults check caught dco_gate_filter with pn_1mhz_dbc -98.27 at ff.
 
 The divider fault leaves N = 31 and 32 intact because P = 15 and P = 16 have equal bits p1 and p2. Only N = 8, the band search's count, loads a different value, so the div bench's N = 8 step is the one that can catch it.
 
