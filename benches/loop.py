@@ -435,11 +435,6 @@ def transistor_deck(corner, image, source, stop, name, codes, nodeset="", vector
         spice.includes(levels=["dco", "pll_analog", "pll_top"]).rstrip(),
         spice.kit_cells().rstrip(),
         ".options method=trap klu",
-        "* 10 GOhm from every node. At ff, with the retuned core, the transient's own operating point",
-        "* failed gmin stepping and took 13 to 14 CPU minutes of source stepping in the pilot and the",
-        "* transistor run; with the shunts dynamic gmin stepping ends at once. The largest shift they",
-        "* can make is on vtg, which hangs on r_gate's 19.2 MOhm: about 2 mV (estimated, not measured).",
-        ".options rshunt=1e10",
         "",
         "* SUPPLIES",
         supply_lines("vdda", vdd, ""),
@@ -484,10 +479,12 @@ def operating_point(deck, name, runs, free=TANK):
     if not held:
         raise BenchError("%s: no .ic line to hold" % name)
     sources = ["vic%d %s 0 %.9g" % (k, node, value) for k, (node, value) in enumerate(held)]
-    # The deck's 10 GOhm shunts let this op finish at ff too, where gmin and source stepping
-    # failed without them and ngspice's transient op ran on for over 40 CPU minutes.
+    # With the retuned core, gmin and source stepping both failed at ff, and ngspice's transient
+    # op then ran on for over 40 CPU minutes. 10 GOhm from every node lets gmin stepping finish,
+    # and should move vtg, which hangs on 19.2 MOhm, by about 2 mV (not measured). Only this op run has it.
+    shunt = ".options rshunt=1e10"
     control = [".control", "set num_threads=1", "set filetype=ascii", "op", "write %s.raw" % name, "quit", ".endc"]
-    run = spice.run("\n".join([netlist.rstrip()] + sources + control + [".end"]) + "\n", name,
+    run = spice.run("\n".join([netlist.rstrip()] + sources + [shunt] + control + [".end"]) + "\n", name,
                     cosim_slack=COSIM_SLACK)
     runs.append(run)
     return measure.nodeset_lines(measure.read_operating_point(run.folder / ("%s.raw" % name)))
