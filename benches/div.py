@@ -30,7 +30,7 @@ REQUEST_32 = 47.5  # between the first two loads of 31
 DCO_STOP = 162
 
 # Margin run, in cycles of its own exact clock
-LEAD_CYCLES = 24  # before the first reference edge: the clkbuf on the steady source runs clean within it
+LEAD_CYCLES = 24  # before the first reference edge, about 7 ns; the first period after this release counts right at every corner
 ARM_32 = 62  # cycles after the first reference edge; the falling edge at 77.5 takes it
 ARM_8 = 124  # taken by the falling edge at 139.5
 MARGIN_STOP = 196

@@ -45,6 +45,19 @@ source stepping, in 323 and 373 CPU s, so the tank's `.ic` is not what defeats g
 the logic's 83 lines, which the plain op run leaves out, are what remain. Not adopted; holding those lines
 without an `.ic` (the logic's outputs at their preset from time 0) was not tried.
 
+## Attempt 7: the shunts in the transistor decks' transients
+
+The op runs of the loop bench already carry `.options rshunt=1e10`. A copy of the ff pilot deck of the CI of
+f5a157b, cut to 30 ps, with that option in the transient deck too, ended its operating point by dynamic gmin
+stepping in 86 CPU s, where the deck as written fell to source stepping (323 CPU s under load). In the CI of
+a0aa34d the pilot and the transistor run at ff took 850 and 1311 CPU s against 135 and 499 at tt, so the option
+was worth about 25 CPU minutes. It went into the transistor decks at every corner (commit 57b91c6), and a
+clean-clone CI of that commit was started. Its loop bench locked at tt (model_error_pct 14.00, 1802 CPU s,
+pilot 148 s), but at ff the pilot, whose operating point now ended by gmin stepping, read 3.2157 GHz at fine
+code 37 and put the lock code at 77.23, past the fine bank's 63, so the bench stopped with locked = 0. The
+pilot thus read the DCO about 15 MHz (40 fine steps of 390 kHz) above the DCO fit's figure, where every CI
+without the shunts in the transient locked at ff; which node the shunts move was not found. The CI was stopped and the change reverted (commit c3abb81).
+
 ## What is left
 
 The TDC-bound parts took about 110 of the 237.7 minutes in the CI of 4182ba1 (tdc bench 51.8, settling runs 52.5, the model bench's sweeps 6.0, and the loop bench's own sweep, which no log times on its own). That leaves 70 minutes for the rest, where the ten transistor cycles of the loop bench took 34.1 in that CI and the table's figures for the dco, div, pn, spur, power, model, logic and flow benches, the layout and the faults add up to 97. A copy of the same tt deck with the clock of the 18 retiming flops tied low took 14912 accepted points against 14962, so the points are not in the flops: they are in the 34 line stages, the 17 arbiters and the clear chain, which a vernier of 17 codes needs, each switching in turn over the conversion. No setting tried here cuts them without moving the codes, so the limit is out of reach with this converter and these benches. Coming within the table needs a converter, or a way of simulating this one, with about a third of today's time points a conversion at the same accuracy, and the tdc, model, loop, spur and power benches run again at every corner. That stays open.

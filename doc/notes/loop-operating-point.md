@@ -27,3 +27,5 @@ The settling deck reached its operating point by gmin stepping on a false soluti
 The first CI run of the retuned core (clean clone of commit 8391d98) locked at tt and ss, but at ff the loop bench's pilot never left its operating point: ngspice had run pilot_op.sp for over 40 CPU minutes. A copy of that deck showed dynamic gmin stepping, true gmin stepping and source stepping all failing, after which ngspice's transient op runs without end, since the core oscillates. Holding outp and outn at vdda, turning KLU off, or a larger gmin did not help. With `.options rshunt=1e10` dynamic gmin stepping finishes at once.
 
 The operating-point runs (pilot and transistor cycles) now carry that option. The shunts are 10 GOhm from every node, and the only node that they move by more than a few uV is vtg, which hangs on r_gate's 19.2 MOhm and moves by about 2 mV. The transient runs that start from these node voltages have no shunts.
+
+Keeping the same shunts in the transistor decks' transients, so that their own operating point at ff ends by gmin stepping too, was tried and reverted: the ff pilot then read the DCO 15 MHz above the DCO fit and the bench lost lock there (the note on the CI's CPU against 180 minutes, attempt 7).
