@@ -176,13 +176,16 @@ name the model.
      - Every bench prints cpu_s, signoff's run folder gives the sum and the longest, and CI prints the CPU of
        every process it waited for, samples and faults included. The whole CI is still over 180 CPU minutes, and
        the tdc, loop, model, spur, dco and div benches over their budgets (ci_time and the rows by bench in
-       signoff/pending). The note on the CI's CPU against 180 minutes records four attempts that did not land,
+       signoff/pending). The note on the CI's CPU against 180 minutes records seven attempts that did not land,
        and why the limit is out of reach with this converter
    * - R22
      - The clkbuf dropped pulses above 3.2 GHz at ss, -40 C, 1.71 V
      - medium
      - Works to the top frequency plus 5% at every corner and crossing
-     - div bench at ss, -40 C (row divider_top_cold), with the margin run at 1.05 times the tank frequency
+     - div bench at ss, -40 C (row divider_top_cold), with the margin run at 1.05 times the tank frequency;
+       its DCO run releases the divider at 16 ns, after the clkbuf's bias settles, since before that the
+       duty cycle at clk_div reached 73% and the prescaler dropped edges (note on the divider bench's
+       failures); the clkbuf's divider path has no duty-cycle correction (not built)
    * - R23
      - A dither step at 0.8 of nominal puts the loop at 1.54 MHz at ff
      - high
