@@ -261,9 +261,9 @@ it is not built yet.
    * - R29
      - No estimated wire loads in dco_core, tdc or divider
      - high
-     - cw_ capacitors on every inter-stage, clock, clear and bus net, and the core simulated from its extraction
+     - ``cw_`` capacitors on every inter-stage, clock, clear and bus net, and the core simulated from its extraction
        once drawn
-     - cw_ capacitors in tdc and divider, with the div and tdc rows rerun at tt, ss and ff. The core is drawn
+     - ``cw_`` capacitors in tdc and divider, with the div and tdc rows rerun at tt, ss and ff. The core is drawn
        (make layout: DRC and LVS), signoff/dco_core.toml judges its DRC, LVS and extraction, and every bench
        that holds dco_core simulates its extraction (signoff/yelka.toml), with c_fix, coil_rid, r_ref and bit
        0's driver mended for it. Band rows, phase noise, the RID null and lock met on it at tt, ss and ff (the
