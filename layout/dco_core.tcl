@@ -508,7 +508,7 @@ foreach {stage n p} $bypass {
     v2 $xs [dict get $nmos ys]; v2 $xs [dict get $pmos ys]
     v2 $xd [dict get $nmos yd]; v2 $xd [dict get $pmos yd]
     R m3 [expr {$xd - 0.2}] [dict get $nmos yd] [expr {$xd + 0.2}] [dict get $pmos yd]
-    if {$stage in {det tmr}} { net $stage m3 $xd [expr {([dict get $nmos yd] + [dict get $pmos yd]) / 2.0}] }
+    if {$stage in {det tmr shut}} { net $stage m3 $xd [expr {([dict get $nmos yd] + [dict get $pmos yd]) / 2.0}] }
     if {$stage eq "byp"} {
         R m3 [expr {$xs - 0.2}] [dict get $nmos ys] [expr {$xs + 0.2}] [dict get $pmos ys]
         set xs_byp $xs
