@@ -21,15 +21,16 @@ set rmidlo    {l 8}
 set cdeg      {w 28.8 l 28.8 nx 3 ny 2}
 set cgate     {w 28.8 l 28.8 nx 3 ny 1}
 set cmid      {w 28.8 l 28.8 nx 3 ny 1}
-set ctmr      {w 22.3 l 22.3 nx 2 ny 1}
+set ctmr      {w 28.8 l 28.8 nx 3 ny 1}
+set sink      {w 0.6 l 20 nf 1}             ;# timer sink, three in series
 # tail-gate bypass: n and p of each stage
 set bypass {
     det   {w 0.42 l 1 nf 1}    {w 0.42 l 2 nf 1}
     run   {w 0.42 l 0.15 nf 1} {w 0.84 l 0.15 nf 1}
-    tmr   {w 0.42 l 4 nf 1}    {w 0.84 l 0.15 nf 1}
+    tmr   {}                   {w 0.84 l 0.15 nf 1}
     open  {w 0.42 l 0.15 nf 1} {w 0.84 l 0.15 nf 1}
     shut  {w 0.42 l 0.15 nf 1} {w 0.84 l 0.15 nf 1}
-    byp   {w 5 l 0.15 nf 8}    {w 5 l 0.15 nf 8}
+    byp   {w 5 l 0.15 nf 2}    {w 5 l 0.15 nf 2}
 }
 # code drivers, bit by bit: first inverter n and p, second inverter n and p
 set drivers {
@@ -470,15 +471,15 @@ foreach dx {-31.86 0 31.86} {
     R m3 [expr {$x - 0.25}] $vss_tap1 [expr {$x + 0.25}] [expr {$cgate_y - $cgate_half + 0.6}]
 }
 
-# c_tmr
+# c_tmr, shaped as c_gate
 set vss_tap2 [expr {$vtgbar + 1.8}]
-set ctmr_y [expr {$vss_tap2 + 12.95}]
-set tmrbar [mims $ctmr -44 $ctmr_y 1]
-tap psub -74 -10 $vss_tap2
-foreach dx {-12.68 12.68} {
-    set x [expr {-44 + $dx}]
+set ctmr_y [expr {$vss_tap2 + 1.4 + $cgate_half}]
+set tmrbar [mims $ctmr -28 $ctmr_y 1]
+tap psub -74 18 $vss_tap2
+foreach dx {-31.86 0 31.86} {
+    set x [expr {-28 + $dx}]
     v1 $x $vss_tap2; v2 $x $vss_tap2
-    R m3 [expr {$x - 0.25}] $vss_tap2 [expr {$x + 0.25}] [expr {$ctmr_y - 9}]
+    R m3 [expr {$x - 0.25}] $vss_tap2 [expr {$x + 0.25}] [expr {$ctmr_y - $cgate_half + 0.6}]
 }
 
 # TAIL-GATE BYPASS
@@ -498,25 +499,35 @@ foreach rail [list $bvss $bvdda] {
 set columns {det 24 run 30 tmr 37.5 open 44 shut 49.5 byp 58}
 foreach {stage n p} $bypass {
     set x [dict get $columns $stage]
-    set half [expr {max([dict get $n l], [dict get $p l]) / 2.0 + 0.145}]
-    if {$stage eq "byp"} { set half 1.92 }
+    set length [dict get $p l]
+    if {$n ne ""} { set length [expr {max($length, [dict get $n l])}] }
+    set half [expr {$length / 2.0 + 0.145}]
+    if {$stage eq "byp"} { set half [expr {[dict get $n nf] * 0.24}] }
     set xs [expr {$x - $half - 0.8}]
     set xd [expr {$x + $half + 1.2}]
-    set nmos [fet [expr {$stage eq "byp" ? "nfet_01v8_lvt" : "nfet_01v8"}] $n $x $byp_yn $xs $xd]
     set pmos [fet pfet_01v8 $p $x $byp_yp $xs $xd]
     set xd_$stage $xd
-    v2 $xs [dict get $nmos ys]; v2 $xs [dict get $pmos ys]
-    v2 $xd [dict get $nmos yd]; v2 $xd [dict get $pmos yd]
-    R m3 [expr {$xd - 0.2}] [dict get $nmos yd] [expr {$xd + 0.2}] [dict get $pmos yd]
-    if {$stage in {det tmr shut}} { net $stage m3 $xd [expr {([dict get $nmos yd] + [dict get $pmos yd]) / 2.0}] }
+    v2 $xs [dict get $pmos ys]; v2 $xd [dict get $pmos yd]
+    # the timer's sink is drawn above the row
+    if {$n eq ""} {
+        set low $byp_mid
+    } else {
+        set nmos [fet [expr {$stage eq "byp" ? "nfet_01v8_lvt" : "nfet_01v8"}] $n $x $byp_yn $xs $xd]
+        v2 $xs [dict get $nmos ys]; v2 $xd [dict get $nmos yd]
+        set low [dict get $nmos yd]
+    }
+    R m3 [expr {$xd - 0.2}] $low [expr {$xd + 0.2}] [dict get $pmos yd]
+    if {$stage in {det tmr shut}} { net $stage m3 $xd [expr {($low + [dict get $pmos yd]) / 2.0}] }
     if {$stage eq "byp"} {
         R m3 [expr {$xs - 0.2}] [dict get $nmos ys] [expr {$xs + 0.2}] [dict get $pmos ys]
         set xs_byp $xs
     } else {
-        R m3 [expr {$xs - 0.2}] $bvss [expr {$xs + 0.2}] [dict get $nmos ys]
+        if {$n ne ""} { R m3 [expr {$xs - 0.2}] $bvss [expr {$xs + 0.2}] [dict get $nmos ys] }
         R m3 [expr {$xs - 0.2}] [dict get $pmos ys] [expr {$xs + 0.2}] $bvdda
     }
-    if {$stage in {tmr byp}} {
+    if {$n eq ""} {
+        R m1 [expr {$x - 0.145}] [expr {$byp_mid + 0.6}] [expr {$x + 0.145}] [dict get $pmos bottom]
+    } elseif {$stage eq "byp"} {
         R m1 [expr {$x - 0.145}] [dict get $nmos top] [expr {$x + 0.145}] [expr {$byp_mid - 0.6}]
         R m1 [expr {$x - 0.145}] [expr {$byp_mid + 0.6}] [expr {$x + 0.145}] [dict get $pmos bottom]
     } else {
@@ -535,9 +546,9 @@ R m4 $xd_shut [expr {$y - 0.15}] 58 [expr {$y + 0.15}]
 set y [expr {$byp_mid + 1}]
 v3 $xd_open $y; v1 58 $y; v2 58 $y; v3 58 $y
 R m4 $xd_open [expr {$y - 0.15}] 58 [expr {$y + 0.15}]
-# vbias to the detector, the timer sink and the bypass drains
+# vbias to the detector and the bypass drains
 set y [expr {$byp_mid - 1}]
-foreach x {24 37.5} { v1 $x $y; v2 $x $y; v3 $x $y }
+v1 24 $y; v2 24 $y; v3 24 $y
 v3 $xd_byp $y
 R m4 24 [expr {$y - 0.15}] $xd_byp [expr {$y + 0.15}]
 R m4 34.985 $y 35.285 $vbias_y
@@ -551,7 +562,40 @@ R m4 [expr {$xs_byp - 0.15}] [expr {$byp_mid + 2.7}] [expr {$xs_byp + 0.15}] $vt
 v4 $xs_byp $vtg_y
 v3 $xd_tmr $byp_mid
 R m4 [expr {$xd_tmr - 0.15}] $byp_mid [expr {$xd_tmr + 0.15}] $tmrbar
-R m4 -31.8 [expr {$tmrbar - 0.3}] $xd_tmr [expr {$tmrbar + 0.3}]
+R m4 3.39 [expr {$tmrbar - 0.3}] $xd_tmr [expr {$tmrbar + 0.3}]
+
+# TIMER SINK
+# Three long devices stacked above the bypass row, each joined to the next at
+# alternate ends: tmr at the left of the lowest, vss at the right of the highest.
+set sink_x 55
+set sink_y [expr {$bvdda + 15}]
+set sink_dy 5
+set sink_top [expr {$sink_y + 2 * $sink_dy}]
+foreach k {0 1 2} left [list $xd_tmr 43 43] right {67.5 67.5 70.7} {
+    set m [fet nfet_01v8 $sink $sink_x [expr {$sink_y + $k * $sink_dy}] $left $right]
+    v2 $left [dict get $m ys]; v2 $right [dict get $m yd]
+}
+v3 $xd_tmr $sink_y
+v3 70.7 $sink_top
+R m3 67.3 $sink_y 67.7 [expr {$sink_y + $sink_dy}]
+R m3 42.8 [expr {$sink_y + $sink_dy}] 43.2 $sink_top
+net sink1 m3 67.5 [expr {$sink_y + $sink_dy / 2.0}]
+net sink2 m3 43 [expr {$sink_y + 1.5 * $sink_dy}]
+
+# gates down to vbias
+set gate_x [expr {[dict get $m xn] + 0.45}]
+set y [expr {$sink_y - 2}]
+R m1 [expr {$gate_x - 0.15}] [expr {$y - 0.16}] [expr {$gate_x + 0.15}] $sink_top
+v1 $gate_x $y
+R m2 35.135 [expr {$y - 0.16}] $gate_x [expr {$y + 0.16}]
+v2 35.135 $y; v3 35.135 $y
+R m4 34.985 $vbias_y 35.285 $y
+
+# ties below and above, to the vss riser
+foreach y [list [expr {$sink_y - 4}] [expr {$sink_top + 3.5}]] {
+    tap psub 42 71.2 $y
+    v1 70.7 $y; v2 70.7 $y; v3 70.7 $y
+}
 
 # SWITCH-NODE BIAS
 set mid_x 30
@@ -584,7 +628,7 @@ v3 69.5 $bvdda
 
 # vss in metal to every local tie that a device terminal uses: metal 4 up the
 # right side, metal 5 across the top and down the left side
-set vss_top [expr {$ctmr_y + 16}]
+set vss_top [expr {$tmrbar + 3.7}]
 R m3 1.57 [expr {$vss_rail + 0.8}] 70.95 [expr {$vss_rail + 1.2}]
 v3 70.7 [expr {$vss_rail + 1}]
 v3 70.7 $bvss
