@@ -27,7 +27,7 @@ set sink      {w 0.6 l 20 nf 1}             ;# timer sink, three in series
 set bypass {
     det   {w 0.42 l 1 nf 1}    {w 0.42 l 2 nf 1}
     run   {w 0.42 l 0.15 nf 1} {w 0.84 l 0.15 nf 1}
-    tmr   {}                   {w 0.84 l 0.15 nf 1}
+    tmr   {}                   {w 1.68 l 0.15 nf 2}
     open  {w 0.42 l 0.15 nf 1} {w 0.84 l 0.15 nf 1}
     shut  {w 0.42 l 0.15 nf 1} {w 0.84 l 0.15 nf 1}
     byp   {w 5 l 0.15 nf 2}    {w 5 l 0.15 nf 2}
