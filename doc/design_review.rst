@@ -344,3 +344,8 @@ it is not built yet.
        convergence run at tt, ss and ff against reltol 1e-5 (the run record of the TDC bench's convergence) and
        19 conversions a corner where there were 50. The loop bench's settling run stays at trtol 1, since reltol
        1e-4 doubled its CPU (loop_settle_tolerance in signoff/pending)
+   * - R39
+     - The start-up bypass opened before r_gate's line had charged, so vtg fell 22 to 45 mV after calibration
+     - high
+     - Hold of 12 to 19 us, smaller bypass switches
+     - gate bench rows dco_gate_error and dco_gate_error_hot; model bench row lock_after_gate

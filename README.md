@@ -21,20 +21,21 @@ ref ──► refbuf ─┬─────────────────�
 The rows below are every row of the specification and every row of the project's own configuration, at tt, ss
 and ff. They come from one bench at a time, each run with `signoff sim signoff/yelka.toml BENCH
 --corner C` on the commit that its run names, so they are not one `signoff run`. The DCO core's figures come from
-its extracted layout (runs M, N and O), the other transistor figures from the schematics with estimated wire loads,
+its extracted layout (runs G, K, M, N and O), the other transistor figures from the schematics with estimated wire loads,
 the model figures from the edge-by-edge model
 around the RTL with blocks measured at the same corner, and the noise figures are estimates. Limits are the
 specification's unless the row is marked as the project's.
 
 | Row | Figure | tt | ss | ff | Limit | Run | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| band_low | dco.fmin_ghz | 2.857 | 2.659 | 3.050 | at most 3.08 | M | extracted core | met |
-| band_high | dco.fmax_ghz | 3.456 | 3.333 | 3.574 | at least 3.22 | M | extracted core | met |
-| band_overlap | dco.overlap_pct | 38.3 | 40.7 | 36.3 | at least 20 | M | extracted core | met |
-| dco_startup, dco_startup_slow_cold (project) | dco.startup_ns | 0 | 0 (slow-cold 28) | 0 | at most 500 | M | extracted core | met |
-| bias_start_op, bias_start_op_slow_cold (project) | dco.bias_start_op_ns | 0 | 0 (slow-cold 0) | 0 | at most 500 | M | extracted core | met |
-| dco_device_voltage (project) | dco.device_v_max | 1.870 | 1.774 | 1.942 | at most 1.95 | M | extracted core | met |
-| rid_null (project, tt) | dco.rid_null_ghz | 6.32 | 6.26 | 6.40 | 6.2 to 6.4 at tt | M | extracted core | met |
+| band_low | dco.fmin_ghz | 2.857 | 2.659 | 3.050 | at most 3.08 | K | extracted core | met |
+| band_high | dco.fmax_ghz | 3.456 | 3.333 | 3.574 | at least 3.22 | K | extracted core | met |
+| band_overlap | dco.overlap_pct | 38.3 | 40.7 | 36.4 | at least 20 | K | extracted core | met |
+| dco_startup, dco_startup_slow_cold (project) | dco.startup_ns | 0 | 0 (slow-cold 25) | 0 | at most 500 | K | extracted core | met |
+| bias_start_op, bias_start_op_slow_cold (project) | dco.bias_start_op_ns | 0 | 0 (slow-cold 0) | 0 | at most 500 | K | extracted core | met |
+| dco_gate_error, dco_gate_error_hot (project) | gate.error_mv | 1.14 | 0.81 | 1.38 (105 C: 1.17) | at most 3 | G | extracted core | met |
+| dco_device_voltage (project) | dco.device_v_max | 1.856 | 1.767 | 1.942 | at most 1.95 | K | extracted core | met |
+| rid_null (project, tt) | dco.rid_null_ghz | 6.32 | 6.26 | 6.40 | 6.2 to 6.4 at tt | K | extracted core | met |
 | divider_top | div.count_errors | 0 | 0 | 0 | 0 | P | extracted core | met |
 | divider_top_cold (project, ss at -40 C) | div.count_errors | | 0 | | 0 | P | extracted core | met |
 | phase_noise | pn.pn_1mhz_dbc | -118.45 | -119.26 | -116.93 | at most -106 | M | extracted core, estimate | met |
@@ -64,6 +65,11 @@ The runs:
 - M: dco and pn benches on the extracted core, one corner at a time (`--corner tt`, `ss`, `ff` with `--samples
   0`; the dco run at ss also runs slow-cold, ss devices at -40 C and 1.71 V), on the working tree of
   this change before bit 0's coarse driver was doubled at tt and ss, and after it for the dco bench at ff.
+- G: gate bench on the extracted core, `signoff sim signoff/yelka.toml gate --corner tt`, `ss` and `ff` (the ff run
+  also at 105 C) at commit 79618cf. The bias is enabled from the DC operating point with the tank held at vdda,
+  and the start-up bypass opened 16.5, 16.9 and 16.2 us after the enable (12.7 us at ff and 105 C).
+- K: dco bench on the extracted core, `signoff sim signoff/yelka.toml dco --corner tt`, `ss` and `ff` at commit
+  79618cf (the ss run also runs slow-cold).
 - H: dco and pn benches on the schematic with the wire loads in dco_core, on the working tree of commit 9ee6cc8.
 - Q: dco bench on the final core's schematic, without wire loads (`signoff sim signoff/yelka.toml dco --corner C
   --schematic --samples 0` at tt, ss and ff), on the working tree that became commit f5a157b, before its plot
@@ -108,6 +114,9 @@ The runs:
   and the bench took 8220.2 CPU s beside the other benches.
 - R: the clean-clone CI of commit f5a157b (`bash .ci/run` with CI=true and an empty HOME, 67 minutes on 8 cores).
 
+Runs of the DCO core other than G and K were made before its start-up hold was lengthened and its bypass switches
+narrowed (commits d9d3547 and 79618cf), and CI reruns every row on the present core.
+
 Runs M, N and O were made in the stop before the one that committed this change, on its working trees; the
 commits of that stop did not land and are not in the history, so these runs name the step of the change instead.
 
@@ -126,7 +135,7 @@ device. The levels in `levels/` (`dco`, `pll_analog`, `pll_top`) only connect bl
 
 | Block | File | Design | MOSFETs |
 |---|---|---|---|
-| DCO core | `cells/dco_core.spice`, drawn by `layout/dco_core.tcl` | NMOS cross-coupled pair, 120/0.3 um lvt tail mirrored 40 times from ib_dco with 80 ohm degeneration bypassed at twice the carrier, 1.7 kHz tail gate filter with a start-up bypass timed from vbias, 5-bit coarse bank of unit MIM cells, 64-unit thermometer fine bank | 131 |
+| DCO core | `cells/dco_core.spice`, drawn by `layout/dco_core.tcl` | NMOS cross-coupled pair, 120/0.3 um lvt tail mirrored 40 times from ib_dco with 80 ohm degeneration bypassed at twice the carrier, 1.7 kHz tail gate filter with a start-up bypass held 12 to 19 us after vbias rises, 5-bit coarse bank of unit MIM cells, 64-unit thermometer fine bank | 133 |
 | Tank coil | `cells/coil_tank.spice` | pi model, 2 nH differential with centre tap, Q = 11 at 25 C | none |
 | RID coil | `cells/coil_rid.spice` | pi model, 1.51 nH and 5.43 ohm at the tail's source, null of the tail's drain current at 6.3 GHz with the extracted core | none |
 | Bias | `cells/bias.spice` | beta multiplier on res_high_po with start-up, ib_dco 100 uA with a 2-bit trim, ib_buf 50 uA | 30 |
@@ -141,10 +150,10 @@ The DCO core is the one drawn block. `layout/dco_core.tcl` places the kit's devi
 hand: a cross-quad pair in a substrate ring, the coarse and fine banks mirrored about the tank's axis with their
 switches on it, and the tail, its degeneration and the 48-bar gate resistor beside them. The coils stay pi models
 outside the cell. `make layout` writes the GDS, runs Magic's full DRC (0 errors), extracts the cell and matches it
-with Netgen against the schematic (519 devices and 233 nets), and writes a capacitance-only netlist with the
+with Netgen against the schematic (521 devices and 235 nets), and writes a capacitance-only netlist with the
 parallel fingers merged, which every bench that holds dco_core simulates. `signoff run signoff/dco_core.toml`
 judges its DRC, LVS, extraction and tank capacitance, and catches the layout fault. The core measures 193.6 by
-732.1 um (0.142 mm2). The extraction added about 0.23 pF across the tank and 0.15 pF at the tail's source, so
+738.3 um (0.143 mm2). The extraction added about 0.23 pF across the tank and 0.15 pF at the tail's source, so
 c_fix, coil_rid and the mirror's reference resistor were resized for it (the note on the DCO core on its
 extracted layout). A picture is in `doc/plots/dco_core_layout.png` (`python3 layout/plot.py`).
 

@@ -87,6 +87,8 @@ With enable low the sequencer sits in RESET. `coarse` follows PRESET_COARSE and 
 
 With enable and track set together (start in track), the filter runs from the edge after the one that wrote CTRL, with the accumulator starting from PRESET_FINE and the tracking gains KP and KI. The state reads TRACK, then LOCKED once the lock detector fires, and returns to TRACK on a loss of lock. There is no calibration, band step or time-out in this mode.
 
+Set CTRL.enable or CTRL.bias_en only once vdda is within its range. With the bias enabled while vdda ramps, the DCO core's start-up bypass is not armed at every ramp rate (a fast and a slow ramp fail), and the DCO may not have started when the band search begins.
+
 With enable set and track clear, the sequencer runs the whole start-up:
 
 | State | What happens | Leaves for |

@@ -68,8 +68,8 @@ areas, which leaves 684. A pn bench frequency deck at tt on the two netlists gav
 current and swing to six digits (3.22118 GHz, 3.21515 mA, 0.95966 V), in 5.9 CPU s against 20.2 s. The benches
 now simulate build/layout/dco_core.merged.spice, which signoff matches with the schematic.
 
-Five inner nets carry labels in the layout (tail, tail_src and vtg for the dco and pn benches, det and tmr for
-the div bench's operating point), so that the benches can reach them by name. The first clean-clone CI on the
+Six inner nets carry labels in the layout (tail, tail_src and vtg for the dco and pn benches, det and tmr for
+the div bench's operating point, shut for the gate bench), so that the benches can reach them by name. The first clean-clone CI on the
 extracted core stopped the div bench on a missing det and tmr, which only the schematic had named. The dco and pn benches find the pair and tail devices by their nets in the netlist under test, and sum
 their operating-point figures, since ngspice gives id, gm, gds and cgg the same for a finger drawn either way
 round. The pn bench reads the tail's current at a 0 V source before coil_rid, and picks its band from the

@@ -16,8 +16,8 @@ dco_core now treats both, and its port list is unchanged. The tail gate filter h
 | r_deg | res_high_po, w=30, l=2.47 (40.8 Ohm at tt) | tail degeneration, from the tail source (tail_src) to src |
 | c_deg | MIM, 70.7 um square (10 pF) | bypasses r_deg at twice the carrier (2.5 Ohm) |
 | r_ref | res_high_po, w=0.6, l=2.63 (2.03 kOhm at tt) | 40 x (10.1 + 40.8) Ohm, so the reference copies the DC drop of coil_rid and r_deg |
-| byp_n, byp_p | nfet_01v8_lvt and pfet_01v8, 40/0.15 um each | bypass across r_gate during start-up |
-| det, run, tmr, open, shut | small inverters, a 2 pF timer node and a 0.42/4 um sink on vbias | timer keyed on vbias |
+| byp_n, byp_p | nfet_01v8_lvt and pfet_01v8, 10/0.15 um each | bypass across r_gate during start-up |
+| det, run, tmr, open, shut | small inverters, a 5 pF timer node and a sink of three 0.6/20 um nfets in series on vbias | timer keyed on vbias |
 
 The noise of r_gate itself reaches the tail gate as sqrt(4kT/R) / (2 pi f C), 1.6 nV/rtHz at 1 MHz. For a given pole it falls with a larger c_gate, but c_gate must be charged by ib_dco during the start-up, and at slow-cold 10 pF was too much (see below). With r_deg the tail's transconductance for slow signals drops from 26 to about 13 mS at tt, so this term adds about 21 pA/rtHz.
 
@@ -25,21 +25,24 @@ The DC operating point leaves vtg within 0.2 mV of vbias at ss and 105 C, the wo
 
 ## Start-up bypass
 
-A transmission gate (byp_n, byp_p) shorts r_gate while the bias starts, so vtg follows vbias within tens of nanoseconds instead of the filter's 32 us. A timer keyed on vbias drives it:
+A transmission gate (byp_n, byp_p, 10/0.15 um each) shorts r_gate while the bias starts, so vtg follows vbias within tens of nanoseconds instead of the filter's time constant of about 100 us (19.2 MOhm with 5 pF). A timer keyed on vbias drives it:
 
-- det is a skewed inverter on vbias that trips near 0.65 V. While vbias is low, because the bias is disabled or the supplies are still ramping, tmr_set holds the 2 pF node tmr at vdda and the bypass is closed.
-- Once vbias rises, tmr_set lets go and tmr_sink, a long nfet on vbias, discharges tmr with 1.5 uA (slow-cold) to 4 uA (tt) copied from ib_dco. Two inverters turn tmr into open and shut, and the bypass opens when tmr falls through mid-supply.
-- At the DC operating point tmr sits at 0 V, so every deck that starts from the operating point has the bypass open and vtg at vbias. The pn bench's decks all start there.
+- det is a skewed inverter on vbias that trips near 0.65 V. While the bias is disabled, tmr_set (3.36/0.15 um) holds the 5 pF node tmr at vdda and the bypass is closed. With the bias enabled during a supply ramp, tmr is charged only at some ramp rates, so the bias is enabled after vdda is up.
+- Once vbias rises, tmr_set lets go and tmr_sink, three 0.6/20 um nfets in series on vbias, discharges tmr with a current copied from ib_dco. Two inverters turn tmr into open and shut, and the bypass opens when tmr falls through mid-supply, 12 to 19 us after the enable.
+- At the DC operating point tmr sits at 0 V, so every deck that starts from the operating point has the bypass open and vtg at vbias.
 
-The bypass must stay closed until vtg has settled. Otherwise the remaining error decays with the filter's 32 us time constant, and a 10 mV error at vtg moves the tail current by about 0.3 mA. Scratch runs of the dco bench's start-up deck, extended past the opening, showed three failures on the way:
+The hold is set against the settling of the filter itself. r_gate is a distributed line with about 2 pF to the substrate. While the bypass shorts its two ends, the inner bars charge from both ends with a time constant of about R C / pi^2, 4 us at tt. If the bypass opens before they have charged, they draw their charge from c_gate, and vtg falls by tens of mV and recovers only with the filter's time constant, after the logic has calibrated the loop. The hold is three to five of these time constants, and the departure of vtg from vbias that remains is mostly the channel charge that the switches leave on c_gate when they open.
 
-- The first cut (1.6 MOhm and 20 pF, 2 um switches, a 1 pF timer) opened at tt with vtg still 6.6 mV short of vbias. With a 2 pF timer it stayed closed long enough, but at slow-cold vtg still lagged vbias by 44 mV 0.3 us after the bias started, because at 1 V of vbias byp_n has little gate drive and byp_p little source-gate voltage.
-- With 40 um switches and 20 pF, ib_dco needed until 1.1 us to charge c_gate at slow-cold, where the bias starts only 0.81 us into the ramp, and the DCO had not started when the dco bench's start-up window ends at 1.09 us.
-- With 10 pF and r_deg the dco bench failed at slow-cold (run build/tail_dco at commit d67ad35): the swing was still rising by 5.7% over the last 20 ns of the window. r_deg raises vbias to about 1.15 V there, so c_gate holds more charge. With 5 pF and 6.4 MOhm the same scratch deck has the swing within 1% of its final value at 1.05 us, vtg within 0.1 mV of vbias at 1.10 us, and the bypass opening at 1.29 us, about 0.48 us after vbias rises. The opening moves vtg by about 0.8 mV, which then decays with the filter's time constant.
+The gate bench enables the bias from the DC operating point with en low, with the tank held at vdda so that the core does not start, and reads the largest departure of vtg from vbias from 2 us after the enable to the end of a 40 us run. It holds this to 3 mV (rows dco_gate_error and dco_gate_error_hot), which moves the DCO by about two fine LSB.
 
-The same deck at tt, run to 1.9 us, has the swing at 90% of its final value at 0.90 us, before the end of the ramp, and the bypass opening at 1.04 us, about 0.3 us after vbias rises. vtg is then 0.4 mV above vbias and stays there to the end of the run, which moves the tail current by about 5 uA.
+| Gate bench, extracted core | tt | ss | ff | ff, 105 C |
+|---|---|---|---|---|
+| hold_us | 16.5 | 16.9 | 16.2 | 12.7 |
+| error_mv | 1.14 | 0.81 | 1.38 | 1.17 |
 
-The bypass also makes the timer restart whenever the bias is disabled, as long as vbias falls below the trip point of det. A trim code written while the bias runs does not restart it, so vtg then follows the new vbias with the 32 us time constant.
+The figures come from `signoff sim signoff/yelka.toml gate --corner C` on the extracted core of commit 79618cf.
+
+The timer restarts whenever the bias is disabled, as long as vbias falls below the trip point of det. A trim code written while the bias runs does not restart it, so vtg then follows the new vbias with the filter's time constant.
 
 ## Results
 

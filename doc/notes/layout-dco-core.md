@@ -2,7 +2,7 @@
 
 ## Floorplan
 
-The core is drawn by layout/dco_core.tcl with the kit's Magic generators and hand-placed wiring. It measures 193.6 x 732.1 um (0.142 mm2). The tank is symmetric about a vertical axis: every outp part lies left of it, every outn part right of it, and the switches sit on it. From the bottom up:
+The core is drawn by layout/dco_core.tcl with the kit's Magic generators and hand-placed wiring. It measures 193.6 x 738.3 um (0.143 mm2). The tank is symmetric about a vertical axis: every outp part lies left of it, every outn part right of it, and the switches sit on it. From the bottom up:
 
 - c_mid (three 28.8 um MIMs in one generator array) under the fine bank, its top plates on the vmid bar.
 - The fine bank, 64 rows at a 4.6 um pitch. A row holds the unit switch on the axis and, on each side, the unit MIM, the divider MIM and the 60 um bias resistor. The code line f runs on metal 1 to the left edge.
@@ -10,7 +10,7 @@ The core is drawn by layout/dco_core.tcl with the kit's Magic generators and han
 - The coarse bank, 31 rows at a 6.3 um pitch, bit 4 at the bottom next to its drivers. Each row repeats the unit switch, both unit MIMs (turned across the row) and both bias resistors. The five gate lines g0 to g4 run on metal 3 along the axis.
 - c_fix, then the pair as a cross-quad of four 24-finger devices (pair_p at top left and bottom right) inside a substrate ring.
 - The tail inside its own ring, with r_deg and the mirror reference to its left and the bypass logic to its right.
-- c_deg (3 x 2 units), c_gate (3 x 1) and c_tmr (2 x 1) as generator arrays on the upper left.
+- c_deg (3 x 2 units), c_gate (3 x 1) and c_tmr (3 x 1) as generator arrays on the upper left, with the timer's sink, three 20 um long nfets in series, to their right above the bypass logic.
 
 The 48-bar r_gate serpentine (400 um bars) stands to the right of both banks, with both of its ends at its top, next to the bypass logic.
 
@@ -32,11 +32,11 @@ Every device keeps a tie within the latch-up distance. The unit switches and res
 |---|---|---|
 | drawing | build/layout/dco_core.gds | 3 s |
 | DRC, drc(full) on the GDS | 0 errors | 8 to 11 s |
-| extraction | dco_core.spice (LVS), dco_core.pex.spice (C only, flat, port order of the schematic), 1089 devices and 1665 capacitors | 5 to 7 s |
-| LVS, Netgen | 519 devices and 233 nets after parallel merging, no property errors | 1 s |
-| merging | dco_core.merged.spice, 684 devices | under 1 s |
+| extraction | dco_core.spice (LVS), dco_core.pex.spice (C only, flat, port order of the schematic), 1080 devices and 1670 capacitors | 5 to 7 s |
+| LVS, Netgen | 521 devices and 235 nets after parallel merging, no property errors | 1 s |
+| merging | dco_core.merged.spice, 687 devices | under 1 s |
 
-`signoff run signoff/dco_core.toml` passes drc (the kit's KLayout deck and Magic's rules), lvs (710 devices and 75 ports), pex, the row dco_core_tank_cap and the layout fault. Labels name five inner nets that the benches probe (tail, tail_src, vtg, det and tmr).
+`signoff run signoff/dco_core.toml` passes drc (the kit's KLayout deck and Magic's rules), lvs (713 devices and 75 ports), pex, the row dco_core_tank_cap and the layout fault. Labels name the inner nets that the benches probe (tail, tail_src, vtg, det, tmr and shut) and the sink's sink1 and sink2.
 
 ## Extracted wiring
 
