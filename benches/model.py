@@ -9,9 +9,9 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import cosim, edge, jobs, measure, plant  # noqa: E402
+from model import cosim, edge, jobs, measure, plant, settling  # noqa: E402
 from model import loop as linear  # noqa: E402
-from yelka import dco, divider, spice, tdc, wave  # noqa: E402
+from yelka import dco, divider, gate, spice, tdc, wave  # noqa: E402
 from yelka import loop as loop_measure  # noqa: E402
 
 F_REF = plant.F_REF
@@ -58,6 +58,14 @@ LOCKED_SETTLE = 400  # cycles after the lock flag before a measurement
 
 # JITTER
 JITTER_CYCLES = 1 << 15
+
+# GATE SETTLING
+# The model's cold start takes its first reference edge as the bias enable, since the
+# CTRL write that sets bias_en completes on the edge before it.
+GATE_STOP = 60e-6  # gate run from its start, the enable at gate.ENABLE
+GATE_GAP = -0.03  # V, vtg - vbias in the held DCO run, about the committed core's sag
+GATE_CYCLES = 30000  # 300 us, about three times r_gate c_gate
+GATE_SEED = 30
 
 # Figures that come from noise, each printed as an estimate
 NOISE_FIGURES = ("jitter_ps", "wander_ps", "dco_pn_dbc", "dco_flicker_corner_khz")
@@ -171,6 +179,58 @@ def dco_noise(corner, runs, notes):
     return plant.Noise(dco_dbc=float(found["pn_1mhz_dbc"]), flicker_corner=float(found["flicker_corner_hz"]))
 
 
+def gate_frequencies(corner, runs, codes, gap, name):
+    """The fixture's frequency at each code and its mean vtg - vbias, with vtg held gap (V) from vbias
+    by a source on the core's internal node, or left as it is when gap is None."""
+    loop_bench = load_bench("loop")
+    vectors = ["v(outp)", "v(outn)", "v(vbias)", "v(xdco.xcore.vtg)"]
+    text, _ = dco.deck(codes, loop_bench.DWELL, loop_bench.STEP, corner["vdd"], vectors, name)
+    if gap is not None:
+        if text.count("\n.control\n") != 1:
+            raise BenchError("the DCO fixture's deck has no single control block")
+        text = text.replace("\n.control\n", "\nVgate_gap xdco.xcore.vtg vbias dc %g\n.control\n" % gap)
+    run = spice.run(text, name)
+    runs.append(run)
+    data = run.data(name)
+    spans = dco.windows(len(codes), loop_bench.DWELL, settle=loop_bench.SETTLE)
+    inside = np.zeros(data["time"].shape, dtype=bool)
+    for begin, end in spans:
+        inside |= (data["time"] >= begin) & (data["time"] <= end)
+    held = data["v(xdco.xcore.vtg)"][inside] - data["v(vbias)"][inside]
+    return dco.frequencies(data, spans), float(np.mean(held))
+
+
+def gate_settling(corner, runs, found):
+    """The plant's movement at each ratio after the bias enable.
+
+    Hz per volt of vtg - vbias at the band and code that hold each ratio, times vtg - vbias
+    from the gate run, and past its end the exponential decay fitted to its last part."""
+    vdd = corner["vdd"]
+    run = spice.run(gate.deck(vdd, GATE_STOP, "gate_wave"), "gate_wave")
+    runs.append(run)
+    data = run.data("gate_wave")
+    hold, error, _ = gate.measure(data, vdd, GATE_STOP)
+    times, gaps = settling.gate_gap(data, gate.ENABLE)
+    end, tau = settling.decay_fit(times, gaps)
+
+    table = found["table"]
+    codes = []
+    for ratio in RATIOS:
+        band = jobs.nearest_band(table, ratio)
+        codes.append((band, int(round(jobs.preset_code(table, band, ratio)))))
+    free, free_gap = gate_frequencies(corner, runs, codes, None, "gate_dco_free")
+    held, held_gap = gate_frequencies(corner, runs, codes, GATE_GAP, "gate_dco_held")
+    if abs(held_gap - GATE_GAP) > 1e-3 or abs(free_gap) > 1e-3:
+        raise BenchError("vtg - vbias read %.2f mV free and %.2f mV held at %.0f mV"
+                         % (free_gap * 1e3, held_gap * 1e3, GATE_GAP * 1e3))
+    gains, movements = {}, {}
+    for ratio, before, after in zip(RATIOS, free, held):
+        gains[ratio] = settling.hz_per_volt(before, after, held_gap - free_gap)
+        movements[ratio] = plant.Movement(times, gains[ratio] * gaps, gains[ratio] * end, tau)
+    return {"hold": hold, "error": error, "tau": tau, "end": end, "stop": times[-1], "codes": codes,
+            "gains": gains, "movements": movements}
+
+
 def blocks(corner, runs, notes):
     loop_bench = load_bench("loop")
     fit = loop_bench.fit_dco(corner, runs)
@@ -178,8 +238,10 @@ def blocks(corner, runs, notes):
     table = plant.band_table(loop_bench.SEARCH_BANDS, fit["search"], fit["band"], fit["base"], fit["slope"],
                              fit["curve"])
     delay, restart, restart_s = divider_delay(corner, runs)
-    return {"fit": fit, "table": table, "tdc": plant.Tdc(thresholds, dither), "delay": delay,
-            "restart": restart, "restart_s": restart_s, "noise": dco_noise(corner, runs, notes)}
+    found = {"fit": fit, "table": table, "tdc": plant.Tdc(thresholds, dither), "delay": delay,
+             "restart": restart, "restart_s": restart_s, "noise": dco_noise(corner, runs, notes)}
+    found["gate"] = gate_settling(corner, runs, found)
+    return found
 
 
 # JOBS
@@ -226,6 +288,10 @@ def plan(found):
                 job = dict(base_job(found, ratio, seed=100 + phase, scale=scale, start=start), kind="cold",
                            cold=False, cycles_max=LOCK_LIMIT + 8)
                 plans.append(("lock", ratio, (scale, phase), job))
+    for ratio in RATIOS:
+        job = dict(base_job(found, ratio, seed=GATE_SEED + ratio), kind="moving", cold=False, cycles=GATE_CYCLES,
+                   cycles_max=GATE_CYCLES + 8, movement=found["gate"]["movements"][ratio].to_dict())
+        plans.append(("moving", ratio, True, job))
     return plans
 
 
@@ -286,6 +352,51 @@ def gain_in_lock(found, results, ratio, registers):
     return normalised / (registers[cosim.K_DESIGN] / 65536), slope * found["tdc"].step / 2
 
 
+def gate_figures(settling_found, moving, figures, problems, notes):
+    """Figures of the cold starts on the moving plant; False when a run gives no lock-drop count."""
+    times = np.arange(GATE_CYCLES) / F_REF
+    shifts = [settling.largest([movement(time) for time in times])
+              for movement in settling_found["movements"].values()]
+    figures += [("gate_hold_us", settling_found["hold"] * 1e6), ("gate_error_mv", settling_found["error"] * 1e3),
+                ("gate_tau_us", settling_found["tau"] * 1e6),
+                *[("gate_khz_per_mv_n%d" % ratio, gain / 1e6) for ratio, gain in settling_found["gains"].items()],
+                ("gate_shift_mhz", settling.largest(shifts) / 1e6)]
+    notes.append("the moving plant takes vtg - vbias from the gate run to %.1f us after the enable and a decay "
+                 "of %.1f us fitted to its last %.0f us beyond" % (settling_found["stop"] * 1e6,
+                                                                   settling_found["tau"] * 1e6, settling.TAIL * 1e6))
+    drops, counted, cpu = 0, True, 0.0
+    for ratio in RATIOS:
+        result = moving.get(ratio)
+        if result is None or "failed" in result:
+            problems.append("moving-plant cold start at N = %d: %s" % (ratio, (result or {}).get("failed", "no result")))
+            counted = False
+            continue
+        cpu += result["cpu_s"]
+        first, fell = settling.lock_drops(result["locked"])
+        if first is None:
+            problems.append("moving-plant cold start at N = %d never locked in %d cycles (band %d, fine %d, "
+                            "cal_fail %d)" % (ratio, GATE_CYCLES, result["bands"][-1], result["fine"][-1],
+                                              result["cal_fail"][-1]))
+            counted = False
+            continue
+        held = measure.lock_cycle(result["locked"])
+        fine = result["fine"][first:]
+        figures += [("gate_lock_us_n%d" % ratio, first / F_REF * 1e6), ("gate_lock_drops_n%d" % ratio, fell),
+                    ("gate_band_steps_n%d" % ratio, int(np.count_nonzero(np.diff(result["bands"][first:])))),
+                    ("gate_fine_low_n%d" % ratio, int(fine.min())), ("gate_fine_high_n%d" % ratio, int(fine.max()))]
+        if held is None:
+            problems.append("moving-plant cold start at N = %d ended out of lock" % ratio)
+        else:
+            figures.append(("gate_relock_us_n%d" % ratio, held / F_REF * 1e6))
+        if result["cal_fail"].any():
+            problems.append("moving-plant cold start at N = %d raised cal_fail" % ratio)
+        drops += fell
+    figures.append(("cpu_s_moving", cpu))
+    if counted:
+        figures.append(("gate_lock_drops", drops))
+    return counted
+
+
 def show(value):
     if isinstance(value, (float, np.floating)):
         return "%.6g" % value
@@ -329,7 +440,11 @@ def main():
         lock_times = []
         beyond = 0
         measured = {}
+        moving = {}
         for (kind, ratio, detail, _), result in zip(plans[1:], results[1:]):
+            if kind == "moving":
+                moving[ratio] = result
+                continue
             if kind != "lock":
                 measured[kind, ratio, detail] = result
                 # the dithered measurement runs start cold on the table as fitted
@@ -431,6 +546,8 @@ def main():
                     continue
                 figures.append(("%s_ps" % kind, measure.integrated_jitter(result["error"]) * 1e12))
 
+        settled = gate_figures(found["gate"], moving, figures, problems, notes)
+
         if undecided:
             raise BenchError("no bandwidth and peaking from the tones at N = %s"
                              % " and ".join("%d" % ratio for ratio in undecided))
@@ -445,6 +562,8 @@ def main():
         if failed:
             notes.append("%d of %d cold starts did not lock within %.0f us, and lock_us stands at that limit"
                          % (failed, len(lock_times), LOCK_LIMIT / F_REF * 1e6))
+        if not settled:
+            status = 1
     except (BenchError, spice.SimulationError, cosim.CosimError, measure.MeasurementError, plant.PlantError,
             tdc.MeasurementError, wave.MeasurementError, dco.CodeError, divider.MeasurementError,
             loop_measure.LoopError, ValueError, KeyError) as error:

@@ -1,3 +1,5 @@
+import time
+
 import numpy as np
 
 from model import cosim, edge, measure, plant
@@ -13,6 +15,8 @@ def make_plant(job, cycles):
     delay = job["delay"]
     loop = plant.Plant(table, tdc, delay, noise, seed=job.get("seed", 1), cycles=cycles,
                        restart_extra=job.get("restart_extra", plant.RESTART_EXTRA), restart=job.get("restart"))
+    if job.get("movement"):
+        loop.movement = plant.Movement.from_dict(job["movement"])
 
     # The first divider edge reaches the TDC start_offset after reference edge 0.
     frequency = table.frequency(job.get("band", table.band), job.get("preset", plant.MID_CODE))
@@ -145,7 +149,7 @@ async def execute(job, logic):
     loop = make_plant(job, cycles)
     codes = await logic.reset([tuple(write) for write in job["writes"]])
     result = {}
-    if job.get("cold") and kind != "cold":
+    if job.get("cold") and kind not in ("cold", "moving"):
         try:
             codes, result["lock_cycle"] = await lock(loop, logic, codes, job)
         except cosim.CosimError as error:
@@ -180,6 +184,15 @@ async def execute(job, logic):
         cycle, record = await edge.cold_start(loop, logic, codes, job["limit"], job["hold"])
         result.update(lock_cycle=cycle, bands=record.bands, fine=record.fine, cal_fail=record.cal_fail,
                       locked=record.locked)
+        return result
+
+    if kind == "moving":
+        # a cold start on a moving plant, never stopped at the lock
+        began = time.process_time()
+        record = edge.Record()
+        await edge.run(loop, logic, codes, job["cycles"], record)
+        result.update(locked=record.locked, bands=record.bands, fine=record.fine, cal_fail=record.cal_fail,
+                      cpu_s=time.process_time() - began)
         return result
 
     if kind == "latency":

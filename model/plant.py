@@ -157,6 +157,48 @@ class Tdc:
         return cls(np.array(data["thresholds"]), data["dither_step"])
 
 
+# TUNING MOVEMENT
+
+class Movement:
+    """Offset (Hz) added to every band against time (s) from the bias enable.
+
+    A sampled waveform, and past its end an exponential decay toward zero."""
+
+    def __init__(self, times, offsets, end, tau):
+        self.times = [float(time) for time in times]
+        self.offsets = [float(offset) for offset in offsets]
+        self.end = float(end)
+        self.tau = float(tau)
+        if len(self.times) < 2 or len(self.times) != len(self.offsets):
+            raise PlantError("a movement needs two or more times with one offset each")
+        if not all(math.isfinite(value) for value in self.times + self.offsets + [self.end, self.tau]):
+            raise PlantError("a movement must be finite")
+        if any(b <= a for a, b in zip(self.times, self.times[1:])):
+            raise PlantError("movement times must rise")
+        if not self.tau > 0:
+            raise PlantError("the movement's decay needs a positive time constant")
+
+    def __call__(self, time):
+        if time >= self.times[-1]:
+            return self.end * math.exp(-(time - self.times[-1]) / self.tau)
+        if time <= self.times[0]:
+            return self.offsets[0]
+        right = bisect.bisect_right(self.times, time)
+        t0, t1 = self.times[right - 1], self.times[right]
+        f0, f1 = self.offsets[right - 1], self.offsets[right]
+        return f0 + (f1 - f0) * (time - t0) / (t1 - t0)
+
+    def to_dict(self):
+        return {"times": self.times, "offsets": self.offsets, "end": self.end, "tau": self.tau}
+
+    @classmethod
+    def from_dict(cls, data):
+        try:
+            return cls(data["times"], data["offsets"], data["end"], data["tau"])
+        except (KeyError, TypeError) as error:
+            raise PlantError("garbled movement: %s" % error)
+
+
 # LOOP PLANT
 
 @dataclasses.dataclass
@@ -192,7 +234,7 @@ class Plant:
     """
 
     def __init__(self, table, tdc, delay, noise=None, seed=1, cycles=4096, start_phase=0.0,
-                 modulation=None, restart_extra=RESTART_EXTRA, restart=None):
+                 modulation=None, restart_extra=RESTART_EXTRA, restart=None, movement=None):
         self.grid = table.grid()
         self.tdc = tdc
         self.delay = float(delay)
@@ -207,6 +249,7 @@ class Plant:
         self.modulation = modulation or (lambda time: 0.0)
         self.drift_rate = 0.0                # Hz a cycle added to every band, for tuning-curve drift
         self.offset = 0.0
+        self.movement = movement             # Movement, or None for a still tuning curve
         self.phases = []
         self.fine = []
         self.bands = []
@@ -248,6 +291,8 @@ class Plant:
         if not (0 <= codes.band < BANDS and 0 <= codes.fine < FINE_CODES):
             raise PlantError("codes out of range at cycle %d: band %r, fine %r" % (k, codes.band, codes.fine))
         frequency = self.grid[codes.band][codes.fine] + self.offset
+        if self.movement is not None:
+            frequency += self.movement(start)
         self.offset += self.drift_rate
         advance = frequency * PERIOD
         if self.increments is not None:
