@@ -220,7 +220,9 @@ def gate_settling(corner, runs, found):
         codes.append((band, int(round(jobs.preset_code(table, band, ratio)))))
     free, free_gap = gate_frequencies(corner, runs, codes, None, "gate_dco_free")
     held, held_gap = gate_frequencies(corner, runs, codes, GATE_GAP, "gate_dco_held")
-    if abs(held_gap - GATE_GAP) > 1e-3 or abs(free_gap) > 1e-3:
+    # The free run's vbias sits about 1 mV off vtg once the tank swings, so the gain takes the
+    # difference of the two runs' readings.
+    if abs(held_gap - GATE_GAP) > 1e-3 or abs(free_gap) > 0.2 * abs(GATE_GAP):
         raise BenchError("vtg - vbias read %.2f mV free and %.2f mV held at %.0f mV"
                          % (free_gap * 1e3, held_gap * 1e3, GATE_GAP * 1e3))
     gains, movements = {}, {}
