@@ -179,12 +179,15 @@ def dco_noise(corner, runs, notes):
     return plant.Noise(dco_dbc=float(found["pn_1mhz_dbc"]), flicker_corner=float(found["flicker_corner_hz"]))
 
 
-def gate_frequencies(corner, runs, codes, gap, name):
-    """The fixture's frequency at each code and its mean vtg - vbias, with vtg held gap (V) from vbias
-    by a source on the core's internal node, or left as it is when gap is None."""
+def gate_frequency(corner, runs, code, gap, name):
+    """The fixture's frequency at one code and its mean vtg - vbias, with vtg held gap (V) from vbias
+    by a source on the core's internal node, or left as it is when gap is None.
+
+    Each code has a run of its own, because a band step left the tank's amplitude and frequency
+    still moving 8 ns later at ss."""
     loop_bench = load_bench("loop")
     vectors = ["v(outp)", "v(outn)", "v(vbias)", "v(xdco.xcore.vtg)"]
-    text, _ = dco.deck(codes, loop_bench.DWELL, loop_bench.STEP, corner["vdd"], vectors, name)
+    text, _ = dco.deck([code], loop_bench.DWELL, loop_bench.STEP, corner["vdd"], vectors, name)
     if gap is not None:
         if text.count("\n.control\n") != 1:
             raise BenchError("the DCO fixture's deck has no single control block")
@@ -192,12 +195,10 @@ def gate_frequencies(corner, runs, codes, gap, name):
     run = spice.run(text, name)
     runs.append(run)
     data = run.data(name)
-    spans = dco.windows(len(codes), loop_bench.DWELL, settle=loop_bench.SETTLE)
-    inside = np.zeros(data["time"].shape, dtype=bool)
-    for begin, end in spans:
-        inside |= (data["time"] >= begin) & (data["time"] <= end)
+    spans = dco.windows(1, loop_bench.DWELL, settle=loop_bench.SETTLE)
+    inside = (data["time"] >= spans[0][0]) & (data["time"] <= spans[0][1])
     held = data["v(xdco.xcore.vtg)"][inside] - data["v(vbias)"][inside]
-    return dco.frequencies(data, spans), float(np.mean(held))
+    return float(dco.frequencies(data, spans)[0]), float(np.mean(held))
 
 
 def gate_settling(corner, runs, found):
@@ -218,16 +219,16 @@ def gate_settling(corner, runs, found):
     for ratio in RATIOS:
         band = jobs.nearest_band(table, ratio)
         codes.append((band, int(round(jobs.preset_code(table, band, ratio)))))
-    free, free_gap = gate_frequencies(corner, runs, codes, None, "gate_dco_free")
-    held, held_gap = gate_frequencies(corner, runs, codes, GATE_GAP, "gate_dco_held")
-    # The free run's vbias sits about 1 mV off vtg once the tank swings, so the gain takes the
-    # difference of the two runs' readings.
-    if abs(held_gap - GATE_GAP) > 1e-3 or abs(free_gap) > 0.2 * abs(GATE_GAP):
-        raise BenchError("vtg - vbias read %.2f mV free and %.2f mV held at %.0f mV"
-                         % (free_gap * 1e3, held_gap * 1e3, GATE_GAP * 1e3))
     gains, movements = {}, {}
-    for ratio, before, after in zip(RATIOS, free, held):
-        gains[ratio] = settling.hz_per_volt(before, after, held_gap - free_gap)
+    for ratio, code in zip(RATIOS, codes):
+        free, free_gap = gate_frequency(corner, runs, code, None, "gate_dco_free_n%d" % ratio)
+        held, held_gap = gate_frequency(corner, runs, code, GATE_GAP, "gate_dco_held_n%d" % ratio)
+        # The free run's vbias sits about 1 mV off vtg once the tank swings, so the gain takes the
+        # difference of the two runs' readings.
+        if abs(held_gap - GATE_GAP) > 1e-3 or abs(free_gap) > 0.2 * abs(GATE_GAP):
+            raise BenchError("vtg - vbias read %.2f mV free and %.2f mV held at %.0f mV, N = %d"
+                             % (free_gap * 1e3, held_gap * 1e3, GATE_GAP * 1e3, ratio))
+        gains[ratio] = settling.hz_per_volt(free, held, held_gap - free_gap)
         movements[ratio] = plant.Movement(times, gains[ratio] * gaps, gains[ratio] * end, tau)
     return {"hold": hold, "error": error, "tau": tau, "end": end, "stop": times[-1], "codes": codes,
             "gains": gains, "movements": movements}
