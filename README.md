@@ -50,6 +50,7 @@ specification's unless the row is marked as the project's.
 | bandwidth | model.bw_mhz, N = 31 and 32, the tones' own reading | 1.16, 1.16 | 1.08, 1.21 | 1.24, 1.17 | 0.8 to 1.5 | X | model | met |
 | peaking | model.peaking_db, N = 31 and 32, the tones' own reading | 1.22, 1.09 | 1.28, 1.24 | 1.20, 1.06 | at most 1.5 | X | model | met |
 | lock_time | model.lock_us, slowest cold start | 18.71 | 16.15 | 18.19 | at most 20 | X | model | met |
+| lock_after_gate (project) | model.gate_lock_drops, N = 31 and 32 summed | 0 | 0 | 0 | 0 | Y | model, plant moving with the tail gate | met |
 | ref_spur | spur.ref_spur_dbc | -75.64 | -72.83 | -73.70 | at most -40 | N (tt), E | extracted core (tt), schematic | met |
 | power | power.total_mw | 20.46 | | | at most 50 at tt | N | extracted core | met |
 | lock_typical, lock | loop.locked | 1 | 1 | 1 | at least 1 | R (O) | extracted core, schematics and RTL | met |
@@ -86,6 +87,10 @@ The runs:
   (tones_seed_agreement in `signoff/pending`). The gain in lock against design was 1.066 and 1.100 at tt, 0.989 and 1.022 at ss and 1.114 and 1.090
   at ff, and lock_time includes the divider's restart measured at each corner (33.7 to 36.7 DCO cycles after the
   releasing reference edge).
+- Y: model bench on the extracted core, `signoff sim signoff/yelka.toml model --corner tt`, `ss` and `ff` at commit
+  61ebb6d (runs f_tt, f_ss and f_ff of the note on the model's cold start on a settling tail gate). Two 300 us
+  cold starts at N = 31 and 32 run on a plant that moves with the gate bench's waveform, locked within 14.3 to
+  18.4 us and held.
 - E: spur bench at ss and ff at commit f447a16, before the DCO's retune and the wire loads.
 - O: loop bench on the extracted core, `signoff sim signoff/yelka.toml loop --corner tt`, `ss` and `ff` on the
   working trees of this change before (tt) and after (ss, ff) bit 0's coarse driver was doubled. Its settling runs took 261, 288 and 282 cycles and
