@@ -26,7 +26,7 @@ Scratch runs of the gate deck on the schematic at tt, ss, ff, ff at 105 C and ss
 
 | Timer and switches | Hold (us) | Largest vbias - vtg (mV) |
 |---|---|---|
-| 2 pF, 0.42/4, 40 um (as committed) | 0.44 to 0.89 | 23.7 to 46.5 |
+| 2 pF, 0.42/4, 40 um (before commit d9d3547) | 0.44 to 0.89 | 23.7 to 46.5 |
 | 20 pF, 0.42/4, 40 um | 5.8 to 6.0 | 3.9 to 4.8 |
 | 60 and 120 pF, 0.42/4, 40 um | 17 to 35 | 2.6 to 3.6 |
 | 2 pF, three 0.6/20 in series, 40 um | 4.8 to 8.0 | 2.7 to 5.0 |
