@@ -63,7 +63,7 @@ JITTER_CYCLES = 1 << 15
 # The model's cold start takes its first reference edge as the bias enable, since the
 # CTRL write that sets bias_en completes on the edge before it.
 GATE_STOP = 60e-6  # gate run from its start, the enable at gate.ENABLE
-GATE_GAP = -0.03  # V, vtg - vbias in the held DCO run, about the committed core's sag
+GATE_GAP = -0.03  # V, vtg - vbias in the held DCO run, about the sag of the first start-up timer
 GATE_CYCLES = 30000  # 300 us, about three times r_gate c_gate
 GATE_SEED = 30
 
