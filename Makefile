@@ -1,6 +1,8 @@
 CORNER ?= tt
 PYTHON ?= python3
-JOBS ?= $(shell nproc)
+# Two signoff workers beyond the cores: the loop and flow benches come last in signoff's order and
+# are the longest, and while they run alone most cores are idle.
+JOBS ?= $(shell echo $$(( $$(nproc) + 2 )))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: deps dco div tdc loop loop-ci test pytest signoff budget cocotb layout datasheet
@@ -24,7 +26,14 @@ loop-ci: deps
 	signoff sim signoff/yelka.toml loop --corner $(CORNER)
 
 # TESTS
-test: pytest signoff
+# pytest runs beside the signoff runs, which leave cores idle while their longest benches finish.
+test: deps
+	@mkdir -p build
+	@$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
+	$(MAKE) --no-print-directory signoff; status=$$?; \
+	wait $$tests; pytest_status=$$?; \
+	echo "== pytest"; cat build/pytest.log; \
+	[ $$status -eq 0 ] && [ $$pytest_status -eq 0 ]
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests

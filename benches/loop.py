@@ -131,6 +131,22 @@ def fit_dco(corner, runs):
     }
 
 
+def collected(function, corner):
+    """function(corner, runs) with a runs list of its own: its value and its runs."""
+    runs = []
+    return function(corner, runs), runs
+
+
+def block_fits(corner, runs):
+    """The DCO fit and the TDC's thresholds side by side, each in a process of its own."""
+    context = multiprocessing.get_context("fork")
+    with concurrent.futures.ProcessPoolExecutor(max_workers=2, mp_context=context) as pool:
+        futures = [pool.submit(collected, function, corner) for function in (fit_dco, tdc_thresholds)]
+        (fit, fit_runs), (thresholds, tdc_runs) = [future.result() for future in futures]
+    runs += fit_runs + tdc_runs
+    return fit, thresholds
+
+
 def tdc_thresholds(corner, runs):
     """The 17 thresholds at the corner, from the TDC bench's own sweep and reading.
 
@@ -672,8 +688,7 @@ def main():
         figures.append(("mosfets", measure.mosfet_count(count_deck(corner))))
 
         # BLOCKS AT THE CORNER
-        fit = fit_dco(corner, runs)
-        thresholds = tdc_thresholds(corner, runs)
+        fit, thresholds = block_fits(corner, runs)
         tdc_step = (thresholds[-1] - thresholds[0]) / 16
         loop = model.quantise(model.design(N, F_REF, fit["kdco"], tdc_step, latency=LOGIC_LATENCY,
                                            integral_latency=LOGIC_INTEGRAL_LATENCY))

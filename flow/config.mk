@@ -37,3 +37,9 @@ export REPAIR_TIMING_PASSES = 10
 export PRE_FLOORPLAN_TCL     = $(YELKA_ROOT)/flow/repair.tcl
 export PRE_CTS_TCL           = $(YELKA_ROOT)/flow/repair.tcl
 export PRE_GLOBAL_ROUTE_TCL  = $(YELKA_ROOT)/flow/repair.tcl
+
+# ANTENNAS
+# One repair round after detailed routing. In the clean-clone CI of commit f29b208 the first
+# round left one violation of eleven, and each later round found that same one again, at about
+# five minutes of routing a round. Antenna rules are not among the flow's rows.
+export MAX_REPAIR_ANTENNAS_ITER_DRT = 1

@@ -5,6 +5,8 @@ set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=$(mkdir -p "${1:?usage: flow/run.sh RUN_FOLDER}" && cd "$1" && pwd)
 cores=${FLOW_CORES:-3}
+# Idle worker threads sleep, so that they take no CPU from the benches beside the flow.
+export OMP_WAIT_POLICY=PASSIVE
 
 # STOCK FLOW
 make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" YELKA_ROOT="$root" \

@@ -174,7 +174,7 @@ the measurements that the benches use, with their tests, in `yelka/`.
 ## Using it
 
 ```
-make test              # pytest, then signoff run on each configuration in signoff/ and the CPU it took
+make test              # pytest beside signoff run on each configuration in signoff/, and the CPU it took
 make cocotb            # the logic bench: the RTL around the model in cocotb and Icarus
 make loop CORNER=tt    # the whole transistor loop from preset codes, outside CI
 flow/run.sh /tmp/flow  # the logic through the stock OpenROAD flow, timed at ss and ff on the routed layout

@@ -1,0 +1,42 @@
+# CI past its 120 minutes
+
+## Failure
+
+The CI of commit ab7e8cc was stopped at 7200 s, inside `signoff run signoff/yelka.toml`, after pytest and
+`signoff/dco_core.toml` had passed. CI on a clean clone of commit f29b208 on this machine (8 cores, with other
+simulations beside it for part of the run, the commits after it change no bench) shows where the time went:
+
+| Part | Start | End | Minutes |
+|---|---|---|---|
+| pytest, layout and signoff/dco_core.toml, one after the other | 23:21 | 23:30 | 9 |
+| signoff/yelka.toml, first benches | 23:30 | | |
+| loop bench at tt, ss, ff | 23:56, 00:02, 00:06 | 00:43, 00:49, 01:08 | 47, 46, 62 |
+| flow bench | 00:07 | past 01:08 | |
+| model bench at tt, ss, ff | 23:51 to 23:52 | 00:18, 00:17, 00:21 | 26.0, 25.7, 29.3 |
+
+- signoff hands the benches to its workers in the order of the locked rows that use them, so the loop and
+  flow benches, the longest, start last: 26 to 37 minutes into the run.
+- The loop bench at ff took 6.5 minutes for its DCO fit (3) and its threshold sweep (3.5), one after the
+  other, 23 for the pilot and 31 for the ten transistor cycles beside the settling run.
+- pytest ran alone on one core before any signoff run; it took 7.5 minutes in a run beside the flow bench.
+- The flow's detailed routing ended its first pass 48 minutes after the flow started. ORFS then runs up to
+  five antenna repair rounds (MAX_REPAIR_ANTENNAS_ITER_DRT, default 5), each a new pin access and routing of
+  four to six minutes. The check after the first pass found 11 violations, the checks after the first and the
+  second round 1 each; the flow was in its third round at 01:08, with two more allowed.
+- The model bench at ff came within 0.7 minutes of signoff's default time-out of 30 minutes.
+- The faults come after every spec row: none had started at 01:08, though workers were free from 00:49. The
+  gate filter fault reruns the phase-noise row at three corners, about 9 minutes a run.
+
+## Fix
+
+- The flow stops after one antenna repair round (`flow/config.mk`). Antenna rules are not among the flow's
+  rows, and the second round left the count at 1.
+- The flow's worker threads wait passively (`OMP_WAIT_POLICY=PASSIVE` in `flow/run.sh`), as the tool notes
+  suggest for a loaded machine, so that idle threads take no CPU from the benches beside it.
+- The loop bench runs its DCO fit and its threshold sweep side by side, each in a process of its own, as it
+  already runs the transistor cycles beside the settling run.
+- `make test` runs pytest beside the signoff runs, and signoff gets two workers beyond the cores, so that the
+  loop and flow benches start earlier and the cores left idle while they run alone are used.
+- The model bench's time-out is 45 minutes.
+
+None of these changes a circuit, a deck, a limit or a row.
