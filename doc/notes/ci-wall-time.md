@@ -40,3 +40,13 @@ simulations beside it for part of the run, the commits after it change no bench)
 - The model bench's time-out is 45 minutes.
 
 None of these changes a circuit, a deck, a limit or a row.
+
+## Runs
+
+- Loop bench, fits side by side: `signoff sim signoff/yelka.toml loop --corner tt --out build/loop_par_tt` on
+  the benches of commit ba3864a (extracted core), beside the flow bench and a loop bench at ff: locked,
+  model_agreement 11.76% (12.44 in the CI of f29b208). Band 12, preset 21.168, 504.5 kHz a fine code, TDC step
+  9.389 ps, kp and ki as in that CI to the printed digit; the settling run took 271 cycles against 245 there,
+  from a start skew 0.003 ps apart.
+- Flow with one antenna repair round: the flow note's figures on the flow settings of commit ba3864a, 42
+  minutes and 6022.6 CPU s beside two loop benches, slacks as in the CIs of f03ebd1 and 91ff486 to 1 ps.

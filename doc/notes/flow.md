@@ -19,8 +19,11 @@ The design's settings are in `flow/config.mk`. The file list is a wildcard over 
 | PRE_FLOORPLAN_TCL, PRE_CTS_TCL, PRE_GLOBAL_ROUTE_TCL | `flow/repair.tcl` | turns on recovery and removal checks, and caps each repair_timing call at REPAIR_TIMING_PASSES (10) passes |
 | CORE_UTILIZATION, PLACE_DENSITY | 40%, 0.60 | the platform's density, with room for the repair buffers |
 | ABC_CLOCK_PERIOD_IN_PS | 10000 | the reference period. Synthesis maps against the platform's tt Liberty |
+| MAX_REPAIR_ANTENNAS_ITER_DRT | 1 | one antenna repair round after detailed routing: in the clean-clone CI of commit f29b208 the checks after the first and second rounds found 1 violation each, at four to six minutes a round. Antenna rules are not among the flow's rows |
 
 SDC_FILE is unset in the CTS stage, so `post_cts.tcl` reads the SDC's path from YELKA_SDC.
+
+`flow/run.sh` runs the flow on FLOW_CORES threads (3 unless set) with OMP_WAIT_POLICY=PASSIVE, so that idle worker threads sleep.
 
 ## Constraints
 
@@ -107,6 +110,8 @@ The worst setup path at ss now runs from the registered row select to the filter
 ## Figures in CI
 
 The flow bench in the clean-clone CIs of commits f03ebd1 and 91ff486, on the RTL of F3 with the sequencer's rail memory, gave setup -7.107 ns at ss and +1.463 at ff, hold +0.171 and +0.074 ns, no routing violations, 229126 um2 of logic and 40.2 mW at ss with the default activity, in 8367.4 and 8220.2 CPU s and about 70 minutes of the bench's 90 beside the loop benches. Hold is met there, where F3 read -0.044 ns on the removal of rst_n, so flow_hold has left the pending list.
+
+With one antenna repair round (the flow settings of commit ba3864a, `signoff sim signoff/yelka.toml flow --corner tt --out build/flow_cap`, beside two loop benches) the bench gave setup -7.108 ns at ss and +1.463 at ff, hold +0.171 and +0.074 ns, no routing violations, 229116 um2 and 40.2 mW, in 6022.6 CPU s and 42 minutes; the final antenna check reports one violation, on the net filter.weight_i[11].
 
 ## Attempts on a branch
 
