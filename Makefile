@@ -1,8 +1,9 @@
 CORNER ?= tt
 PYTHON ?= python3
-# Two signoff workers beyond the cores: the loop and flow benches come last in signoff's order and
-# are the longest, and while they run alone most cores are idle.
-JOBS ?= $(shell echo $$(( $$(nproc) + 2 )))
+# Four signoff workers beyond the cores, so that the loop and flow benches, which come last in
+# signoff's order and are the longest, start as soon as the queue reaches them. The other benches
+# run at nice 10 (signoff/yelka.toml), so the extra workers do not slow those two.
+JOBS ?= $(shell echo $$(( $$(nproc) + 4 )))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: deps dco div tdc loop loop-ci test pytest signoff budget cocotb layout datasheet

@@ -4,7 +4,9 @@ set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=$(mkdir -p "${1:?usage: flow/run.sh RUN_FOLDER}" && cd "$1" && pwd)
-cores=${FLOW_CORES:-3}
+# Six threads: the flow is the last bench that signoff starts, and its detailed routing runs
+# while most other benches have ended.
+cores=${FLOW_CORES:-6}
 # Idle worker threads sleep, so that they take no CPU from the benches beside the flow.
 export OMP_WAIT_POLICY=PASSIVE
 

@@ -32,12 +32,14 @@ simulations beside it for part of the run, the commits after it change no bench)
 - The flow stops after one antenna repair round (`flow/config.mk`). Antenna rules are not among the flow's
   rows, and the second round left the count at 1.
 - The flow's worker threads wait passively (`OMP_WAIT_POLICY=PASSIVE` in `flow/run.sh`), as the tool notes
-  suggest for a loaded machine, so that idle threads take no CPU from the benches beside it.
+  suggest for a loaded machine, and the flow runs on six threads, since its detailed routing comes when most
+  other benches have ended.
 - The loop bench runs its DCO fit and its threshold sweep side by side, each in a process of its own, as it
   already runs the transistor cycles beside the settling run.
-- `make test` runs pytest beside the signoff runs, and signoff gets two workers beyond the cores, so that the
-  loop and flow benches start earlier and the cores left idle while they run alone are used.
-- The model bench's time-out is 45 minutes.
+- `make test` runs pytest beside the signoff runs.
+- signoff gets four workers beyond the cores, and every bench but loop and flow runs at nice 10, so that
+  those two start as soon as the queue reaches them and keep their cores while the others wait. The others'
+  time-outs are 60 minutes (the tdc bench 40, the model bench 90).
 
 None of these changes a circuit, a deck, a limit or a row.
 
@@ -50,3 +52,8 @@ None of these changes a circuit, a deck, a limit or a row.
   from a start skew 0.003 ps apart.
 - Flow with one antenna repair round: the flow note's figures on the flow settings of commit ba3864a, 42
   minutes and 6022.6 CPU s beside two loop benches, slacks as in the CIs of f03ebd1 and 91ff486 to 1 ps.
+- CI on a clean clone of commit ba3864a (signoff with two workers beyond the cores, no nice), stopped 63
+  minutes in for the changes after it: the signoff/yelka.toml benches started 3 minutes in, the loop benches
+  22 minutes in and the flow 30. The loop bench at ff took 4.5 minutes for its fit and sweep side by side and
+  30 for its pilot; the flow's clock tree stage took 8.2 minutes against 1.3 in the flow run above; the model
+  benches took 31.0, 33.2 and 35.3 minutes at ss, tt and ff, past the time-out of 30 they would have had.
