@@ -1,9 +1,9 @@
 CORNER ?= tt
 PYTHON ?= python3
-# Four signoff workers beyond the cores, so that the loop and flow benches, which come last in
-# signoff's order and are the longest, start as soon as the queue reaches them. The other benches
-# run at nice 10 (signoff/yelka.toml), so the extra workers do not slow those two.
-JOBS ?= $(shell echo $$(( $$(nproc) + 4 )))
+# Two signoff workers beyond the cores, so that the loop and flow benches, which come last in
+# signoff's order and are the longest, start sooner. The other benches run at nice 10
+# (signoff/yelka.toml), so that those two keep their cores once they run.
+JOBS ?= $(shell echo $$(( $$(nproc) + 2 )))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: deps dco div tdc loop loop-ci test pytest signoff budget cocotb layout datasheet

@@ -37,8 +37,8 @@ simulations beside it for part of the run, the commits after it change no bench)
 - The loop bench runs its DCO fit and its threshold sweep side by side, each in a process of its own, as it
   already runs the transistor cycles beside the settling run.
 - `make test` runs pytest beside the signoff runs.
-- signoff gets four workers beyond the cores, and every bench but loop and flow runs at nice 10, so that
-  those two start as soon as the queue reaches them and keep their cores while the others wait. The others'
+- signoff gets two workers beyond the cores, and every bench but loop and flow runs at nice 10, so that
+  those two start sooner and keep their cores while the others wait. The others'
   time-outs are 60 minutes (the tdc bench 40, the model bench 90).
 
 None of these changes a circuit, a deck, a limit or a row.
@@ -57,3 +57,7 @@ None of these changes a circuit, a deck, a limit or a row.
   22 minutes in and the flow 30. The loop bench at ff took 4.5 minutes for its fit and sweep side by side and
   30 for its pilot; the flow's clock tree stage took 8.2 minutes against 1.3 in the flow run above; the model
   benches took 31.0, 33.2 and 35.3 minutes at ss, tt and ff, past the time-out of 30 they would have had.
+- CI on a clean clone of commit 6b83901 (four workers beyond the cores, nice 10 on every bench but loop and
+  flow), stopped 35 minutes in: the early benches ran about twice as long as with two extra workers (dco bench
+  16 to 18 minutes against 7 to 9, tdc bench 8 to 10 against 5 to 6), and the loop benches started 35 minutes
+  into the run against 22. The next commit goes back to two extra workers.

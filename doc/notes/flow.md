@@ -23,7 +23,7 @@ The design's settings are in `flow/config.mk`. The file list is a wildcard over 
 
 SDC_FILE is unset in the CTS stage, so `post_cts.tcl` reads the SDC's path from YELKA_SDC.
 
-`flow/run.sh` runs the flow on FLOW_CORES threads (3 unless set) with OMP_WAIT_POLICY=PASSIVE, so that idle worker threads sleep.
+`flow/run.sh` runs the flow on FLOW_CORES threads, 6 unless set (runs F1 to F6 and every CI before commit 6b83901 had 3), and since commit ba3864a with OMP_WAIT_POLICY=PASSIVE, so that idle worker threads sleep.
 
 ## Constraints
 
