@@ -61,3 +61,10 @@ None of these changes a circuit, a deck, a limit or a row.
   flow), stopped 35 minutes in: the early benches ran about twice as long as with two extra workers (dco bench
   16 to 18 minutes against 7 to 9, tdc bench 8 to 10 against 5 to 6), and the loop benches started 35 minutes
   into the run against 22. The next commit goes back to two extra workers.
+- CI on a clean clone of commit ba07a80, alone on the machine: 81 minutes (pytest beside it 7.9), 577.0 CPU
+  minutes. signoff/yelka.toml's benches took 72.7 minutes and its faults 6.8 (3 of 3 caught). The loop
+  benches started 23 to 25 minutes in and the flow 36; the loop bench at ff took 48 minutes (4257.0 CPU s,
+  its fit and sweep 2.6 minutes, its pilot 19.5), the flow 34.5 (5472.4 CPU s, one antenna violation left),
+  the model benches at nice 10 up to 50 minutes. Every row met but flow_setup, open in signoff/pending, and
+  the pending row for peaking failed, since peaking at ss read 1.46 dB at N = 32 there (1.61 in the CI of
+  ba3864a, the DCO's flicker corner 89.896 against 89.8961 kHz).

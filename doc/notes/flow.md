@@ -112,6 +112,7 @@ The worst setup path at ss now runs from the registered row select to the filter
 The flow bench in the clean-clone CIs of commits f03ebd1 and 91ff486, on the RTL of F3 with the sequencer's rail memory, gave setup -7.107 ns at ss and +1.463 at ff, hold +0.171 and +0.074 ns, no routing violations, 229126 um2 of logic and 40.2 mW at ss with the default activity, in 8367.4 and 8220.2 CPU s and about 70 minutes of the bench's 90 beside the loop benches. Hold is met there, where F3 read -0.044 ns on the removal of rst_n, so flow_hold has left the pending list.
 
 With one antenna repair round (the flow settings of commit ba3864a, `signoff sim signoff/yelka.toml flow --corner tt --out build/flow_cap`, beside two loop benches) the bench gave setup -7.108 ns at ss and +1.463 at ff, hold +0.171 and +0.074 ns, no routing violations, 229116 um2 and 40.2 mW, in 6022.6 CPU s and 42 minutes; the final antenna check reports one violation, on the net filter.weight_i[11].
+In the clean-clone CI of commit ba07a80, on six threads, it gave the same figures in 5472.4 CPU s and 34.5 minutes.
 
 ## Attempts on a branch
 
