@@ -48,7 +48,7 @@ specification's unless the row is marked as the project's.
 | tdc_dither_mismatch (project) | tdc.dither_ratio, 10 samples | 0.914 to 1.048 | | 0.907 to 1.038 | 0.9 to 1.1 | I | schematic | met |
 | jitter | model.jitter_ps, N = 31 and 32 | 0.70, 0.72 | 0.91, 0.95 | 0.55, 0.59 | at most 2 at ss | Y | model, estimate | met |
 | bandwidth | model.bw_mhz, N = 31 and 32, the tones' own reading | 1.19, 1.18 | 1.04, 1.21 | 1.23, 1.17 | 0.8 to 1.5 | Y | model | met |
-| peaking | model.peaking_db, N = 31 and 32, the tones' own reading | 1.26, 1.18 | 1.29, 1.61 (CI of f29b208: 1.29, 1.46) | 1.28, 1.10 | at most 1.5 | Y, CIs of f29b208 and ba3864a at ss | model | missed at ss for N = 32 (signoff/pending) |
+| peaking | model.peaking_db, N = 31 and 32, the tones' own reading | 1.25, 1.27 | 1.24, 1.51 | 1.27, 1.08 | at most 1.5 | Z | model | missed at ss for N = 32 (signoff/pending) |
 | lock_time | model.lock_us, slowest cold start | 18.48 | 16.56 | 17.97 | at most 20 | Y | model | met |
 | lock_after_gate (project) | model.gate_lock_drops, N = 31 and 32 summed | 0 | 0 | 0 | 0 | Y | model, plant moving with the tail gate | met |
 | ref_spur | spur.ref_spur_dbc | -75.64 | -72.83 | -73.70 | at most -40 | N (tt), E | extracted core (tt), schematic | met |
@@ -92,9 +92,13 @@ The runs:
   cold starts at N = 31 and 32 run on a plant that moves with the gate bench's waveform, locked within 14.3 to
   18.4 us and held.
   Jitter, bandwidth, peaking and lock_time come from the same runs. At ss the N = 32 seeds read 0.25 dB apart in
-  peaking and their mean misses, as in `signoff run` in the clean-clone CI of commit ba3864a (1.61 dB), where that
-  of commit f29b208 read 1.46 dB from blocks that differed in the sixth digit (peaking and tones_seed_agreement in
-  `signoff/pending`); run X below read the core before the change.
+  peaking and their mean misses, as in `signoff run` in the clean-clone CI of commit ba3864a (1.61 dB), where those
+  of commits f29b208 and ba07a80 read 1.46 dB from blocks that differed in the sixth digit of the DCO's flicker
+  corner (peaking and tones_seed_agreement in `signoff/pending`); run X below read the core before the change.
+- Z: model bench on the extracted core, `signoff sim signoff/yelka.toml model --corner tt`, `ss` and `ff` on the
+  benches of commit 0229b1a, which take the DCO's noise to four digits so that a run repeats; ss ran twice, from
+  folders of different path lengths, with the same figures. The seeds read 0.33 dB apart at ss for N = 32, and
+  the loop fitted to the same tones 1.28 dB.
 - E: spur bench at ss and ff at commit f447a16, before the DCO's retune and the wire loads.
 - O: loop bench on the extracted core, `signoff sim signoff/yelka.toml loop --corner tt`, `ss` and `ff` on the
   working trees of this change before (tt) and after (ss, ff) bit 0's coarse driver was doubled. Its settling runs took 261, 288 and 282 cycles and

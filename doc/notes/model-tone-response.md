@@ -39,3 +39,13 @@ Run M8 is the same bench at tt on the working tree of commit 92c9a82, where the 
 The clean-clone CI of commit f03ebd1 (the tones of runs M9 to M11) stopped the model bench at ss: its seeds differed by 3.1% and 0.34 dB at N = 31 and by 2.8% and 0.22 dB at N = 32, so the bench withheld bandwidth and peaking at both N and failed. Its blocks matched run M10's to eight or nine digits (the tuning table's centres differed by 1 to 2 Hz), and that was enough to give the tones another draw. Run M12 is the bench at tt, ss and ff on the working tree of commit 77378d2 (the bench of f03ebd1) with the three lowest tones at 40000 cycles, 0.5 MHz at 16000, 1.0 and 1.25 MHz at 20000, and 0.95 ps of modulation, twice the cycles of a run. At tt and ff the seeds agreed within 3.9% and 0.11 dB, but at ss they differed by 1.2% and 0.28 dB at N = 31 and by 6.1% and 0.05 dB at N = 32. The spread did not shrink with twice the cycles and 19% more modulation, so it is not the measurement's noise alone. The likeliest cause, not yet shown by a run, is that the gain in lock moves with where the phase sits on the TDC's unequal codes (8.6 to 10.8 ps at tt), which the DCO's flicker moves slowly. The tones are back at the counts of runs M9 to M11. A spread beyond 5% or 0.2 dB is now printed with a note, the bandwidth and peaking rows judge the seeds' mean, and the miss stands in signoff/pending as tones_seed_agreement with its three attempts. The model bench took 1140, 1044 and 1277 CPU s at tt, ss and ff in run M12.
 
 The tone runs cost CPU. The cosim part of the bench took 387, 350 and 450 CPU s at tt, ss and ff in runs M7, M6 and M5, against 155 and 132 s at tt and ss in run B, and the whole bench 714, 678 and 779 s, on a machine shared with about ten other simulations. With the longer tones the cosim part took 477, 453 and 538 CPU s at tt, ss and ff in runs M9, M10 and M11, and the whole bench 798, 756 and 869 s, with six other simulations on 8 cores.
+
+## Readings that follow the last digits of the blocks
+
+On the core of commit 79618cf the peaking at ss for N = 32 read 1.61 dB (two `signoff sim` runs at commit 61ebb6d
+and the clean-clone CI of commit ba3864a) or 1.46 dB (the clean-clone CIs of commits f29b208 and ba07a80). The
+blocks of those runs differed only in the DCO's flicker corner, 89.8961 against 89.896 kHz, which came out of the
+same decks. A change in the sixth digit of the model's noise thus moved the reading by 0.15 dB, about the seeds'
+spread. Since commit 0229b1a the model bench takes the DCO's noise to 0.01 dB and four digits; the reading at ss
+for N = 32 is then 1.506 dB, the same in two runs from folders of different path lengths (run Z of the README),
+and the row stays open in `signoff/pending`.
