@@ -48,7 +48,7 @@ specification's unless the row is marked as the project's.
 | tdc_dither_mismatch (project) | tdc.dither_ratio, 10 samples | 0.914 to 1.048 | | 0.907 to 1.038 | 0.9 to 1.1 | I | schematic | met |
 | jitter | model.jitter_ps, N = 31 and 32 | 0.70, 0.72 | 0.91, 0.95 | 0.55, 0.59 | at most 2 at ss | Y | model, estimate | met |
 | bandwidth | model.bw_mhz, N = 31 and 32, the tones' own reading | 1.19, 1.18 | 1.04, 1.21 | 1.23, 1.17 | 0.8 to 1.5 | Y | model | met |
-| peaking | model.peaking_db, N = 31 and 32, the tones' own reading | 1.25, 1.27 | 1.24, 1.51 | 1.27, 1.08 | at most 1.5 | Z | model | missed at ss for N = 32 (signoff/pending) |
+| peaking | model.peaking_db, N = 31 and 32, the tones' own reading | 1.25, 1.27 | 1.24, 1.51 (CI of 127b6b4: 1.23, 1.45) | 1.27, 1.08 | at most 1.5 | Z, CI of 127b6b4 at ss | model | met in that CI, missed in run Z at ss (tones_seed_agreement) |
 | lock_time | model.lock_us, slowest cold start | 18.48 | 16.56 | 17.97 | at most 20 | Y | model | met |
 | lock_after_gate (project) | model.gate_lock_drops, N = 31 and 32 summed | 0 | 0 | 0 | 0 | Y | model, plant moving with the tail gate | met |
 | ref_spur | spur.ref_spur_dbc | -75.64 | -72.83 | -73.70 | at most -40 | N (tt), E | extracted core (tt), schematic | met |

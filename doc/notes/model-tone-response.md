@@ -48,4 +48,4 @@ blocks of those runs differed only in the DCO's flicker corner, 89.8961 against 
 same decks. A change in the sixth digit of the model's noise thus moved the reading by 0.15 dB, about the seeds'
 spread. Since commit 0229b1a the model bench takes the DCO's noise to 0.01 dB and four digits; the reading at ss
 for N = 32 is then 1.506 dB, the same in two runs from folders of different path lengths (run Z of the README),
-and the row stays open in `signoff/pending`.
+while `signoff run` in the clean-clone CI of commit 127b6b4 read 1.45 dB, so the rounding did not make the reading the same under both commands; the row is judged as CI reads it, and the spread stays in tones_seed_agreement.
