@@ -64,23 +64,24 @@ specification's unless the row is marked as the project's.
 The runs:
 
 - M: dco and pn benches on the extracted core, one corner at a time (`--corner tt`, `ss`, `ff` with `--samples
-  0`; the dco run at ss also runs slow-cold, ss devices at -40 C and 1.71 V), on the working tree of
-  this change before bit 0's coarse driver was doubled at tt and ss, and after it for the dco bench at ff.
+  0`; the dco run at ss also runs slow-cold, ss devices at -40 C and 1.71 V), run while commit ec3ff9b was
+  built: at tt and ss before bit 0's coarse driver was doubled, a state that no commit holds, and for the dco
+  bench at ff on the core of commit ec3ff9b.
 - G: gate bench on the extracted core, `signoff sim signoff/yelka.toml gate --corner tt`, `ss` and `ff` (the ff run
   also at 105 C) at commit 79618cf. The bias is enabled from the DC operating point with the tank held at vdda,
   and the start-up bypass opened 16.5, 16.9 and 16.2 us after the enable (12.7 us at ff and 105 C).
 - K: dco bench on the extracted core, `signoff sim signoff/yelka.toml dco --corner tt`, `ss` and `ff` at commit
   79618cf (the ss run also runs slow-cold).
-- H: dco and pn benches on the schematic with the wire loads in dco_core, on the working tree of commit 9ee6cc8.
+- H: dco and pn benches on the schematic with the wire loads in dco_core, at commit 9ee6cc8.
 - Q: dco bench on the final core's schematic, without wire loads (`signoff sim signoff/yelka.toml dco --corner C
-  --schematic --samples 0` at tt, ss and ff), on the working tree that became commit f5a157b, before its plot
-  and README edits.
+  --schematic --samples 0` at tt, ss and ff), on the core and benches of commit f5a157b, whose plot and README
+  edits came after the run.
 - I: tdc bench with its wire loads at reltol 1e-4, thresholds from the arbiters' tap skews: `--corner tt`, `ss`
   and `ff` with `--samples 0` and `--corner ff --samples 10` on commit 19e8559, `--corner tt --samples 10` on
   commit cf5cc3a.
-- N: spur and power benches at tt on the extracted core, on a working tree of the change that drew the core.
+- N: spur and power benches at tt on the extracted core, run while commit ec3ff9b, which drew the core, was built.
 - X: model bench on the extracted core, `signoff sim signoff/yelka.toml model --corner tt`, `ss` and `ff` on the
-  working tree of commit 7d32833 (runs M9, M10 and M11 of the note on the model's own tones). Bandwidth and
+  benches of commit 7d32833 (runs M9, M10 and M11 of the note on the model's own tones). Bandwidth and
   peaking are the tones' own reading in lock with noise and dither on, the mean of two seeds that agree within
   4.5% and 0.15 dB; the linear loop fitted with both path scales free reads its bandwidth within 7% of them and
   its peaking within 0.3 dB (2.0 to 5.7% misfit). In other runs the seeds have disagreed by more
@@ -100,27 +101,27 @@ The runs:
   folders of different path lengths, with the same figures. The seeds read 0.33 dB apart at ss for N = 32, and
   the loop fitted to the same tones 1.28 dB.
 - E: spur bench at ss and ff at commit f447a16, before the DCO's retune and the wire loads.
-- O: loop bench on the extracted core, `signoff sim signoff/yelka.toml loop --corner tt`, `ss` and `ff` on the
-  working trees of this change before (tt) and after (ss, ff) bit 0's coarse driver was doubled. Its settling runs took 261, 288 and 282 cycles and
+- O: loop bench on the extracted core, `signoff sim signoff/yelka.toml loop --corner tt`, `ss` and `ff`, run while
+  commit ec3ff9b was built: at tt before bit 0's coarse driver was doubled, at ss and ff after it. Its settling runs took 261, 288 and 282 cycles and
   settled after 1.97, 2.24 and 2.18 us; its ten transistor cycles held 32 DCO cycles a reference cycle with a
   correction of the right sign.
 - P: div bench on the extracted core, `signoff sim signoff/yelka.toml div --corner tt`, `ss` and `ff` (each with
-  its -40 C case) with rst_n released at 16 ns, on the working tree of the commit that made that change. Released
+  its -40 C case) with rst_n released at 16 ns, on the benches of commit f5a157b, which made that change. Released
   at 6 ns, the first N = 8 period at ss and -40 C counted 9 (note on the divider bench's failures).
 - L: logic bench (`signoff sim signoff/yelka.toml logic`) at commit 75fe3ea (run L2 of the note on the sequencer),
   all 13 cases with the steps past both rails relocking.
 - F2: flow bench (`signoff sim signoff/yelka.toml flow`) at commit 6202673 on the RTL of commit 282a65e, the
   logic through the stock OpenROAD flow and timed at ss_100C_1v60 and ff_n40C_1v95 with a 5% derate (note on the
   logic through the stock flow).
-- F3: flow bench (`signoff sim signoff/yelka.toml flow`) on the working tree of the merge of the datapath and
-  sequencer rework, the same flow (note on the logic through the stock flow). The logic holds 228263 um2 of cells
+- F3: flow bench (`signoff sim signoff/yelka.toml flow`) on the code of merge commit 9d6d312 (the datapath
+  and sequencer rework), the same flow (note on the logic through the stock flow). The logic holds 228263 um2 of cells
   after routing, and the flow's power estimate at ss with default activity is 40.8 mW (pessimistic, div at 500 MHz).
   Runs F4 to F6 of that note tried the flow's arithmetic choices and a further restructured RTL on a branch, which
   reached -0.780 ns at ss (F5) but is not in the product; the note gives why.
-- S: model bench (`signoff sim signoff/yelka.toml model --corner tt` and `--corner ff`) on the working trees of
-  the merges of the datapath, sequencer and TDC changes (note on the loop gain in lock).
-- T: loop bench (`signoff sim signoff/yelka.toml loop --corner tt`) on the working tree of the merge of the TDC
-  change, with its settling run at reltol 1e-4 (since set back to trtol 1): locked, model_agreement 9.41%,
+- S: model bench (`signoff sim signoff/yelka.toml model --corner tt` and `--corner ff`) on the code of merge
+  commits 9d6d312 and 46f5805 (the datapath, sequencer and TDC changes) (note on the loop gain in lock).
+- T: loop bench (`signoff sim signoff/yelka.toml loop --corner tt`) on the code of the TDC
+  change's merges (46f5805, 54bbe94), with its settling run at reltol 1e-4 (since set back to trtol 1): locked, model_agreement 9.41%,
   2973.6 CPU s.
 - C: the flow bench in the clean-clone CI of commit 91ff486 (`bash .ci/run` with CI=true and an empty HOME): the
   logic holds 229126 um2 of cells after routing, the flow's power estimate at ss with default activity is 40.2 mW,
@@ -130,8 +131,8 @@ The runs:
 Runs of the DCO core other than G and K were made before its start-up hold was lengthened and its bypass switches
 narrowed (commits d9d3547 and 79618cf), and CI reruns every row on the present core.
 
-Runs M, N and O were made in the stop before the one that committed this change, on its working trees; the
-commits of that stop did not land and are not in the history, so these runs name the step of the change instead.
+Runs M, N and O were made while commit ec3ff9b was built; the states they ran are in no commit, so they name the
+step of that change instead.
 
 Every figure that misses, and every part not built yet, stands in `signoff/pending` with its reason, which CI
 prints. The tuning curves of the extracted core and of its schematic at each corner are
