@@ -139,10 +139,8 @@ def collected(function, corner):
 
 def block_fits(corner, runs):
     """The DCO fit and the TDC's thresholds side by side, each in a process of its own."""
-    context = multiprocessing.get_context("fork")
-    with concurrent.futures.ProcessPoolExecutor(max_workers=2, mp_context=context) as pool:
-        futures = [pool.submit(collected, function, corner) for function in (fit_dco, tdc_thresholds)]
-        (fit, fit_runs), (thresholds, tdc_runs) = [future.result() for future in futures]
+    (fit, fit_runs), (thresholds, tdc_runs) = side_by_side([(collected, fit_dco, corner),
+                                                            (collected, tdc_thresholds, corner)])
     runs += fit_runs + tdc_runs
     return fit, thresholds
 
@@ -644,11 +642,11 @@ def run_until_settled(deck, name):
         return spice.Run(name, log, cpu, folder, found)
 
 
-def run_decks(jobs):
-    """Run (runner, deck, name) jobs side by side, each in a process of its own so that its CPU time is its own."""
+def side_by_side(calls):
+    """Run (function, *arguments) calls two at a time, each in a process of its own so that its CPU time is its own."""
     context = multiprocessing.get_context("fork")
     with concurrent.futures.ProcessPoolExecutor(max_workers=2, mp_context=context) as pool:
-        futures = [pool.submit(runner, deck, name) for runner, deck, name in jobs]
+        futures = [pool.submit(*call) for call in calls]
         return [future.result() for future in futures]
 
 
@@ -709,7 +707,7 @@ def main():
         ]
         if full:
             plan = transistor_plan(corner, fit, loop, pilot, FULL_CYCLES, runs)
-            run, = run_decks([(run_deck, plan["deck"], "transistor")])
+            run, = side_by_side([(run_deck, plan["deck"], "transistor")])
             runs.append(run)
             whole = transistor_result(corner, plan, run, tdc_step, fit)
             figures += [
@@ -724,7 +722,7 @@ def main():
             # ten transistor cycles and the behavioural settling run side by side
             plan = transistor_plan(corner, fit, loop, pilot, TRANSISTOR_CYCLES, runs)
             settling = settling_plan(corner, fit, loop, thresholds, pilot["div_delay"], runs)
-            ten_run, settle_run = run_decks([(run_deck, plan["deck"], "transistor"),
+            ten_run, settle_run = side_by_side([(run_deck, plan["deck"], "transistor"),
                                              (run_until_settled, settling["deck"], "settle")])
             runs += [ten_run, settle_run]
             ten = transistor_result(corner, plan, ten_run, tdc_step, fit)
