@@ -176,11 +176,7 @@ def dco_noise(corner, runs, notes):
     found = pn.dco_noise(corner, runs)
     notes.append("DCO noise comes from the pn bench's impulse sensitivity and .noise at this corner, "
                  "itself an estimate")
-    # The flicker corner came out 89.8961 and 89.896 kHz at ss in the clean-clone CIs of ba3864a and ba07a80,
-    # whose decks are the same, and the tones' peaking at N = 32 then read 1.61 and 1.46 dB. The model takes
-    # the noise to 0.01 dB and four digits, far inside what the estimate holds, so that a run repeats.
-    return plant.Noise(dco_dbc=round(float(found["pn_1mhz_dbc"]), 2),
-                       flicker_corner=float("%.4g" % float(found["flicker_corner_hz"])))
+    return plant.Noise(dco_dbc=float(found["pn_1mhz_dbc"]), flicker_corner=float(found["flicker_corner_hz"]))
 
 
 def gate_frequency(corner, runs, code, gap, name):

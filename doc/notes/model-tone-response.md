@@ -46,6 +46,9 @@ On the core of commit 79618cf the peaking at ss for N = 32 read 1.61 dB (two `si
 and the clean-clone CI of commit ba3864a) or 1.46 dB (the clean-clone CIs of commits f29b208 and ba07a80). The
 blocks of those runs differed only in the DCO's flicker corner, 89.8961 against 89.896 kHz, which came out of the
 same decks. A change in the sixth digit of the model's noise thus moved the reading by 0.15 dB, about the seeds'
-spread. Since commit 0229b1a the model bench takes the DCO's noise to 0.01 dB and four digits; the reading at ss
-for N = 32 is then 1.506 dB, the same in two runs from folders of different path lengths (run Z of the README),
-while `signoff run` in the clean-clone CI of commit 127b6b4 read 1.45 dB, so the rounding did not make the reading the same under both commands; the row is judged as CI reads it, and the spread stays in tones_seed_agreement.
+spread. Commit 0229b1a took the DCO's noise into the model at 0.01 dB and four digits: two `signoff sim` runs at
+ss from folders of different path lengths then read 1.506 dB with the same figures (run Z of the README), but
+`signoff run` in the clean-clone CI of commit 127b6b4 read 1.45 dB, so the rounding did not make the reading
+repeat between the two commands and hid the variation below the measurement rather than finding it. It was
+reverted. Where the sixth digit of the flicker corner comes from is not known; the spread stays in
+tones_seed_agreement.
