@@ -103,13 +103,18 @@ def stable(loop):
 
 
 # GAIN DESIGN
+#
+# Damping 1.4: at the bandwidth of 1.1 MHz the linear loop then peaks by 0.8 dB, which
+# leaves room for the 0.2 to 0.3 dB that the model's tones read above the fitted loop.
+ZETA = 1.4
+
 
 def continuous_gains(natural, zeta, period):
     """Loop gains per cycle (alpha, beta) of the continuous type-II loop."""
     return 2.0 * zeta * natural * period, (natural * period) ** 2
 
 
-def design(n, f_ref, kdco, tdc_step, bw=1.1e6, zeta=1.1, latency=1, gain=1.0, integral_latency=None):
+def design(n, f_ref, kdco, tdc_step, bw=1.1e6, zeta=ZETA, latency=1, gain=1.0, integral_latency=None):
     """Kp and Ki for the bandwidth of the discrete loop, damping set as in continuous time."""
     base = Loop(n, f_ref, kdco, tdc_step, 0.0, 0.0, gain, latency, integral_latency)
     k2 = 2.0 * base.normalised_gain * gain

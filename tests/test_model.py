@@ -91,9 +91,9 @@ def test_peaking_rises_as_damping_falls():
 def test_design_meets_bandwidth():
     loop = model.design(32, 100e6, 480e3, 11e-12)
     assert model.bandwidth(loop) == pytest.approx(1.1e6, rel=1e-4)
-    assert 0.9 < model.peaking_db(loop) < 1.5
+    assert 0.6 < model.peaking_db(loop) < 1.0
     alpha, beta = 2 * loop.normalised_gain * loop.kp, 2 * loop.normalised_gain * loop.ki
-    assert alpha / (2 * np.sqrt(beta)) == pytest.approx(1.1)
+    assert alpha / (2 * np.sqrt(beta)) == pytest.approx(1.4)
 
 
 def test_design_scales_with_oscillator_gain():
