@@ -104,9 +104,9 @@ def stable(loop):
 
 # GAIN DESIGN
 #
-# Damping 1.4: at the bandwidth of 1.1 MHz the linear loop then peaks by 0.8 dB, which
+# Damping 1.3: at the bandwidth of 1.1 MHz the linear loop then peaks by 0.9 dB, which
 # leaves room for the 0.2 to 0.3 dB that the model's tones read above the fitted loop.
-ZETA = 1.4
+ZETA = 1.3
 
 
 def continuous_gains(natural, zeta, period):

@@ -73,8 +73,8 @@ module pll_regs (
   // RESET VALUES
   localparam logic [4:0]  COARSE_RESET    = 5'd16;
   localparam logic [22:0] FINE_RESET      = 23'd32 << 16;  // 32.0
-  localparam logic [15:0] KP_RESET        = 16'd8681;      // 0.132
-  localparam logic [15:0] KI_RESET        = 16'd59;        // 0.00090
+  localparam logic [15:0] KP_RESET        = 16'd8561;      // 0.131
+  localparam logic [15:0] KI_RESET        = 16'd66;        // 0.00101
   localparam logic [15:0] GAIN_RESET      = 16'd4096;      // 1.0
   localparam logic [1:0]  TRIM_RESET      = 2'd0;
   localparam logic [15:0] KP_ACQ_RESET    = 16'd22282;     // 0.34, at 0.25 the logic bench read G K 10.5% off near a rail

@@ -93,7 +93,7 @@ def test_design_meets_bandwidth():
     assert model.bandwidth(loop) == pytest.approx(1.1e6, rel=1e-4)
     assert 0.6 < model.peaking_db(loop) < 1.0
     alpha, beta = 2 * loop.normalised_gain * loop.kp, 2 * loop.normalised_gain * loop.ki
-    assert alpha / (2 * np.sqrt(beta)) == pytest.approx(1.4)
+    assert alpha / (2 * np.sqrt(beta)) == pytest.approx(1.3)
 
 
 def test_design_scales_with_oscillator_gain():

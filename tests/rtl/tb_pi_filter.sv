@@ -205,8 +205,8 @@ module tb_pi_filter;
     @(negedge clk);
     run = 1'b1;
     integrate = 1'b1;
-    kp = 16'd8681;
-    ki = 16'd59;
+    kp = 16'd8561;
+    ki = 16'd66;
     random_errors(200, 0);
 
     // G 1.7, LARGE GAINS, BOTH RAILS

@@ -38,8 +38,8 @@ The fine code runs from 0 to 64 on the 64 lines of `fine`, and code c drives f0 
 | 0x00 | CTRL | RW | [4:0] | 0x0 | Control bits, below |
 | 0x04 | PRESET_COARSE | RW | [4:0] | 16 | Coarse band in RESET and in start-in-track mode |
 | 0x08 | PRESET_FINE | RW | [22:0] | 0x200000 (32.0) | Fine code preset, unsigned 7.16 in fine LSB, values above 64.0 read as 64.0 by the filter |
-| 0x0C | KP | RW | [15:0] | 8681 (0.132) | Tracking proportional gain, unsigned 0.16 |
-| 0x10 | KI | RW | [15:0] | 59 (0.00090) | Tracking integral gain, unsigned 0.16 |
+| 0x0C | KP | RW | [15:0] | 8561 (0.131) | Tracking proportional gain, unsigned 0.16 |
+| 0x10 | KI | RW | [15:0] | 66 (0.00101) | Tracking integral gain, unsigned 0.16 |
 | 0x14 | GAIN | RW | [15:0] | 4096 (1.0) | Loop gain G, unsigned 4.12, loaded by gain normalisation |
 | 0x18 | TRIM | RW | [1:0] | 0 | Tail current trim, driven on `trim` |
 | 0x1C | STATUS | RO | [31:0] | 0x0 | Status fields, below |

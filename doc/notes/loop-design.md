@@ -12,7 +12,7 @@ The open loop is 2 K G (Kp + Ki / (1 - 1/z)) z^-L / (z - 1), with the normalised
 
 ## Gain design
 
-The gains are set for a type-II loop with zeta = 1.1, and the natural frequency is then solved so that the discrete loop, latency included, has a 1.1 MHz bandwidth. Each cycle of latency raises the bandwidth by about 6% against the continuous loop at the same gains, so the continuous formula alone would miss the target. At L = 2 the designed loop peaks by 1.17 dB (model, KDCO 648 kHz and a 9.9 ps step, the ss fit of the loop bench). KP and KI are rounded to their 0.16 registers after the design.
+The gains are set for a type-II loop with zeta = 1.3, and the natural frequency is then solved so that the discrete loop, latency included, has a 1.1 MHz bandwidth. Each cycle of latency raises the bandwidth by about 6% against the continuous loop at the same gains, so the continuous formula alone would miss the target. With latencies of 2 and 3 cycles the designed loop peaks by 0.90 dB (`model/loop.py`, KDCO 648 kHz and a 9.9 ps step, the ss fit of the loop bench). KP and KI are rounded to their 0.16 registers after the design; at G K = 0.2 they are the register block's resets, 8561 and 66. The architecture's plan of zeta 1.1 peaks by 1.20 dB in the same loop, and the model's tones read up to 0.3 dB above the fitted loop, so that damping left no margin to the limit of 1.5 dB (note on the loop's peaking margin).
 
 ## Loop bench
 
@@ -21,7 +21,7 @@ The gains are set for a type-II loop with zeta = 1.1, and the natural frequency 
 1. The transistor DCO (the dco bench's fixture) at the loop's own time step finds the band nearest 3.2 GHz at fine code 32, and a quadratic through fine codes 20, 32 and 44 of that band gives a first preset and KDCO. The neighbouring bands give the coarse step.
 2. The TDC bench's deck and sweep (two points a step over +-9.5 expected steps), at the settling run's time step and options (trtol 1 with bypass), gives the 17 thresholds and the step. The model bench takes its thresholds from the same function.
 3. A pilot run of the whole transistor loop (`levels/pll_top.spice` and the logic through d_cosim) holds the first preset's line code, with the reference low after one probe pulse. It gives the time at which the tank has settled, the DCO frequency after that and so the preset of the real run, the first divider edge after it, and the divider delay. The note on the slow start gives the reasons and the limits.
-4. Ten reference cycles of the whole transistor loop from that preset, with reference edge 0 placed 7 TDC steps after the pilot's divider edge. The filter runs from edge 3 on. Each reference cycle must hold one divider edge after exactly 32 DCO cycles. The correction must have the right sign: the mean fine code over the last three cycles must sit above the preset's line code when the run starts with the divider early (below it when late), and the drift of t_ref - t_div on the transistor waveforms must change, between edges 1 to 3 and the last three cycles, by at least half of -T_ref KDCO (code step) / f0. With the integral path's time constant of about 100 cycles, the error itself does not shrink within ten cycles, so that is printed (`error_shrunk_transistor`) and not required.
+4. Ten reference cycles of the whole transistor loop from that preset, with reference edge 0 placed 7 TDC steps after the pilot's divider edge. The filter runs from edge 3 on. Each reference cycle must hold one divider edge after exactly 32 DCO cycles. The correction must have the right sign: the mean fine code over the last three cycles must sit above the preset's line code when the run starts with the divider early (below it when late), and the drift of t_ref - t_div on the transistor waveforms must change, between edges 1 to 3 and the last three cycles, by at least half of -T_ref KDCO (code step) / f0. With the integral path's time constant of about 130 cycles (KP / KI), the error itself does not shrink within ten cycles, so that is printed (`error_shrunk_transistor`) and not required.
 5. The settling run puts a behavioural DCO (`benches/loop/dco_model.spice`, a phase integrator on the fitted tuning curve) and divider (`benches/loop/divider_model.spice`, an edge each time the phase passes a multiple of N, after the measured delay, through a kit buffer) around the transistor TDC and the logic. It starts with the divider 6.5 TDC steps early at the ports, on the edge whose conversion the filter reads first, and the preset 2 fine LSB below the fitted lock code, so that the proportional path answers the phase and the integral path has to carry the code up by 2 LSB. Settled means abs(e) <= 1 for the last 64 cycles or more. The wrapper raises a line once it has logged 64 such cycles in a row, and ngspice stops the run there (`stop when`). A short run of the same deck to that edge measures the skew of the two paths at the corner (the note on the start phase). The model steps the same start, and one and a half times the cycles it needs to settle, plus the 64 of hold, set the most the run may take.
 
 Runs 4 and 5 go side by side in two ngspice processes. `locked` is 1 only when the settling run settles and the transistor run shows both the right count and the right correction. `LOOP_FULL=1` replaces the two runs with a whole transistor settling run of 100 cycles (1 us).

@@ -33,7 +33,7 @@ With KP_ACQ at 16350 and KI_ACQ at 336 the cocotb logic bench failed its case no
 
 ## Gains for a third cycle on the integral path
 
-The integral step now reaches the lines one edge after the proportional step. At G K = 0.2 the linear design for 1.1 MHz and zeta 1.1 with latencies of 2 and 3 cycles gives KP 8237 (0.1257) and KI 86 (0.00131), 0.8% and 1.5% above the two-cycle values, and these are the new resets. The two-cycle gains in the three-cycle loop would give 0.9% less bandwidth and 0.02 dB more peaking (model/loop.py).
+The integral step now reaches the lines one edge after the proportional step. At G K = 0.2 the linear design for 1.1 MHz and zeta 1.1 with latencies of 2 and 3 cycles gives KP 8237 (0.1257) and KI 86 (0.00131), 0.8% and 1.5% above the two-cycle values, and these are the new resets. The two-cycle gains in the three-cycle loop would give 0.9% less bandwidth and 0.02 dB more peaking (model/loop.py). The resets have since moved to the design for zeta 1.3, KP 8561 and KI 66 (note on the loop's peaking margin).
 
 The acquisition gains do not come from the design. With KP_ACQ 0.34 and KI_ACQ 0.008 kept, the sequencer testbench's K 0.6 start normalised G to 1.901 against 1.665 expected, 14% high, which fails its 10%. The same RTL with the integral step moved back into the proportional step's cycle gave 1.828, so the third cycle is the cause. In Icarus runs of tb_sequencer with only KI_ACQ changed, 400 (0.0061) gave 1.702 and 300 gave 1.691 with the lock 1.2 us later, so KI_ACQ resets to 400. In the linear loop at G K = 0.2 this lowers the acquisition peaking from 1.25 to 0.96 dB at about 3.9 MHz. The cocotb logic bench passes with these resets (`signoff sim signoff/yelka.toml logic`, failures = 0).
 

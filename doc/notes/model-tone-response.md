@@ -47,8 +47,9 @@ and the clean-clone CI of commit ba3864a) or 1.46 dB (the clean-clone CIs of com
 blocks of those runs differed only in the DCO's flicker corner, 89.8961 against 89.896 kHz, which came out of the
 same decks. A change in the sixth digit of the model's noise thus moved the reading by 0.15 dB, about the seeds'
 spread. Commit 0229b1a took the DCO's noise into the model at 0.01 dB and four digits: two `signoff sim` runs at
-ss from folders of different path lengths then read 1.506 dB with the same figures (run Z of the README), but
+ss from folders of different path lengths then read 1.506 dB with the same figures, but
 `signoff run` in the clean-clone CI of commit 127b6b4 read 1.45 dB, so the rounding did not make the reading
 repeat between the two commands and hid the variation below the measurement rather than finding it. It was
 reverted. Where the sixth digit of the flicker corner comes from is not known; the spread stays in
-tones_seed_agreement.
+tones_seed_agreement. With the tracking gains designed for zeta 1.3 the reading at ss for N = 32 is 1.14 dB
+(note on the loop's peaking margin), so a spread of that size no longer decides the row.
