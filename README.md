@@ -20,7 +20,8 @@ ref ──► refbuf ─┬─────────────────�
 
 The rows below are every row of the specification and every row of the project's own configuration, at tt, ss
 and ff. They come from one bench at a time, each run with `signoff sim signoff/yelka.toml BENCH
---corner C` on the commit that its run names, so they are not one `signoff run`. The DCO core's figures come from
+--corner C` on the commit that its run names, or from the clean-clone CI of run V, so they are not one
+`signoff run`. The DCO core's figures come from
 its extracted layout (runs G, K, M, N and O), the other transistor figures from the schematics with estimated wire loads,
 the model figures from the edge-by-edge model
 around the RTL with blocks measured at the same corner, and the noise figures are estimates. Limits are the
@@ -46,20 +47,20 @@ specification's unless the row is marked as the project's.
 | tdc_saturation | tdc.saturation_errors | 0 | 0 | 0 | 0 | I | schematic | met |
 | tdc_dither (project) | tdc.dither_ratio | 0.970 | 1.016 | 0.961 | 0.9 to 1.1 | I | schematic | met |
 | tdc_dither_mismatch (project) | tdc.dither_ratio, 10 samples | 0.914 to 1.048 | | 0.907 to 1.038 | 0.9 to 1.1 | I | schematic | met |
-| jitter | model.jitter_ps, N = 31 and 32 | 0.70, 0.72 | 0.91, 0.95 | 0.55, 0.59 | at most 2 at ss | Y | model, estimate | met |
-| bandwidth | model.bw_mhz, N = 31 and 32, the tones' own reading | 1.19, 1.18 | 1.04, 1.21 | 1.23, 1.17 | 0.8 to 1.5 | Y | model | met |
-| peaking | model.peaking_db, N = 31 and 32, the tones' own reading | 1.30, 1.06 | 1.29, 1.46 | 1.23, 1.15 | at most 1.5 | CI of ba07a80 | model | met there; 1.61 at ss for N = 32 in other runs (tones_seed_agreement) |
-| lock_time | model.lock_us, slowest cold start | 18.48 | 16.56 | 17.97 | at most 20 | Y | model | met |
-| lock_after_gate (project) | model.gate_lock_drops, N = 31 and 32 summed | 0 | 0 | 0 | 0 | Y | model, plant moving with the tail gate | met |
+| jitter | model.jitter_ps, N = 31 and 32 | 0.70, 0.72 | 0.90, 0.92 | 0.55, 0.59 | at most 2 at ss | V | model, estimate | met |
+| bandwidth | model.bw_mhz, N = 31 and 32, the tones' own reading | 1.21, 1.18 | 1.10, 1.21 | 1.21, 1.16 | 0.8 to 1.5 | V | model | met |
+| peaking | model.peaking_db, N = 31 and 32, the tones' own reading | 0.89, 0.83 | 0.86, 1.14 | 0.91, 0.89 | at most 1.5 | V | model | met |
+| lock_time | model.lock_us, slowest cold start | 18.48 | 16.56 | 18.18 | at most 20 | V | model | met |
+| lock_after_gate (project) | model.gate_lock_drops, N = 31 and 32 summed | 0 | 0 | 0 | 0 | V | model, plant moving with the tail gate | met |
 | ref_spur | spur.ref_spur_dbc | -75.64 | -72.83 | -73.70 | at most -40 | N (tt), E | extracted core (tt), schematic | met |
 | power | power.total_mw | 20.46 | | | at most 50 at tt | N | extracted core | met |
-| lock_typical, lock | loop.locked | 1 | 1 | 1 | at least 1 | R (O) | extracted core, schematics and RTL | met |
-| model_agreement | loop.model_error_pct | 13.55 | 13.17 | 12.31 | at most 20 | R (O: 14.16, 12.51, 12.59) | model against extracted core and schematics | met |
-| logic_bench | logic.failures | 0 | | | 0 | L | RTL around the model | met |
-| logic_reset | logic.reset_unknowns | 0 | | | 0 | L | RTL | met |
-| flow_routing | flow.route_violations | 0 | | | 0 | C | routed flow | met |
-| flow_setup | flow.setup_slack_ns, worst of ss and ff | -7.107 (ss -7.107, ff 1.463) | | | at least 0 | C | routed flow | not met, pending |
-| flow_hold | flow.hold_slack_ns, worst of ss and ff | 0.074 (ss 0.171, ff 0.074) | | | at least 0 | C | routed flow | met |
+| lock_typical, lock | loop.locked | 1 | 1 | 1 | at least 1 | V | extracted core, schematics and RTL | met |
+| model_agreement | loop.model_error_pct | 11.03 | 11.73 | 12.30 | at most 20 | V | model against extracted core and schematics | met |
+| logic_bench | logic.failures | 0 | | | 0 | V | RTL around the model | met |
+| logic_reset | logic.reset_unknowns | 0 | | | 0 | V | RTL | met |
+| flow_routing | flow.route_violations | 0 | | | 0 | V | routed flow | met |
+| flow_setup | flow.setup_slack_ns, worst of ss and ff | -7.03 (ss -7.03, ff 1.467) | | | at least 0 | V | routed flow | not met, pending |
+| flow_hold | flow.hold_slack_ns, worst of ss and ff | 0.077 (ss 0.337, ff 0.077) | | | at least 0 | V | routed flow | met |
 
 The runs:
 
@@ -80,26 +81,6 @@ The runs:
   and `ff` with `--samples 0` and `--corner ff --samples 10` on commit 19e8559, `--corner tt --samples 10` on
   commit cf5cc3a.
 - N: spur and power benches at tt on the extracted core, run while commit ec3ff9b, which drew the core, was built.
-- X: model bench on the extracted core, `signoff sim signoff/yelka.toml model --corner tt`, `ss` and `ff` on the
-  benches of commit 7d32833 (runs M9, M10 and M11 of the note on the model's own tones). Bandwidth and
-  peaking are the tones' own reading in lock with noise and dither on, the mean of two seeds that agree within
-  4.5% and 0.15 dB; the linear loop fitted with both path scales free reads its bandwidth within 7% of them and
-  its peaking within 0.3 dB (2.0 to 5.7% misfit). In other runs the seeds have disagreed by more
-  (tones_seed_agreement in `signoff/pending`). The gain in lock against design was 1.066 and 1.100 at tt, 0.989 and 1.022 at ss and 1.114 and 1.090
-  at ff, and lock_time includes the divider's restart measured at each corner (33.7 to 36.7 DCO cycles after the
-  releasing reference edge).
-- Y: model bench on the extracted core, `signoff sim signoff/yelka.toml model --corner tt`, `ss` and `ff` at commit
-  61ebb6d (runs f_tt, f_ss and f_ff of the note on the model's cold start on a settling tail gate). Two 300 us
-  cold starts at N = 31 and 32 run on a plant that moves with the gate bench's waveform, locked within 14.3 to
-  18.4 us and held.
-  Jitter, bandwidth, peaking and lock_time come from the same runs. At ss the N = 32 seeds read 0.25 dB apart in
-  peaking and their mean misses, as in `signoff run` in the clean-clone CI of commit ba3864a (1.61 dB), where those
-  of commits f29b208 and ba07a80 read 1.46 dB from blocks that differed in the sixth digit of the DCO's flicker
-  corner (peaking and tones_seed_agreement in `signoff/pending`); run X below read the core before the change.
-- Z: model bench on the extracted core, `signoff sim signoff/yelka.toml model --corner tt`, `ss` and `ff` on the
-  benches of commit 0229b1a, which took the DCO's noise to four digits (since reverted): peaking 1.25 and 1.27 dB
-  at tt, 1.24 and 1.51 at ss, 1.27 and 1.08 at ff, the same at ss in two runs from folders of different path
-  lengths, while `signoff run` in the clean-clone CI of commit 127b6b4 read 1.23 and 1.45 at ss.
 - E: spur bench at ss and ff at commit f447a16, before the DCO's retune and the wire loads.
 - O: loop bench on the extracted core, `signoff sim signoff/yelka.toml loop --corner tt`, `ss` and `ff`, run while
   commit ec3ff9b was built: at tt before bit 0's coarse driver was doubled, at ss and ff after it. Its settling runs took 261, 288 and 282 cycles and
@@ -108,8 +89,6 @@ The runs:
 - P: div bench on the extracted core, `signoff sim signoff/yelka.toml div --corner tt`, `ss` and `ff` (each with
   its -40 C case) with rst_n released at 16 ns, on the benches of commit f5a157b, which made that change. Released
   at 6 ns, the first N = 8 period at ss and -40 C counted 9 (note on the divider bench's failures).
-- L: logic bench (`signoff sim signoff/yelka.toml logic`) at commit 75fe3ea (run L2 of the note on the sequencer),
-  all 13 cases with the steps past both rails relocking.
 - F2: flow bench (`signoff sim signoff/yelka.toml flow`) at commit 6202673 on the RTL of commit 282a65e, the
   logic through the stock OpenROAD flow and timed at ss_100C_1v60 and ff_n40C_1v95 with a 5% derate (note on the
   logic through the stock flow).
@@ -123,12 +102,17 @@ The runs:
 - T: loop bench (`signoff sim signoff/yelka.toml loop --corner tt`) on the code of the TDC
   change's merges (46f5805, 54bbe94), with its settling run at reltol 1e-4 (since set back to trtol 1): locked, model_agreement 9.41%,
   2973.6 CPU s.
-- C: the flow bench in the clean-clone CI of commit 91ff486 (`bash .ci/run` with CI=true and an empty HOME): the
-  logic holds 229126 um2 of cells after routing, the flow's power estimate at ss with default activity is 40.2 mW,
-  and the bench took 8220.2 CPU s beside the other benches.
-- R: the clean-clone CI of commit f5a157b (`bash .ci/run` with CI=true and an empty HOME, 67 minutes on 8 cores).
+- V: the clean-clone CI of commit 42e3280 (`bash .ci/run` with CI=true, an empty HOME and a read-only copy of
+  the shared folder beside the clone; 79 minutes on 8 cores, alone on the machine, exit 0), whose tracking gains
+  are designed for zeta 1.3 (note on the loop's peaking margin). Bandwidth and peaking are the model's tones' own
+  reading in lock with noise and dither on, the mean of two seeds that read at most 0.15 dB apart in peaking
+  there. Two 300 us cold starts at N = 31 and 32 on a plant that moves with the gate bench's waveform locked and
+  held, and lock_time includes the divider's restart measured at each corner. The loop bench's settling runs took
+  331, 337 and 338 cycles and its ten transistor cycles held 32 DCO cycles a reference cycle with a correction of
+  the right sign. The logic holds 230185 um2 of cells after routing, with 40.7 mW at ss by the flow's estimate
+  with default activity.
 
-Runs of the DCO core other than G and K were made before its start-up hold was lengthened and its bypass switches
+Runs of the DCO core other than G, K and V were made before its start-up hold was lengthened and its bypass switches
 narrowed (commits d9d3547 and 79618cf), and CI reruns every row on the present core.
 
 Runs M, N and O were made while commit ec3ff9b was built; the states they ran are in no commit, so they name the

@@ -27,3 +27,5 @@ Runs of the model bench on the extracted core, `signoff sim signoff/yelka.toml m
 | lock_us, slowest cold start, zeta 1.4 | 18.48 | 16.56 | 18.18 |
 
 The lock time is set by the band search and the acquisition gains and did not move. At zeta 1.4, `signoff sim signoff/yelka.toml logic` read failures 0 and the loop bench locked at tt, ss and ff with model_agreement 11.56, 11.08 and 12.14%. The seeds at ss for N = 32 still read 0.30 dB apart in peaking at zeta 1.4, so the spread of tones_seed_agreement stays; at zeta 1.3 the design holds the limit with about 0.35 dB to spare at the worst reading.
+
+In the clean-clone CI of commit 42e3280 (run V of the README), at zeta 1.3, the model bench read peaking 0.89 and 0.83 dB at tt, 0.86 and 1.14 at ss and 0.91 and 0.89 at ff for N = 31 and 32, bandwidth 1.10 to 1.21 MHz, the seeds at most 0.15 dB apart; the loop bench locked at tt, ss and ff with settling runs of 331, 337 and 338 cycles and model_agreement 11.03, 11.73 and 12.30%, and the whole CI took 79 minutes on 8 cores.
