@@ -1,5 +1,6 @@
 import dataclasses
 import pathlib
+import re
 
 import numpy as np
 import pytest
@@ -457,3 +458,18 @@ def test_seed_spread_needs_two_readings_that_fall_3_db():
         measure.seed_spread(frequencies, [two_pole_gains(frequencies, 1e6)])
     with pytest.raises(measure.MeasurementError):
         measure.seed_spread(frequencies, [two_pole_gains(frequencies, 1e6), two_pole_gains(frequencies, 5e6)])
+
+
+def rtl_reset(name):
+    text = (pathlib.Path(__file__).resolve().parent.parent / "rtl" / "pll_regs.sv").read_text()
+    found = re.findall(r"localparam logic \[15:0\] %s\s*=\s*16'd(\d+);" % name, text)
+    assert len(found) == 1, "no single %s in rtl/pll_regs.sv" % name
+    return int(found[0])
+
+
+def test_register_resets_are_the_loop_design():
+    # G K = 0.2 (K_DESIGN) with the logic's latencies of 2 and 3 cycles, as the loop design note gives
+    kdco = 0.2 * 32 * 100e6 * 10e-12 * 100e6
+    loop = model.quantise(model.design(32, 100e6, kdco, 10e-12, latency=2, integral_latency=3))
+    assert loop.normalised_gain == pytest.approx(0.2)
+    assert (rtl_reset("KP_RESET"), rtl_reset("KI_RESET")) == (round(loop.kp * 65536), round(loop.ki * 65536))
